@@ -1,0 +1,78 @@
+# Nabra: one target per job; products are files under build/.
+#   make all    size, netlist, simulate the corners, lay out, sign off, simulate the extracted
+#               netlist, print the specification table and the unmet list
+#   make test   the tests (what .ci/run calls)
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+.SUFFIXES:
+
+BUILD   := build
+KIT     ?= sky130A
+# Corners are named once, as data, in spec/corners.tsv.
+CORNERS   := $(shell tclsh lib/corners.tcl process)
+TEMPS     := $(shell tclsh lib/corners.tcl temperature)
+VSUP_MIN  := $(shell tclsh lib/corners.tcl supply_min)
+VSUP_MAX  := $(shell tclsh lib/corners.tcl supply_max)
+VSUP_Q    := $(shell tclsh lib/corners.tcl supply_quiescent)
+ifeq ($(strip $(CORNERS)),)
+$(error spec/corners.tsv gave no process corners)
+endif
+RESMODELS := kit tc
+RAMPS     := ramp1m ramp1u
+VFINS     := $(VSUP_MIN) $(VSUP_MAX)
+VDDS      := $(VSUP_MIN) 2.5 $(VSUP_Q) $(VSUP_MAX)
+
+.PHONY: all netlist sim sim-sch sim-pex test clean
+all: netlist sim-sch signoff sim-pex check unmet
+
+# ---- netlists (xschem, batch)
+XS := $(BUILD)/xschem
+SCH_LVS := $(XS)/nabra_ptat.spice
+TB_DC   := $(XS)/tb_nabra_ptat_dc.spice
+TB_RAMP := $(XS)/tb_nabra_ptat_ramp.spice
+SCH_SRC := xschem/nabra_ptat.sch xschem/nabra_ptat.sym xschem/xschemrc
+netlist: $(SCH_LVS) $(TB_DC) $(TB_RAMP)
+$(SCH_LVS): $(SCH_SRC) xschem/netlist.tcl
+	tclsh xschem/netlist.tcl xschem/nabra_ptat.sch $(XS) nabra_ptat.spice lvs
+$(XS)/tb_nabra_ptat_%.spice: xschem/tb_nabra_ptat_%.sch $(SCH_SRC) xschem/netlist.tcl
+	tclsh xschem/netlist.tcl $< $(XS) tb_nabra_ptat_$*.spice
+
+# ---- simulation: the same benches on the schematic (sch) and the extracted netlist (pex)
+PEX_NETLIST := $(BUILD)/pex/nabra_ptat.pex.spice
+dut_sch = $(TB_DC)
+dut_pex = $(PEX_NETLIST)
+BENCH_SRC := bench/run.tcl bench/tcmodel.tcl lib/nabra.tcl
+
+# sim_rules VIEW CORNER RESMODEL
+define sim_rules
+$(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv: $(TB_DC) $(dut_$(1)) bench/dc.control $(BENCH_SRC)
+	tclsh bench/run.tcl -view $(1) -corner $(2) -resmodel $(3) -bench dc -out $$(@D) \
+	  -tb $(TB_DC) -dut $(dut_$(1)) -temps "$(TEMPS)" -vdds "$(VDDS)" -vcomp "$(VSUP_MIN) $(VSUP_MAX)"
+$(foreach r,$(RAMPS),$(foreach v,$(VFINS),
+$(BUILD)/sim/$(1)/$(2)_$(3)_$(r)_$(v)/results.tsv: $(TB_RAMP) $(dut_$(1)) bench/ramp.control $(BENCH_SRC) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
+	tclsh bench/run.tcl -view $(1) -corner $(2) -resmodel $(3) -bench $(r) -vfin $(v) -out $$(@D) \
+	  -tb $(TB_RAMP) -dut $(if $(filter sch,$(1)),$(TB_RAMP),$(dut_$(1))) -temps "$(TEMPS)" \
+	  -iref $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
+))
+endef
+sim_parts = $(foreach c,$(CORNERS),$(foreach r,$(RESMODELS),$(BUILD)/sim/$(1)/$(c)_$(r)_dc/results.tsv \
+  $(foreach b,$(RAMPS),$(foreach v,$(VFINS),$(BUILD)/sim/$(1)/$(c)_$(r)_$(b)_$(v)/results.tsv))))
+$(foreach w,sch pex,$(foreach c,$(CORNERS),$(foreach r,$(RESMODELS),$(eval $(call sim_rules,$(w),$(c),$(r))))))
+
+$(BUILD)/sim/%/results.tsv: bench/collect.tcl
+	tclsh bench/collect.tcl $@ $(call sim_parts,$*)
+$(BUILD)/sim/sch/results.tsv: $(call sim_parts,sch)
+$(BUILD)/sim/pex/results.tsv: $(call sim_parts,pex)
+sim-sch: $(BUILD)/sim/sch/results.tsv
+sim-pex: $(BUILD)/sim/pex/results.tsv
+sim: sim-sch sim-pex
+
+# ---- the other jobs: one fragment per area (sizing, layout and sign-off, check and unmet list)
+include $(sort $(wildcard mk/*.mk))
+
+# ---- tests
+test: all
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,35 @@
+# Conventions of the flow
+
+Shared by every script of the project; change them only here and in the code together.
+
+## Names
+- Cell: `nabra_ptat`, pins in this order: `VDD VSS IOUT`. IOUT sources the master current into
+  a load held at 0.9 V by the bench.
+- Corners: `tt ff ss` at `-20 27 85` C, supply 1.8 to 3.6 V (`spec/corners.tsv`).
+- Resistor models: `kit` (res_xhigh_po as the kit ships it: ngspice drops its tc1/tc2) and `tc`
+  (the kit's own declared tc1/tc2 restored in a model copy made at run time under `build/`).
+- Views: `sch` (xschem netlist) and `pex` (Magic R+C extraction). One variable, `VIEW`, selects
+  the netlist a bench runs on.
+
+## Folders
+`spec/` specification as data, `sizing/` Tcl sizing, `xschem/` schematic, symbol and benches,
+`bench/` ngspice control files (measurements) and the bench runner, `layout/` Magic scripts,
+`signoff/` DRC, LVS, extraction, LEF and the check, `views/` hand-over views, `datasheet/`,
+`tests/` (test scripts, `cases/` inputs the project writes, `fixtures/` files taken from
+elsewhere, `faults/` planted-fault patches), `lib/` Tcl shared by the scripts, `mk/` one Make
+fragment per area, included by the top Makefile. Everything generated goes under `build/`.
+
+## Results files
+- Simulation: `build/sim/<view>/results.tsv`, tab-separated, one measured value a line:
+  `view corner resmodel bench quantity temp vdd value`. Values in SI units (A, s, %/V as
+  named by the quantity). A value that ngspice could not measure is written `nan` and fails.
+- Sign-off: `build/signoff/signoff.tsv`, `quantity value` a line (`drc_magic_errors`,
+  `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`).
+
+## Tests
+Each `tests/test_*.tcl` is a standalone `tclsh` script using `tests/harness.tcl`; it prints one
+line per case, `PASS name`, `FAIL name: why` or `MISS name: why` (a listed miss: a failing case
+that stays in and does not fail CI), and exits non-zero if any case failed. `tests/run.tcl`
+runs them all and closes with `N passed, N failed`.
+A planted fault is a patch in `tests/faults/`, applied by a test to a copy of the design under
+`build/`; its first lines say it is a deliberate test bug.
