@@ -1,0 +1,32 @@
+# Specification check and unmet list (signoff/check.tcl, signoff/unmet.tcl).
+#   make check   holds every figure against the specification table; fails on a hard failure
+#                (exit 2) or when a row of spec/met.txt is FAIL or NOT BUILT (exit 1)
+#   make unmet   prints THE UNMET LIST from build/check/table.tsv and spec/scope.tsv
+CHECK_TCLSH   ?= tclsh
+CHECK_VIEWS   ?= sch pex
+CHECK_RESULTS ?= build/sim
+CHECK_SIGNOFF ?= build/signoff
+CHECK_OUT     ?= build/check
+CHECK_SPEC    ?= spec/specification.tsv
+CHECK_CORNERS ?= spec/corners.tsv
+CHECK_MET     ?= spec/met.txt
+CHECK_SCOPE   ?= spec/scope.tsv
+CHECK_ARGS     = -views "$(CHECK_VIEWS)" -results $(CHECK_RESULTS) -signoff $(CHECK_SIGNOFF) \
+                 -out $(CHECK_OUT) -spec $(CHECK_SPEC) -corners $(CHECK_CORNERS) -met $(CHECK_MET)
+CHECK_INPUTS   = signoff/check.tcl signoff/check_lib.tcl $(CHECK_SPEC) $(CHECK_CORNERS) $(CHECK_MET) \
+                 $(foreach v,$(CHECK_VIEWS),$(CHECK_RESULTS)/$(v)/results.tsv) \
+                 $(wildcard $(CHECK_SIGNOFF)/*.tsv)
+
+.PHONY: check unmet
+
+check:
+	$(CHECK_TCLSH) signoff/check.tcl $(CHECK_ARGS)
+
+# The table, rewritten whenever an input changes. A missing results file of a required view is
+# a prerequisite with no rule here, so make stops on it (the check would fail on it too). When
+# the check fails the table is removed, so that a failed check never leaves an up-to-date target.
+$(CHECK_OUT)/table.tsv: $(CHECK_INPUTS)
+	$(CHECK_TCLSH) signoff/check.tcl $(CHECK_ARGS) || { rm -f $@; exit 1; }
+
+unmet:
+	$(CHECK_TCLSH) signoff/unmet.tcl -table $(CHECK_OUT)/table.tsv -spec $(CHECK_SPEC) -scope $(CHECK_SCOPE)

@@ -1,0 +1,161 @@
+#!/usr/bin/env tclsh
+# The specification check: holds every measured figure against the specification table (the
+# statement of work, section Specification), prints the table and writes it to
+# <out>/table.tsv and <out>/table.md.
+#
+# Usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR?
+#                                ?-spec FILE? ?-corners FILE? ?-met FILE?
+# Defaults: -views {sch pex} -results build/sim -signoff build/signoff -out build/check
+#           -spec spec/specification.tsv -corners spec/corners.tsv -met spec/met.txt
+# (paths relative to the repository root unless absolute).
+#
+# Exit status: 0 when every row listed in the met file passes; 1 when a row listed there is
+# FAIL or NOT BUILT; 2 on a hard failure: a missing or unparsable input (specification,
+# corners, met list, a required view's results file, the sign-off results), an empty file, or
+# any unmeasured (nan) value. Stretch rows are printed and gate nothing.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here check_lib.tcl]
+
+proc usage {msg} {
+    puts stderr "check: $msg"
+    puts stderr "usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR? ?-spec FILE? ?-corners FILE? ?-met FILE?"
+    exit 2
+}
+proc hard {msg} {
+    puts stderr "check: ERROR: $msg"
+    puts stderr "check: hard failure: the check could not run; no table written"
+    exit 2
+}
+proc path {p} {
+    global root
+    return [file normalize [file join $root $p]]
+}
+
+set opt [dict create -views {sch pex} -results build/sim -signoff build/signoff -out build/check \
+    -spec spec/specification.tsv -corners spec/corners.tsv -met spec/met.txt]
+if {[llength $argv] % 2} { usage "options come in pairs" }
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} { usage "unknown option '$k'" }
+    dict set opt $k $v
+}
+set views [dict get $opt -views]
+if {![llength $views]} { usage "no view given" }
+foreach v $views { if {![regexp {^[a-z][a-z0-9_]*$} $v]} { usage "bad view name '$v'" } }
+set resdir [path [dict get $opt -results]]
+set sodir [path [dict get $opt -signoff]]
+set outdir [path [dict get $opt -out]]
+set tsvfile [file join $outdir table.tsv]
+set mdfile [file join $outdir table.md]
+
+# A table left by an earlier run must not stand for this one.
+file delete -force $tsvfile $mdfile
+
+if {[catch {
+    set spec [check::read_spec [path [dict get $opt -spec]]]
+    set corners [check::read_corners [path [dict get $opt -corners]]]
+    set cond [check::conditions $corners]
+    set met [check::read_met [path [dict get $opt -met]] $spec]
+    set data {}
+    set read {}
+    foreach v $views {
+        set f [file join $resdir $v results.tsv]
+        if {![file isdirectory [file join $resdir $v]]} { error "required view '$v': [file join $resdir $v] missing" }
+        if {![file exists $f]} { error "required view '$v': $f missing" }
+        if {[file size $f] == 0} { error "$f: empty file" }
+        set recs [check::read_results $f $v [dict get $cond procs]]
+        lappend read "$f ([llength $recs] values)"
+        set data [concat $data $recs]
+    }
+    set signoff [check::read_signoff $sodir]
+    foreach f [lsort [glob -nocomplain -directory $sodir *.tsv]] { lappend read $f }
+    set lines [check::evaluate $spec $cond $views $data $signoff]
+} err]} {
+    hard $err
+}
+
+set notread {}
+foreach d [lsort [glob -nocomplain -type d -directory $resdir *]] {
+    if {[file tail $d] ni $views && [file exists [file join $d results.tsv]]} {
+        lappend notread [file join $d results.tsv]
+    }
+}
+
+# --- print and write the table ---
+set cols {row view resmodel bench worst figure unit limit status}
+set w {}
+foreach c $cols { dict set w $c [string length $c] }
+foreach l $lines {
+    foreach c $cols {
+        set n [string length [dict get $l $c]]
+        if {$n > [dict get $w $c]} { dict set w $c $n }
+    }
+}
+proc rowtext {vals} {
+    global cols w
+    set s {}
+    foreach c $cols v $vals { append s [format "%-*s  " [dict get $w $c] $v] }
+    return [string trimright $s]
+}
+puts "Specification check (the statement of work, section Specification)"
+puts "Read:"
+foreach r $read { puts "  $r" }
+if {[llength $notread]} {
+    puts "Not read (view not asked for with -views):"
+    foreach r $notread { puts "  $r" }
+}
+puts "Rows gated by the met list: [expr {[llength $met] ? [join $met {, }] : {none (the met list is empty)}}]"
+puts ""
+puts [rowtext $cols]
+foreach l $lines {
+    set vals {}
+    foreach c $cols { lappend vals [dict get $l $c] }
+    puts [rowtext $vals]
+    if {[dict get $l note] ne ""} { puts "    note: [dict get $l note]" }
+}
+
+file mkdir $outdir
+set f [open $tsvfile w]
+puts -nonewline $f [check::table_tsv $lines]
+close $f
+
+set md "# Specification check\n\n"
+append md "Figures held against the specification table (the statement of work, section Specification) by signoff/check.tcl.\n"
+append md "A line with resistor model `all` (simulation rows) or `-` (sign-off rows) is the row's verdict: the worse of its parts.\n\n"
+append md "Read:\n\n"
+foreach r $read { append md "- `[file tail [file dirname $r]]/[file tail $r]`\n" }
+if {[llength $notread]} {
+    append md "\nNot read (view not asked for):\n\n"
+    foreach r $notread { append md "- `[file tail [file dirname $r]]/[file tail $r]`\n" }
+}
+append md "\nRows gated by the met list: [expr {[llength $met] ? [join $met {, }] : {none (the met list is empty)}}].\n\n"
+append md "| row | class | view | resistor model | bench | worst at | figure | unit | limit | status | note |\n"
+append md "|---|---|---|---|---|---|---|---|---|---|---|\n"
+foreach l $lines {
+    set vals {}
+    foreach c $check::table_header { lappend vals [string map {| \\|} [dict get $l $c]] }
+    append md "| [join $vals { | }] |\n"
+}
+set f [open $mdfile w]
+puts -nonewline $f $md
+close $f
+puts ""
+puts "Wrote $tsvfile and $mdfile"
+
+set status 0
+set nans [check::nans $data $signoff]
+if {[llength $nans]} {
+    puts stderr "check: ERROR: [llength $nans] unmeasured (nan) values: [join [lrange $nans 0 9] {, }][expr {[llength $nans] > 10 ? { ...} : {}}]"
+    set status 2
+}
+set bad [check::gate $lines $met]
+if {[llength $bad]} {
+    puts stderr "check: FAILED: rows in the met list not met:"
+    foreach b $bad { puts stderr "  $b" }
+    if {!$status} { set status 1 }
+}
+if {!$status} {
+    puts "check: every row of the met list passes ([llength $met] rows); rows not in the met list are reported, not gated"
+}
+exit $status

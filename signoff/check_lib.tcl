@@ -1,0 +1,746 @@
+# Procs of the specification check (signoff/check.tcl) and of the unmet list (signoff/unmet.tcl).
+# Readers of spec/specification.tsv, spec/corners.tsv, spec/met.txt, the simulation results
+# (build/sim/<view>/results.tsv) and the sign-off results (build/signoff/*.tsv), and the figure
+# computations, kept here so that the tests can call them on planted data.
+# Every reader raises an error naming the file and line on anything it cannot parse; the check
+# turns such an error into a hard failure. Nothing here is skipped silently.
+
+namespace eval ::check {
+    # Factor from SI units to the specification's unit.
+    variable scale {nA 1e9 %/V 1.0 % 1.0 us 1e6 mm2 1.0 count 1.0}
+    # Relative slack of a limit comparison: only decimal-to-binary rounding (a value written
+    # exactly at the limit passes); far below any "just past the limit" step of 1e-3.
+    variable reltol 1e-9
+    # Rows the check knows how to compute; the specification must hold exactly these.
+    variable known_rows {
+        master_current line_sensitivity mismatch_20n quiescent_current settle_time compliance
+        stretch_spread stretch_area stretch_mismatch
+        drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors
+    }
+    variable signoff_rows {drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors}
+    variable resmodels {kit tc}
+    variable ramps {ramp1u ramp1m}
+    variable table_header {row class view resmodel bench worst figure unit limit status note}
+}
+
+# --- small helpers ---------------------------------------------------------------------------
+
+# A plain decimal number (no hex, no spaces, no Tcl-only forms).
+proc check::is_num {s} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s]
+}
+
+# A measured value: a number, or one of the tokens nan, inf, +inf, -inf (any case).
+# Returns the normalised value: a double, "nan", "Inf" or "-Inf"; raises an error otherwise.
+proc check::value {s} {
+    if {[is_num $s]} { return [expr {double($s)}] }
+    switch -- [string tolower $s] {
+        nan  { return nan }
+        inf - +inf { return Inf }
+        -inf { return -Inf }
+    }
+    error "not a number or nan/inf: '$s'"
+}
+
+proc check::is_nan {v} { return [expr {[string tolower $v] eq "nan"}] }
+proc check::is_finite {v} {
+    if {[is_nan $v]} { return 0 }
+    return [expr {$v > -Inf && $v < Inf}]
+}
+
+# Formats a figure for the table; keeps nan and inf readable.
+proc check::fmt {v} {
+    if {[is_nan $v]} { return nan }
+    if {![is_finite $v]} { return [expr {$v > 0 ? "inf" : "-inf"}] }
+    return [format %.5g $v]
+}
+
+# Reads a text file into a list of {lineno text}; a missing or unreadable file is an error.
+proc check::read_lines {file} {
+    if {![file exists $file]} { error "$file: missing" }
+    if {![file isfile $file] || ![file readable $file]} { error "$file: not a readable file" }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        lappend out [list $n [string trimright $line \r]]
+    }
+    # a final newline leaves one empty element
+    if {[llength $out] && [lindex $out end 1] eq ""} { set out [lrange $out 0 end-1] }
+    return $out
+}
+
+# v <= max, with only rounding slack; v >= min likewise. nan is never within a limit.
+proc check::le_max {v max} {
+    variable reltol
+    if {[is_nan $v]} { return 0 }
+    return [expr {$v <= $max + $reltol * abs($max)}]
+}
+proc check::ge_min {v min} {
+    variable reltol
+    if {[is_nan $v]} { return 0 }
+    return [expr {$v >= $min - $reltol * abs($min)}]
+}
+
+# Same number, within rounding (for supply and temperature matching).
+proc check::same {a b {tol 1e-6}} {
+    return [expr {abs($a - $b) <= $tol * max(1.0, abs($a), abs($b))}]
+}
+
+# --- specification, corners, met list ----------------------------------------------------------
+
+# Reads spec/specification.tsv. Returns a list of row dicts (keys as the header) in file order.
+proc check::read_spec {file} {
+    variable scale
+    set lines [read_lines $file]
+    if {![llength $lines]} { error "$file: empty" }
+    set want {id class parameter min typ max unit conditions}
+    lassign [lindex $lines 0] n hdr
+    if {[split $hdr \t] ne $want} { error "$file:$n: header is not '[join $want { }]' (tab-separated)" }
+    set rows {}
+    set seen {}
+    foreach l [lrange $lines 1 end] {
+        lassign $l n text
+        if {$text eq ""} { continue }
+        set f [split $text \t]
+        if {[llength $f] != 8} { error "$file:$n: [llength $f] fields, want 8: '$text'" }
+        set r {}
+        foreach k $want v $f { dict set r $k $v }
+        set id [dict get $r id]
+        if {![regexp {^[a-z][a-z0-9_]*$} $id]} { error "$file:$n: bad row id '$id'" }
+        if {[dict exists $seen $id]} { error "$file:$n: row '$id' given twice" }
+        dict set seen $id 1
+        if {[dict get $r class] ni {binding stretch signoff}} {
+            error "$file:$n: class '[dict get $r class]' is not binding, stretch or signoff"
+        }
+        foreach k {min typ max} {
+            set v [dict get $r $k]
+            if {$v ne "-" && ![is_num $v]} { error "$file:$n: $k '$v' is neither a number nor '-'" }
+        }
+        if {[dict get $r min] eq "-" && [dict get $r max] eq "-"} { error "$file:$n: row '$id' has no limit" }
+        if {![dict exists $scale [dict get $r unit]]} { error "$file:$n: unit '[dict get $r unit]' unknown" }
+        if {[string trim [dict get $r conditions]] eq ""} { error "$file:$n: row '$id' states no conditions" }
+        lappend rows $r
+    }
+    if {![llength $rows]} { error "$file: no rows" }
+    return $rows
+}
+
+proc check::spec_row {spec id} {
+    foreach r $spec { if {[dict get $r id] eq $id} { return $r } }
+    error "specification: row '$id' missing"
+}
+
+# Reads spec/corners.tsv. Returns a dict item -> {values unit}.
+proc check::read_corners {file} {
+    set lines [read_lines $file]
+    if {![llength $lines]} { error "$file: empty" }
+    set want {item values unit note}
+    lassign [lindex $lines 0] n hdr
+    if {[split $hdr \t] ne $want} { error "$file:$n: header is not '[join $want { }]' (tab-separated)" }
+    set units {
+        process - process_typical - temperature C temperature_typical C supply_min V supply_max V
+        supply_quiescent V ramp_fast us ramp_slow ms settle_fraction % compliance_low V
+        compliance_rail_margin V mismatch_current nA mc_samples_ci count mc_samples_full count
+    }
+    set out {}
+    foreach l [lrange $lines 1 end] {
+        lassign $l n text
+        if {$text eq ""} { continue }
+        set f [split $text \t]
+        if {[llength $f] != 4} { error "$file:$n: [llength $f] fields, want 4: '$text'" }
+        lassign $f item values unit
+        if {![dict exists $units $item]} { error "$file:$n: unknown item '$item'" }
+        if {[dict exists $out $item]} { error "$file:$n: item '$item' given twice" }
+        if {$unit ne [dict get $units $item]} { error "$file:$n: unit of '$item' is '$unit', want '[dict get $units $item]'" }
+        if {![llength $values]} { error "$file:$n: '$item' has no value" }
+        foreach v $values {
+            if {$unit eq "-"} {
+                if {![regexp {^[a-z0-9]+$} $v]} { error "$file:$n: bad name '$v' in '$item'" }
+            } elseif {![is_num $v]} { error "$file:$n: '$v' in '$item' is not a number" }
+        }
+        dict set out $item [list $values $unit]
+    }
+    dict for {item u} $units {
+        if {![dict exists $out $item]} { error "$file: item '$item' missing" }
+    }
+    return $out
+}
+
+# The conditions the check needs, from the corners dict.
+proc check::conditions {corners} {
+    set c {}
+    dict set c procs [lindex [dict get $corners process] 0]
+    dict set c ptyp [lindex [dict get $corners process_typical] 0]
+    dict set c temps [lindex [dict get $corners temperature] 0]
+    dict set c ttyp [lindex [dict get $corners temperature_typical] 0]
+    dict set c vmin [lindex [dict get $corners supply_min] 0]
+    dict set c vmax [lindex [dict get $corners supply_max] 0]
+    dict set c viq [lindex [dict get $corners supply_quiescent] 0]
+    if {[llength [dict get $c ptyp]] != 1 || [dict get $c ptyp] ni [dict get $c procs]} {
+        error "corners: typical process '[dict get $c ptyp]' is not one of the process corners"
+    }
+    set tt [dict get $c ttyp]
+    if {[llength $tt] != 1 || [lsearch -real [dict get $c temps] $tt] < 0} {
+        error "corners: typical temperature '$tt' is not one of the temperatures"
+    }
+    if {!([dict get $c vmin] < [dict get $c vmax])} { error "corners: supply_min is not below supply_max" }
+    dict set c tmin [tcl::mathfunc::min {*}[dict get $c temps]]
+    dict set c tmax [tcl::mathfunc::max {*}[dict get $c temps]]
+    return $c
+}
+
+# Reads spec/met.txt: one row id a line; blank lines and '#' comments allowed; an empty file is
+# an empty list. A row unknown to the specification, or a stretch row, is an error.
+proc check::read_met {file spec} {
+    set out {}
+    foreach l [read_lines $file] {
+        lassign $l n text
+        set t [string trim $text]
+        if {$t eq "" || [string index $t 0] eq "#"} { continue }
+        if {[llength $t] != 1} { error "$file:$n: not one row id: '$text'" }
+        set found 0
+        foreach r $spec {
+            if {[dict get $r id] eq $t} {
+                set found 1
+                if {[dict get $r class] eq "stretch"} { error "$file:$n: '$t' is a stretch row; stretch rows gate nothing" }
+            }
+        }
+        if {!$found} { error "$file:$n: '$t' is not a row of the specification" }
+        if {$t ni $out} { lappend out $t }
+    }
+    return $out
+}
+
+# --- results -----------------------------------------------------------------------------------
+
+# Reads one build/sim/<view>/results.tsv. Returns a list of records
+#   {view corner resmodel bench quantity temp vdd value where}
+# value normalised by check::value (a double, nan, Inf or -Inf); where is file:line.
+# Lines starting with '#' are headers or comments; an empty line is skipped; anything else that
+# is not 8 well-formed tab-separated fields is an error, as is a file with no data line.
+proc check::read_results {file view procs} {
+    variable resmodels
+    set out {}
+    foreach l [read_lines $file] {
+        lassign $l n text
+        if {$text eq "" || [string index $text 0] eq "#"} { continue }
+        set f [split $text \t]
+        if {[llength $f] != 8} { error "$file:$n: [llength $f] tab-separated fields, want 8: '$text'" }
+        lassign $f v corner rm bench qty temp vdd val
+        if {$v ne $view} { error "$file:$n: view '$v' in the file of view '$view'" }
+        if {$corner ni $procs} { error "$file:$n: corner '$corner' is not one of {$procs}" }
+        if {$rm ni $resmodels} { error "$file:$n: resistor model '$rm' is not one of {$resmodels}" }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $bench]} { error "$file:$n: bad bench name '$bench'" }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $qty]} { error "$file:$n: bad quantity name '$qty'" }
+        if {![is_num $temp]} { error "$file:$n: temperature '$temp' is not a number" }
+        if {![is_num $vdd]} { error "$file:$n: supply '$vdd' is not a number" }
+        if {[catch {value $val} x]} { error "$file:$n: value: $x" }
+        lappend out [list $view $corner $rm $bench $qty [expr {double($temp)}] [expr {double($vdd)}] $x "$file:$n"]
+    }
+    if {![llength $out]} { error "$file: empty (no result line)" }
+    return $out
+}
+
+# Reads every *.tsv of the sign-off folder. Returns a dict quantity -> list of {value where}.
+# A missing folder, a folder with no .tsv, an empty file or a line that is not
+# 'quantity value' is an error.
+proc check::read_signoff {dir} {
+    if {![file isdirectory $dir]} { error "$dir: sign-off results folder missing" }
+    set files [lsort [glob -nocomplain -directory $dir *.tsv]]
+    if {![llength $files]} { error "$dir: no sign-off results (*.tsv)" }
+    set out {}
+    foreach file $files {
+        set nlines 0
+        foreach l [read_lines $file] {
+            lassign $l n text
+            if {$text eq "" || [string index $text 0] eq "#"} { continue }
+            set f [regexp -all -inline {\S+} $text]
+            if {[llength $f] != 2} { error "$file:$n: want 'quantity value': '$text'" }
+            lassign $f q val
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $q]} { error "$file:$n: bad quantity name '$q'" }
+            if {[catch {value $val} x]} { error "$file:$n: value: $x" }
+            dict lappend out $q [list $x "[file tail $file]:$n"]
+            incr nlines
+        }
+        if {!$nlines} { error "$file: empty (no quantity line)" }
+    }
+    return $out
+}
+
+# --- figure computations -------------------------------------------------------------------------
+
+# items: list of {value label}, values numbers or +-Inf (no nan). Returns a dict with
+# n, least, least_at, greatest, greatest_at (least/greatest empty when n is 0).
+# Ties keep the first item met.
+proc check::extremes {items} {
+    set r [dict create n 0 least {} least_at {} greatest {} greatest_at {}]
+    foreach it $items {
+        lassign $it v lab
+        if {[is_nan $v]} { error "extremes: nan at $lab" }
+        if {[dict get $r n] == 0} {
+            dict set r least $v; dict set r least_at $lab
+            dict set r greatest $v; dict set r greatest_at $lab
+        } else {
+            if {$v < [dict get $r least]} { dict set r least $v; dict set r least_at $lab }
+            if {$v > [dict get $r greatest]} { dict set r greatest $v; dict set r greatest_at $lab }
+        }
+        dict incr r n
+    }
+    return $r
+}
+
+# Label of a record: corner/temperatureC/vddV (with the resistor model when asked).
+proc check::label {rec {withrm 0}} {
+    lassign $rec view corner rm bench qty temp vdd
+    set l "$corner/[fmt $temp]C/[fmt $vdd]V"
+    if {$withrm} { set l "$rm:$l" }
+    return $l
+}
+
+# Records of one view, resistor model (or * for both), bench and quantity.
+proc check::select {data view rm bench qty} {
+    set out {}
+    foreach r $data {
+        lassign $r v c m b q
+        if {$v eq $view && ($rm eq "*" || $m eq $rm) && $b eq $bench && $q eq $qty} { lappend out $r }
+    }
+    return $out
+}
+
+# Splits records into those at the specified conditions (temperature within the corners' range,
+# supply within the supply range) and the rest. Returns {judged ignored}.
+proc check::at_conditions {recs cond} {
+    set in {}; set out {}
+    foreach r $recs {
+        set temp [lindex $r 5]; set vdd [lindex $r 6]
+        if {$temp >= [dict get $cond tmin] - 1e-9 && $temp <= [dict get $cond tmax] + 1e-9 &&
+            $vdd >= [dict get $cond vmin] - 1e-9 && $vdd <= [dict get $cond vmax] + 1e-9} {
+            lappend in $r
+        } else {
+            lappend out $r
+        }
+    }
+    return [list $in $out]
+}
+
+# Line sensitivity of the master current, in %/V, per (corner, temperature) of the records
+# (dc/imaster of one view and resistor model):
+#   |I(vmax) - I(vmin)| / I(vmin) / (vmax - vmin) * 100
+# A zero, negative, infinite or unmeasured current gives an infinite figure (nan stays nan).
+# Returns a dict: items {{value label} ...}, incomplete {labels of pairs lacking either supply}.
+proc check::line_sensitivity {recs vmin vmax} {
+    set groups {}
+    foreach r $recs {
+        lassign $r view corner rm bench qty temp vdd val
+        set key [list $corner $temp]
+        if {[same $vdd $vmin]} {
+            if {[dict exists $groups $key lo]} { error "line sensitivity: two values at [label $r] ([lindex $r 8])" }
+            dict set groups $key lo $val
+        } elseif {[same $vdd $vmax]} {
+            if {[dict exists $groups $key hi]} { error "line sensitivity: two values at [label $r] ([lindex $r 8])" }
+            dict set groups $key hi $val
+        } else {
+            dict set groups $key mid 1
+        }
+    }
+    set items {}; set incomplete {}
+    dict for {key g} $groups {
+        lassign $key corner temp
+        set lab "$corner/[fmt $temp]C"
+        if {![dict exists $g lo] || ![dict exists $g hi]} { lappend incomplete $lab; continue }
+        set lo [dict get $g lo]; set hi [dict get $g hi]
+        if {[is_nan $lo] || [is_nan $hi]} {
+            set s nan
+        } elseif {![is_finite $lo] || ![is_finite $hi] || $lo <= 0} {
+            set s Inf
+        } else {
+            set s [expr {abs($hi - $lo) / $lo / ($vmax - $vmin) * 100.0}]
+        }
+        lappend items [list $s $lab]
+    }
+    return [dict create items $items incomplete $incomplete]
+}
+
+# Coverage of a corner row: the typical corner (typical process at typical temperature) and at
+# least two more corners of the grid. pairs: list of {corner temp}. Returns {ok message}.
+proc check::coverage {pairs cond} {
+    set grid {}
+    foreach p $pairs {
+        lassign $p c t
+        if {$c ni [dict get $cond procs]} { continue }
+        set onlist 0
+        foreach tl [dict get $cond temps] { if {[same $t $tl 1e-9]} { set onlist 1; set t $tl } }
+        if {!$onlist} { continue }
+        dict set grid [list $c $t] 1
+    }
+    set ng [expr {[llength [dict get $cond procs]] * [llength [dict get $cond temps]]}]
+    set typ [list [dict get $cond ptyp] [dict get $cond ttyp]]
+    set hastyp 0; set nother 0
+    foreach k [dict keys $grid] {
+        if {[lindex $k 0] eq [lindex $typ 0] && [same [lindex $k 1] [lindex $typ 1] 1e-9]} {
+            set hastyp 1
+        } else { incr nother }
+    }
+    set msg "[dict size $grid] of $ng corner-temperatures"
+    if {!$hastyp} { return [list 0 "$msg; typical [join $typ /]C missing"] }
+    if {$nother < 2} { return [list 0 "$msg; fewer than two extreme corners"] }
+    return [list 1 $msg]
+}
+
+# Combines statuses of the parts of a row: FAIL beats NOT BUILT beats PASS.
+proc check::worse {statuses} {
+    if {"FAIL" in $statuses} { return FAIL }
+    if {"NOT BUILT" in $statuses} { return "NOT BUILT" }
+    if {![llength $statuses]} { return "NOT BUILT" }
+    return PASS
+}
+
+proc check::limit_text {row} {
+    set lo [dict get $row min]; set hi [dict get $row max]
+    if {$lo ne "-" && $hi ne "-"} { return "$lo..$hi" }
+    if {$lo ne "-"} { return ">= $lo" }
+    return "<= $hi"
+}
+
+proc check::line {row view rm bench worst figure status note} {
+    return [dict create row [dict get $row id] class [dict get $row class] view $view \
+        resmodel $rm bench $bench worst $worst figure $figure unit [dict get $row unit] \
+        limit [limit_text $row] status $status note $note]
+}
+
+# Judges one part of a corner row. recs: records of the part (any conditions); kind: range
+# (least and greatest against min and max) | greatest (greatest against max) | greatest_abs
+# (greatest magnitude against max). Options: -vddends 1: the supply range's two ends must both
+# be present; -vddonly V: judge only the values at supply V (the others are noted, not judged);
+# -nonneg 1: a negative value fails (a time). Returns a dict status figure worst note items
+# (items: {value label} of the judged values, in the specification's unit).
+proc check::judge_part {row recs cond kind args} {
+    variable scale
+    set opt [dict merge {-vddends 0 -vddonly {} -nonneg 0} $args]
+    set need_vdd_ends [dict get $opt -vddends]
+    set vdd_only [dict get $opt -vddonly]
+    set withrm 0
+    set k [dict get $scale [dict get $row unit]]
+    if {![llength $recs]} {
+        return [dict create status "NOT BUILT" figure - worst - note "no data" items {}]
+    }
+    lassign [at_conditions $recs $cond] judged ignored
+    if {$vdd_only ne ""} {
+        set j2 {}; set offv 0
+        foreach r $judged {
+            if {[same [lindex $r 6] $vdd_only]} { lappend j2 $r } else { incr offv }
+        }
+        set judged $j2
+    }
+    set notes {}
+    if {[llength $ignored]} { lappend notes "[llength $ignored] values outside the specified conditions not judged" }
+    if {$vdd_only ne "" && $offv} { lappend notes "$offv values at other supplies than $vdd_only V not judged" }
+    if {![llength $judged]} {
+        return [dict create status FAIL figure - worst - note [join [linsert $notes 0 "no value at the specified conditions"] "; "] items {}]
+    }
+    set items {}; set nans {}; set infs {}; set pairs {}; set negs {}
+    foreach r $judged {
+        set v [lindex $r 7]
+        set lab [label $r $withrm]
+        lappend pairs [list [lindex $r 1] [lindex $r 5]]
+        if {[is_nan $v]} { lappend nans $lab; continue }
+        if {![is_finite $v]} { lappend infs $lab }
+        if {[dict get $opt -nonneg] && $v < 0} { lappend negs $lab }
+        if {$kind eq "greatest_abs"} { set v [expr {abs($v)}] }
+        lappend items [list [expr {$v * $k}] $lab]
+    }
+    set ok 1
+    lassign [coverage $pairs $cond] covok covmsg
+    lappend notes $covmsg
+    if {!$covok} { set ok 0 }
+    if {$need_vdd_ends} {
+        set hasmin 0; set hasmax 0
+        foreach r $judged {
+            if {[same [lindex $r 6] [dict get $cond vmin]]} { set hasmin 1 }
+            if {[same [lindex $r 6] [dict get $cond vmax]]} { set hasmax 1 }
+        }
+        if {!($hasmin && $hasmax)} { set ok 0; lappend notes "supply ends [dict get $cond vmin] V and [dict get $cond vmax] V not both present" }
+    }
+    if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
+    if {[llength $infs]} { lappend notes "infinite at [join $infs {, }]" }
+    if {[llength $negs]} { set ok 0; lappend notes "negative at [join $negs {, }]" }
+    set e [extremes $items]
+    if {[dict get $e n] == 0} {
+        return [dict create status FAIL figure nan worst - note [join $notes "; "] items {}]
+    }
+    if {$kind eq "range"} {
+        set figure "[fmt [dict get $e least]]..[fmt [dict get $e greatest]]"
+        set worst "least [dict get $e least_at]; greatest [dict get $e greatest_at]"
+        if {![ge_min [dict get $e least] [dict get $row min]]} { set ok 0 }
+        if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+    } else {
+        set figure [fmt [dict get $e greatest]]
+        set worst [dict get $e greatest_at]
+        if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+    }
+    return [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure $figure worst $worst \
+        note [join $notes "; "] items $items least [dict get $e least] greatest [dict get $e greatest]]
+}
+
+# Verdict line of a row from its parts (list of judge_part dicts); kind as in judge_part.
+proc check::verdict {row view parts kind} {
+    set st {}; set items {}; set notes {}
+    foreach p $parts {
+        lappend st [dict get $p status]
+        foreach it [dict get $p items] { lappend items $it }
+    }
+    set status [worse $st]
+    set e [extremes $items]
+    if {[dict get $e n] == 0} {
+        return [line $row $view all all - - $status "no judged value"]
+    }
+    if {$kind eq "range"} {
+        set figure "[fmt [dict get $e least]]..[fmt [dict get $e greatest]]"
+        set worst "least [dict get $e least_at]; greatest [dict get $e greatest_at]"
+    } else {
+        set figure [fmt [dict get $e greatest]]
+        set worst [dict get $e greatest_at]
+    }
+    return [line $row $view all all $worst $figure $status "worse of the parts above"]
+}
+
+# Evaluates every row. spec: read_spec; cond: conditions; views: list; data: all records;
+# signoff: read_signoff dict. Returns the list of table lines (dicts).
+# Lines with resmodel 'all' (simulation rows) or '-' (sign-off rows) are the row verdicts.
+proc check::evaluate {spec cond views data signoff} {
+    variable known_rows
+    variable signoff_rows
+    variable resmodels
+    variable ramps
+    variable scale
+    foreach id $known_rows { spec_row $spec $id }
+    foreach r $spec {
+        if {[dict get $r id] ni $known_rows} { error "specification: row '[dict get $r id]' has no computation in the check" }
+    }
+    set lines {}
+    foreach view $views {
+        # master current and stretch spread: every dc/imaster value within the range
+        foreach id {master_current stretch_spread} {
+            set row [spec_row $spec $id]
+            set parts {}
+            foreach rm $resmodels {
+                set p [judge_part $row [select $data $view $rm dc imaster] $cond range -vddends 1]
+                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no dc/imaster data for resistor model $rm" }
+                lappend lines [line $row $view $rm dc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                lappend parts [dict_with_rm $p $rm]
+            }
+            lappend lines [verdict $row $view $parts range]
+        }
+        # line sensitivity
+        set row [spec_row $spec line_sensitivity]
+        set parts {}
+        foreach rm $resmodels {
+            set recs [select $data $view $rm dc imaster]
+            lassign [at_conditions $recs $cond] judged ignored
+            if {![llength $recs]} {
+                set p [dict create status "NOT BUILT" figure - worst - note "no dc/imaster data for resistor model $rm" items {}]
+            } else {
+                set ls [line_sensitivity $judged [dict get $cond vmin] [dict get $cond vmax]]
+                set items {}; set nans {}; set pairs {}
+                foreach it [dict get $ls items] {
+                    lassign $it v lab
+                    lappend pairs [split [string trimright $lab C] /]
+                    if {[is_nan $v]} { lappend nans $lab } else { lappend items [list $v "$rm:$lab"] }
+                }
+                set notes {}
+                set ok 1
+                if {[llength $ignored]} { lappend notes "[llength $ignored] values outside the specified conditions not judged" }
+                lassign [coverage $pairs $cond] covok covmsg
+                lappend notes "$covmsg with both supply ends"
+                if {!$covok} { set ok 0 }
+                if {[llength [dict get $ls incomplete]]} { lappend notes "lacking a supply end: [join [dict get $ls incomplete] {, }]" }
+                if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
+                set e [extremes $items]
+                if {[dict get $e n] == 0} {
+                    set p [dict create status FAIL figure - worst - note [join [linsert $notes 0 "no corner with both supply ends"] "; "] items {}]
+                } else {
+                    if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+                    set p [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure [fmt [dict get $e greatest]] \
+                        worst [string range [dict get $e greatest_at] [string length "$rm:"] end] note [join $notes "; "] items $items]
+                }
+            }
+            lappend lines [line $row $view $rm dc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+            lappend parts $p
+        }
+        lappend lines [verdict $row $view $parts greatest]
+        # quiescent current at the quiescent supply: greatest magnitude (a bench may write the
+        # supply current with either sign)
+        set row [spec_row $spec quiescent_current]
+        set parts {}
+        foreach rm $resmodels {
+            set p [judge_part $row [select $data $view $rm dc iq] $cond greatest_abs -vddonly [dict get $cond viq]]
+            if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no dc/iq data for resistor model $rm" }
+            lappend lines [line $row $view $rm dc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+            lappend parts [dict_with_rm $p $rm]
+        }
+        lappend lines [verdict $row $view $parts greatest]
+        # settle time, both ramps
+        set row [spec_row $spec settle_time]
+        set parts {}
+        foreach bench $ramps {
+            set any [llength [select $data $view * $bench tsettle]]
+            foreach rm $resmodels {
+                set p [judge_part $row [select $data $view $rm $bench tsettle] $cond greatest -nonneg 1]
+                if {[dict get $p status] eq "NOT BUILT"} {
+                    if {!$any} {
+                        dict set p note "not built: no $bench/tsettle data at all (ramp bench missing)"
+                    } else {
+                        dict set p note "no $bench/tsettle data for resistor model $rm"
+                    }
+                }
+                if {[string match "*infinite at*" [dict get $p note]]} {
+                    dict set p status FAIL
+                    dict set p note "never settled (inf: zero-current or wrong state); [dict get $p note]"
+                }
+                lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                lappend parts [dict_with_rm $p "$rm:$bench"]
+            }
+        }
+        lappend lines [verdict $row $view $parts greatest]
+        # compliance: greatest |change| over the window, in %
+        set row [spec_row $spec compliance]
+        set parts {}
+        foreach rm $resmodels {
+            set p [judge_part $row [select $data $view $rm comp compliance] $cond greatest_abs]
+            if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no comp/compliance data for resistor model $rm" }
+            lappend lines [line $row $view $rm comp [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+            lappend parts [dict_with_rm $p $rm]
+        }
+        lappend lines [verdict $row $view $parts greatest]
+        # mismatch rows: Monte Carlo sigma in %, only where mc/mismatch data appear
+        foreach id {mismatch_20n stretch_mismatch} {
+            set row [spec_row $spec $id]
+            set parts {}
+            foreach rm $resmodels {
+                set recs [select $data $view $rm mc mismatch]
+                if {![llength $recs]} { continue }
+                set p [judge_mc $row $recs]
+                lappend lines [line $row $view $rm mc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                lappend parts [dict_with_rm $p $rm]
+            }
+            if {![llength $parts]} {
+                lappend lines [line $row $view all all - - "NOT BUILT" "no Monte Carlo bench yet: no mc/mismatch data"]
+            } else {
+                lappend lines [verdict $row $view $parts greatest]
+            }
+        }
+    }
+    # sign-off rows and the area
+    foreach id [concat $signoff_rows stretch_area] {
+        set row [spec_row $spec $id]
+        set q [expr {$id eq "stretch_area" ? "area_mm2" : $id}]
+        if {![dict exists $signoff $q]} {
+            lappend lines [line $row layout - signoff - - "NOT BUILT" "no '$q' in the sign-off results"]
+            continue
+        }
+        set vals [dict get $signoff $q]
+        set ok 1; set notes {}; set items {}
+        foreach vw $vals {
+            lassign $vw v where
+            if {[is_nan $v]} { set ok 0; lappend notes "unmeasured (nan) at $where"; continue }
+            if {$id ne "stretch_area" && [is_finite $v] && $v != round($v)} { error "$where: count '$q' is not a whole number" }
+            if {$v < 0} { error "$where: '$q' is negative" }
+            lappend items [list $v $where]
+        }
+        if {[llength $vals] > 1} { lappend notes "given [llength $vals] times; the greatest is taken" }
+        set e [extremes $items]
+        if {[dict get $e n] == 0} {
+            lappend lines [line $row layout - signoff - nan FAIL [join $notes "; "]]
+            continue
+        }
+        if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+        lappend lines [line $row layout - signoff [dict get $e greatest_at] [fmt [dict get $e greatest]] \
+            [expr {$ok ? "PASS" : "FAIL"}] [join $notes "; "]]
+    }
+    return $lines
+}
+
+# Relabels a part's items with the resistor model, so that a verdict names it.
+proc check::dict_with_rm {p rm} {
+    set items {}
+    foreach it [dict get $p items] { lappend items [list [lindex $it 0] "$rm:[lindex $it 1]"] }
+    dict set p items $items
+    return $p
+}
+
+# Monte Carlo mismatch part: greatest sigma (in %) over the records; nan fails.
+proc check::judge_mc {row recs} {
+    set items {}; set nans {}
+    foreach r $recs {
+        set v [lindex $r 7]
+        if {[is_nan $v]} { lappend nans [label $r]; continue }
+        lappend items [list [expr {abs($v)}] [label $r]]
+    }
+    set ok 1; set notes {}
+    if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
+    set e [extremes $items]
+    if {[dict get $e n] == 0} { return [dict create status FAIL figure nan worst - note [join $notes "; "] items {}] }
+    if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+    lappend notes "[dict get $e n] Monte Carlo figures read"
+    return [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure [fmt [dict get $e greatest]] \
+        worst [dict get $e greatest_at] note [join $notes "; "] items $items]
+}
+
+# Statuses of the rows named in the met list that are not PASS: list of "row view status".
+proc check::gate {lines met} {
+    set bad {}
+    foreach l $lines {
+        if {[dict get $l row] in $met && [dict get $l status] ne "PASS"} {
+            lappend bad "[dict get $l row] [dict get $l view] [dict get $l resmodel] [dict get $l bench]: [dict get $l status]"
+        }
+    }
+    return $bad
+}
+
+# Every unmeasured (nan) value among the records: list of "where".
+proc check::nans {data signoff} {
+    set out {}
+    foreach r $data { if {[is_nan [lindex $r 7]]} { lappend out [lindex $r 8] } }
+    dict for {q vals} $signoff {
+        foreach vw $vals { if {[is_nan [lindex $vw 0]]} { lappend out [lindex $vw 1] } }
+    }
+    return $out
+}
+
+# Table as TSV text (header line, then one line per table line); tabs and newlines in a field
+# become spaces.
+proc check::table_tsv {lines} {
+    variable table_header
+    set out [join $table_header \t]\n
+    foreach l $lines {
+        set f {}
+        foreach k $table_header { lappend f [string map {\t " " \n " " \r " "} [dict get $l $k]] }
+        append out [join $f \t]\n
+    }
+    return $out
+}
+
+# Reads build/check/table.tsv back (for the unmet list). Returns a list of line dicts.
+proc check::read_table {file} {
+    variable table_header
+    set lines [read_lines $file]
+    if {![llength $lines]} { error "$file: empty" }
+    lassign [lindex $lines 0] n hdr
+    if {[split $hdr \t] ne $table_header} { error "$file:$n: header is not '[join $table_header { }]'" }
+    set out {}
+    foreach l [lrange $lines 1 end] {
+        lassign $l n text
+        set f [split $text \t]
+        if {[llength $f] != [llength $table_header]} { error "$file:$n: [llength $f] fields, want [llength $table_header]: '$text'" }
+        set d {}
+        foreach k $table_header v $f { dict set d $k $v }
+        if {[dict get $d status] ni {PASS FAIL {NOT BUILT}}} { error "$file:$n: status '[dict get $d status]' unknown" }
+        lappend out $d
+    }
+    if {![llength $out]} { error "$file: no table line" }
+    return $out
+}

@@ -1,0 +1,595 @@
+#!/usr/bin/env tclsh
+# Tests of the specification check (signoff/check.tcl, signoff/check_lib.tcl) and of the unmet
+# list (signoff/unmet.tcl) on planted results. The planted passing set is
+# tests/cases/check/pass/ (written by the project, not measured); each case copies it under
+# build/tests/check/<case>/, changes it, runs the check on the copy and reads the verdicts.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here harness.tcl]
+set root $::harness::root
+source [file join $root signoff check_lib.tcl]
+
+set base [file join $root tests cases check pass]
+set work [file join $root build tests check]
+set checktcl [file join $root signoff check.tcl]
+set unmettcl [file join $root signoff unmet.tcl]
+file delete -force $work
+file mkdir $work
+
+proc slurp {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
+proc spit {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
+
+set spec [check::read_spec [file join $root spec specification.tsv]]
+set cond [check::conditions [check::read_corners [file join $root spec corners.tsv]]]
+set binding {}; set signoffrows {}
+foreach r $spec {
+    if {[dict get $r class] eq "binding"} { lappend binding [dict get $r id] }
+    if {[dict get $r class] eq "signoff"} { lappend signoffrows [dict get $r id] }
+}
+
+# --- planting ---------------------------------------------------------------------------------
+
+# Copies the passing set to build/tests/check/NAME and applies EDITS, each one of
+#   {set VIEW CORNER RM BENCH QTY TEMP VDD VALUE}  change the value of exactly one line
+#   {drop VIEW PATTERN}    drop every data line matching the glob PATTERN
+#   {append VIEW TEXT}     append a line
+#   {write VIEW TEXT}      replace the results file
+#   {reverse VIEW}         reverse the order of the data lines
+#   {rmfile VIEW} {rmview VIEW}  remove the results file / the view's folder
+#   {signoff TEXT}         replace signoff/signoff.tsv   {rmsignoff}  remove the folder
+# Returns the case folder.
+proc plant {name edits} {
+    set dir [file join $::work $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $::base sim] [file join $dir sim]
+    file copy [file join $::base signoff] [file join $dir signoff]
+    foreach e $edits {
+        set op [lindex $e 0]; set view [lindex $e 1]
+        set f [file join $dir sim $view results.tsv]
+        switch -- $op {
+            set {
+                lassign $e - view corner rm bench qty temp vdd value
+                set out {}; set hit 0
+                foreach line [split [string trimright [slurp $f] \n] \n] {
+                    set x [split $line \t]
+                    if {[string index $line 0] ne "#" && [lrange $x 0 4] eq [list $view $corner $rm $bench $qty] &&
+                        [lindex $x 5] == $temp && [lindex $x 6] == $vdd} {
+                        incr hit
+                        lset x 7 $value
+                        set line [join $x \t]
+                    }
+                    lappend out $line
+                }
+                if {$hit != 1} { error "plant $name: $hit lines match {$e}" }
+                spit $f [join $out \n]\n
+            }
+            drop {
+                set out {}; set hit 0
+                foreach line [split [string trimright [slurp $f] \n] \n] {
+                    if {[string index $line 0] ne "#" && [string match [lindex $e 2] $line]} { incr hit; continue }
+                    lappend out $line
+                }
+                if {!$hit} { error "plant $name: nothing matches {$e}" }
+                spit $f [join $out \n]\n
+            }
+            append { set h [open $f a]; puts $h [lindex $e 2]; close $h }
+            write { spit $f [lindex $e 2] }
+            reverse {
+                set hdr {}; set data {}
+                foreach line [split [string trimright [slurp $f] \n] \n] {
+                    if {[string index $line 0] eq "#"} { lappend hdr $line } else { lappend data $line }
+                }
+                spit $f [join [concat $hdr [lreverse $data]] \n]\n
+            }
+            rmfile { file delete $f }
+            rmview { file delete -force [file join $dir sim $view] }
+            signoff { spit [file join $dir signoff signoff.tsv] [lindex $e 1] }
+            rmsignoff { file delete -force [file join $dir signoff] }
+            default { error "plant: unknown edit $op" }
+        }
+    }
+    return $dir
+}
+
+# Runs the check on a case folder with a met list; returns {status output table} (table: the
+# list of lines of out/table.tsv, empty when the check wrote none).
+proc run_check {dir {met {}} args} {
+    set metf [file join $dir met.txt]
+    spit $metf [join $met \n][expr {[llength $met] ? "\n" : ""}]
+    set out [file join $dir out]
+    lassign [run_cmd tclsh $::checktcl -results [file join $dir sim] -signoff [file join $dir signoff] \
+        -out $out -met $metf {*}$args] status text
+    set table {}
+    if {[file exists [file join $out table.tsv]]} { set table [check::read_table [file join $out table.tsv]] }
+    return [list $status $text $table]
+}
+
+# The table line of ROW in VIEW for resistor model RM (all: the verdict) and BENCH.
+proc tline {table row view {rm all} {bench all}} {
+    foreach l $table {
+        if {[dict get $l row] eq $row && [dict get $l view] eq $view && [dict get $l resmodel] eq $rm &&
+            [dict get $l bench] eq $bench} { return $l }
+    }
+    error "no table line $row $view $rm $bench"
+}
+proc status {table row view {rm all} {bench all}} { dict get [tline $table $row $view $rm $bench] status }
+
+# Evaluates planted records (view sch) directly with the check's procs; returns the lines.
+proc eval_planted {recs {signoff {}}} {
+    return [check::evaluate $::spec $::cond {sch} $recs $signoff]
+}
+proc rec {corner rm bench qty temp vdd value} {
+    return [list sch $corner $rm $bench $qty [expr {double($temp)}] [expr {double($vdd)}] [check::value $value] planted]
+}
+
+# --- the passing set ----------------------------------------------------------------------------
+
+test "complete passing set: exit 0 with every binding and sign-off row in the met list" {
+    lassign [run_check [plant pass {}] [concat $::binding $::signoffrows]] st out table
+    assert {$st == 0} "exit $st: $out"
+    foreach id [concat $::binding $::signoffrows] {
+        foreach l $table {
+            if {[dict get $l row] eq $id} { assert {[dict get $l status] eq "PASS"} "$id [dict get $l view] [dict get $l resmodel]: [dict get $l status]" }
+        }
+    }
+}
+test "passing set: master current shown per resistor model (kit and tc) and as the worse of both" {
+    lassign [run_check [plant pass2 {}]] st out table
+    foreach view {sch pex} {
+        foreach rm {kit tc all} { tline $table master_current $view $rm [expr {$rm eq "all" ? "all" : "dc"}] }
+    }
+    assert {[string match "*master_current*sch*kit*" $out] && [string match "*master_current*sch*tc*" $out]} "printed table lacks kit/tc lines"
+    assert {[dict get [tline $table master_current sch kit dc] figure] eq "84..119.11"} "kit figure [dict get [tline $table master_current sch kit dc] figure]"
+    assert {[dict get [tline $table master_current sch tc dc] figure] eq "85.5..120.63"} "tc figure"
+    assert {[dict get [tline $table master_current sch] figure] eq "84..120.63"} "verdict figure"
+}
+test "passing set: a stretch row that fails is reported and gates nothing" {
+    lassign [run_check [plant pass3 {}] $::binding] st out table
+    assert {$st == 0} "exit $st"
+    assert {[status $table stretch_spread sch] eq "FAIL"} "stretch_spread [status $table stretch_spread sch]"
+    assert {[status $table stretch_mismatch sch] eq "FAIL"} "stretch_mismatch [status $table stretch_mismatch sch]"
+}
+test "a stretch row in the met list is refused (exit 2)" {
+    lassign [run_check [plant stretchmet {}] {stretch_spread}] st out
+    assert {$st == 2} "exit $st"
+}
+test "table.md is written with every verdict" {
+    set md [slurp [file join $::work pass out table.md]]
+    foreach id [concat $::binding $::signoffrows stretch_spread stretch_area stretch_mismatch] {
+        assert {[string first "| $id |" $md] >= 0} "table.md lacks $id"
+    }
+}
+
+# --- master current, each side, each resistor model, one corner ------------------------------
+
+foreach {name value want} {
+    "just above +35 % (135.2 nA)" 1.352e-07 FAIL
+    "just below -35 % (64.8 nA)" 6.48e-08 FAIL
+    "exactly at +35 % (135 nA)" 1.35e-07 PASS
+    "exactly at -35 % (65 nA)" 6.5e-08 PASS
+} {
+    foreach rm {kit tc} {
+        foreach view {sch pex} {
+            test "master current $name at one corner ($view $rm ss/27C/2.5V), all others pass -> $want" [string map [list @N@ $name @V@ $value @S@ $want @R@ $rm @W@ $view] {
+                set other [expr {"@R@" eq "kit" ? "tc" : "kit"}]
+                set oview [expr {"@W@" eq "sch" ? "pex" : "sch"}]
+                lassign [run_check [plant mc_@R@_@W@_@V@ {{set @W@ ss @R@ dc imaster 27 2.5 @V@}}] {master_current}] st out table
+                assert {[status $table master_current @W@] eq "@S@"} "verdict [status $table master_current @W@]"
+                assert {[status $table master_current @W@ @R@ dc] eq "@S@"} "@R@ part [status $table master_current @W@ @R@ dc]"
+                assert {[status $table master_current @W@ $other dc] eq "PASS"} "$other part not PASS"
+                assert {[status $table master_current $oview] eq "PASS"} "other view not PASS"
+                assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st with master_current in the met list"
+                set fig [dict get [tline $table master_current @W@ @R@ dc] figure]
+                set wfig [check::fmt [expr {@V@ * 1e9}]]
+                assert {[string match "$wfig..*" $fig] || [string match "*..$wfig" $fig]} "figure $fig does not show $wfig"
+                assert {[string match "*ss/27C/2.5V*" [dict get [tline $table master_current @W@ @R@ dc] worst]]} "worst corner not named"
+            }]
+        }
+    }
+}
+
+# --- the other corner rows: one value just past (fails) and exactly at the limit (passes) -----
+
+foreach {row edit atlimit past} {
+    quiescent_current {dc iq 85 3.3} 5e-07 5.001e-07
+    settle_time {ramp1u tsettle -20 3.3} 0.0002 0.0002002
+    settle_time {ramp1m tsettle 85 3.3} 0.0002 0.0002002
+    compliance {comp compliance 27 3.6} 2 2.01
+    compliance {comp compliance -20 1.8} -2 -2.01
+} {
+    lassign $edit bench qty temp vdd
+    foreach rm {kit tc} {
+        foreach {v want} [list $atlimit PASS $past FAIL] {
+            test "$row $bench/$qty $rm ff/${temp}C = $v at one corner -> $want" [string map [list @ROW@ $row @B@ $bench @Q@ $qty @T@ $temp @VD@ $vdd @R@ $rm @V@ $v @S@ $want] {
+                set other [expr {"@R@" eq "kit" ? "tc" : "kit"}]
+                lassign [run_check [plant @ROW@_@B@_@R@_@T@_@V@ {{set sch ff @R@ @B@ @Q@ @T@ @VD@ @V@}}] {@ROW@}] st out table
+                assert {[status $table @ROW@ sch] eq "@S@"} "verdict [status $table @ROW@ sch]"
+                assert {[status $table @ROW@ sch @R@ @B@] eq "@S@"} "part [status $table @ROW@ sch @R@ @B@]"
+                assert {[status $table @ROW@ sch $other @B@] eq "PASS"} "other model's part not PASS"
+                assert {[status $table @ROW@ pex] eq "PASS"} "pex not PASS"
+                assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+            }]
+        }
+    }
+}
+
+# line sensitivity: I(1.8 V) = 100 nA at tt/27C, I(3.6 V) set to 3 %/V exactly and just past
+foreach rm {kit tc} {
+    set i18 [expr {$rm eq "kit" ? 100.0 : 101.5}]
+    foreach {ls want} {3.0 PASS 3.01 FAIL 0.0 PASS} {
+        # (3.0 %/V exactly; 3.01 %/V just past; the decrease of 3.01 %/V below is the other sense)
+        set i36 [format %.10g [expr {$i18 * (1 + $ls / 100.0 * 1.8) * 1e-9}]]
+        test "line sensitivity $rm tt/27C = $ls %/V at one corner -> $want" [string map [list @R@ $rm @I@ $i36 @S@ $want] {
+            set other [expr {"@R@" eq "kit" ? "tc" : "kit"}]
+            lassign [run_check [plant ls_@R@_@I@ {{set sch tt @R@ dc imaster 27 3.6 @I@}}] {line_sensitivity}] st out table
+            assert {[status $table line_sensitivity sch] eq "@S@"} "verdict [status $table line_sensitivity sch]: [dict get [tline $table line_sensitivity sch] figure]"
+            assert {[status $table line_sensitivity sch $other dc] eq "PASS"} "other model not PASS"
+            assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+        }]
+    }
+    set i36 [format %.10g [expr {$i18 * (1 - 3.01 / 100.0 * 1.8) * 1e-9}]]
+    test "line sensitivity $rm tt/27C = -3.01 %/V (current falling with supply) -> FAIL" [string map [list @R@ $rm @I@ $i36] {
+        lassign [run_check [plant lsneg_@R@ {{set sch tt @R@ dc imaster 27 3.6 @I@}}] {line_sensitivity}] st out table
+        assert {[status $table line_sensitivity sch] eq "FAIL"} "verdict [status $table line_sensitivity sch]"
+        assert {$st == 1} "exit $st"
+    }]
+}
+
+# mismatch: one output just past the binding limit
+test "mismatch one output at 3.01 % (others pass) -> mismatch_20n FAIL; at 3 % -> PASS" {
+    lassign [run_check [plant mm_past {{append sch "sch\ttt\ttc\tmc\tmismatch\t27\t3.3\t3.01"}}] {mismatch_20n}] st out table
+    assert {[status $table mismatch_20n sch] eq "FAIL" && $st == 1} "past: [status $table mismatch_20n sch] exit $st"
+    assert {[status $table mismatch_20n sch kit mc] eq "PASS"} "kit part"
+    lassign [run_check [plant mm_at {{append sch "sch\ttt\ttc\tmc\tmismatch\t27\t3.3\t3"}}] {mismatch_20n}] st out table
+    assert {[status $table mismatch_20n sch] eq "PASS" && $st == 0} "at limit: [status $table mismatch_20n sch] exit $st"
+}
+test "mismatch rows are NOT BUILT without mc/mismatch data; in the met list that fails (exit 1)" {
+    lassign [run_check [plant mm_none {{drop sch "*\tmc\tmismatch\t*"}}] {mismatch_20n}] st out table
+    assert {[status $table mismatch_20n sch] eq "NOT BUILT"} "[status $table mismatch_20n sch]"
+    assert {[status $table stretch_mismatch sch] eq "NOT BUILT"} "stretch"
+    assert {$st == 1} "exit $st"
+}
+
+# sign-off rows: one count just past, area just past
+foreach id {drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors} {
+    test "sign-off $id = 1 -> FAIL (exit 1 when in the met list)" [string map [list @ID@ $id] {
+        set t [string map {"@ID@\t0" "@ID@\t1"} [slurp [file join $::base signoff signoff.tsv]]]
+        lassign [run_check [plant so_@ID@ [list [list signoff $t]]] {@ID@}] st out table
+        assert {[status $table @ID@ layout - signoff] eq "FAIL"} "status"
+        assert {$st == 1} "exit $st"
+    }]
+    test "sign-off $id missing -> NOT BUILT; exit 1 when in the met list, 0 when not" [string map [list @ID@ $id] {
+        set t [regsub -line {^@ID@\t0$} [slurp [file join $::base signoff signoff.tsv]] ""]
+        set dir [plant sonb_@ID@ [list [list signoff $t]]]
+        lassign [run_check $dir {@ID@}] st out table
+        assert {[status $table @ID@ layout - signoff] eq "NOT BUILT"} "status"
+        assert {$st == 1} "exit $st with the row in the met list"
+        lassign [run_check $dir {}] st out table
+        assert {$st == 0} "exit $st with an empty met list"
+    }]
+}
+test "area 0.0401 mm2 -> stretch_area FAIL, gates nothing; 0.04 -> PASS" {
+    set t [string map {"area_mm2\t0.031" "area_mm2\t0.0401"} [slurp [file join $::base signoff signoff.tsv]]]
+    lassign [run_check [plant area_past [list [list signoff $t]]] [concat $::binding $::signoffrows]] st out table
+    assert {[status $table stretch_area layout - signoff] eq "FAIL" && $st == 0} "past: [status $table stretch_area layout - signoff] exit $st"
+    set t [string map {"area_mm2\t0.031" "area_mm2\t0.04"} [slurp [file join $::base signoff signoff.tsv]]]
+    lassign [run_check [plant area_at [list [list signoff $t]]]] st out table
+    assert {[status $table stretch_area layout - signoff] eq "PASS"} "at limit"
+}
+
+# --- settle: inf, missing ramp bench ------------------------------------------------------------
+
+test "inf settle time (never settled) -> settle_time FAIL, exit 1 when in the met list" {
+    lassign [run_check [plant inf_settle {{set sch tt kit ramp1m tsettle 27 3.3 inf}}] {settle_time}] st out table
+    assert {[status $table settle_time sch kit ramp1m] eq "FAIL"} "part"
+    assert {[status $table settle_time sch] eq "FAIL"} "verdict"
+    assert {[string match "*never settled*" [dict get [tline $table settle_time sch kit ramp1m] note]]} "note"
+    assert {$st == 1} "exit $st"
+}
+test "negative settle time -> FAIL" {
+    lassign [run_check [plant neg_settle {{set sch tt tc ramp1u tsettle 27 3.3 -1e-6}}] {settle_time}] st out table
+    assert {[status $table settle_time sch tc ramp1u] eq "FAIL" && $st == 1} "[status $table settle_time sch tc ramp1u] exit $st"
+}
+test "one ramp bench with no data at all -> that ramp NOT BUILT (printed so), the row not a pass" {
+    lassign [run_check [plant no_ramp1u {{drop sch "*\tramp1u\ttsettle\t*"}}] {settle_time}] st out table
+    foreach rm {kit tc} {
+        assert {[status $table settle_time sch $rm ramp1u] eq "NOT BUILT"} "$rm ramp1u [status $table settle_time sch $rm ramp1u]"
+        assert {[status $table settle_time sch $rm ramp1m] eq "PASS"} "$rm ramp1m"
+    }
+    assert {[status $table settle_time sch] eq "NOT BUILT"} "verdict [status $table settle_time sch]"
+    assert {[string match "*ramp1u*NOT BUILT*" $out] && [string match "*not built*ramp1u*" $out]} "not printed as not built"
+    assert {$st == 1} "exit $st"
+}
+
+# --- kit / tc: the worse of the two -------------------------------------------------------------
+
+foreach {row edit bad} {
+    master_current {dc imaster ff 85 3.6} 1.36e-07
+    quiescent_current {dc iq ss -20 3.3} 5.1e-07
+    compliance {comp compliance tt 27 1.8} 2.5
+} {
+    lassign $edit bench qty corner temp vdd
+    foreach rm {kit tc} {
+        test "$row: $rm fails while the other model passes -> row FAIL" [string map [list @ROW@ $row @B@ $bench @Q@ $qty @C@ $corner @T@ $temp @VD@ $vdd @X@ $bad @R@ $rm] {
+            set other [expr {"@R@" eq "kit" ? "tc" : "kit"}]
+            lassign [run_check [plant worse_@ROW@_@R@ {{set pex @C@ @R@ @B@ @Q@ @T@ @VD@ @X@}}] {@ROW@}] st out table
+            assert {[status $table @ROW@ pex $other @B@] eq "PASS"} "$other part [status $table @ROW@ pex $other @B@]"
+            assert {[status $table @ROW@ pex @R@ @B@] eq "FAIL"} "@R@ part"
+            assert {[status $table @ROW@ pex] eq "FAIL"} "verdict [status $table @ROW@ pex]"
+            assert {$st == 1} "exit $st"
+        }]
+    }
+}
+test "one resistor model with no master current data at all -> NOT BUILT, not a pass" {
+    lassign [run_check [plant no_tc {{drop sch "sch\t*\ttc\tdc\timaster\t*"}}] {master_current}] st out table
+    assert {[status $table master_current sch tc dc] eq "NOT BUILT"} "tc part"
+    assert {[status $table master_current sch kit dc] eq "PASS"} "kit part"
+    assert {[status $table master_current sch] eq "NOT BUILT"} "verdict"
+    assert {$st == 1} "exit $st"
+}
+
+# --- coverage of the corners --------------------------------------------------------------------
+
+test "master current at the typical corner only -> FAIL (needs two extreme corners)" {
+    lassign [run_check [plant cov_typ {{drop sch "sch\tff\t*\tdc\timaster\t*"} {drop sch "sch\tss\t*\tdc\timaster\t*"}
+        {drop sch "sch\ttt\t*\tdc\timaster\t-20\t*"} {drop sch "sch\ttt\t*\tdc\timaster\t85\t*"}}] {master_current}] st out table
+    assert {[status $table master_current sch kit dc] eq "FAIL"} "[status $table master_current sch kit dc]"
+    assert {[string match "*fewer than two extreme corners*" [dict get [tline $table master_current sch kit dc] note]]} "note"
+    assert {$st == 1} "exit $st"
+}
+test "master current without the typical corner -> FAIL" {
+    lassign [run_check [plant cov_notyp {{drop sch "sch\ttt\t*\tdc\timaster\t27\t*"}}] {master_current}] st out table
+    assert {[status $table master_current sch] eq "FAIL" && $st == 1} "[status $table master_current sch] exit $st"
+}
+test "master current without the 3.6 V end of the supply range -> master current and line sensitivity FAIL" {
+    lassign [run_check [plant cov_vdd {{drop sch "sch\t*\tdc\timaster\t*\t3.6\t*"}}] {master_current line_sensitivity}] st out table
+    assert {[status $table master_current sch] eq "FAIL"} "master [status $table master_current sch]"
+    assert {[status $table line_sensitivity sch] eq "FAIL"} "line [status $table line_sensitivity sch]"
+    assert {$st == 1} "exit $st"
+}
+test "values outside the specified conditions are reported, not judged (200 nA at 1.5 V, 125 C)" {
+    lassign [run_check [plant outside {{append sch "sch\ttt\tkit\tdc\timaster\t27\t1.5\t2e-07"}
+        {append sch "sch\ttt\tkit\tdc\timaster\t125\t3.3\t2e-07"}}] {master_current}] st out table
+    assert {[status $table master_current sch] eq "PASS" && $st == 0} "[status $table master_current sch] exit $st"
+    assert {[string match "*2 values outside the specified conditions not judged*" [dict get [tline $table master_current sch kit dc] note]]} "not reported"
+}
+
+# --- worst values: unequal inputs in both orders --------------------------------------------------
+
+test "extremes: {80 120} and {120 80} give least 80 and greatest 120" {
+    foreach items {{{80 a} {120 b}} {{120 b} {80 a}}} {
+        set e [check::extremes $items]
+        assert {[dict get $e least] == 80 && [dict get $e least_at] eq "a"} "least [dict get $e least] at [dict get $e least_at] for {$items}"
+        assert {[dict get $e greatest] == 120 && [dict get $e greatest_at] eq "b"} "greatest [dict get $e greatest] at [dict get $e greatest_at] for {$items}"
+    }
+}
+test "master current least/greatest: 80 and 120 nA in both orders" {
+    set a [rec ss kit dc imaster -20 1.8 8e-08]
+    set b [rec ff kit dc imaster 85 3.6 1.2e-07]
+    foreach recs [list [list $a $b] [list $b $a]] {
+        set l [tline [eval_planted $recs] master_current sch kit dc]
+        assert {[dict get $l figure] eq "80..120"} "figure [dict get $l figure]"
+        assert {[dict get $l worst] eq "least ss/-20C/1.8V; greatest ff/85C/3.6V"} "worst [dict get $l worst]"
+        set v [tline [eval_planted $recs] master_current sch]
+        assert {[dict get $v figure] eq "80..120"} "verdict figure [dict get $v figure]"
+    }
+}
+test "master current: the least and greatest of kit and tc combine right in both orders" {
+    set a [rec ss kit dc imaster -20 1.8 8e-08]
+    set b [rec ff tc dc imaster 85 3.6 1.2e-07]
+    foreach recs [list [list $a $b] [list $b $a]] {
+        set v [tline [eval_planted $recs] master_current sch]
+        assert {[dict get $v figure] eq "80..120"} "verdict figure [dict get $v figure]"
+        assert {[dict get $v worst] eq "least kit:ss/-20C/1.8V; greatest tc:ff/85C/3.6V"} "worst [dict get $v worst]"
+    }
+}
+test "line sensitivity greatest: 1 and 2 %/V in both orders" {
+    # tt/27C: 100 -> 103.6 nA (2 %/V); ss/-20C: 100 -> 101.8 nA (1 %/V)
+    set r [list [rec tt kit dc imaster 27 1.8 1e-07] [rec tt kit dc imaster 27 3.6 1.036e-07] \
+               [rec ss kit dc imaster -20 1.8 1e-07] [rec ss kit dc imaster -20 3.6 1.018e-07]]
+    foreach recs [list $r [lreverse $r]] {
+        set l [tline [eval_planted $recs] line_sensitivity sch kit dc]
+        assert {[dict get $l figure] eq "2"} "figure [dict get $l figure]"
+        assert {[dict get $l worst] eq "tt/27C"} "worst [dict get $l worst]"
+    }
+}
+test "line sensitivity uses I(1.8 V) as the reference and the supply ends, in both orders of supply" {
+    set r [list [rec tt kit dc imaster 27 1.8 1e-07] [rec tt kit dc imaster 27 3.6 1.036e-07]]
+    foreach recs [list $r [lreverse $r]] {
+        set ls [check::line_sensitivity $recs 1.8 3.6]
+        set v [lindex [dict get $ls items] 0 0]
+        assert {abs($v - 2.0) < 1e-9} "line sensitivity $v, want 2 %/V"
+    }
+}
+foreach {row bench qty unit lo hi wantfig} {
+    quiescent_current dc iq A 3e-07 4e-07 400
+    settle_time ramp1u tsettle s 5e-05 0.00015 150
+    settle_time ramp1m tsettle s 5e-05 0.00015 150
+    compliance comp compliance % 0.5 1.5 1.5
+    compliance comp compliance % -0.5 -1.5 1.5
+    mismatch_20n mc mismatch % 1 2.5 2.5
+} {
+    test "$row $bench/$qty greatest: {$lo $hi} in both orders -> $wantfig" [string map [list @ROW@ $row @B@ $bench @Q@ $qty @LO@ $lo @HI@ $hi @W@ $wantfig] {
+        set vdd [expr {"@Q@" eq "iq" ? 3.3 : 1.8}]
+        set a [rec tt kit @B@ @Q@ 27 $vdd @LO@]
+        set b [rec ff kit @B@ @Q@ 85 $vdd @HI@]
+        foreach recs [list [list $a $b] [list $b $a]] {
+            set l [tline [eval_planted $recs] @ROW@ sch kit @B@]
+            assert {[dict get $l figure] eq "@W@"} "figure [dict get $l figure]"
+            assert {[string match "ff/85C/*" [dict get $l worst]]} "worst [dict get $l worst]"
+            set v [tline [eval_planted $recs] @ROW@ sch]
+            assert {[dict get $v figure] eq "@W@"} "verdict figure [dict get $v figure]"
+        }
+    }]
+}
+test "sign-off quantity given twice: the greater is taken, in both orders" {
+    foreach vals {{{0 a:1} {2 b:1}} {{2 b:1} {0 a:1}}} {
+        set l [tline [eval_planted {} [dict create drc_magic_errors $vals]] drc_magic_errors layout - signoff]
+        assert {[dict get $l figure] eq "2" && [dict get $l status] eq "FAIL"} "figure [dict get $l figure] [dict get $l status]"
+    }
+}
+test "the whole passing set read in reverse line order gives the same table" {
+    lassign [run_check [plant fwd {}]] st1 out1 t1
+    lassign [run_check [plant rev {{reverse sch} {reverse pex}}]] st2 out2 t2
+    assert {[llength $t1] == [llength $t2] && [llength $t1] > 0} "table lengths"
+    foreach a $t1 b $t2 {
+        foreach k {row view resmodel bench figure status} {
+            assert {[dict get $a $k] eq [dict get $b $k]} "[dict get $a row] [dict get $a view] [dict get $a resmodel] [dict get $a bench]: $k '[dict get $a $k]' vs '[dict get $b $k]'"
+        }
+    }
+}
+
+# --- inputs that cannot be read: hard failure, exit 2, no table ----------------------------------
+
+foreach {name edits pattern} {
+    "garbled line (7 fields)" {{append sch "sch\ttt\tkit\tdc\timaster\t27\t1e-07"}} "*fields*"
+    "garbled line (spaces for tabs)" {{append sch "sch tt kit dc imaster 27 1.8 1e-07"}} "*fields*"
+    "garbled value" {{set sch tt kit dc imaster 27 1.8 1e-07x}} "*not a number*"
+    "hex value" {{set sch tt kit dc imaster 27 1.8 0x10}} "*not a number*"
+    "unknown resistor model" {{append sch "sch\ttt\tkits\tdc\timaster\t27\t1.8\t1e-07"}} "*resistor model*"
+    "unknown corner" {{append sch "sch\txx\tkit\tdc\timaster\t27\t1.8\t1e-07"}} "*corner*"
+    "line of another view" {{append sch "pex\ttt\tkit\tdc\timaster\t27\t1.8\t1e-07"}} "*view*"
+    "non-numeric temperature" {{append sch "sch\ttt\tkit\tdc\timaster\thot\t1.8\t1e-07"}} "*temperature*"
+    "two different master currents at one condition" {{append sch "sch\ttt\tkit\tdc\timaster\t27\t1.8\t1.1e-07"}} "*two values*"
+    "missing results file" {{rmfile pex}} "*missing*"
+    "missing required view" {{rmview pex}} "*required view 'pex'*"
+    "empty results file" {{write sch ""}} "*empty*"
+    "results file with a header only" {{write sch "# view\tcorner\tresmodel\tbench\tquantity\ttemp\tvdd\tvalue\n"}} "*empty*"
+    "missing sign-off folder" {{rmsignoff}} "*sign-off*"
+    "empty sign-off file" {{signoff ""}} "*empty*"
+    "garbled sign-off line" {{signoff "drc_magic_errors\t0\textra\n"}} "*quantity value*"
+    "garbled sign-off value" {{signoff "drc_magic_errors\tzero\n"}} "*not a number*"
+    "fractional error count" {{signoff "drc_magic_errors\t0.5\n"}} "*whole number*"
+} {
+    test "$name -> exit 2, no table" [string map [list @E@ [list $edits] @P@ $pattern @N@ [string map {" " _ ( "" ) ""} $name]] {
+        lassign [run_check [plant hard_@N@ @E@]] st out table
+        assert {$st == 2} "exit $st: $out"
+        assert {[string match "@P@" $out]} "message: $out"
+        assert {![llength $table]} "a table was written"
+    }]
+}
+test "nan value -> exit 2 and the row FAIL (even with an empty met list)" {
+    lassign [run_check [plant nan {{set sch ff kit dc imaster 85 3.6 nan}}]] st out table
+    assert {$st == 2} "exit $st"
+    assert {[string match "*unmeasured (nan)*" $out]} "message"
+    assert {[status $table master_current sch] eq "FAIL"} "master_current [status $table master_current sch]"
+    assert {[status $table line_sensitivity sch] eq "FAIL"} "line_sensitivity [status $table line_sensitivity sch]"
+}
+test "nan in the sign-off results -> exit 2 and the row FAIL" {
+    set t [string map {"lvs_errors\t0" "lvs_errors\tnan"} [slurp [file join $::base signoff signoff.tsv]]]
+    lassign [run_check [plant nan_so [list [list signoff $t]]]] st out table
+    assert {$st == 2} "exit $st"
+    assert {[status $table lvs_errors layout - signoff] eq "FAIL"} "status"
+}
+test "a hard failure removes the table of an earlier run" {
+    set dir [plant stale {}]
+    lassign [run_check $dir] st out table
+    assert {$st == 0 && [llength $table]} "first run exit $st"
+    file delete [file join $dir sim sch results.tsv]
+    lassign [run_check $dir] st out table
+    assert {$st == 2 && ![llength $table]} "second run exit $st, table [llength $table] lines"
+}
+test "garbled met list (a row not in the specification) -> exit 2" {
+    lassign [run_check [plant badmet {}] {master_curent}] st out
+    assert {$st == 2 && [string match "*not a row of the specification*" $out]} "exit $st: $out"
+}
+test "missing met list, missing or garbled specification, unknown option -> exit 2" {
+    set dir [plant badspec {}]
+    set out [file join $dir out]
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $out -met $dir/none.txt] st msg
+    assert {$st == 2} "missing met: exit $st"
+    spit $dir/met.txt ""
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $out -met $dir/met.txt -spec $dir/none.tsv] st msg
+    assert {$st == 2} "missing spec: exit $st"
+    spit $dir/spec.tsv "[slurp [file join $::root spec specification.tsv]]oops\n"
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $out -met $dir/met.txt -spec $dir/spec.tsv] st msg
+    assert {$st == 2} "garbled spec: exit $st"
+    lassign [run_cmd tclsh $::checktcl -bogus 1] st msg
+    assert {$st == 2} "unknown option: exit $st"
+}
+test "a specification row the check cannot compute -> exit 2" {
+    set dir [plant extrarow {}]
+    spit $dir/spec.tsv "[slurp [file join $::root spec specification.tsv]]new_row\tbinding\tsomething\t-\t-\t1\t%\tcorners tt/ff/ss\n"
+    spit $dir/met.txt ""
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -spec $dir/spec.tsv] st msg
+    assert {$st == 2 && [string match "*no computation*" $msg]} "exit $st: $msg"
+}
+test "-views {sch} reads only sch and says the pex results were not read" {
+    set dir [plant onlysch {}]
+    lassign [run_check $dir {} -views sch] st out table
+    assert {$st == 0} "exit $st"
+    assert {[string match "*Not read*pex/results.tsv*" $out]} "pex not reported as not read"
+    foreach l $table { assert {[dict get $l view] ne "pex"} "a pex line" }
+}
+
+# --- the unmet list -------------------------------------------------------------------------------
+
+proc run_unmet {args} { return [run_cmd tclsh $::unmettcl {*}$args] }
+test "unmet list holds the not-built scope items and leaves the built ones out" {
+    lassign [run_unmet -table [file join $::work nowhere table.tsv]] st out
+    assert {$st == 0} "exit $st"
+    foreach item {"CTAT branch" "four 20 nA sinks" "four 20 nA sources" "temperature sweep" "start-up on a 1 us supply ramp"
+                  "Verilog-A model compiled with OpenVAF" "start-up device drain opened" "one mirror output device doubled in width"
+                  "guard ring around the PNP array" "3-bit resistor trim" "sizing script: partial" "PTAT core schematic: partial"} {
+        assert {[string first $item $out] >= 0} "'$item' not in the list"
+    }
+    foreach item {"start-up on a 1 ms supply ramp" "LEF written by Magic" "PNP ratio set to 1:1" "PTAT resistor shorted in layout" "cut in diffusion spacing"} {
+        assert {[string first $item $out] < 0} "built item '$item' listed"
+    }
+}
+test "unmet list without a check table says so and lists every row as not checked" {
+    lassign [run_unmet -table [file join $::work nowhere table.tsv]] st out
+    assert {[string match "*not found: the check has not run*" $out]} "not said"
+    foreach r $::spec {
+        assert {[string match "*row [dict get $r id] (*NOT CHECKED*" $out]} "[dict get $r id] not listed"
+    }
+}
+test "unmet list heading counts its lines" {
+    lassign [run_unmet -table [file join $::work pass out table.tsv]] st out
+    set lines [split [string trimright $out \n] \n]
+    set i [lsearch -glob $lines "UNMET LIST (*"]
+    assert {$i >= 0} "no heading"
+    regexp {UNMET LIST \(([0-9]+) items\)} [lindex $lines $i] -> n
+    assert {$n == [llength $lines] - $i - 1} "heading says $n, [expr {[llength $lines] - $i - 1}] lines follow"
+}
+test "unmet list from a failing check lists the row with its figure; passing rows are left out" {
+    set dir [file join $::work mc_kit_sch_1.352e-07]
+    lassign [run_unmet -table [file join $dir out table.tsv]] st out
+    assert {$st == 0} "exit $st"
+    assert {[string match "*row master_current (binding): FAIL; figure: sch 84..135.2 nA FAIL*" $out]} "master_current not listed: $out"
+    assert {[string first "row quiescent_current" $out] < 0} "a passing row listed"
+    assert {[string match "*row stretch_spread (stretch): FAIL*" $out]} "failing stretch row not listed"
+}
+foreach {name text pattern} {
+    "garbled scope line" "item\tkind\tstatus\tnote\nCTAT branch\tcell not-built\tx\n" "*fields*"
+    "unknown scope status" "item\tkind\tstatus\tnote\nCTAT branch\tcell\tdone\tx\n" "*status*"
+    "unknown scope kind" "item\tkind\tstatus\tnote\nCTAT branch\tcircuit\tbuilt\tx\n" "*kind*"
+    "scope header missing" "CTAT branch\tcell\tbuilt\tx\n" "*header*"
+    "empty scope file" "" "*empty*"
+} {
+    test "unmet.tcl on a $name -> non-zero" [string map [list @T@ [list $text] @P@ $pattern @N@ [string map {" " _} $name]] {
+        set f [file join $::work unmet @N@.tsv]
+        spit $f @T@
+        lassign [run_unmet -scope $f -table [file join $::work pass out table.tsv]] st out
+        assert {$st != 0} "exit $st"
+        assert {[string match "@P@" $out]} "message: $out"
+    }]
+}
+test "unmet.tcl on a missing scope file or a garbled check table -> non-zero" {
+    lassign [run_unmet -scope [file join $::work unmet none.tsv]] st out
+    assert {$st != 0} "missing scope: exit $st"
+    set f [file join $::work unmet table.tsv]
+    spit $f "[slurp [file join $::work pass out table.tsv]]master_current\tbinding\n"
+    lassign [run_unmet -table $f] st out
+    assert {$st != 0} "garbled table: exit $st"
+    spit $f "[slurp [file join $::work pass out table.tsv]]master_current\tbinding\tsch\tall\tall\t-\t-\tnA\t65..135\tOK\t-\n"
+    lassign [run_unmet -table $f] st out
+    assert {$st != 0} "unknown status: exit $st"
+}
+test "the committed scope file, spec file and met list are readable by unmet.tcl" {
+    lassign [run_unmet] st out
+    assert {$st == 0} "exit $st: $out"
+}
+
+harness_done
