@@ -107,6 +107,26 @@ test master_current_rises_with_temperature {
     assert {$iload(-20,1.8) < $iload(27,1.8) && $iload(27,1.8) < $iload(85,1.8)} "slope not positive"
 }
 
+test line_sensitivity_of_the_check_matches_independent_points {
+    # The check's own computation (signoff/check_lib.tcl) on the bench's records, against the
+    # same figure from the independent operating points.
+    source [file join $::R signoff check_lib.tcl]
+    set recs {}
+    foreach t {-20 27 85} {
+        foreach v {1.8 3.6} {
+            lappend recs [list sch tt kit dc imaster $t $v [result sch tt kit dc imaster $t $v] here]
+        }
+    }
+    set items [dict get [check::line_sensitivity $recs 1.8 3.6] items]
+    assert {[llength $items] == 3} "expected 3 line-sensitivity items: $items"
+    foreach it $items {
+        lassign $it s lab
+        regexp {tt/(-?[0-9]+)C} $lab -> t
+        set ind [expr {abs($iload($t,3.6) - $iload($t,1.8)) / $iload($t,1.8) / 1.8 * 100.0}]
+        assert {abs($s - $ind) <= 0.02 + 0.1*$ind} "$lab: check $s %/V, independent $ind %/V"
+    }
+}
+
 # ---- compliance: the output swept over the window, figure computed here
 deck comp "dc 3.6" {
 option temp=27

@@ -89,19 +89,19 @@ C {sky130_fd_pr/pnp_05v5.sym} 200 600 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8
 C {lab_pin.sym} 220 630 2 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 600 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 570 2 0 {name=l66 sig_type=std_logic lab=C}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 600 0 0 {name=R1 L=81 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 600 0 0 {name=R1 L=81.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 570 2 0 {name=l67 sig_type=std_logic lab=B}
 C {lab_pin.sym} 400 630 2 0 {name=l68 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 380 600 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 600 0 0 {name=R2 L=81 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 600 0 0 {name=R2 L=81.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 570 2 0 {name=l70 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 520 630 2 0 {name=l71 sig_type=std_logic lab=R2}
 C {lab_pin.sym} 500 600 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 640 600 0 0 {name=R3 L=81 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 640 600 0 0 {name=R3 L=81.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 570 2 0 {name=l73 sig_type=std_logic lab=R2}
 C {lab_pin.sym} 640 630 2 0 {name=l74 sig_type=std_logic lab=R3}
 C {lab_pin.sym} 620 600 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 760 600 0 0 {name=R4 L=81 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 760 600 0 0 {name=R4 L=81.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 760 570 2 0 {name=l76 sig_type=std_logic lab=R3}
 C {lab_pin.sym} 760 630 2 0 {name=l77 sig_type=std_logic lab=C}
 C {lab_pin.sym} 740 600 0 0 {name=l78 sig_type=std_logic lab=VSS}

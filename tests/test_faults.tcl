@@ -1,0 +1,97 @@
+#!/usr/bin/env tclsh
+# Planted faults caught by the specification check. Each fault is a patch in tests/faults/,
+# applied to a copy of the design under build/tests/faults/, never to the design itself.
+#  - pnp_ratio_1to1.patch: the PTAT pair at 1:1 must move the master current out of its row.
+# (The layout faults, diffusion spacing cut and PTAT resistor short, are in test_layout_gates.tcl.)
+source [file join [file dirname [info script]] harness.tcl]
+source [file join $harness::root lib nabra.tcl]
+set R $harness::root
+set W [file join $R build tests faults]
+file delete -force $W
+file mkdir $W
+
+# A copy of the flow's sources, with one patch applied; returns the copy's root.
+proc patched_copy {name patch} {
+    set c [file join $::W $name]
+    file mkdir $c
+    foreach d {xschem lib bench spec} { file copy [file join $::R $d] [file join $c $d] }
+    set pf [nabra::need_file [file join $::R tests faults $patch] "fault patch"]
+    set head [lindex [split [nabra::slurp $pf] \n] 0]
+    if {![string match "DELIBERATE TEST BUG*" $head]} { error "$patch does not say in its first line that it is a deliberate test bug" }
+    if {[catch {exec patch -p1 --batch --forward -d $c < $pf} msg]} { error "patch $patch did not apply: $msg" }
+    return $c
+}
+
+# Replaces the records of one (corner resmodel bench quantity) in a results file by others.
+proc merge_results {base fault corner rm bench qty out} {
+    set keep {}
+    foreach l [split [nabra::slurp $base] \n] {
+        set c [split $l \t]
+        if {[lrange $c 1 4] eq [list $corner $rm $bench $qty]} continue
+        if {$l ne ""} { lappend keep $l }
+    }
+    set n 0
+    foreach l [split [nabra::slurp $fault] \n] {
+        set c [split $l \t]
+        if {[lrange $c 1 4] eq [list $corner $rm $bench $qty]} { lappend keep $l; incr n }
+    }
+    if {$n == 0} { error "no $bench $qty records in $fault" }
+    nabra::spit $out "[join $keep \n]\n"
+}
+
+proc run_check {resdir met out} {
+    return [run_cmd tclsh [file join $::R signoff check.tcl] -views sch -results $resdir \
+        -signoff [file join $::R tests cases check pass signoff] -met $met -out $out]
+}
+proc table_status {out row view} {
+    foreach l [split [nabra::slurp [file join $out table.tsv]] \n] {
+        set c [split $l \t]
+        if {[lindex $c 0] eq $row && [lindex $c 2] eq $view && [lindex $c 3] eq "all"} { return [lindex $c 9] }
+    }
+    error "no $row/$view line in the table"
+}
+
+set met [file join $W met_master.txt]
+nabra::spit $met "master_current\n"
+set real [nabra::need_file [file join $R build sim sch results.tsv] "schematic bench results"]
+
+test pnp_1to1_control_real_design_passes_the_row {
+    set rd [file join $W control sim sch]
+    file mkdir $rd
+    file copy -force $real [file join $rd results.tsv]
+    lassign [run_check [file join $W control sim] $met [file join $W control check]] st out
+    assert {$st == 0} "the real design fails its master current row: $out"
+    assert {[table_status [file join $W control check] master_current sch] eq "PASS"}
+}
+
+test pnp_1to1_fails_master_current_row {
+    set c [patched_copy pnp pnp_ratio_1to1.patch]
+    exec tclsh [file join $c xschem netlist.tcl] [file join $c xschem tb_nabra_ptat_dc.sch] [file join $c out] tb.spice
+    set tb [file join $c out tb.spice]
+    assert {[regexp {XQ2 \S+ \S+ \S+ sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 } [nabra::slurp $tb]]} "the patch did not reach the netlist"
+    lassign [run_cmd tclsh [file join $c bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
+        -out [file join $c run] -tb $tb -dut $tb] st out
+    assert {$st == 0} "the faulty design did not simulate: $out"
+    set rd [file join $c sim sch]
+    file mkdir $rd
+    merge_results $real [file join $c run results.tsv] tt kit dc imaster [file join $rd results.tsv]
+    lassign [run_check [file join $c sim] $met [file join $c check]] st out
+    assert {$st == 1} "the check did not fail on the 1:1 pnp pair (exit $st): $out"
+    assert {[table_status [file join $c check] master_current sch] eq "FAIL"} "master current row not FAIL"
+    # and for the right reason: the current collapses without the delta-VBE
+    foreach l [split [nabra::slurp [file join $c run results.tsv]] \n] {
+        set f [split $l \t]
+        if {[lindex $f 4] eq "imaster" && [lindex $f 5] == 27 && [lindex $f 6] == 1.8} { set i27 [lindex $f 7] }
+    }
+    assert {[info exists i27] && $i27 < 65e-9} "1:1 pair master current at 27 C not below the row: [expr {[info exists i27] ? $i27 : {none}}]"
+}
+
+test fault_patch_refuses_to_apply_twice {
+    # The patch machinery itself: applying a fault to an already patched copy must fail,
+    # so a stale copy is never mistaken for a fresh fault.
+    set c [file join $W pnp]
+    set pf [file join $R tests faults pnp_ratio_1to1.patch]
+    assert {[catch {exec patch -p1 --batch --forward -d $c < $pf}]} "a second application passed"
+}
+
+harness_done
