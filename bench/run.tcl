@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] .. lib nabra.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -bench dc -vfin 1.8 -out "" -tb "" -dut ""
-               -iref "" -temps {-20 27 85} -vdds {1.8 2.5 3.3 3.6} -vcomp {1.8 3.6} -timeout 900
+               -iref "" -temps {-20 27 85} -vdds {1.8 2.5 3.3 3.6} -vcomp {1.8 3.6} -vload 0.9 -timeout 900
                -kit sky130A}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
@@ -69,16 +69,25 @@ if {[catch {
     regsub -all -line {^\.GLOBAL GND\s*$} $tbrest {} tbrest
 
     set temps $opt(-temps)
+    # Conditions named once, in spec/corners.tsv.
+    set clow [nabra::corners compliance_low]
+    set cmargin [nabra::corners compliance_rail_margin]
+    set band [expr {1.0 - [nabra::corners settle_fraction]/100.0}]
+    foreach {n v} [list compliance_low $clow compliance_rail_margin $cmargin settle_band $band] {
+        if {![string is double -strict $v]} { error "spec/corners.tsv: $n is not a number: '$v'" }
+    }
     switch $opt(-bench) {
         dc {
             set ctl [nabra::slurp [file join $nabra::root bench dc.control]]
-            set pre "set temps = ( $temps )\nset vdds = ( $opt(-vdds) )\nset vcomp = ( $opt(-vcomp) )\n"
+            set pre "set temps = ( $temps )\nset vdds = ( $opt(-vdds) )\nset vcomp = ( $opt(-vcomp) )\nset vload = $opt(-vload)\nset clow = $clow\nset cmargin = $cmargin\n"
             set params ""
             set expect [expr {[llength $temps] * (2*[llength $opt(-vdds)] + [llength $opt(-vcomp)])}]
         }
         ramp1m - ramp1u {
-            set tramp [expr {$opt(-bench) eq "ramp1m" ? 1e-3 : 1e-6}]
-            set tstop [expr {$opt(-bench) eq "ramp1m" ? 1.4e-3 : 4e-4}]
+            # the two supply ramps of spec/corners.tsv; the run goes on 400 us past the ramp,
+            # twice the settling limit
+            set tramp [nabra::corners [expr {$opt(-bench) eq "ramp1m" ? "ramp_slow" : "ramp_fast"}] -si]
+            set tstop [expr {$tramp + 4e-4}]
             set ctl [nabra::slurp [file join $nabra::root bench ramp.control]]
             # DC reference currents from this view/corner/resmodel's DC bench at vfin.
             set irefs {}
@@ -94,7 +103,7 @@ if {[catch {
                 }
                 lappend irefs $found
             }
-            set pre "set temps = ( $temps )\nset tramp = $tramp\nset tstop = $tstop\nset vfin = $opt(-vfin)\nset bench = $opt(-bench)\n"
+            set pre "set temps = ( $temps )\nset tramp = $tramp\nset tstop = $tstop\nset vfin = $opt(-vfin)\nset bench = $opt(-bench)\nset band = $band\n"
             set k 0
             foreach i $irefs { append pre "let iref_$k = $i\n"; incr k }
             set params ".param tramp=$tramp vfin=$opt(-vfin)\n"

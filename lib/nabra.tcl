@@ -37,13 +37,21 @@ proc nabra::spit {f text} {
     set h [open $f w]; puts -nonewline $h $text; close $h
 }
 
-# Corners as data (spec/corners.tsv: item, values, unit, note): returns the values of one item.
-proc nabra::corners {key} {
+# Corners as data (spec/corners.tsv: item, values, unit, note): returns the values of one item,
+# or with -si a single value scaled to SI from its unit (us, ms, s, nA, uA, V, C, %, count).
+proc nabra::corners {key {si ""}} {
     set f [file join $nabra::root spec corners.tsv]
     foreach line [split [nabra::slurp $f] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set cols [split $line \t]
-        if {[lindex $cols 0] eq $key} { return [lindex $cols 1] }
+        if {[lindex $cols 0] eq $key} {
+            set v [lindex $cols 1]
+            if {$si eq ""} { return $v }
+            set scale [dict create us 1e-6 ms 1e-3 s 1 nA 1e-9 uA 1e-6 V 1 C 1 % 1 count 1]
+            set u [lindex $cols 2]
+            if {![dict exists $scale $u] || ![string is double -strict $v]} { error "corners.tsv: $key = '$v $u' is not a scalar in a known unit" }
+            return [expr {$v * [dict get $scale $u]}]
+        }
     }
     error "corners.tsv has no key '$key'"
 }

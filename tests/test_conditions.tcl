@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# The conditions the benches actually ran at, compared with the specification's as data
+# (spec/corners.tsv): process corners, temperatures, supply ends, the quiescent supply, the
+# two ramps, the compliance window and the settling band, for both views.
+source [file join [file dirname [info script]] harness.tcl]
+source [file join $harness::root lib nabra.tcl]
+set R $harness::root
+
+proc ran {view} {
+    set f [nabra::need_file [file join $::R build sim $view results.tsv] "$view results"]
+    set d [dict create]
+    foreach l [split [nabra::slurp $f] \n] {
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        lassign [split $l \t] v c r b q t vdd val
+        dict lappend d corner,$b $c
+        dict lappend d temp,$b $t
+        dict lappend d vdd,$b $vdd
+        dict lappend d rm,$b $r
+    }
+    return $d
+}
+proc uniq {l} { return [lsort -unique -real $l] }
+proc uniqs {l} { return [lsort -unique $l] }
+
+foreach view {sch pex} {
+    test "${view}_covers_every_corner_temperature_and_model" {
+        set d [ran $view]
+        foreach b {dc comp ramp1m ramp1u} {
+            assert {[dict exists $d corner,$b]} "$view: no $b results"
+            assert {[uniqs [dict get $d corner,$b]] eq [lsort [nabra::corners process]]} "$view $b corners [uniqs [dict get $d corner,$b]]"
+            assert {[uniq [dict get $d temp,$b]] eq [lsort -real [nabra::corners temperature]]} "$view $b temperatures"
+            assert {[uniqs [dict get $d rm,$b]] eq {kit tc}} "$view $b resistor models"
+        }
+        set lo [nabra::corners supply_min]; set hi [nabra::corners supply_max]; set q [nabra::corners supply_quiescent]
+        set v [uniq [dict get $d vdd,dc]]
+        foreach need [list $lo $hi $q] { assert {$need in $v} "$view dc: supply $need V not run ($v)" }
+        foreach x $v { assert {$x >= $lo && $x <= $hi} "$view dc: supply $x V outside the range" }
+        foreach b {comp ramp1m ramp1u} {
+            assert {[uniq [dict get $d vdd,$b]] eq [lsort -real [list $lo $hi]]} "$view $b supplies [uniq [dict get $d vdd,$b]]"
+        }
+    }
+}
+
+test decks_use_the_specification_conditions {
+    set decks [glob -nocomplain [file join $R build sim sch * deck.spice]]
+    assert {[llength $decks] > 0} "no decks"
+    set n 0
+    foreach f $decks {
+        set t [nabra::slurp $f]
+        if {[string match *_dc [file tail [file dirname $f]]]} {
+            assert {[regexp -line "^set clow = [nabra::corners compliance_low]\$" $t]} "$f: compliance window low end"
+            assert {[regexp -line "^set cmargin = [nabra::corners compliance_rail_margin]\$" $t]} "$f: rail margin"
+            incr n
+        } else {
+            set band [expr {1.0 - [nabra::corners settle_fraction]/100.0}]
+            assert {[regexp -line {^set band = (\S+)$} $t -> b] && abs($b - $band) < 1e-12} "$f: settling band"
+            assert {[regexp -line {^\.param tramp=(\S+) } $t -> tr]} "$f: no ramp time"
+            set want [expr {[string match *ramp1m* $f] ? [nabra::corners ramp_slow -si] : [nabra::corners ramp_fast -si]}]
+            assert {abs($tr - $want) < 1e-15} "$f: ramp $tr s, specification $want s"
+            incr n
+        }
+    }
+    assert {$n == [llength $decks]}
+}
+
+test makefile_takes_its_corners_from_the_specification {
+    set out [exec make -s -C $R --no-print-directory -f Makefile -f - print-corners << "print-corners:\n\t@echo \$(CORNERS) / \$(TEMPS) / \$(VSUP_MIN) \$(VSUP_MAX) \$(VSUP_Q)\n"]
+    set want "[nabra::corners process] / [nabra::corners temperature] / [nabra::corners supply_min] [nabra::corners supply_max] [nabra::corners supply_quiescent]"
+    assert {[string trim $out] eq $want} "Makefile: '$out', corners.tsv: '$want'"
+}
+
+harness_done
