@@ -23,7 +23,9 @@ VFINS     := $(VSUP_MIN) $(VSUP_MAX)
 VDDS      := $(VSUP_MIN) 2.5 $(VSUP_Q) $(VSUP_MAX)
 
 .PHONY: all netlist sim sim-sch sim-pex test clean
-all: netlist sim-sch signoff sim-pex check unmet
+# report (mk/check.mk) holds every figure against the specification and prints the unmet list;
+# its prerequisites are the results of both views and of every sign-off step.
+all: sizing netlist report
 
 # ---- netlists (xschem, batch)
 XS := $(BUILD)/xschem

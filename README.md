@@ -1,0 +1,60 @@
+# Nabra
+
+A nanopower current reference and bias distribution block on SkyWater SKY130 for a
+battery-free 868 MHz UHF sensor tag, built to the client's statement of work (its section
+Specification is the binding table; `spec/specification.tsv` holds it as data).
+
+## On a fresh machine
+
+Main job: size, netlist, simulate the corners, lay out, sign off, simulate the extracted
+netlist, print the specification table and the unmet list:
+
+    bash lib/install.sh && make -j2 all
+
+Tests (what `.ci/run` calls; it runs the main job first):
+
+    bash lib/install.sh && make -j2 test
+
+`lib/install.sh` installs the Debian packages the scripts use that the machine lacks (tcl,
+tcllib, make, patch) and checks the rest: ngspice, xschem, Magic, Netgen, KLayout and the
+sky130A kit under `$PDK_ROOT` come with the machine (kind `chip`) and are not installable from
+Debian at these versions; a missing one fails with its name. CI: `bash .ci/run` on a clean
+clone with an empty HOME; it closes with `N passed, N failed`.
+
+## What is built (this stage: the PTAT core, `nabra_ptat`)
+
+| folder | what |
+|---|---|
+| `spec/` | the specification as data (`specification.tsv`: binding, stretch and sign-off rows), corners and conditions (`corners.tsv`), the rows met so far (`met.txt`), the statement of work's items and their state (`scope.tsv`) |
+| `sizing/` | `size.tcl` reads the kit's resistor and pnp models and prints every device size; `model.tcl` is the Tcl model of the master current against temperature; `compare.tcl` holds it against ngspice |
+| `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch` and `tb_nabra_ptat_ramp.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
+| `bench/` | measurements (`dc.control`, `ramp.control`, with `meas`), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time) |
+| `layout/` | `nabra_ptat.tcl`, the Magic layout script (kit device generators, sizes read from the schematic netlist) |
+| `signoff/` | Magic and KLayout DRC, Netgen LVS with a port-order check, R+C extraction, LEF, the specification check `check.tcl` and the unmet list `unmet.tcl` |
+| `views/` | `nabra_ptat.lef` written by Magic |
+| `tests/` | one `test_*.tcl` per area; `cases/` planted inputs the project writes, `faults/` planted-fault patches, `fixtures/` files taken from elsewhere |
+| `docs/` | `conventions.md` (names, formats), `decisions.md` (dated design log) |
+
+The circuit: a 1:8 pnp_05v5 pair with the PTAT resistor (four res_xhigh_po_0p35 segments); a
+PMOS-input OTA (its own n-well) with an NMOS gain stage and a diode-connected PMOS leg sets the
+gate line of the self-cascoded PMOS legs; a start-up that injects while a capacitor is low and
+is switched off by a copy of the core current (no static current once settled); one 4-unit
+PMOS output. Why each choice: `docs/decisions.md`.
+
+## Jobs
+
+`make sizing`, `make netlist`, `make sim-sch`, `make layout`, `make drc`, `make lvs`,
+`make pex`, `make lef`, `make signoff`, `make sim-pex`, `make check`, `make unmet`,
+`make report` (check, then the unmet list), `make model-compare`, `make test`.
+Corners, temperatures, supplies, ramps and the compliance window are read from
+`spec/corners.tsv`; every temperature result is simulated with both resistor models (`kit`:
+ngspice drops the body's tc1/tc2; `tc`: the kit's declared coefficients restored) and the
+check takes the worse.
+
+## Not done yet
+
+Everything the statement of work asks that is not built, and every figure not met, is printed
+by CI as THE UNMET LIST (`make unmet`, from `spec/scope.tsv` and the check's table). In short:
+the CTAT branch, the distribution tree, the ripple, noise and Monte Carlo benches (so the
+mismatch rows are not measured), the common-centroid and dummy layout with its check, the
+Verilog-A model, the datasheet, the start-up-drain and mirror-width faults, trim and the LDO.
