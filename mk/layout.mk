@@ -1,0 +1,66 @@
+# Layout and sign-off of nabra_ptat (layout/nabra_ptat.tcl, signoff/*.tcl).
+#   make layout    the cell from the schematic netlist: build/layout/nabra_ptat.{mag,gds}
+#   make drc       Magic drc(full) and KLayout (kit deck, feol+beol+offgrid) DRC
+#   make lvs       Magic extraction + Netgen LVS, and the port-order check
+#   make pex       R+C extraction for the pex view: build/pex/nabra_ptat.pex.spice
+#   make lef       views/nabra_ptat.lef (committed), pin check, cell area
+#   make signoff   all of the above
+# Each gate exits non-zero on a failure (an error count above 0, or a check that could not
+# run); the build/signoff/*.tsv it writes hold 'quantity value' lines.
+# The layout is built from LAYOUT_SCH, the schematic netlist (device sizes per instance name).
+LAYOUT_MAGIC   ?= magic
+LAYOUT_TCLSH   ?= tclsh
+LAYOUT_SCH     ?= build/xschem/nabra_ptat.spice
+LAYOUT_RC       = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR     := build/layout
+LAYOUT_GDS     := $(LAYOUT_DIR)/nabra_ptat.gds
+LAYOUT_MAG     := $(LAYOUT_DIR)/nabra_ptat.mag
+LAYOUT_SO      := build/signoff
+LAYOUT_PEX     := build/pex/nabra_ptat.pex.spice
+LAYOUT_LEF     := views/nabra_ptat.lef
+LAYOUT_LIB     := signoff/signoff_lib.tcl
+LAYOUT_KL_THREADS ?= 2
+# Nets left out of the R networks of the pex view (signoff/extract.tcl -ignore): the rails and
+# the pnp cells' collector/base rings. With them the pex netlist had 7081 R and 2749 C and one
+# op + transient run took about 5x as long, for a 0.0001 % change of IOUT (numbers in
+# signoff/extract.tcl). Empty it to extract every net: make pex LAYOUT_PEX_IGNORE=
+LAYOUT_PEX_IGNORE ?= VDD VSS Collector Base
+
+.PHONY: layout drc lvs pex lef signoff
+
+layout: $(LAYOUT_GDS)
+drc: $(LAYOUT_SO)/drc_magic.tsv $(LAYOUT_SO)/drc_klayout.tsv
+lvs: $(LAYOUT_SO)/lvs.tsv
+pex: $(LAYOUT_PEX)
+lef: $(LAYOUT_SO)/lef.tsv
+signoff: drc lvs pex lef
+
+# The Magic script writes the .mag files and the GDS in one run; old cells are removed first
+# so that no stale generated cell is picked up.
+$(LAYOUT_GDS): layout/nabra_ptat.tcl $(LAYOUT_LIB) $(LAYOUT_SCH)
+	@mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/*.mag $(LAYOUT_DIR)/*.gds $(LAYOUT_DIR)/*.ext
+	NABRA_NETLIST=$(LAYOUT_SCH) NABRA_OUT=$(LAYOUT_DIR) $(LAYOUT_MAGIC) -dnull -noconsole \
+	  -rcfile $(LAYOUT_RC) layout/nabra_ptat.tcl </dev/null >$(LAYOUT_DIR)/layout.log 2>&1 \
+	  || { grep -A5 'ERROR' $(LAYOUT_DIR)/layout.log; rm -f $@; exit 1; }
+	@test -s $@ && test -s $(LAYOUT_MAG)
+$(LAYOUT_MAG): $(LAYOUT_GDS) ;
+
+$(LAYOUT_SO)/drc_magic.tsv: $(LAYOUT_GDS) signoff/drc_magic.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/drc_magic.tcl -mag $(LAYOUT_MAG) -tsv $@
+
+$(LAYOUT_SO)/drc_klayout.tsv: $(LAYOUT_GDS) signoff/drc_klayout.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/drc_klayout.tcl -gds $(LAYOUT_GDS) -tsv $@ -threads $(LAYOUT_KL_THREADS)
+
+$(LAYOUT_SO)/lvs.tsv: $(LAYOUT_GDS) $(LAYOUT_SCH) signoff/lvs.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/lvs.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -tsv $@
+
+$(LAYOUT_PEX): $(LAYOUT_GDS) $(LAYOUT_SCH) signoff/extract.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/extract.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -out $@ \
+	  -ignore "$(LAYOUT_PEX_IGNORE)"
+
+# lef.tsv is written together with views/nabra_ptat.lef and area.tsv
+$(LAYOUT_SO)/lef.tsv: $(LAYOUT_GDS) $(LAYOUT_SCH) signoff/lef.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/lef.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -lef $(LAYOUT_LEF) \
+	  -tsv $@ -area $(LAYOUT_SO)/area.tsv
+$(LAYOUT_SO)/area.tsv $(LAYOUT_LEF): $(LAYOUT_SO)/lef.tsv ;

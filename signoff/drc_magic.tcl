@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# Magic DRC gate: full rule deck (drc style drc(full)) over the whole cell.
+#   tclsh signoff/drc_magic.tcl ?-mag build/layout/nabra_ptat.mag? ?-cell nabra_ptat?
+#                               ?-tsv build/signoff/drc_magic.tsv? ?-work build/signoff/drc_magic?
+# Writes 'drc_magic_errors N' to the tsv (N = Magic's 'drc list count total' after selecting
+# the top cell and 'drc check'). Exit 0 only when N is 0; exit 1 when N > 0 or when the check
+# could not run: no Magic, a missing or empty .mag, a cell or subcell Magic could not read
+# ('Failure to read in entire subtree', "couldn't be read"), no count printed.
+# On a failure to run, the tsv is removed rather than left with a number.
+set here [file dirname [file normalize [info script]]]
+source [file join $here signoff_lib.tcl]
+
+set opt [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
+             -tsv build/signoff/drc_magic.tsv -work build/signoff/drc_magic]
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} { puts stderr "drc_magic: unknown option $k"; exit 1 }
+    dict set opt $k $v
+}
+set mag [so::abs [dict get $opt -mag]]
+set cell [dict get $opt -cell]
+set tsv [so::abs [dict get $opt -tsv]]
+set work [so::abs [dict get $opt -work]]
+# no stale result survives a run that fails before writing its own
+file delete -force $tsv
+
+proc cant {msg} {
+    global tsv
+    file delete -force $tsv
+    puts stderr "drc_magic: ERROR (check could not run): $msg"
+    exit 1
+}
+
+if {[catch {
+    so::slurp $mag
+    if {[file rootname [file tail $mag]] ne $cell} { error "$mag is not cell $cell" }
+} m]} { cant $m }
+
+set script [string map [list @DIR@ [file dirname $mag] @CELL@ $cell] {
+if {[catch {
+    drc off
+    cd @DIR@
+    load @CELL@
+    if {[cellname list self] ne "@CELL@"} { error "top cell is [cellname list self]" }
+    select top cell
+    expand
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    puts "DRC_WHY_BEGIN"
+    foreach {why boxes} [drc listall why] { puts "  [llength $boxes]\t$why" }
+    puts "DRC_WHY_END"
+    puts "DRC_COUNT $n"
+} err]} { puts "DRC_SCRIPT_ERROR $err" }
+exit 0
+}]
+file mkdir $work
+if {[catch {so::run_magic $script [file join $work drc_magic_run.tcl] [file join $work drc_magic.log]} r]} { cant $r }
+lassign $r st out
+if {[regexp -line {^DRC_SCRIPT_ERROR (.*)$} $out -> e]} { cant "Magic: $e" }
+set bad [so::magic_read_problems $out]
+if {[llength $bad]} { cant "Magic could not read the whole design: [join $bad {, }] (log [file join $work drc_magic.log])" }
+if {[catch {so::marker $out DRC_COUNT} n]} { cant $n }
+if {![string is integer -strict $n] || $n < 0} { cant "count '$n' is not a number" }
+so::write_tsv $tsv [dict create drc_magic_errors $n]
+if {[regexp {DRC_WHY_BEGIN\n(.*?)DRC_WHY_END} $out -> why] && $why ne ""} { puts -nonewline $why }
+puts "drc_magic: $cell: $n errors (drc(full))"
+exit [expr {$n > 0}]

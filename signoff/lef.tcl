@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# Abstract view: LEF written by Magic ('lef write <cell> -hide -pinonly'), then checked.
+#   tclsh signoff/lef.tcl ?-mag build/layout/nabra_ptat.mag? ?-cell nabra_ptat?
+#                         ?-sch build/xschem/nabra_ptat.spice? ?-lef views/nabra_ptat.lef?
+#                         ?-tsv build/signoff/lef.tsv? ?-area build/signoff/area.tsv?
+#                         ?-work build/signoff/lef? ?-check 1?
+# With -check 1 the LEF given by -lef is only checked (not written): tests feed damaged copies.
+# A pin is only its label rectangle in Magic's LEF, so the layout labels the whole pin shape.
+# Check: the MACRO's PIN names equal the schematic's ports (count and names). Writes
+# 'lef_pin_errors N' and 'area_mm2 X' (the MACRO SIZE, i.e. the cell's bounding box). Exit 1
+# when N > 0 or when anything could not be read (then the tsv files are removed).
+set here [file dirname [file normalize [info script]]]
+source [file join $here signoff_lib.tcl]
+
+set opt [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
+             -sch build/xschem/nabra_ptat.spice -lef views/nabra_ptat.lef \
+             -tsv build/signoff/lef.tsv -area build/signoff/area.tsv -work build/signoff/lef -check 0]
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} { puts stderr "lef: unknown option $k"; exit 1 }
+    dict set opt $k $v
+}
+set cell [dict get $opt -cell]
+set lef [so::abs [dict get $opt -lef]]
+set tsv [so::abs [dict get $opt -tsv]]
+set area [so::abs [dict get $opt -area]]
+set work [so::abs [dict get $opt -work]]
+# no stale result survives a run that fails before writing its own
+file delete -force $tsv $area
+
+proc cant {msg} {
+    global tsv area
+    file delete -force $tsv $area
+    puts stderr "lef: ERROR (check could not run): $msg"
+    exit 1
+}
+
+if {[catch {set ports [so::subckt_ports [so::abs [dict get $opt -sch]] $cell]} m]} { cant $m }
+
+if {![dict get $opt -check]} {
+    set mag [so::abs [dict get $opt -mag]]
+    if {[catch {so::slurp $mag} m]} { cant $m }
+    file mkdir $work [file dirname $lef]
+    file delete -force $lef
+    set script [string map [list @WORK@ $work @MAG@ [file rootname $mag] @CELL@ $cell @LEF@ [file rootname $lef]] {
+if {[catch {
+    cd @WORK@
+    load @MAG@
+    if {[cellname list self] ne "@CELL@"} { error "top cell is [cellname list self]" }
+    select top cell
+    lef write @LEF@ -hide -pinonly
+    puts "LEF_DONE 1"
+} err]} { puts "LEF_SCRIPT_ERROR $err" }
+exit 0
+}]
+    if {[catch {so::run_magic $script [file join $work lef_write.tcl] [file join $work lef_write.log]} r]} { cant $r }
+    lassign $r st out
+    if {[regexp -line {^LEF_SCRIPT_ERROR (.*)$} $out -> e]} { cant "Magic: $e" }
+    set bad [so::magic_read_problems $out]
+    if {[llength $bad]} { cant "Magic could not read the whole design: [join $bad {, }]" }
+    if {[catch {so::marker $out LEF_DONE}]} { cant "LEF writing did not finish" }
+}
+
+if {[catch {
+    set pins [so::lef_pins $lef $cell]
+    lassign [so::lef_size $lef $cell] w h
+} m]} { cant $m }
+set d [so::pin_diffs $pins $ports]
+foreach x $d { puts "lef: $x" }
+set a [format %.6f [expr {$w * $h * 1e-6}]]
+so::write_tsv $tsv [dict create lef_pin_errors [llength $d]]
+so::write_tsv $area [dict create area_mm2 $a]
+puts "lef: $lef: pins {$pins}, schematic ports {$ports}, [llength $d] errors; size $w x $h um = $a mm2"
+exit [expr {[llength $d] > 0}]
