@@ -527,16 +527,22 @@ test "-views {sch} reads only sch and says the pex results were not read" {
 
 proc run_unmet {args} { return [run_cmd tclsh $::unmettcl {*}$args] }
 test "unmet list holds the not-built scope items and leaves the built ones out" {
+    # driven by the committed scope file: every item not built or partial is listed, no built one
     lassign [run_unmet -table [file join $::work nowhere table.tsv]] st out
     assert {$st == 0} "exit $st"
-    foreach item {"CTAT branch" "four 20 nA sinks" "four 20 nA sources" "temperature sweep" "start-up on a 1 us supply ramp"
-                  "Verilog-A model compiled with OpenVAF" "start-up device drain opened" "one mirror output device doubled in width"
-                  "guard ring around the PNP array" "3-bit resistor trim" "sizing script: partial" "PTAT core schematic: partial"} {
-        assert {[string first $item $out] >= 0} "'$item' not in the list"
+    set scope [file join $::root spec scope.tsv]
+    set nb 0; set nbuilt 0
+    foreach line [lrange [split [string trim [read [set h [open $scope]]][close $h]] \n] 1 end] {
+        lassign [split $line \t] item kind status
+        if {$status eq "built"} {
+            incr nbuilt
+            assert {[string first ": $item: " $out] < 0} "built item '$item' listed"
+        } else {
+            incr nb
+            assert {[string first "$item: $status" $out] >= 0} "'$item' ($status) not in the list"
+        }
     }
-    foreach item {"start-up on a 1 ms supply ramp" "LEF written by Magic" "PNP ratio set to 1:1" "PTAT resistor shorted in layout" "cut in diffusion spacing"} {
-        assert {[string first $item $out] < 0} "built item '$item' listed"
-    }
+    assert {$nb > 0 && $nbuilt > 0} "scope file has $nb unbuilt and $nbuilt built items"
 }
 test "unmet list without a check table says so and lists every row as not checked" {
     lassign [run_unmet -table [file join $::work nowhere table.tsv]] st out
