@@ -39,3 +39,19 @@
   copy) 1-sigma estimates at 20 nA against the 3 % row, and an OTA offset worth about 9 % of the
   master current. Common-centroid layout and larger mirror units are for the tree issue; the
   mismatch rows stay on the unmet list until a Monte Carlo bench measures them.
+- **Layout of the spine** (layout/nabra_ptat.tcl): PMOS row on top (one n-well per body net, the
+  OTA pair in its own well on T), one metal3 track per net in a channel, NMOS, the four resistor
+  segments and the nine pnp units in a row below; device sizes read per instance from the
+  schematic netlist, so a size change reaches the layout without editing it. No common
+  centroid, dummies or guard rings around the arrays yet (later issue, on the unmet list).
+  Internal nets carry labels so that the extracted netlist names them as the schematic does.
+- **pex view: R networks of VDD, VSS and the pnp collector/base rings are left out**
+  (capacitance of every net is kept). With every net, the extracted netlist had 7081 resistors,
+  7009 of them on those four nets, and each simulation ran about 5 times longer; IOUT moved by
+  0.0001 % (one operating point at tt, 1.8 V, measured while the flow was built). `make pex
+  LAYOUT_PEX_IGNORE=` extracts every net.
+- **DC bench nodesets**: the core has a zero-current DC solution (the start-up acts on a supply
+  ramp only; in DC its capacitor node is free). One DC sweep of the extracted netlist (ff, tc,
+  85 C, 3.6 V, compliance) fell into it and reported 4.4e5 %; the DC bench now starts the solver
+  near the running state with `.nodeset` on E, D1, A, B and T, the loop nodes that sit at about
+  the same voltage at every supply. The start-up itself is judged only by the ramp benches.
