@@ -79,7 +79,11 @@ if {[catch {
     switch $opt(-bench) {
         dc {
             set ctl [nabra::slurp [file join $nabra::root bench dc.control]]
-            set pre "set temps = ( $temps )\nset vdds = ( $opt(-vdds) )\nset vcomp = ( $opt(-vcomp) )\nset vload = $opt(-vload)\nset clow = $clow\nset cmargin = $cmargin\n"
+            set vmin [nabra::corners supply_min]; set vmax [nabra::corners supply_max]
+            foreach v [concat $opt(-vdds) $opt(-vcomp)] {
+                if {$v < $vmin || $v > $vmax} { error "supply $v V outside the range $vmin..$vmax V of spec/corners.tsv" }
+            }
+            set pre "set temps = ( $temps )\nset vdds = ( $opt(-vdds) )\nset vcomp = ( $opt(-vcomp) )\nset vload = $opt(-vload)\nset clow = $clow\nset cmargin = $cmargin\nset vmin = $vmin\nset vmax = $vmax\n"
             set params ""
             set expect [expr {[llength $temps] * (2*[llength $opt(-vdds)] + [llength $opt(-vcomp)])}]
         }

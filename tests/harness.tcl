@@ -29,6 +29,11 @@ proc miss {name why body} {
     }
 }
 
+# say MSG: a line of evidence printed under the case (e.g. what a gate said when it failed).
+proc say {msg} {
+    foreach l [split [string trimright $msg] \n] { puts "    | $l" }
+}
+
 proc assert {cond {msg ""}} {
     if {![uplevel 1 [list expr $cond]]} {
         if {$msg eq ""} { set msg "assertion failed: $cond" }

@@ -58,7 +58,8 @@ test bench_fails_on_garbled_result_line {
     file mkdir $copy
     foreach d {bench lib spec} { file copy [file join $::R $d] [file join $copy $d] }
     set c [nabra::slurp [file join $copy bench dc.control]]
-    regsub {echo RESULT dc iq \$t \$v \$&iq} $c {echo RESULT dc iq $t $\&iq} c
+    set n [regsub {echo RESULT dc iq \$t \$v \$&iqv} $c {echo RESULT dc iq $t $\&iqv} c]
+    assert {$n == 1} "the garbling edit did not apply to bench/dc.control"
     nabra::spit [file join $copy bench dc.control] $c
     lassign [run_cmd tclsh [file join $copy bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
                  -temps 27 -vdds 1.8 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out

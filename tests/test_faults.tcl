@@ -78,6 +78,7 @@ test pnp_1to1_fails_master_current_row {
     lassign [run_check [file join $c sim] $met [file join $c check]] st out
     assert {$st == 1} "the check did not fail on the 1:1 pnp pair (exit $st): $out"
     assert {[table_status [file join $c check] master_current sch] eq "FAIL"} "master current row not FAIL"
+    foreach l [split $out \n] { if {[string match "master_current *sch *all *" $l]} { say "check exit $st: [regsub -all { +} $l { }]" } }
     # and for the right reason: the current collapses without the delta-VBE
     foreach l [split [nabra::slurp [file join $c run results.tsv]] \n] {
         set f [split $l \t]

@@ -77,6 +77,8 @@ proc patched_script {patch dir} {
 proc must_fail {result tsvfile {q ""}} {
     lassign $result st out
     if {$st == 0} { error "the gate passed: [lindex [split $out \n] end]" }
+    set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] {^\s*$|child process exited abnormally}]
+    say "gate exit $st: [lindex $lines end]"
     if {$q eq ""} {
         if {[file exists $tsvfile]} { error "the gate left $tsvfile behind after failing to run" }
     } else {
