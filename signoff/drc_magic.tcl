@@ -37,6 +37,7 @@ if {[catch {
 
 set script [string map [list @DIR@ [file dirname $mag] @CELL@ $cell] {
 if {[catch {
+    locking disable
     drc off
     cd @DIR@
     load @CELL@

@@ -56,36 +56,21 @@ file delete -force $out
 set ign [dict get $opt -ignore]
 set ignore ""
 foreach n $ign { append ignore "\n    extresist ignore $n" }
-set script [string map [list @WORK@ $work @MAG@ [file rootname $mag] @CELL@ $cell @OUT@ $out @IGNORE@ $ignore] {
-if {[catch {
-    cd @WORK@
-    load @MAG@
-    if {[cellname list self] ne "@CELL@"} { error "top cell is [cellname list self]" }
-    select top cell
+set t0 [clock milliseconds]
+if {[catch {so::magic_step extract_pex $work [file rootname $mag] $cell [subst {
     extract do local
     extract do resistance
     extract do capacitance
     extract all
     extresist tolerance 10
-    @IGNORE@
+    $ignore
     extresist all
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice extresist on
-    ext2spice -o @OUT@
-    puts "PEX_DONE 1"
-} err]} { puts "PEX_SCRIPT_ERROR $err" }
-exit 0
-}]
-set t0 [clock milliseconds]
-if {[catch {so::run_magic $script [file join $work extract_pex.tcl] [file join $work extract_pex.log]} r]} { cant $r }
-lassign $r st log
-if {[regexp -line {^PEX_SCRIPT_ERROR (.*)$} $log -> e]} { cant "Magic: $e" }
-set bad [so::magic_read_problems $log]
-if {[llength $bad]} { cant "Magic could not read the whole design: [join $bad {, }]" }
-if {[catch {so::marker $log PEX_DONE}]} { cant "extraction did not finish (log [file join $work extract_pex.log])" }
+    ext2spice -o [list $out]}]} m]} { cant $m }
 
 # --- checks on the netlist --------------------------------------------------------------------
 if {[catch {set p [so::read_subckt $out $cell]} m]} { cant $m }

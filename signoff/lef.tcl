@@ -41,23 +41,8 @@ if {![dict get $opt -check]} {
     if {[catch {so::slurp $mag} m]} { cant $m }
     file mkdir $work [file dirname $lef]
     file delete -force $lef
-    set script [string map [list @WORK@ $work @MAG@ [file rootname $mag] @CELL@ $cell @LEF@ [file rootname $lef]] {
-if {[catch {
-    cd @WORK@
-    load @MAG@
-    if {[cellname list self] ne "@CELL@"} { error "top cell is [cellname list self]" }
-    select top cell
-    lef write @LEF@ -hide -pinonly
-    puts "LEF_DONE 1"
-} err]} { puts "LEF_SCRIPT_ERROR $err" }
-exit 0
-}]
-    if {[catch {so::run_magic $script [file join $work lef_write.tcl] [file join $work lef_write.log]} r]} { cant $r }
-    lassign $r st out
-    if {[regexp -line {^LEF_SCRIPT_ERROR (.*)$} $out -> e]} { cant "Magic: $e" }
-    set bad [so::magic_read_problems $out]
-    if {[llength $bad]} { cant "Magic could not read the whole design: [join $bad {, }]" }
-    if {[catch {so::marker $out LEF_DONE}]} { cant "LEF writing did not finish" }
+    if {[catch {so::magic_step lef_write $work [file rootname $mag] $cell \
+        "    lef write [list [file rootname $lef]] -hide -pinonly"} m]} { cant $m }
 }
 
 if {[catch {

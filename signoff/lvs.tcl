@@ -56,26 +56,11 @@ if {[dict get $opt -lay] ne ""} {
     set lay [file join $work $cell.lvs.spice]
     file delete -force $lay
     # run from the work folder: the .ext files are written there (kit cells included)
-    set script [string map [list @WORK@ $work @MAG@ [file rootname $mag] @CELL@ $cell @OUT@ $lay] {
-if {[catch {
-    cd @WORK@
-    load @MAG@
-    if {[cellname list self] ne "@CELL@"} { error "top cell is [cellname list self]" }
-    select top cell
+    if {[catch {so::magic_step extract_lvs $work [file rootname $mag] $cell [subst {
     extract do local
     extract all
     ext2spice lvs
-    ext2spice -o @OUT@
-    puts "LVS_EXTRACT_DONE 1"
-} err]} { puts "LVS_SCRIPT_ERROR $err" }
-exit 0
-}]
-    if {[catch {so::run_magic $script [file join $work extract_lvs.tcl] [file join $work extract_lvs.log]} r]} { cant $r }
-    lassign $r st out
-    if {[regexp -line {^LVS_SCRIPT_ERROR (.*)$} $out -> e]} { cant "Magic: $e" }
-    set bad [so::magic_read_problems $out]
-    if {[llength $bad]} { cant "Magic could not read the whole design: [join $bad {, }]" }
-    if {[catch {so::marker $out LVS_EXTRACT_DONE}]} { cant "extraction did not finish (log [file join $work extract_lvs.log])" }
+    ext2spice -o [list $lay]}]} m]} { cant $m }
 }
 if {[catch {set layports [so::subckt_ports $lay $cell]} m]} { cant $m }
 

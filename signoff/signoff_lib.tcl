@@ -365,6 +365,24 @@ proc so::run_magic {script scriptfile log} {
     return [list $st $out]
 }
 
+# One Magic step (file locking off): loads CELL from MAG (without .mag) in WORK, checks it is the top cell, runs
+# BODY (Magic Tcl) on it, and fails on a script error, a design Magic could not read whole, or a
+# run that did not reach its end. NAME names the script and log in WORK. Returns Magic's output.
+proc so::magic_step {name work mag cell body} {
+    # file locking off: parallel sign-off steps read the same .mag, and a cell opened read-only
+    # behind another run's lock came back with no name
+    set script "if {\[catch {\n    locking disable\n    cd [list $work]\n    load [list $mag]\n"
+    append script "    if {\[cellname list self\] ne \"$cell\"} { error \"top cell is \[cellname list self\]\" }\n"
+    append script "    select top cell\n$body\n    puts \"STEP_DONE 1\"\n} err\]} { puts \"STEP_SCRIPT_ERROR \$err\" }\nexit 0\n"
+    set log [file join $work $name.log]
+    lassign [so::run_magic $script [file join $work $name.tcl] $log] st out
+    if {[regexp -line {^STEP_SCRIPT_ERROR (.*)$} $out -> e]} { error "Magic: $e" }
+    set bad [so::magic_read_problems $out]
+    if {[llength $bad]} { error "Magic could not read the whole design: [join $bad {, }]" }
+    if {[catch {so::marker $out STEP_DONE}]} { error "Magic step $name did not finish (log $log)" }
+    return $out
+}
+
 # The value printed by a Magic script on a line 'TAG value' (last one); error when absent.
 proc so::marker {out tag} {
     set v ""
