@@ -25,7 +25,7 @@ VDDS      := $(VSUP_MIN) 2.5 $(VSUP_Q) $(VSUP_MAX)
 .PHONY: all netlist sim sim-sch sim-pex test clean
 # report (mk/check.mk) holds every figure against the specification and prints the unmet list;
 # its prerequisites are the results of both views and of every sign-off step.
-all: sizing netlist report
+all: sizing netlist report model-compare
 
 # ---- netlists (xschem, batch)
 XS := $(BUILD)/xschem
