@@ -351,6 +351,40 @@ foreach {case pattern} {
     }]
 }
 
+# just past each tolerance of the comparison, one point or one ratio at a time (generated from
+# the planted control, which sits 0.6 to 0.9 % below the model): a point at 27 C scaled to about
+# 10.7 % above the model fails and to 8.2 % above passes
+# (27 C does not enter the ratio); the ratio off by 5.8 % fails and by 4.5 % passes
+# with every point inside 10 %.
+proc scaled_results {name scales} {
+    set out {}
+    foreach l [split [slurp [file join $::cases results_good.tsv]] \n] {
+        set c [split $l \t]
+        if {[llength $c] == 8 && [lindex $c 3] eq "dc" && [lindex $c 4] eq "imaster"} {
+            set key [lindex $c 2]/[lindex $c 5]
+            if {[dict exists $scales $key]} { lset c 7 [expr {[lindex $c 7] * [dict get $scales $key]}] }
+            set l [join $c \t]
+        }
+        lappend out $l
+    }
+    set f [file join $::work $name.tsv]
+    spit $f "[join $out \n]\n"
+    return $f
+}
+foreach {name scales want} {
+    point_past   {kit/27 1.115}               1
+    point_inside {kit/27 1.09}                0
+    point_low_past {tc/27 0.895}              1
+    ratio_past   {tc/85 1.029 tc/-20 0.971}   1
+    ratio_inside {tc/85 1.022 tc/-20 0.978}   0
+    ratio_low_past {kit/85 0.971 kit/-20 1.029} 1
+} {
+    test "compare_tolerance_$name" [string map [list @N@ $name @S@ $scales @W@ $want] {
+        lassign [compare_run [scaled_results @N@ {@S@}] -lseg 81] st out
+        assert {$st == @W@} "status $st, expected @W@: $out"
+    }]
+}
+
 test compare_rejects_missing_sizes {
     lassign [compare_run [file join $cases results_good.tsv] -sizes [file join $work no_sizes.tsv]] st out
     assert {$st != 0 && [string match "*sizes file missing*" $out]} "status $st: $out"
