@@ -55,3 +55,20 @@
   85 C, 3.6 V, compliance) fell into it and reported 4.4e5 %; the DC bench now starts the solver
   near the running state with `.nodeset` on E, D1, A, B and T, the loop nodes that sit at about
   the same voltage at every supply. The start-up itself is judged only by the ramp benches.
+
+## 2026-12-17: results of the spine (`.ci/run` of commit 85407e5 on a clean clone)
+
+Figures from that run's `build/check/table.tsv` (make all inside `.ci/run`, 196 s on 8 cores with
+make -j4, 311 test cases passed, 0 failed):
+- master current 69.03 to 125.34 nA over tt/ff/ss, -20/27/85 C, 1.8 to 3.6 V and both resistor
+  models, on the schematic and on the extracted netlist alike (least: `tc`, ff, -20 C, 1.8 V;
+  greatest: `tc`, ss, 85 C, 3.6 V); at tt, 27 C, 1.8 V 90.85 nA (`kit`) and 91.30 nA (`tc`).
+  The DC currents of the two views agree to 0.01 nA: the extracted resistors are the same
+  devices and the wiring carries nanoamps.
+- line sensitivity at most 0.068 %/V; quiescent current at most 125.3 nA at 3.3 V; compliance at
+  most 1.0 %; settling at most 86.2 us (schematic) and 98.9 us (extracted), both on the 1 us
+  ramp at tt, -20 C, `tc`; DRC 0 (Magic) and 0 (KLayout), LVS clean, ports in order, LEF pins
+  equal to the schematic's; cell 190.6 x 52.0 um (0.0099 mm2).
+- The layout's channel tracks follow the order of the nets in the schematic netlist: when the
+  schematic was redrawn (same connectivity, another instance order) the extracted settling time
+  at that corner moved from 122.6 us to 98.9 us.
