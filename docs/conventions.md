@@ -23,8 +23,10 @@ fragment per area, included by the top Makefile. Everything generated goes under
 - Simulation: `build/sim/<view>/results.tsv`, tab-separated, one measured value a line:
   `view corner resmodel bench quantity temp vdd value`. Values in SI units (A, s, %/V as
   named by the quantity). A value that ngspice could not measure is written `nan` and fails.
-- Sign-off: `build/signoff/signoff.tsv`, `quantity value` a line (`drc_magic_errors`,
+- Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
+  `lvs.tsv`, `lef.tsv`, `area.tsv`), `quantity value` a line (`drc_magic_errors`,
   `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`).
+  A step that fails to run leaves no file behind.
 
 ## Tests
 Each `tests/test_*.tcl` is a standalone `tclsh` script using `tests/harness.tcl`; it prints one
