@@ -14,12 +14,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here signoff_lib.tcl]
 
-set opt [dict create -gds build/layout/nabra_ptat.gds -cell nabra_ptat \
-             -tsv build/signoff/drc_klayout.tsv -work build/signoff/drc_klayout -threads 2 -parse ""]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "drc_klayout: unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
+set opt [so::options drc_klayout [dict create -gds build/layout/nabra_ptat.gds -cell nabra_ptat \
+             -tsv build/signoff/drc_klayout.tsv -work build/signoff/drc_klayout -threads 2 -parse ""] $argv]
 set cell [dict get $opt -cell]
 set tsv [so::abs [dict get $opt -tsv]]
 set work [so::abs [dict get $opt -work]]
@@ -28,12 +24,7 @@ if {[dict get $opt -parse] ne ""} { set tsv "" }
 # no stale result survives a run that fails before writing its own
 if {$tsv ne ""} { file delete -force $tsv }
 
-proc cant {msg} {
-    global tsv
-    if {$tsv ne ""} { file delete -force $tsv }
-    puts stderr "drc_klayout: ERROR (check could not run): $msg"
-    exit 1
-}
+proc cant {msg} { so::cant drc_klayout $msg [list $::tsv] }
 
 # judges a report: returns the item count, or raises an error
 proc judge {lyrdb} {

@@ -10,12 +10,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here signoff_lib.tcl]
 
-set opt [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
-             -tsv build/signoff/drc_magic.tsv -work build/signoff/drc_magic]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "drc_magic: unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
+set opt [so::options drc_magic [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
+             -tsv build/signoff/drc_magic.tsv -work build/signoff/drc_magic] $argv]
 set mag [so::abs [dict get $opt -mag]]
 set cell [dict get $opt -cell]
 set tsv [so::abs [dict get $opt -tsv]]
@@ -23,12 +19,7 @@ set work [so::abs [dict get $opt -work]]
 # no stale result survives a run that fails before writing its own
 file delete -force $tsv
 
-proc cant {msg} {
-    global tsv
-    file delete -force $tsv
-    puts stderr "drc_magic: ERROR (check could not run): $msg"
-    exit 1
-}
+proc cant {msg} { so::cant drc_magic $msg [list $::tsv] }
 
 if {[catch {
     so::slurp $mag

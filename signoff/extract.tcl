@@ -20,12 +20,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here signoff_lib.tcl]
 
-set opt [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
-             -sch build/xschem/nabra_ptat.spice -out build/pex/nabra_ptat.pex.spice -ignore ""]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "extract: unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
+set opt [so::options extract [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
+             -sch build/xschem/nabra_ptat.spice -out build/pex/nabra_ptat.pex.spice -ignore ""] $argv]
 set cell [dict get $opt -cell]
 set mag [so::abs [dict get $opt -mag]]
 set sch [so::abs [dict get $opt -sch]]
@@ -34,12 +30,7 @@ set work [file dirname $out]
 # no stale netlist survives a run that fails before writing its own
 file delete -force $out
 
-proc cant {msg} {
-    global out
-    file delete -force $out
-    puts stderr "extract: ERROR: $msg"
-    exit 1
-}
+proc cant {msg} { so::cant extract $msg [list $::out] }
 
 if {[catch {
     so::slurp $mag

@@ -12,13 +12,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here signoff_lib.tcl]
 
-set opt [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
+set opt [so::options lef [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
              -sch build/xschem/nabra_ptat.spice -lef views/nabra_ptat.lef \
-             -tsv build/signoff/lef.tsv -area build/signoff/area.tsv -work build/signoff/lef -check 0]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "lef: unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
+             -tsv build/signoff/lef.tsv -area build/signoff/area.tsv -work build/signoff/lef -check 0] $argv]
 set cell [dict get $opt -cell]
 set lef [so::abs [dict get $opt -lef]]
 set tsv [so::abs [dict get $opt -tsv]]
@@ -27,12 +23,7 @@ set work [so::abs [dict get $opt -work]]
 # no stale result survives a run that fails before writing its own
 file delete -force $tsv $area
 
-proc cant {msg} {
-    global tsv area
-    file delete -force $tsv $area
-    puts stderr "lef: ERROR (check could not run): $msg"
-    exit 1
-}
+proc cant {msg} { so::cant lef $msg [list $::tsv $::area] }
 
 if {[catch {set ports [so::subckt_ports [so::abs [dict get $opt -sch]] $cell]} m]} { cant $m }
 

@@ -19,12 +19,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here signoff_lib.tcl]
 
-set opt [dict create -mag build/layout/nabra_ptat.mag -lay "" -sch build/xschem/nabra_ptat.spice \
-             -cell nabra_ptat -tsv build/signoff/lvs.tsv -work build/lvs]
-foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts stderr "lvs: unknown option $k"; exit 1 }
-    dict set opt $k $v
-}
+set opt [so::options lvs [dict create -mag build/layout/nabra_ptat.mag -lay "" -sch build/xschem/nabra_ptat.spice \
+             -cell nabra_ptat -tsv build/signoff/lvs.tsv -work build/lvs] $argv]
 set cell [dict get $opt -cell]
 set tsv [so::abs [dict get $opt -tsv]]
 set work [so::abs [dict get $opt -work]]
@@ -32,12 +28,7 @@ set sch [so::abs [dict get $opt -sch]]
 # no stale result survives a run that fails before writing its own
 file delete -force $tsv
 
-proc cant {msg} {
-    global tsv
-    file delete -force $tsv
-    puts stderr "lvs: ERROR (check could not run): $msg"
-    exit 1
-}
+proc cant {msg} { so::cant lvs $msg [list $::tsv] }
 
 if {[catch {
     so::need_tool netgen

@@ -365,6 +365,25 @@ proc so::run_magic {script scriptfile log} {
     return [list $st $out]
 }
 
+# Command-line options of a sign-off script: DEFAULTS (a dict) overridden by ARGV pairs; an
+# unknown option or an odd count stops the script (exit 1) with TOOL's name.
+proc so::options {tool defaults argv} {
+    if {[llength $argv] % 2} { puts stderr "$tool: options come in pairs"; exit 1 }
+    foreach {k v} $argv {
+        if {![dict exists $defaults $k]} { puts stderr "$tool: unknown option $k"; exit 1 }
+        dict set defaults $k $v
+    }
+    return $defaults
+}
+
+# A sign-off check that could not run: removes its result FILES (so that no stale count
+# survives), says why, exits 1.
+proc so::cant {tool msg files} {
+    foreach f $files { if {$f ne ""} { file delete -force $f } }
+    puts stderr "$tool: ERROR (check could not run): $msg"
+    exit 1
+}
+
 # One Magic step (file locking off): loads CELL from MAG (without .mag) in WORK, checks it is the top cell, runs
 # BODY (Magic Tcl) on it, and fails on a script error, a design Magic could not read whole, or a
 # run that did not reach its end. NAME names the script and log in WORK. Returns Magic's output.

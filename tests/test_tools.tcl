@@ -50,4 +50,12 @@ test bench_runner_fails_without_ngspice {
     set ::env(PATH) $save
     assert {$st != 0 && [string match "*ngspice*" $out]} "exit $st: $out"
 }
+foreach gate {drc_magic drc_klayout lvs extract lef} {
+    test "${gate}_rejects_an_unknown_option" [string map [list @G@ $gate] {
+        lassign [run_cmd tclsh [file join $::R signoff @G@.tcl] -nokit_option 1] st out
+        assert {$st != 0 && [string match "*unknown option*" $out]} "exit $st: $out"
+        lassign [run_cmd tclsh [file join $::R signoff @G@.tcl] -cell] st out
+        assert {$st != 0 && [string match "*pairs*" $out]} "odd option count, exit $st: $out"
+    }]
+}
 harness_done
