@@ -19,8 +19,8 @@ $(error spec/corners.tsv gave no process corners)
 endif
 RESMODELS := kit tc
 RAMPS     := ramp1m ramp1u
-VFINS     := $(VSUP_MIN) $(VSUP_MAX)
-VDDS      := $(VSUP_MIN) 2.5 $(VSUP_Q) $(VSUP_MAX)
+# ramps end at both ends of the supply range and at the supply of the quiescent row
+VFINS     := $(VSUP_MIN) $(VSUP_Q) $(VSUP_MAX)
 
 .PHONY: all netlist sim sim-sch sim-pex test clean
 # report (mk/check.mk) holds every figure against the specification and prints the unmet list;
@@ -49,7 +49,7 @@ BENCH_SRC := bench/run.tcl bench/tcmodel.tcl lib/nabra.tcl
 define sim_rules
 $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv: $(TB_DC) $(dut_$(1)) bench/dc.control $(BENCH_SRC)
 	tclsh bench/run.tcl -view $(1) -corner $(2) -resmodel $(3) -bench dc -out $$(@D) \
-	  -tb $(TB_DC) -dut $(dut_$(1)) -temps "$(TEMPS)" -vdds "$(VDDS)" -vcomp "$(VSUP_MIN) $(VSUP_MAX)"
+	  -tb $(TB_DC) -dut $(dut_$(1)) -temps "$(TEMPS)" -vcomp "$(VSUP_MIN) $(VSUP_MAX)"
 $(foreach r,$(RAMPS),$(foreach v,$(VFINS),
 $(BUILD)/sim/$(1)/$(2)_$(3)_$(r)_$(v)/results.tsv: $(TB_RAMP) $(dut_$(1)) bench/ramp.control $(BENCH_SRC) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
 	tclsh bench/run.tcl -view $(1) -corner $(2) -resmodel $(3) -bench $(r) -vfin $(v) -out $$(@D) \

@@ -10,15 +10,17 @@ CHECK_RESULTS ?= build/sim
 CHECK_SIGNOFF ?= build/signoff
 CHECK_OUT     ?= build/check
 CHECK_SPEC    ?= spec/specification.tsv
+CHECK_TARGETS ?= spec/targets.tsv
 CHECK_CORNERS ?= spec/corners.tsv
 CHECK_MET     ?= spec/met.txt
 CHECK_SCOPE   ?= spec/scope.tsv
 CHECK_ARGS     = -views "$(CHECK_VIEWS)" -results $(CHECK_RESULTS) -signoff $(CHECK_SIGNOFF) \
-                 -out $(CHECK_OUT) -spec $(CHECK_SPEC) -corners $(CHECK_CORNERS) -met $(CHECK_MET)
+                 -out $(CHECK_OUT) -spec $(CHECK_SPEC) -targets $(CHECK_TARGETS) -corners $(CHECK_CORNERS) \
+                 -met $(CHECK_MET)
 # The sign-off results are named here (not globbed) so that a parallel make orders the check
 # after every job that writes them.
 CHECK_SIGNOFF_FILES ?= $(addprefix $(CHECK_SIGNOFF)/,drc_magic.tsv drc_klayout.tsv lvs.tsv lef.tsv area.tsv)
-CHECK_INPUTS   = signoff/check.tcl signoff/check_lib.tcl $(CHECK_SPEC) $(CHECK_CORNERS) $(CHECK_MET) \
+CHECK_INPUTS   = signoff/check.tcl signoff/check_lib.tcl $(CHECK_SPEC) $(CHECK_TARGETS) $(CHECK_CORNERS) $(CHECK_MET) \
                  $(foreach v,$(CHECK_VIEWS),$(CHECK_RESULTS)/$(v)/results.tsv) \
                  $(CHECK_SIGNOFF_FILES)
 
@@ -34,9 +36,9 @@ $(CHECK_OUT)/table.tsv: $(CHECK_INPUTS)
 	$(CHECK_TCLSH) signoff/check.tcl $(CHECK_ARGS) || { rm -f $@; exit 1; }
 
 unmet:
-	$(CHECK_TCLSH) signoff/unmet.tcl -table $(CHECK_OUT)/table.tsv -spec $(CHECK_SPEC) -scope $(CHECK_SCOPE)
+	$(CHECK_TCLSH) signoff/unmet.tcl -table $(CHECK_OUT)/table.tsv -spec $(CHECK_SPEC) -targets $(CHECK_TARGETS) -scope $(CHECK_SCOPE)
 
 report: $(CHECK_INPUTS)
 	@st=0; $(CHECK_TCLSH) signoff/check.tcl $(CHECK_ARGS) || st=$$?; \
-	$(CHECK_TCLSH) signoff/unmet.tcl -table $(CHECK_OUT)/table.tsv -spec $(CHECK_SPEC) -scope $(CHECK_SCOPE); \
+	$(CHECK_TCLSH) signoff/unmet.tcl -table $(CHECK_OUT)/table.tsv -spec $(CHECK_SPEC) -targets $(CHECK_TARGETS) -scope $(CHECK_SCOPE); \
 	exit $$st

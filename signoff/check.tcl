@@ -4,9 +4,12 @@
 # <out>/table.tsv and <out>/table.md.
 #
 # Usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR?
-#                                ?-spec FILE? ?-corners FILE? ?-met FILE?
+#                                ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE?
 # Defaults: -views {sch pex} -results build/sim -signoff build/signoff -out build/check
-#           -spec spec/specification.tsv -corners spec/corners.tsv -met spec/met.txt
+#           -spec spec/specification.tsv -targets spec/targets.tsv -corners spec/corners.tsv
+#           -met spec/met.txt
+# The project's own design targets (spec/targets.tsv) are judged the same way and printed apart
+# from the specification's rows, under their own heading; the met list may name them too.
 # (paths relative to the repository root unless absolute).
 #
 # Exit status: 0 when every row listed in the met file passes; 1 when a row listed there is
@@ -20,7 +23,7 @@ source [file join $here check_lib.tcl]
 
 proc usage {msg} {
     puts stderr "check: $msg"
-    puts stderr "usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR? ?-spec FILE? ?-corners FILE? ?-met FILE?"
+    puts stderr "usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR? ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE?"
     exit 2
 }
 proc hard {msg} {
@@ -34,7 +37,7 @@ proc path {p} {
 }
 
 set opt [dict create -views {sch pex} -results build/sim -signoff build/signoff -out build/check \
-    -spec spec/specification.tsv -corners spec/corners.tsv -met spec/met.txt]
+    -spec spec/specification.tsv -targets spec/targets.tsv -corners spec/corners.tsv -met spec/met.txt]
 if {[llength $argv] % 2} { usage "options come in pairs" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { usage "unknown option '$k'" }
@@ -54,9 +57,10 @@ file delete -force $tsvfile $mdfile
 
 if {[catch {
     set spec [check::read_spec [path [dict get $opt -spec]]]
+    set targets [check::read_spec [path [dict get $opt -targets]] {target}]
     set corners [check::read_corners [path [dict get $opt -corners]]]
     set cond [check::conditions $corners]
-    set met [check::read_met [path [dict get $opt -met]] $spec]
+    set met [check::read_met [path [dict get $opt -met]] [concat $spec $targets]]
     set data {}
     set read {}
     foreach v $views {
@@ -71,6 +75,7 @@ if {[catch {
     set signoff [check::read_signoff $sodir]
     foreach f [lsort [glob -nocomplain -directory $sodir *.tsv]] { lappend read $f }
     set lines [check::evaluate $spec $cond $views $data $signoff]
+    set tlines [check::evaluate_targets $targets $cond $views $data $signoff]
 } err]} {
     hard $err
 }
@@ -86,7 +91,7 @@ foreach d [lsort [glob -nocomplain -type d -directory $resdir *]] {
 set cols {row view resmodel bench worst figure unit limit status}
 set w {}
 foreach c $cols { dict set w $c [string length $c] }
-foreach l $lines {
+foreach l [concat $lines $tlines] {
     foreach c $cols {
         set n [string length [dict get $l $c]]
         if {$n > [dict get $w $c]} { dict set w $c $n }
@@ -106,18 +111,25 @@ if {[llength $notread]} {
     foreach r $notread { puts "  $r" }
 }
 puts "Rows gated by the met list: [expr {[llength $met] ? [join $met {, }] : {none (the met list is empty)}}]"
-puts ""
-puts [rowtext $cols]
-foreach l $lines {
-    set vals {}
-    foreach c $cols { lappend vals [dict get $l $c] }
-    puts [rowtext $vals]
-    if {[dict get $l note] ne ""} { puts "    note: [dict get $l note]" }
+proc print_lines {lines} {
+    global cols
+    puts [rowtext $cols]
+    foreach l $lines {
+        set vals {}
+        foreach c $cols { lappend vals [dict get $l $c] }
+        puts [rowtext $vals]
+        if {[dict get $l note] ne ""} { puts "    note: [dict get $l note]" }
+    }
 }
+puts ""
+print_lines $lines
+puts ""
+puts "Design targets of the project (its own limits, not rows of the specification):"
+print_lines $tlines
 
 file mkdir $outdir
 set f [open $tsvfile w]
-puts -nonewline $f [check::table_tsv $lines]
+puts -nonewline $f [check::table_tsv [concat $lines $tlines]]
 close $f
 
 set md "# Specification check\n\n"
@@ -130,13 +142,19 @@ if {[llength $notread]} {
     foreach r $notread { append md "- `[file tail [file dirname $r]]/[file tail $r]`\n" }
 }
 append md "\nRows gated by the met list: [expr {[llength $met] ? [join $met {, }] : {none (the met list is empty)}}].\n\n"
-append md "| row | class | view | resistor model | bench | worst at | figure | unit | limit | status | note |\n"
-append md "|---|---|---|---|---|---|---|---|---|---|---|\n"
-foreach l $lines {
-    set vals {}
-    foreach c $check::table_header { lappend vals [string map {| \\|} [dict get $l $c]] }
-    append md "| [join $vals { | }] |\n"
+proc md_table {lines} {
+    set md "| row | class | view | resistor model | bench | worst at | figure | unit | limit | status | note |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach l $lines {
+        set vals {}
+        foreach c $check::table_header { lappend vals [string map {| \\|} [dict get $l $c]] }
+        append md "| [join $vals { | }] |\n"
+    }
+    return $md
 }
+append md [md_table $lines]
+append md "\n## Design targets of the project\n\nThe project's own limits (spec/targets.tsv), not rows of the specification.\n\n"
+append md [md_table $tlines]
 set f [open $mdfile w]
 puts -nonewline $f $md
 close $f
@@ -149,13 +167,13 @@ if {[llength $nans]} {
     puts stderr "check: ERROR: [llength $nans] unmeasured (nan) values: [join [lrange $nans 0 9] {, }][expr {[llength $nans] > 10 ? { ...} : {}}]"
     set status 2
 }
-set bad [check::gate $lines $met]
+set bad [check::gate [concat $lines $tlines] $met]
 if {[llength $bad]} {
     puts stderr "check: FAILED: rows in the met list not met:"
     foreach b $bad { puts stderr "  $b" }
     if {!$status} { set status 1 }
 }
 if {!$status} {
-    puts "check: every row of the met list passes ([llength $met] rows); rows not in the met list are reported, not gated"
+    puts "check: every row and design target of the met list passes ([llength $met] in the list); those not in the met list are reported, not gated"
 }
 exit $status

@@ -18,6 +18,9 @@ namespace eval ::check {
         drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors
     }
     variable signoff_rows {drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors}
+    # The project's own design targets (spec/targets.tsv): not rows of the specification; printed
+    # apart, and gated like rows once listed in the met list.
+    variable known_targets {startup_current ideal_elements}
     variable resmodels {kit tc}
     variable ramps {ramp1u ramp1m}
     variable table_header {row class view resmodel bench worst figure unit limit status note}
@@ -92,8 +95,10 @@ proc check::same {a b {tol 1e-6}} {
 
 # --- specification, corners, met list ----------------------------------------------------------
 
-# Reads spec/specification.tsv. Returns a list of row dicts (keys as the header) in file order.
-proc check::read_spec {file} {
+# Reads spec/specification.tsv (or, with classes {target}, the project's design targets in
+# spec/targets.tsv, which have the same columns). Returns a list of row dicts (keys as the
+# header) in file order.
+proc check::read_spec {file {classes {binding stretch signoff}}} {
     variable scale
     set lines [read_lines $file]
     if {![llength $lines]} { error "$file: empty" }
@@ -113,8 +118,8 @@ proc check::read_spec {file} {
         if {![regexp {^[a-z][a-z0-9_]*$} $id]} { error "$file:$n: bad row id '$id'" }
         if {[dict exists $seen $id]} { error "$file:$n: row '$id' given twice" }
         dict set seen $id 1
-        if {[dict get $r class] ni {binding stretch signoff}} {
-            error "$file:$n: class '[dict get $r class]' is not binding, stretch or signoff"
+        if {[dict get $r class] ni $classes} {
+            error "$file:$n: class '[dict get $r class]' is not one of: [join $classes {, }]"
         }
         foreach k {min typ max} {
             set v [dict get $r $k]
@@ -365,30 +370,43 @@ proc check::line_sensitivity {recs vmin vmax} {
     return [dict create items $items incomplete $incomplete]
 }
 
-# Coverage of a corner row: the typical corner (typical process at typical temperature) and at
-# least two more corners of the grid. pairs: list of {corner temp}. Returns {ok message}.
+# Coverage of a corner row: every process corner at every temperature of spec/corners.tsv (the
+# statement of work's corners are all binding: tt, ff and ss at each temperature). pairs: list of
+# {corner temp} of the judged values. Returns {ok message}; the message names what is missing.
 proc check::coverage {pairs cond} {
     set grid {}
     foreach p $pairs {
         lassign $p c t
         if {$c ni [dict get $cond procs]} { continue }
-        set onlist 0
-        foreach tl [dict get $cond temps] { if {[same $t $tl 1e-9]} { set onlist 1; set t $tl } }
-        if {!$onlist} { continue }
-        dict set grid [list $c $t] 1
+        foreach tl [dict get $cond temps] { if {[same $t $tl 1e-9]} { dict set grid [list $c $tl] 1 } }
+    }
+    set missing {}
+    foreach c [dict get $cond procs] {
+        foreach t [dict get $cond temps] {
+            if {![dict exists $grid [list $c $t]]} { lappend missing "$c/[fmt $t]C" }
+        }
     }
     set ng [expr {[llength [dict get $cond procs]] * [llength [dict get $cond temps]]}]
-    set typ [list [dict get $cond ptyp] [dict get $cond ttyp]]
-    set hastyp 0; set nother 0
-    foreach k [dict keys $grid] {
-        if {[lindex $k 0] eq [lindex $typ 0] && [same [lindex $k 1] [lindex $typ 1] 1e-9]} {
-            set hastyp 1
-        } else { incr nother }
-    }
     set msg "[dict size $grid] of $ng corner-temperatures"
-    if {!$hastyp} { return [list 0 "$msg; typical [join $typ /]C missing"] }
-    if {$nother < 2} { return [list 0 "$msg; fewer than two extreme corners"] }
+    if {[llength $missing]} { return [list 0 "$msg; missing [join $missing {, }]"] }
     return [list 1 $msg]
+}
+
+# Supplies each corner-temperature must have: for every {corner temp} among RECS, a value at
+# each supply of VDDS. Returns the list of what is missing ("ff/27C at 3.6 V", ...).
+proc check::missing_supplies {recs vdds} {
+    set have {}
+    foreach r $recs { dict set have [list [lindex $r 1] [lindex $r 5]] [lindex $r 6] 1 }
+    set miss {}
+    dict for {key vs} $have {
+        lassign $key c t
+        foreach v $vdds {
+            set ok 0
+            foreach x [dict keys $vs] { if {[same $x $v]} { set ok 1 } }
+            if {!$ok} { lappend miss "$c/[fmt $t]C at [fmt $v] V" }
+        }
+    }
+    return $miss
 }
 
 # Combines statuses of the parts of a row: FAIL beats NOT BUILT beats PASS.
@@ -414,14 +432,14 @@ proc check::line {row view rm bench worst figure status note} {
 
 # Judges one part of a corner row. recs: records of the part (any conditions); kind: range
 # (least and greatest against min and max) | greatest (greatest against max) | greatest_abs
-# (greatest magnitude against max). Options: -vddends 1: the supply range's two ends must both
-# be present; -vddonly V: judge only the values at supply V (the others are noted, not judged);
+# (greatest magnitude against max). Options: -ends {V ...}: every corner-temperature must have
+# a value at each of these supplies; -vddonly V: judge only the values at supply V (the others are noted, not judged);
 # -nonneg 1: a negative value fails (a time). Returns a dict status figure worst note items
 # (items: {value label} of the judged values, in the specification's unit).
 proc check::judge_part {row recs cond kind args} {
     variable scale
-    set opt [dict merge {-vddends 0 -vddonly {} -nonneg 0} $args]
-    set need_vdd_ends [dict get $opt -vddends]
+    set opt [dict merge {-ends {} -vddonly {} -nonneg 0} $args]
+    set ends [dict get $opt -ends]
     set vdd_only [dict get $opt -vddonly]
     set withrm 0
     set k [dict get $scale [dict get $row unit]]
@@ -457,13 +475,9 @@ proc check::judge_part {row recs cond kind args} {
     lassign [coverage $pairs $cond] covok covmsg
     lappend notes $covmsg
     if {!$covok} { set ok 0 }
-    if {$need_vdd_ends} {
-        set hasmin 0; set hasmax 0
-        foreach r $judged {
-            if {[same [lindex $r 6] [dict get $cond vmin]]} { set hasmin 1 }
-            if {[same [lindex $r 6] [dict get $cond vmax]]} { set hasmax 1 }
-        }
-        if {!($hasmin && $hasmax)} { set ok 0; lappend notes "supply ends [dict get $cond vmin] V and [dict get $cond vmax] V not both present" }
+    if {[llength $ends]} {
+        set miss [missing_supplies $judged $ends]
+        if {[llength $miss]} { set ok 0; lappend notes "missing [join $miss {, }]" }
     }
     if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
     if {[llength $infs]} { lappend notes "infinite at [join $infs {, }]" }
@@ -522,13 +536,15 @@ proc check::evaluate {spec cond views data signoff} {
         if {[dict get $r id] ni $known_rows} { error "specification: row '[dict get $r id]' has no computation in the check" }
     }
     set lines {}
+    set vends [list [dict get $cond vmin] [dict get $cond vmax]]
     foreach view $views {
-        # master current and stretch spread: every dc/imaster value within the range
+        # master current and stretch spread (every point of the supply sweep: the least and the
+        # greatest over the whole range): every dc/imaster value within the range
         foreach id {master_current stretch_spread} {
             set row [spec_row $spec $id]
             set parts {}
             foreach rm $resmodels {
-                set p [judge_part $row [select $data $view $rm dc imaster] $cond range -vddends 1]
+                set p [judge_part $row [select $data $view $rm dc imaster] $cond range -ends $vends]
                 if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no dc/imaster data for resistor model $rm" }
                 lappend lines [line $row $view $rm dc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
                 lappend parts [dict_with_rm $p $rm]
@@ -557,7 +573,7 @@ proc check::evaluate {spec cond views data signoff} {
                 lassign [coverage $pairs $cond] covok covmsg
                 lappend notes "$covmsg with both supply ends"
                 if {!$covok} { set ok 0 }
-                if {[llength [dict get $ls incomplete]]} { lappend notes "lacking a supply end: [join [dict get $ls incomplete] {, }]" }
+                if {[llength [dict get $ls incomplete]]} { set ok 0; lappend notes "lacking a supply end: [join [dict get $ls incomplete] {, }]" }
                 if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
                 set e [extremes $items]
                 if {[dict get $e n] == 0} {
@@ -573,14 +589,17 @@ proc check::evaluate {spec cond views data signoff} {
         }
         lappend lines [verdict $row $view $parts greatest]
         # quiescent current at the quiescent supply: greatest magnitude (a bench may write the
-        # supply current with either sign)
+        # supply current with either sign), from the DC sweep and from the end of every ramp run
+        # (where the start-up has acted: a start-up that never switches off shows there)
         set row [spec_row $spec quiescent_current]
         set parts {}
-        foreach rm $resmodels {
-            set p [judge_part $row [select $data $view $rm dc iq] $cond greatest_abs -vddonly [dict get $cond viq]]
-            if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no dc/iq data for resistor model $rm" }
-            lappend lines [line $row $view $rm dc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
-            lappend parts [dict_with_rm $p $rm]
+        foreach bench [concat dc $ramps] {
+            foreach rm $resmodels {
+                set p [judge_part $row [select $data $view $rm $bench iq] $cond greatest_abs -vddonly [dict get $cond viq]]
+                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no $bench/iq data for resistor model $rm" }
+                lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                lappend parts [dict_with_rm $p "$rm:$bench"]
+            }
         }
         lappend lines [verdict $row $view $parts greatest]
         # settle time, both ramps
@@ -589,7 +608,7 @@ proc check::evaluate {spec cond views data signoff} {
         foreach bench $ramps {
             set any [llength [select $data $view * $bench tsettle]]
             foreach rm $resmodels {
-                set p [judge_part $row [select $data $view $rm $bench tsettle] $cond greatest -nonneg 1]
+                set p [judge_part $row [select $data $view $rm $bench tsettle] $cond greatest -nonneg 1 -ends $vends]
                 if {[dict get $p status] eq "NOT BUILT"} {
                     if {!$any} {
                         dict set p note "not built: no $bench/tsettle data at all (ramp bench missing)"
@@ -610,7 +629,7 @@ proc check::evaluate {spec cond views data signoff} {
         set row [spec_row $spec compliance]
         set parts {}
         foreach rm $resmodels {
-            set p [judge_part $row [select $data $view $rm comp compliance] $cond greatest_abs]
+            set p [judge_part $row [select $data $view $rm comp compliance] $cond greatest_abs -ends $vends]
             if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no comp/compliance data for resistor model $rm" }
             lappend lines [line $row $view $rm comp [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
             lappend parts [dict_with_rm $p $rm]
@@ -636,32 +655,64 @@ proc check::evaluate {spec cond views data signoff} {
     }
     # sign-off rows and the area
     foreach id [concat $signoff_rows stretch_area] {
-        set row [spec_row $spec $id]
-        set q [expr {$id eq "stretch_area" ? "area_mm2" : $id}]
-        if {![dict exists $signoff $q]} {
-            lappend lines [line $row layout - signoff - - "NOT BUILT" "no '$q' in the sign-off results"]
-            continue
-        }
-        set vals [dict get $signoff $q]
-        set ok 1; set notes {}; set items {}
-        foreach vw $vals {
-            lassign $vw v where
-            if {[is_nan $v]} { set ok 0; lappend notes "unmeasured (nan) at $where"; continue }
-            if {$id ne "stretch_area" && [is_finite $v] && $v != round($v)} { error "$where: count '$q' is not a whole number" }
-            if {$v < 0} { error "$where: '$q' is negative" }
-            lappend items [list $v $where]
-        }
-        if {[llength $vals] > 1} { lappend notes "given [llength $vals] times; the greatest is taken" }
-        set e [extremes $items]
-        if {[dict get $e n] == 0} {
-            lappend lines [line $row layout - signoff - nan FAIL [join $notes "; "]]
-            continue
-        }
-        if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
-        lappend lines [line $row layout - signoff [dict get $e greatest_at] [fmt [dict get $e greatest]] \
-            [expr {$ok ? "PASS" : "FAIL"}] [join $notes "; "]]
+        lappend lines [count_line [spec_row $spec $id] [expr {$id eq "stretch_area" ? "area_mm2" : $id}] $signoff]
     }
     return $lines
+}
+
+# Evaluates the project's design targets (read_spec of spec/targets.tsv with classes {target}).
+# Returns table lines like evaluate's.
+#   startup_current: the start-up devices' own current at the end of every ramp run (greatest
+#     magnitude; every corner-temperature, both supply ends), per ramp and resistor model
+#   ideal_elements: the count the ideal-element gate writes (signoff/ideal.tcl)
+proc check::evaluate_targets {targets cond views data signoff} {
+    variable known_targets
+    variable resmodels
+    variable ramps
+    foreach id $known_targets { spec_row $targets $id }
+    foreach r $targets {
+        if {[dict get $r id] ni $known_targets} { error "design targets: '[dict get $r id]' has no computation in the check" }
+    }
+    set vends [list [dict get $cond vmin] [dict get $cond vmax]]
+    set lines {}
+    foreach view $views {
+        set row [spec_row $targets startup_current]
+        set parts {}
+        foreach bench $ramps {
+            foreach rm $resmodels {
+                set p [judge_part $row [select $data $view $rm $bench istartup] $cond greatest_abs -ends $vends]
+                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no $bench/istartup data for resistor model $rm" }
+                lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                lappend parts [dict_with_rm $p "$rm:$bench"]
+            }
+        }
+        lappend lines [verdict $row $view $parts greatest]
+    }
+    lappend lines [count_line [spec_row $targets ideal_elements] ideal_elements $signoff]
+    return $lines
+}
+
+# Table line of a row judged from one sign-off quantity Q (a count, or the area): the greatest
+# value given, against the row's maximum.
+proc check::count_line {row q signoff} {
+    if {![dict exists $signoff $q]} {
+        return [line $row layout - signoff - - "NOT BUILT" "no '$q' in the sign-off results"]
+    }
+    set vals [dict get $signoff $q]
+    set ok 1; set notes {}; set items {}
+    foreach vw $vals {
+        lassign $vw v where
+        if {[is_nan $v]} { set ok 0; lappend notes "unmeasured (nan) at $where"; continue }
+        if {$q ne "area_mm2" && [is_finite $v] && $v != round($v)} { error "$where: count '$q' is not a whole number" }
+        if {$v < 0} { error "$where: '$q' is negative" }
+        lappend items [list $v $where]
+    }
+    if {[llength $vals] > 1} { lappend notes "given [llength $vals] times; the greatest is taken" }
+    set e [extremes $items]
+    if {[dict get $e n] == 0} { return [line $row layout - signoff - nan FAIL [join $notes "; "]] }
+    if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+    return [line $row layout - signoff [dict get $e greatest_at] [fmt [dict get $e greatest]] \
+        [expr {$ok ? "PASS" : "FAIL"}] [join $notes "; "]]
 }
 
 # Relabels a part's items with the resistor model, so that a verdict names it.

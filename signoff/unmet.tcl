@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # THE UNMET LIST: (a) every row of the specification table (the statement of work, section
 # Specification) whose figure is not met or not built, from the check's table, with the figure
-# reached; (b) every item of the statement of work not built yet, from spec/scope.tsv.
+# reached, and likewise every design target of the project (spec/targets.tsv) not met; (b) every
+# item of the statement of work not built yet, from spec/scope.tsv.
 #
-# Usage: tclsh signoff/unmet.tcl ?-table FILE? ?-spec FILE? ?-scope FILE?
-# Defaults: -table build/check/table.tsv -spec spec/specification.tsv -scope spec/scope.tsv
+# Usage: tclsh signoff/unmet.tcl ?-table FILE? ?-spec FILE? ?-targets FILE? ?-scope FILE?
+# Defaults: -table build/check/table.tsv -spec spec/specification.tsv -targets spec/targets.tsv
+#           -scope spec/scope.tsv
 #
 # The list does not fail CI by itself: exit 0 when it could be made, whatever it holds; exit 2
 # when an input is unreadable or garbled (a missing table is not garbled: the check has not run,
@@ -23,8 +25,8 @@ proc path {p} {
     return [file normalize [file join $root $p]]
 }
 
-set opt [dict create -table build/check/table.tsv -spec spec/specification.tsv -scope spec/scope.tsv]
-if {[llength $argv] % 2} { fail "options come in pairs: -table FILE -spec FILE -scope FILE" }
+set opt [dict create -table build/check/table.tsv -spec spec/specification.tsv -targets spec/targets.tsv -scope spec/scope.tsv]
+if {[llength $argv] % 2} { fail "options come in pairs: -table FILE -spec FILE -targets FILE -scope FILE" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { fail "unknown option '$k'" }
     dict set opt $k $v
@@ -56,6 +58,7 @@ proc read_scope {file} {
 
 if {[catch {
     set spec [check::read_spec [path [dict get $opt -spec]]]
+    set targets [check::read_spec [path [dict get $opt -targets]] {target}]
     set scope [read_scope [path [dict get $opt -scope]]]
 } err]} {
     fail $err
@@ -69,10 +72,11 @@ if {$have_table} {
 }
 
 set items {}
-# (a) rows
-foreach r $spec {
+# (a) rows of the specification, then the project's design targets
+foreach r [concat $spec $targets] {
     set id [dict get $r id]
     set class [dict get $r class]
+    if {$class eq "target"} { set class "design target of the project" }
     set limit "[check::limit_text $r] [dict get $r unit]"
     if {!$have_table} {
         lappend items "row $id ($class): NOT CHECKED (no check table); limit $limit"
