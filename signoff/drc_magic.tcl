@@ -5,7 +5,12 @@
 # Writes 'drc_magic_errors N' to the tsv (N = Magic's 'drc list count total' after selecting
 # the top cell and 'drc check'). Exit 0 only when N is 0; exit 1 when N > 0 or when the check
 # could not run: no Magic, a missing or empty .mag, a cell or subcell Magic could not read
-# ('Failure to read in entire subtree', "couldn't be read"), no count printed.
+# ('Failure to read in entire subtree', "couldn't be read"), no count printed, or a DRC style
+# in use other than drc(full).
+# The style: 'drc style NAME' with a name Magic does not know only prints a message and the check
+# goes on in the style already set (drc(fast) after loading the kit's rc file). So after setting
+# it the script prints 'drc list style' (Magic's style in use) and the gate requires exactly
+# drc(full).
 # On a failure to run, the tsv is removed rather than left with a number.
 set here [file dirname [file normalize [info script]]]
 source [file join $here signoff_lib.tcl]
@@ -36,6 +41,7 @@ if {[catch {
     select top cell
     expand
     drc style drc(full)
+    puts "DRC_STYLE [drc list style]"
     drc check
     drc catchup
     set n [drc list count total]
@@ -52,9 +58,11 @@ lassign $r st out
 if {[regexp -line {^DRC_SCRIPT_ERROR (.*)$} $out -> e]} { cant "Magic: $e" }
 set bad [so::magic_read_problems $out]
 if {[llength $bad]} { cant "Magic could not read the whole design: [join $bad {, }] (log [file join $work drc_magic.log])" }
+if {[catch {so::marker $out DRC_STYLE} style]} { cant $style }
+if {$style ne "drc(full)"} { cant "Magic's DRC style in use is '$style', not drc(full) (log [file join $work drc_magic.log])" }
 if {[catch {so::marker $out DRC_COUNT} n]} { cant $n }
 if {![string is integer -strict $n] || $n < 0} { cant "count '$n' is not a number" }
 so::write_tsv $tsv [dict create drc_magic_errors $n]
 if {[regexp {DRC_WHY_BEGIN\n(.*?)DRC_WHY_END} $out -> why] && $why ne ""} { puts -nonewline $why }
-puts "drc_magic: $cell: $n errors (drc(full))"
+puts "drc_magic: $cell: $n errors (style in use: $style, verified)"
 exit [expr {$n > 0}]

@@ -134,7 +134,9 @@ test real_drc_klayout_clean {
     assert {$st == 0} "gate failed: $out"
     assert {[tsv $R/drc_klayout.tsv drc_klayout_errors] == 0}
     set r [so::parse_lyrdb $R/drc_klayout/nabra_ptat.lyrdb]
-    assert {[dict get $r categories] > 100} "only [dict get $r categories] rule categories checked"
+    # the full deck (FEOL, BEOL and off-grid groups) declares 236 categories; the gate also
+    # requires named categories and log lines of each group (tests/test_drc_gates.tcl)
+    assert {[dict get $r categories] == 236} "[dict get $r categories] rule categories, not the full deck's 236"
 }
 test real_lvs_clean_and_port_order {
     lassign [gate lvs.tcl -mag $MAG -sch $SCH -tsv $R/lvs.tsv -work $R/lvs] st out
