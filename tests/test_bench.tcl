@@ -20,15 +20,26 @@ test bench_inputs_exist {
 }
 
 test bench_runs_on_real_netlist {
-    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vdds 1.8 -vcomp 1.8 \
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
                  -out [file join $::W ok] -tb $::tb -dut $::tb] st out
     assert {$st == 0} "the real bench failed: $out"
-    set n [llength [split [string trim [nabra::slurp [file join $::W ok results.tsv]]] \n]]
-    assert {$n == 3} "expected 3 results, got $n"
+    set lines [split [string trim [nabra::slurp [file join $::W ok results.tsv]]] \n]
+    # one temperature: imaster and iq at each of the 37 supply steps (1.8 to 3.6 V in 50 mV), and
+    # one compliance figure
+    assert {[llength $lines] == 75} "expected 75 results, got [llength $lines]"
+    set vs {}
+    foreach l $lines { lassign [split $l \t] - - - b q t v val; if {$q eq "imaster"} { lappend vs $v } }
+    assert {[llength $vs] == 37} "[llength $vs] supply steps"
+    foreach v $vs k [lsort -real $vs] { assert {$v == $k} "supply steps out of order" }
+    for {set i 1} {$i < 37} {incr i} {
+        set d [expr {[lindex $vs $i] - [lindex $vs [expr {$i-1}]]}]
+        assert {abs($d - 0.05) < 1e-6} "step $i is $d V"
+    }
+    assert {[lindex $vs 0] == 1.8 && [lindex $vs end] == 3.6} "range [lindex $vs 0]..[lindex $vs end]"
 }
 
 test bench_fails_on_missing_netlist {
-    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vdds 1.8 -vcomp 1.8 \
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
                  -out [file join $::W missing] -tb [file join $::W nonexistent.spice] -dut $::tb] st out
     assert {$st != 0} "missing bench netlist passed"
     assert {[string match *missing* $out]} "wrong reason: $out"
@@ -38,7 +49,7 @@ test bench_fails_on_truncated_netlist {
     set lines [split [nabra::slurp $::tb] \n]
     set half [join [lrange $lines 0 [expr {[llength $lines]/2}]] \n]
     nabra::spit [file join $::W trunc.spice] $half
-    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vdds 1.8 -vcomp 1.8 \
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
                  -out [file join $::W trunc] -tb [file join $::W trunc.spice] -dut [file join $::W trunc.spice]] st out
     assert {$st != 0} "truncated netlist passed: $out"
 }
@@ -47,7 +58,7 @@ test bench_fails_on_wrong_dut_ports {
     set t [nabra::slurp $::tb]
     regsub {\.subckt nabra_ptat VDD VSS IOUT} $t {.subckt nabra_ptat VSS VDD IOUT} t
     nabra::spit [file join $::W swapped.spice] $t
-    lassign [runbench -view pex -corner tt -resmodel kit -bench dc -temps 27 -vdds 1.8 -vcomp 1.8 \
+    lassign [runbench -view pex -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
                  -out [file join $::W swapped] -tb $::tb -dut [file join $::W swapped.spice]] st out
     assert {$st != 0} "a DUT with swapped ports passed"
 }
@@ -58,11 +69,11 @@ test bench_fails_on_garbled_result_line {
     file mkdir $copy
     foreach d {bench lib spec} { file copy [file join $::R $d] [file join $copy $d] }
     set c [nabra::slurp [file join $copy bench dc.control]]
-    set n [regsub {echo RESULT dc iq \$t \$v \$&iqv} $c {echo RESULT dc iq $t $\&iqv} c]
+    set n [regsub {echo RESULT dc iq \$t \$&vk \$&qk} $c {echo RESULT dc iq $t $\&qk} c]
     assert {$n == 1} "the garbling edit did not apply to bench/dc.control"
     nabra::spit [file join $copy bench dc.control] $c
     lassign [run_cmd tclsh [file join $copy bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
-                 -temps 27 -vdds 1.8 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out
+                 -temps 27 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out
     assert {$st != 0} "a garbled result line passed: $out"
     assert {[string match *unparsed* $out] || [string match *expected* $out]} "wrong reason: $out"
 }
@@ -74,7 +85,7 @@ test bench_fails_on_missing_results {
     foreach d {bench lib spec} { file copy [file join $::R $d] [file join $copy $d] }
     nabra::spit [file join $copy bench dc.control] "op\n"
     lassign [run_cmd tclsh [file join $copy bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
-                 -temps 27 -vdds 1.8 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out
+                 -temps 27 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out
     assert {$st != 0} "a run with no results passed"
 }
 
@@ -82,13 +93,13 @@ test bench_fails_on_ngspice_error {
     set t [nabra::slurp $::tb]
     regsub {sky130_fd_pr__nfet_g5v0d10v5} $t {sky130_fd_pr__nfet_nokit} t
     nabra::spit [file join $::W badmodel.spice] $t
-    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vdds 1.8 -vcomp 1.8 \
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
                  -out [file join $::W badmodel] -tb [file join $::W badmodel.spice] -dut [file join $::W badmodel.spice]] st out
     assert {$st != 0} "an ngspice error passed"
 }
 
 test bench_fails_on_wrong_kit {
-    lassign [runbench -kit nokit -view sch -corner tt -resmodel kit -bench dc -temps 27 -vdds 1.8 -vcomp 1.8 \
+    lassign [runbench -kit nokit -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
                  -out [file join $::W nokit] -tb $::tb -dut $::tb] st out
     assert {$st != 0 && [string match *nokit* $out]} "wrong kit passed: $out"
 }
@@ -103,7 +114,7 @@ test tc_model_fails_without_resistor {
     set t [nabra::slurp $::tb]
     regsub -all {sky130_fd_pr__res_xhigh_po_0p35} $t {sky130_fd_pr__res_high_po_0p35} t
     nabra::spit [file join $::W nores.spice] $t
-    lassign [runbench -view sch -corner tt -resmodel tc -bench dc -temps 27 -vdds 1.8 -vcomp 1.8 \
+    lassign [runbench -view sch -corner tt -resmodel tc -bench dc -temps 27 -vcomp 1.8 \
                  -out [file join $::W nores] -tb [file join $::W nores.spice] -dut [file join $::W nores.spice]] st out
     assert {$st != 0 && [string match *res_xhigh_po* $out]} "tc model without a resistor passed: $out"
 }
@@ -152,6 +163,109 @@ test netlister_fails_on_missing_symbol {
 test collect_fails_on_missing_part {
     lassign [run_cmd tclsh [file join $::R bench collect.tcl] [file join $::W all.tsv] [file join $::W ok results.tsv] [file join $::W nonexistent results.tsv]] st out
     assert {$st != 0} "a missing result part passed"
+}
+
+# --- the ramp bench's settling measurement on waveforms whose answer is known ------------------
+# A stand-in DUT (written here, never signed off) drives the output with a piecewise-linear
+# current, so that the settling time bench/ramp.control reports can be held against the value
+# computed from the waveform's own corners. It carries one MOS on node X so that the bench finds a
+# start-up device, as it does in the real block. iref = 100 nA, band +/-10 %, ramp 1 us to 1.8 V.
+set IREF 1e-07
+nabra::spit [file join $W ramp_iref.tsv] "sch\ttt\tkit\tdc\timaster\t27\t1.8\t$IREF\n"
+proc synthetic_ramp {name pwl {edit {}}} {
+    set d [file join $::W synth $name]
+    file mkdir $d
+    set t [nabra::slurp $::tbr]
+    regexp -nocase {\n(\.subckt nabra_ptat .*?\n\.ends)} $t -> block
+    set fake ".subckt nabra_ptat VDD VSS IOUT\n* stand-in for tests/test_bench.tcl: the output current is a pwl source\nIOUT1 VSS IOUT pwl($pwl)\nXMS1 X VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1 m=1\nRX X VSS 1e9\n.ends"
+    set t [string map [list $block $fake] $t]
+    nabra::spit [file join $d tb.spice] $t
+    set runner [file join $::R bench run.tcl]
+    if {$edit ne ""} {
+        # a copy of the flow's bench folder with ramp.control edited
+        foreach x {bench lib spec} { file copy -force [file join $::R $x] [file join $d $x] }
+        set c [nabra::slurp [file join $d bench ramp.control]]
+        lassign $edit from to
+        set n [string first $from $c]
+        if {$n < 0} { error "the edit '$from' did not apply to bench/ramp.control" }
+        nabra::spit [file join $d bench ramp.control] [string map [list $from $to] $c]
+        set runner [file join $d bench run.tcl]
+    }
+    lassign [run_cmd tclsh $runner -view sch -corner tt -resmodel kit -bench ramp1u -vfin 1.8 -temps 27 \
+                 -out [file join $d run] -tb [file join $d tb.spice] -dut [file join $d tb.spice] \
+                 -iref [file join $::W ramp_iref.tsv]] st out
+    if {$st} { error "bench failed: $out" }
+    foreach l [split [nabra::slurp [file join $d run results.tsv]] \n] {
+        lassign [split $l \t] - - - b q tt v val
+        if {$q eq "tsettle"} { return $val }
+    }
+    error "no tsettle in [file join $d run results.tsv]"
+}
+# a rise through the band edge: 0 until 41 us, 100 nA at 61 us; 90 nA (the edge) at 59 us, that
+# is 58 us after the 1 us ramp
+test "ramp bench: a rise into the band gives the crossing time (58 us)" {
+    set ts [synthetic_ramp rise "0 0 41u 0 61u 100n"]
+    assert {[string is double -strict $ts] && abs($ts - 58e-6) < 0.5e-6} "tsettle $ts, want 58 us"
+}
+# an overshoot falling back through the upper edge: 200 nA until 31 us, 100 nA at 41 us; 110 nA
+# at 40 us, 39 us after the ramp (the falling edge, not the rising one at the start)
+test "ramp bench: an overshoot falling into the band gives the falling crossing (39 us)" {
+    set ts [synthetic_ramp fall "0 200n 31u 200n 41u 100n"]
+    assert {[string is double -strict $ts] && abs($ts - 39e-6) < 0.5e-6} "tsettle $ts, want 39 us"
+}
+test "ramp bench: inside the band from the end of the ramp on -> 0, decided from the waveform" {
+    set ts [synthetic_ramp inside "0 100n 1 100n"]
+    assert {$ts == 0} "tsettle $ts, want 0"
+}
+test "ramp bench: never entering the band (50 nA, a stuck state) -> inf" {
+    set ts [synthetic_ramp never "0 0 10u 50n"]
+    assert {$ts eq "inf"} "tsettle $ts, want inf"
+}
+test "ramp bench: a truncated waveform (the run cut to 20 us, before the 58 us crossing) -> inf" {
+    set ts [synthetic_ramp truncated "0 0 41u 0 61u 100n" {{tran 0.2u $tstop 0 1u} {tran 0.2u 20u 0 1u}}]
+    assert {$ts eq "inf"} "tsettle $ts, want inf"
+}
+test "ramp bench: a meas that finds no crossing -> nan (unmeasured), and the check fails it" {
+    # the meas asks for a crossing of a quantity that never crosses (err + 1 stays positive)
+    set ts [synthetic_ramp nomeas "0 0 41u 0 61u 100n" {{meas tran tl when err=0 cross=last} {meas tran tl when err=-1 cross=last}}]
+    assert {$ts eq "nan"} "tsettle $ts, want nan"
+    source [file join $::R signoff check_lib.tcl]
+    assert {[check::is_nan [check::value $ts]]} "the check does not read it as unmeasured"
+    say "results.tsv: tsettle nan (the check exits 2 on any nan: tests/test_check.tcl)"
+}
+test "ramp bench: ifinal, iq and istartup of a known waveform" {
+    set d [file join $::W synth rise run results.tsv]
+    set got [dict create]
+    foreach l [split [nabra::slurp $d] \n] { lassign [split $l \t] - - - b q tt v val; if {$q ne ""} { dict set got $q $val } }
+    assert {abs([dict get $got ifinal] / 100e-9 - 1) < 1e-3} "ifinal [dict get $got ifinal], want 100 nA (sense of the output current)"
+    # the stand-in's MOS (gate on VSS, fully on) feeds RX from VDD: X sits at the rail, so its
+    # drain current is 1.8 V / 1 Gohm = 1.8 nA; the output's 100 nA comes from VSS, not from the
+    # supply, so the supply current less the output is 1.8 nA - 100 nA
+    set ist [dict get $got istartup]
+    assert {abs($ist / 1.8e-9 - 1) < 0.01} "istartup $ist, want 1.8 nA"
+    assert {abs([dict get $got iq] / (1.8e-9 - 100e-9) - 1) < 0.01} "iq [dict get $got iq], want -98.2 nA"
+}
+
+# --- nodes the bench names must exist in the DUT, and ngspice must not drop a nodeset -----------
+test "bench fails when the DUT netlist lacks a node its nodesets name (T renamed)" {
+    set t [nabra::slurp $::tb]
+    regexp -nocase {\n(\.subckt nabra_ptat .*?\n\.ends)} $t -> block
+    set b2 [regsub -all {\mT\M} $block {T_renamed}]
+    assert {$b2 ne $block} "node T not found in the DUT"
+    nabra::spit [file join $::W renamed.spice] $b2
+    lassign [runbench -view pex -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
+                 -out [file join $::W renamed] -tb $::tb -dut [file join $::W renamed.spice]] st out
+    assert {$st != 0 && [string match "*names node x1.T*does not have*" $out]} "exit $st: $out"
+    say "bench exit $st: [lindex [lsearch -all -inline -not [split [string trim $out] \n] {child process*}] end]"
+}
+test "bench fails when ngspice ignores a nodeset (a nodeset on a node of no device)" {
+    set t [nabra::slurp $::tb]
+    set t [regsub {\.nodeset } $t {.nodeset v(nokit_node)=0.5 }]
+    nabra::spit [file join $::W nodeset_gone.spice] $t
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
+                 -out [file join $::W nodeset_gone] -tb [file join $::W nodeset_gone.spice] -dut $::tb] st out
+    assert {$st != 0 && [string match "*dropped a start-up condition*" $out]} "exit $st: $out"
+    say "bench exit $st: [lindex [lsearch -all -inline -not [split [string trim $out] \n] {child process*}] end]"
 }
 
 harness_done

@@ -331,12 +331,104 @@ test "one resistor model with no master current data at all -> NOT BUILT, not a 
 
 # --- coverage of the corners --------------------------------------------------------------------
 
-test "master current at the typical corner only -> FAIL (needs two extreme corners)" {
+test "master current at the typical corner only -> FAIL (every corner of the grid is needed)" {
     lassign [run_check [plant cov_typ {{drop sch "sch\tff\t*\tdc\timaster\t*"} {drop sch "sch\tss\t*\tdc\timaster\t*"}
         {drop sch "sch\ttt\t*\tdc\timaster\t-20\t*"} {drop sch "sch\ttt\t*\tdc\timaster\t85\t*"}}] {master_current}] st out table
     assert {[status $table master_current sch kit dc] eq "FAIL"} "[status $table master_current sch kit dc]"
-    assert {[string match "*fewer than two extreme corners*" [dict get [tline $table master_current sch kit dc] note]]} "note"
+    assert {[string match "*1 of 9 corner-temperatures; missing tt/-20C,*" [dict get [tline $table master_current sch kit dc] note]]} "note: [dict get [tline $table master_current sch kit dc] note]"
     assert {$st == 1} "exit $st"
+}
+
+# --- coverage: the full grid of spec/corners.tsv, both supply ends, every final supply -----------
+# Each case removes one item while every other one stays; the row must fail and say what is missing.
+foreach {name edits row rm bench pattern} {
+    "every ff and ss line deleted" {{drop sch "sch\tff\t*"} {drop sch "sch\tss\t*"}} master_current kit dc "*missing ff/-20C*ss/85C*"
+    "one corner (ss/85C) of the master current missing" {{drop sch "sch\tss\tkit\tdc\timaster\t85\t*"}} master_current kit dc "*8 of 9*missing ss/85C*"
+    "ff/27C missing its 3.6 V master current" {{drop sch "sch\tff\ttc\tdc\timaster\t27\t3.6\t*"}} master_current tc dc "*missing ff/27C at 3.6 V*"
+    "ff/27C missing its 1.8 V master current (line sensitivity)" {{drop sch "sch\tff\tkit\tdc\timaster\t27\t1.8\t*"}} line_sensitivity kit dc "*lacking a supply end: ff/27C*"
+    "the 3.6 V ramp results deleted" {{drop sch "sch\t*\tramp1u\ttsettle\t*\t3.6\t*"}} settle_time kit ramp1u "*missing *at 3.6 V*"
+    "one final supply (ss/-20C 1 ms ramp to 1.8 V) missing" {{drop sch "sch\tss\ttc\tramp1m\ttsettle\t-20\t1.8\t*"}} settle_time tc ramp1m "*missing ss/-20C at 1.8 V*"
+    "the 1.8 V compliance results deleted" {{drop sch "sch\t*\tcomp\tcompliance\t*\t1.8\t*"}} compliance kit comp "*missing *at 1.8 V*"
+    "one final supply (tt/85C compliance at 3.6 V) missing" {{drop sch "sch\ttt\ttc\tcomp\tcompliance\t85\t3.6\t*"}} compliance tc comp "*missing tt/85C at 3.6 V*"
+    "one corner (ff/-20C) of the quiescent current at the end of the 1 us ramp missing" {{drop sch "sch\tff\tkit\tramp1u\tiq\t-20\t*"}} quiescent_current kit ramp1u "*missing ff/-20C*"
+    "the quiescent current of the 1 ms ramp deleted" {{drop sch "sch\t*\ttc\tramp1m\tiq\t*"}} quiescent_current tc ramp1m "*no ramp1m/iq data*"
+} {
+    test "coverage: $name -> FAIL" [string map [list @E@ [list $edits] @ROW@ $row @RM@ $rm @B@ $bench @P@ $pattern @N@ [string map {" " _ ( "" ) "" / _} $name]] {
+        lassign [run_check [plant cov_@N@ @E@] {@ROW@}] st out table
+        set l [tline $table @ROW@ sch @RM@ @B@]
+        assert {[dict get $l status] ne "PASS"} "part @RM@ @B@ [dict get $l status]"
+        assert {[status $table @ROW@ sch] ne "PASS"} "verdict [status $table @ROW@ sch]"
+        assert {[string match {@P@} [dict get $l note]]} "note: [dict get $l note]"
+        assert {$st == 1} "exit $st"
+        say "check exit $st: @ROW@ sch @RM@ @B@ [dict get $l status]: [dict get $l note]"
+    }]
+}
+
+# --- the master current over the whole supply sweep: a dip in the middle of the range ---------
+foreach {name value want} {
+    "64.9 nA at 2.65 V (ends pass)" 6.49e-08 FAIL
+    "135.1 nA at 2.65 V (ends pass)" 1.351e-07 FAIL
+    "65 nA at 2.65 V" 6.5e-08 PASS
+} {
+    test "master current $name at one corner, all others pass -> $want" [string map [list @V@ $value @S@ $want] {
+        lassign [run_check [plant mid_@V@ {{append sch "sch\tff\tkit\tdc\timaster\t27\t2.65\t@V@"}}] {master_current}] st out table
+        assert {[status $table master_current sch] eq "@S@"} "verdict [status $table master_current sch]"
+        assert {[status $table master_current sch tc dc] eq "PASS"} "tc part"
+        assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+        if {"@S@" eq "FAIL"} { assert {[string match "*ff/27C/2.65V*" [dict get [tline $table master_current sch kit dc] worst]]} "worst point not named" }
+    }]
+}
+
+# --- quiescent current at the end of the ramps, and the start-up's own current (design target) ---
+foreach {bench rm} {ramp1u kit ramp1m tc} {
+    foreach {v want} {5e-07 PASS 5.001e-07 FAIL} {
+        test "quiescent current at the end of the $bench ramp ($rm, ss/85C) = $v -> $want" [string map [list @B@ $bench @R@ $rm @V@ $v @S@ $want] {
+            lassign [run_check [plant iqramp_@B@_@V@ {{set sch ss @R@ @B@ iq 85 3.3 @V@}}] {quiescent_current}] st out table
+            assert {[status $table quiescent_current sch @R@ @B@] eq "@S@"} "part [status $table quiescent_current sch @R@ @B@]"
+            assert {[status $table quiescent_current sch @R@ dc] eq "PASS"} "dc part"
+            assert {[status $table quiescent_current sch] eq "@S@"} "verdict"
+            assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+        }]
+    }
+    foreach {v want} {1e-09 PASS 1.001e-09 FAIL -1.001e-09 FAIL} {
+        test "design target startup_current: $bench $rm ff/-20C/3.6V = $v -> $want" [string map [list @B@ $bench @R@ $rm @V@ $v @S@ $want] {
+            lassign [run_check [plant ist_@B@_@V@ {{set pex ff @R@ @B@ istartup -20 3.6 @V@}}] {startup_current}] st out table
+            assert {[status $table startup_current pex @R@ @B@] eq "@S@"} "part [status $table startup_current pex @R@ @B@]"
+            assert {[status $table startup_current pex] eq "@S@"} "verdict"
+            assert {[status $table startup_current sch] eq "PASS"} "other view"
+            assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+            if {"@S@" eq "FAIL"} { say "check exit $st: startup_current pex @R@ @B@ [dict get [tline $table startup_current pex @R@ @B@] figure] nA FAIL" }
+        }]
+    }
+}
+test "design target startup_current with no istartup data -> NOT BUILT; exit 1 when in the met list" {
+    lassign [run_check [plant ist_none {{drop sch "*\tistartup\t*"}}] {startup_current}] st out table
+    assert {[status $table startup_current sch] eq "NOT BUILT" && $st == 1} "[status $table startup_current sch] exit $st"
+}
+test "design target ideal_elements = 1 -> FAIL; missing -> NOT BUILT (exit 1 in the met list)" {
+    set t [string map {"ideal_elements\t0" "ideal_elements\t1"} [slurp [file join $::base signoff signoff.tsv]]]
+    lassign [run_check [plant ideal_1 [list [list signoff $t]]] {ideal_elements}] st out table
+    assert {[status $table ideal_elements layout - signoff] eq "FAIL" && $st == 1} "one: exit $st"
+    set t [regsub -line {^ideal_elements\t0$} [slurp [file join $::base signoff signoff.tsv]] ""]
+    lassign [run_check [plant ideal_none [list [list signoff $t]]] {ideal_elements}] st out table
+    assert {[status $table ideal_elements layout - signoff] eq "NOT BUILT" && $st == 1} "missing: exit $st"
+}
+test "design targets are printed apart from the specification's rows" {
+    lassign [run_check [plant targets_apart {}]] st out table
+    set i [string first "Design targets of the project" $out]
+    assert {$i > 0} "no heading for the design targets"
+    assert {[string first "startup_current" $out] > $i && [string first "master_current" $out] < $i} "targets not after the heading"
+    assert {[dict get [tline $table startup_current sch] class] eq "target"} "class"
+}
+test "startup_current greatest: {1e-16 5e-16} in both orders -> 5e-07 nA at ff/85C" {
+    set a [rec tt kit ramp1u istartup 27 1.8 1e-16]
+    set b [rec ff kit ramp1u istartup 85 1.8 5e-16]
+    set targets [check::read_spec [file join $::root spec targets.tsv] {target}]
+    foreach recs [list [list $a $b] [list $b $a]] {
+        set lines [check::evaluate_targets $targets $::cond {sch} $recs {}]
+        set l [tline $lines startup_current sch kit ramp1u]
+        assert {[dict get $l figure] eq "5e-07" && [string match "ff/85C/*" [dict get $l worst]]} "[dict get $l figure] at [dict get $l worst]"
+    }
 }
 test "master current without the typical corner -> FAIL" {
     lassign [run_check [plant cov_notyp {{drop sch "sch\ttt\t*\tdc\timaster\t27\t*"}}] {master_current}] st out table

@@ -35,9 +35,14 @@ foreach view {sch pex} {
         set v [uniq [dict get $d vdd,dc]]
         foreach need [list $lo $hi $q] { assert {$need in $v} "$view dc: supply $need V not run ($v)" }
         foreach x $v { assert {$x >= $lo && $x <= $hi} "$view dc: supply $x V outside the range" }
-        foreach b {comp ramp1m ramp1u} {
-            assert {[uniq [dict get $d vdd,$b]] eq [lsort -real [list $lo $hi]]} "$view $b supplies [uniq [dict get $d vdd,$b]]"
+        assert {[uniq [dict get $d vdd,comp]] eq [lsort -real [list $lo $hi]]} "$view comp supplies [uniq [dict get $d vdd,comp]]"
+        # the ramps end at both ends of the supply range and at the quiescent row's supply
+        foreach b {ramp1m ramp1u} {
+            assert {[uniq [dict get $d vdd,$b]] eq [lsort -real [list $lo $q $hi]]} "$view $b supplies [uniq [dict get $d vdd,$b]]"
         }
+        # the DC bench reads the master current at every 50 mV step of the whole supply range
+        set steps [uniq [dict get $d vdd,dc]]
+        assert {[llength $steps] == round(($hi - $lo) / 0.05) + 1} "$view dc: [llength $steps] supply steps"
     }
 }
 

@@ -46,7 +46,7 @@ test bench_runner_fails_without_ngspice {
     set ::env(PATH) $p
     set tb [file join $::R build xschem tb_nabra_ptat_dc.spice]
     lassign [run_cmd [file join $p tclsh] [file join $::R bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
-        -temps 27 -vdds 1.8 -vcomp 1.8 -out [file join $::W run] -tb $tb -dut $tb] st out
+        -temps 27 -vcomp 1.8 -out [file join $::W run] -tb $tb -dut $tb] st out
     set ::env(PATH) $save
     assert {$st != 0 && [string match "*ngspice*" $out]} "exit $st: $out"
 }
