@@ -1,7 +1,8 @@
 # Layout and sign-off of nabra_ptat (layout/nabra_ptat.tcl, signoff/*.tcl).
 #   make layout    the cell from the schematic netlist: build/layout/nabra_ptat.{mag,gds}
 #   make drc       Magic drc(full) and KLayout (kit deck, feol+beol+offgrid) DRC
-#   make lvs       Magic extraction + Netgen LVS, and the port-order check
+#   make lvs       Magic extraction + Netgen LVS, the per-segment resistor check and the
+#                  port-order check (against the declared order of spec/pins.tsv too)
 #   make pex       R+C extraction for the pex view: build/pex/nabra_ptat.pex.spice
 #   make lef       views/nabra_ptat.lef (committed), pin check, cell area
 #   make signoff   all of the above
@@ -20,10 +21,13 @@ LAYOUT_PEX     := build/pex/nabra_ptat.pex.spice
 LAYOUT_LEF     := views/nabra_ptat.lef
 LAYOUT_LIB     := signoff/signoff_lib.tcl
 LAYOUT_KL_THREADS ?= 2
+LAYOUT_PINS    := spec/pins.tsv
 # Nets left out of the R networks of the pex view (signoff/extract.tcl -ignore): the rails and
-# the pnp cells' collector/base rings. With them the pex netlist had 7081 R and 2749 C and one
-# op + transient run took about 5x as long, for a 0.0001 % change of IOUT (numbers in
-# signoff/extract.tcl). Empty it to extract every net: make pex LAYOUT_PEX_IGNORE=
+# the pnp cells' collector/base rings, whose networks are nearly all of the extracted
+# resistors. The run that measured it (commit b37f053, commands and figures in the header of
+# signoff/extract.tcl): 7081 R with every net against 72 R without these; DC and 1 us ramp
+# bench runs of 6.5 to 9.3 s against 3.9 to 6.2 s; the same IOUT to the six digits the DC
+# bench prints. Empty it to extract every net: make pex LAYOUT_PEX_IGNORE=
 LAYOUT_PEX_IGNORE ?= VDD VSS Collector Base
 
 .PHONY: layout drc lvs pex lef signoff
@@ -52,15 +56,15 @@ $(LAYOUT_SO)/drc_magic.tsv: $(LAYOUT_GDS) signoff/drc_magic.tcl $(LAYOUT_LIB)
 $(LAYOUT_SO)/drc_klayout.tsv: $(LAYOUT_GDS) signoff/drc_klayout.tcl $(LAYOUT_LIB)
 	$(LAYOUT_TCLSH) signoff/drc_klayout.tcl -gds $(LAYOUT_GDS) -tsv $@ -threads $(LAYOUT_KL_THREADS)
 
-$(LAYOUT_SO)/lvs.tsv: $(LAYOUT_GDS) $(LAYOUT_SCH) signoff/lvs.tcl $(LAYOUT_LIB)
-	$(LAYOUT_TCLSH) signoff/lvs.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -tsv $@
+$(LAYOUT_SO)/lvs.tsv: $(LAYOUT_GDS) $(LAYOUT_SCH) $(LAYOUT_PINS) signoff/lvs.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/lvs.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -pins $(LAYOUT_PINS) -tsv $@
 
-$(LAYOUT_PEX): $(LAYOUT_GDS) $(LAYOUT_SCH) signoff/extract.tcl $(LAYOUT_LIB)
-	$(LAYOUT_TCLSH) signoff/extract.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -out $@ \
+$(LAYOUT_PEX): $(LAYOUT_GDS) $(LAYOUT_SCH) $(LAYOUT_PINS) signoff/extract.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/extract.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -pins $(LAYOUT_PINS) -out $@ \
 	  -ignore "$(LAYOUT_PEX_IGNORE)"
 
 # lef.tsv is written together with views/nabra_ptat.lef and area.tsv
-$(LAYOUT_SO)/lef.tsv: $(LAYOUT_GDS) $(LAYOUT_SCH) signoff/lef.tcl $(LAYOUT_LIB)
-	$(LAYOUT_TCLSH) signoff/lef.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -lef $(LAYOUT_LEF) \
+$(LAYOUT_SO)/lef.tsv: $(LAYOUT_GDS) $(LAYOUT_SCH) $(LAYOUT_PINS) signoff/lef.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/lef.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -pins $(LAYOUT_PINS) -lef $(LAYOUT_LEF) \
 	  -tsv $@ -area $(LAYOUT_SO)/area.tsv
 $(LAYOUT_SO)/area.tsv $(LAYOUT_LEF): $(LAYOUT_SO)/lef.tsv ;

@@ -1,19 +1,22 @@
 #!/usr/bin/env tclsh
 # Abstract view: LEF written by Magic ('lef write <cell> -hide -pinonly'), then checked.
 #   tclsh signoff/lef.tcl ?-mag build/layout/nabra_ptat.mag? ?-cell nabra_ptat?
-#                         ?-sch build/xschem/nabra_ptat.spice? ?-lef views/nabra_ptat.lef?
-#                         ?-tsv build/signoff/lef.tsv? ?-area build/signoff/area.tsv?
-#                         ?-work build/signoff/lef? ?-check 1?
+#                         ?-sch build/xschem/nabra_ptat.spice? ?-pins spec/pins.tsv?
+#                         ?-lef views/nabra_ptat.lef? ?-tsv build/signoff/lef.tsv?
+#                         ?-area build/signoff/area.tsv? ?-work build/signoff/lef? ?-check 1?
 # With -check 1 the LEF given by -lef is only checked (not written): tests feed damaged copies.
 # A pin is only its label rectangle in Magic's LEF, so the layout labels the whole pin shape.
-# Check: the MACRO's PIN names equal the schematic's ports (count and names). Writes
-# 'lef_pin_errors N' and 'area_mm2 X' (the MACRO SIZE, i.e. the cell's bounding box). Exit 1
-# when N > 0 or when anything could not be read (then the tsv files are removed).
+# Check: the MACRO's PIN names equal the schematic's ports and the ports the project declares
+# for the cell (-pins), as names and in count; every PIN has a PORT with at least one RECT on a
+# metal layer, met1 to met5 (li1 does not count: see so::pin_layers). Writes 'lef_pin_errors N'
+# and 'area_mm2 X' (the MACRO SIZE, i.e. the cell's bounding box). Exit 1 when N > 0 or when
+# anything could not be read (a PIN, PORT or OBS without END, an unreadable RECT or SIZE...;
+# then the tsv files are removed).
 set here [file dirname [file normalize [info script]]]
 source [file join $here signoff_lib.tcl]
 
 set opt [so::options lef [dict create -mag build/layout/nabra_ptat.mag -cell nabra_ptat \
-             -sch build/xschem/nabra_ptat.spice -lef views/nabra_ptat.lef \
+             -sch build/xschem/nabra_ptat.spice -pins spec/pins.tsv -lef views/nabra_ptat.lef \
              -tsv build/signoff/lef.tsv -area build/signoff/area.tsv -work build/signoff/lef -check 0] $argv]
 set cell [dict get $opt -cell]
 set lef [so::abs [dict get $opt -lef]]
@@ -25,7 +28,10 @@ file delete -force $tsv $area
 
 proc cant {msg} { so::cant lef $msg [list $::tsv $::area] }
 
-if {[catch {set ports [so::subckt_ports [so::abs [dict get $opt -sch]] $cell]} m]} { cant $m }
+if {[catch {
+    set ports [so::subckt_ports [so::abs [dict get $opt -sch]] $cell]
+    set declared [so::declared_ports [so::abs [dict get $opt -pins]] $cell]
+} m]} { cant $m }
 
 if {![dict get $opt -check]} {
     set mag [so::abs [dict get $opt -mag]]
@@ -37,10 +43,13 @@ if {![dict get $opt -check]} {
 }
 
 if {[catch {
-    set pins [so::lef_pins $lef $cell]
-    lassign [so::lef_size $lef $cell] w h
+    set parsed [so::lef_parse [so::slurp $lef] $cell $lef]
+    set pins [dict get $parsed pinorder]
+    lassign [dict get $parsed size] w h
 } m]} { cant $m }
 set d [so::pin_diffs $pins $ports]
+foreach x [so::pin_diffs $pins $declared] { lappend d "$x (declared ports {$declared})" }
+set d [concat $d [so::lef_port_problems $parsed]]
 foreach x $d { puts "lef: $x" }
 set a [format %.6f [expr {$w * $h * 1e-6}]]
 so::write_tsv $tsv [dict create lef_pin_errors [llength $d]]

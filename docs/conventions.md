@@ -3,8 +3,11 @@
 Shared by every script of the project; change them only here and in the code together.
 
 ## Names
-- Cell: `nabra_ptat`, pins in this order: `VDD VSS IOUT`. IOUT sources the master current into
-  a load held at 0.9 V by the bench.
+- Cell: `nabra_ptat`, pins in this order: `VDD VSS IOUT`, declared once as data in
+  `spec/pins.tsv` (header `cell<TAB>ports`, one line per cell, ports separated by spaces). LVS
+  holds the schematic's and the layout's `.subckt` lines to it as well as to each other, the
+  R+C extraction its netlist's ports, the LEF check its pin names. IOUT sources the master
+  current into a load held at 0.9 V by the bench.
 - Corners: `tt ff ss` at `-20 27 85` C, supply 1.8 to 3.6 V (`spec/corners.tsv`).
 - Resistor models: `kit` (res_xhigh_po as the kit ships it: ngspice drops its tc1/tc2) and `tc`
   (the kit's own declared tc1/tc2 restored in a model copy made at run time under `build/`).
