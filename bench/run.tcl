@@ -104,8 +104,12 @@ if {[catch {
         set duttext [nabra::slurp [nabra::need_file $opt(-dut) "extracted netlist"]]
     }
     set dutblock [lindex [split_subckt $duttext nabra_ptat] 0]
-    if {![regexp -nocase {^\.subckt\s+nabra_ptat\s+VDD\s+VSS\s+IOUT\s*$} [lindex [split $dutblock \n] 0]]} {
-        error "DUT subcircuit line is not '.subckt nabra_ptat VDD VSS IOUT': [lindex [split $dutblock \n] 0]"
+    # the DUT's ports in the order the project declares them (spec/pins.tsv)
+    source [file join $nabra::root signoff signoff_lib.tcl]
+    set ports [so::declared_ports [file join $nabra::root spec pins.tsv] nabra_ptat]
+    set want ".subckt nabra_ptat [join $ports { }]"
+    if {[string tolower [regexp -all -inline {\S+} [lindex [split $dutblock \n] 0]]] ne [string tolower [regexp -all -inline {\S+} $want]]} {
+        error "DUT subcircuit line is not '$want': [lindex [split $dutblock \n] 0]"
     }
     # The DUT of an extracted netlist may call further subcircuits defined in the same file.
     if {$opt(-view) eq "sch"} {

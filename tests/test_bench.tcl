@@ -67,7 +67,7 @@ test bench_fails_on_garbled_result_line {
     # A copy of the flow whose measurement file prints a result line with a field missing.
     set copy [file join $::W garbled]
     file mkdir $copy
-    foreach d {bench lib spec} { file copy [file join $::R $d] [file join $copy $d] }
+    foreach d {bench lib spec signoff} { file copy [file join $::R $d] [file join $copy $d] }
     set c [nabra::slurp [file join $copy bench dc.control]]
     set n [regsub {echo RESULT dc iq \$t \$&vk \$&qk} $c {echo RESULT dc iq $t $\&qk} c]
     assert {$n == 1} "the garbling edit did not apply to bench/dc.control"
@@ -82,7 +82,7 @@ test bench_fails_on_missing_results {
     # A measurement file that prints nothing: zero results is a failure, not a pass.
     set copy [file join $::W silent]
     file mkdir $copy
-    foreach d {bench lib spec} { file copy [file join $::R $d] [file join $copy $d] }
+    foreach d {bench lib spec signoff} { file copy [file join $::R $d] [file join $copy $d] }
     nabra::spit [file join $copy bench dc.control] "op\n"
     lassign [run_cmd tclsh [file join $copy bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
                  -temps 27 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out
@@ -183,7 +183,7 @@ proc synthetic_ramp {name pwl {edit {}}} {
     set runner [file join $::R bench run.tcl]
     if {$edit ne ""} {
         # a copy of the flow's bench folder with ramp.control edited
-        foreach x {bench lib spec} { file copy -force [file join $::R $x] [file join $d $x] }
+        foreach x {bench lib spec signoff} { file copy -force [file join $::R $x] [file join $d $x] }
         set c [nabra::slurp [file join $d bench ramp.control]]
         lassign $edit from to
         set n [string first $from $c]

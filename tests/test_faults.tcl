@@ -2,6 +2,8 @@
 # Planted faults caught by the specification check. Each fault is a patch in tests/faults/,
 # applied to a copy of the design under build/tests/faults/, never to the design itself.
 #  - pnp_ratio_1to1.patch: the PTAT pair at 1:1 must move the master current out of its row.
+#  - layout_label_t_removed.patch: the layout's label of net T removed; the DC bench run on the
+#    extracted netlist must refuse to run (its nodeset on T would be dropped).
 # (The layout faults, diffusion spacing cut and PTAT resistor short, are in test_layout_gates.tcl.)
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
@@ -14,7 +16,7 @@ file mkdir $W
 proc patched_copy {name patch} {
     set c [file join $::W $name]
     file mkdir $c
-    foreach d {xschem lib bench spec} { file copy [file join $::R $d] [file join $c $d] }
+    foreach d {xschem lib bench spec signoff} { file copy [file join $::R $d] [file join $c $d] }
     set pf [nabra::need_file [file join $::R tests faults $patch] "fault patch"]
     set head [lindex [split [nabra::slurp $pf] \n] 0]
     if {![string match "DELIBERATE TEST BUG*" $head]} { error "$patch does not say in its first line that it is a deliberate test bug" }
@@ -93,6 +95,35 @@ test fault_patch_refuses_to_apply_twice {
     set c [file join $W pnp]
     set pf [file join $R tests faults pnp_ratio_1to1.patch]
     assert {[catch {exec patch -p1 --batch --forward -d $c < $pf}]} "a second application passed"
+}
+
+# --- the layout's label of net T removed: the extracted netlist renames the net, and the DC
+# bench's nodeset on T would be dropped silently; the bench must refuse to run on it ----------
+test layout_label_t_removed_fails_the_extracted_bench {
+    set c [file join $::W label_t]
+    file mkdir [file join $c layout]
+    file copy [file join $::R layout nabra_ptat.tcl] [file join $c layout nabra_ptat.tcl]
+    set pf [nabra::need_file [file join $::R tests faults layout_label_t_removed.patch] "fault patch"]
+    if {![string match "DELIBERATE TEST BUG*" [lindex [split [nabra::slurp $pf] \n] 0]]} { error "the patch does not say it is a deliberate test bug" }
+    exec patch -p1 --batch --forward -d $c < $pf
+    set sch [nabra::need_file [file join $::R build xschem nabra_ptat.spice] "schematic netlist"]
+    set ::env(NABRA_OUT) [file join $c out]
+    set ::env(NABRA_NETLIST) $sch
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    lassign [run_cmd sh -c "exec magic -dnull -noconsole -rcfile '$rc' '[file join $c layout nabra_ptat.tcl]' </dev/null"] st out
+    unset ::env(NABRA_OUT) ::env(NABRA_NETLIST)
+    assert {$st == 0 && [file exists [file join $c out nabra_ptat.mag]]} "patched layout script failed: [lindex [split $out \n] end]"
+    set pex [file join $c pex nabra_ptat.pex.spice]
+    lassign [run_cmd tclsh [file join $::R signoff extract.tcl] -mag [file join $c out nabra_ptat.mag] -sch $sch \
+                 -out $pex -ignore "VDD VSS Collector Base"] st out
+    assert {$st == 0} "extraction of the patched layout failed: $out"
+    assert {![regexp -line {(^|\s)T(\s|$)} [nabra::slurp $pex]]} "the extracted netlist still names a net T"
+    set tb [file join $::R build xschem tb_nabra_ptat_dc.spice]
+    lassign [run_cmd tclsh [file join $::R bench run.tcl] -view pex -corner tt -resmodel kit -bench dc -temps 27 \
+                 -vcomp 1.8 -out [file join $c run] -tb $tb -dut $pex] st out
+    assert {$st != 0} "the DC bench ran on an extracted netlist without net T"
+    assert {[string match "*names node x1.T*does not have*" $out]} "failed for another reason: $out"
+    say "bench exit $st: [lindex [lsearch -all -inline -not [split [string trim $out] \n] {child process*}] end]"
 }
 
 harness_done

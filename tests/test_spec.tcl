@@ -217,8 +217,18 @@ test "the statement of work's figures are the expected ones (100 nA, 35 %, 3 %/V
     assert {[dict get $::v temps] eq {-20 27 85}} "temperatures [dict get $::v temps]"
     assert {[dict get $::v ramp1] eq {1 us} && [dict get $::v ramp2] eq {1 ms}} "ramps [dict get $::v ramp1] [dict get $::v ramp2]"
 }
-test "spec/met.txt names only rows of the specification (stretch rows never)" {
-    check::read_met [file join $::root spec met.txt] [check::read_spec $::specfile]
+test "spec/met.txt names only rows of the specification and the project's design targets (stretch rows never)" {
+    set targets [check::read_spec [file join $::root spec targets.tsv] {target}]
+    check::read_met [file join $::root spec met.txt] [concat [check::read_spec $::specfile] $targets]
+}
+test "the project's design targets are not rows of the specification and say so" {
+    set ids {}
+    foreach r [check::read_spec $::specfile] { lappend ids [dict get $r id] }
+    foreach r [check::read_spec [file join $::root spec targets.tsv] {target}] {
+        assert {[dict get $r id] ni $ids} "design target [dict get $r id] has a specification row's id"
+        assert {[string match "*the project's design target, not a row of the specification*" [dict get $r conditions]]} "[dict get $r id] does not say it is the project's"
+    }
+    expect_fail { check::read_spec [file join $::root spec targets.tsv] } "*class 'target'*"
 }
 
 # --- the comparison bites: damaged copies must fail ---
