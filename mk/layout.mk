@@ -26,14 +26,14 @@ LAYOUT_KL_THREADS ?= 2
 # signoff/extract.tcl). Empty it to extract every net: make pex LAYOUT_PEX_IGNORE=
 LAYOUT_PEX_IGNORE ?= VDD VSS Collector Base
 
-.PHONY: layout drc lvs pex lef signoff
+.PHONY: layout drc lvs pex lef ideal signoff
 
 layout: $(LAYOUT_GDS)
 drc: $(LAYOUT_SO)/drc_magic.tsv $(LAYOUT_SO)/drc_klayout.tsv
 lvs: $(LAYOUT_SO)/lvs.tsv
 pex: $(LAYOUT_PEX)
 lef: $(LAYOUT_SO)/lef.tsv
-signoff: drc lvs pex lef
+signoff: drc lvs pex lef ideal
 
 # The Magic script writes the .mag files and the GDS in one run; old cells are removed first
 # so that no stale generated cell is picked up.
@@ -64,3 +64,10 @@ $(LAYOUT_SO)/lef.tsv: $(LAYOUT_GDS) $(LAYOUT_SCH) signoff/lef.tcl $(LAYOUT_LIB)
 	$(LAYOUT_TCLSH) signoff/lef.tcl -mag $(LAYOUT_MAG) -sch $(LAYOUT_SCH) -lef $(LAYOUT_LEF) \
 	  -tsv $@ -area $(LAYOUT_SO)/area.tsv
 $(LAYOUT_SO)/area.tsv $(LAYOUT_LEF): $(LAYOUT_SO)/lef.tsv ;
+
+# ideal.tsv (signoff/ideal.tcl): no ideal source, controlled source, behavioural element or switch
+# inside nabra_ptat in the schematic, bench, layout LVS and extracted netlists
+ideal: $(LAYOUT_SO)/ideal.tsv
+$(LAYOUT_SO)/ideal.tsv: $(LAYOUT_SCH) $(TB_DC) $(LAYOUT_SO)/lvs.tsv $(LAYOUT_PEX) signoff/ideal.tcl $(LAYOUT_LIB)
+	$(LAYOUT_TCLSH) signoff/ideal.tcl -sch $(LAYOUT_SCH) -tb $(TB_DC) -lvs build/lvs/nabra_ptat.lvs.spice \
+	  -pex $(LAYOUT_PEX) -tsv $@
