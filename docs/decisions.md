@@ -2,21 +2,29 @@
 
 ## 2026-12-17: the PTAT core of the master reference (the spine)
 
-- **Forcing loop: a PMOS-input OTA, not the classic NMOS pair on the emitters.** A run of the
-  classic self-biased loop (NMOS pair with sources on the pnp emitters, PMOS mirror above) at
-  ss, -20 C, 1.8 V put the NMOS gate line at 1.67 V: the NMOS sit in the substrate, so their
-  sources at about 0.68 V add body effect, and the branch with the PMOS diode needs
-  VSG(p) + VEB + VDS(sat) of about 1.85 V. It lost regulation at 1.8 V. A PMOS input pair in its
-  own n-well (body on the tail node) with its gates on the emitters needs VEB + VSG(p) + VSD(tail)
-  instead; with W/L = 20 the development run left the tail 0.12 to 0.17 V at ss, -20 C, 1.8 V.
-  A single-stage OTA driving the PMOS gate line could not follow the supply above about 2.6 V
-  (its output cannot rise above the tail node), so the OTA drives an NMOS gain stage (ME) into
-  a diode-connected PMOS leg that sets the gate line O. Miller capacitor XCC from E to O.
+- **Forcing loop: a PMOS-input OTA, not the classic NMOS pair on the emitters.** In the classic
+  self-biased loop (NMOS pair with sources on the pnp emitters, PMOS mirror above) the NMOS sit
+  in the substrate, so their sources, one VBE above ground, add body effect, and the branch with
+  the PMOS diode needs VSG(p) + VEB + VDS(sat) with the body effect on top. A development run of
+  that loop at ss, -20 C, 1.8 V lost regulation (the run is not kept, so its voltages are not
+  given here). A PMOS input pair in its own n-well (body on the tail node) with its gates on the
+  emitters needs VEB + VSG(p) + VSD(tail) instead. With the pair at W 20 L 1 the tail keeps
+  VDD - V(T) = 0.171 V (`kit`) and 0.178 V (`tc`) at ss, -20 C, 1.8 V, the same to 1 mV on the
+  schematic and the extracted netlist. Run on commit 68c5611 after `make -j2 all`: for each
+  view and resistor model, `tclsh bench/run.tcl -view V -corner ss -resmodel M -bench dc
+  -temps -20 -vdds 1.8 -vcomp 1.8 -tb build/xschem/tb_nabra_ptat_dc.spice -dut N -out D`, then
+  ngspice on D/deck.spice with its `.control` block replaced by `.temp -20`, `op` and
+  `print v(vdd)-v(x1.t)`.
+  A single-stage OTA driving the PMOS gate line could not follow the supply up the range in a
+  development run (not kept): its output cannot rise above the tail node. So the OTA drives an
+  NMOS gain stage (ME) into a diode-connected PMOS leg that sets the gate line O. Miller
+  capacitor XCC from E to O.
 - **pnp_05v5_W3p40L3p40** units rather than W0p68L0p68: about 50 mV less VBE at the same current
   (headroom of the OTA tail) and less mismatch.
 - **PMOS legs are self-cascoded** (top W=4 L=10, cascode W=4 L=1; L in [2, 4) um avoided for the
-  substrate-current artefact of the ss pfet model). Line sensitivity came out near 0.06 %/V and
-  compliance near 1 % over the window (bench runs of this log's date).
+  substrate-current artefact of the ss pfet model). Line sensitivity is at most 0.068 %/V and
+  compliance at most 1.0 % over every corner, temperature and resistor model, on both views
+  (build/check/table.tsv of `make -j2 all` on commit 68c5611).
 - **Start-up with no static current**: MS1 injects into the OTA output E while the capacitor CX
   is low; MS2, a weak copy of the core current, charges CX to the rail, which turns MS1 off.
   Development runs with a stronger injector, a faster CX or a small compensation capacitor fell
@@ -46,10 +54,14 @@
   centroid, dummies or guard rings around the arrays yet (later issue, on the unmet list).
   Internal nets carry labels so that the extracted netlist names them as the schematic does.
 - **pex view: R networks of VDD, VSS and the pnp collector/base rings are left out**
-  (capacitance of every net is kept). With every net, the extracted netlist had 7081 resistors,
-  7009 of them on those four nets, and each simulation ran about 5 times longer; IOUT moved by
-  0.0001 % (one operating point at tt, 1.8 V, measured while the flow was built). `make pex
-  LAYOUT_PEX_IGNORE=` extracts every net.
+  (capacitance of every net is kept). Extracting every net (`tclsh signoff/extract.tcl -ignore ""
+  -out build/measure/pex_all/nabra_ptat.pex.spice` on commit 68c5611) gave 7081 resistors, 7009
+  of them on those four nets (VSS 3377, Collector 2097, Base 1287, VDD 248), against 72 in the
+  flow's netlist. The DC bench at tt, `kit` (`tclsh bench/run.tcl -view pex -corner tt -resmodel
+  kit -bench dc -tb build/xschem/tb_nabra_ptat_dc.spice -dut NETLIST -out DIR`, one ngspice
+  thread, on this shared machine) took 272 s on the full netlist and 24 s on the flow's; its 30
+  results agreed within 0.002 %, and the master current at 27 C, 1.8 V read 90.8543 nA on both
+  (the six digits the bench prints). `make pex LAYOUT_PEX_IGNORE=` extracts every net.
 - **DC bench nodesets**: the core has a zero-current DC solution (the start-up acts on a supply
   ramp only; in DC its capacitor node is free). One DC sweep of the extracted netlist (ff, tc,
   85 C, 3.6 V, compliance) fell into it and reported 4.4e5 %; the DC bench now starts the solver
@@ -69,6 +81,8 @@ make -j4, 311 test cases passed, 0 failed):
   most 1.0 %; settling at most 86.2 us (schematic) and 98.9 us (extracted), both on the 1 us
   ramp at tt, -20 C, `tc`; DRC 0 (Magic) and 0 (KLayout), LVS clean, ports in order, LEF pins
   equal to the schematic's; cell 190.6 x 52.0 um (0.0099 mm2).
-- The layout's channel tracks follow the order of the nets in the schematic netlist: when the
-  schematic was redrawn (same connectivity, another instance order) the extracted settling time
-  at that corner moved from 122.6 us to 98.9 us.
+- The layout's channel tracks follow the order of the nets in the schematic netlist: the
+  schematic redraw of commit ebeaa3f (same connectivity, another instance order) moved the
+  extracted settling time at that corner from 122.62 us to 98.9 us. The 122.62 us is from
+  `make -j2 build/sim/pex/tt_tc_ramp1u_1.8/results.tsv` on an export (git archive) of commit
+  407dfd5, the one before the redraw; `make -j2 all` on commit 68c5611 gave 98.87 us again.
