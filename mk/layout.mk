@@ -5,6 +5,8 @@
 #                  port-order check (against the declared order of spec/pins.tsv too)
 #   make pex       R+C extraction for the pex view: build/pex/nabra_ptat.pex.spice
 #   make lef       views/nabra_ptat.lef (committed), pin check, cell area
+#   make ideal     no ideal, controlled or behavioural element inside the block (a design
+#                  target of the project): build/signoff/ideal.tsv
 #   make signoff   all of the above
 # Each gate exits non-zero on a failure (an error count above 0, or a check that could not
 # run); the build/signoff/*.tsv it writes hold 'quantity value' lines.
