@@ -13,6 +13,10 @@ Shared by every script of the project; change them only here and in the code tog
   (the kit's own declared tc1/tc2 restored in a model copy made at run time under `build/`).
 - Views: `sch` (xschem netlist) and `pex` (Magic R+C extraction). One variable, `VIEW`, selects
   the netlist a bench runs on.
+- Start-up: the start-up capacitor's node is `X`; the start-up devices are the MOS with a gate,
+  drain or source on `X` (the ramp benches find them by that connection in either view and
+  report their own current). The DC bench's nodesets name nodes of the block (`x1.E` ...); every
+  one must exist in the netlist a bench runs on, or the bench fails.
 
 ## Folders
 `spec/` specification as data, `sizing/` Tcl sizing, `xschem/` schematic, symbol and benches,
@@ -24,12 +28,23 @@ fragment per area, included by the top Makefile. Everything generated goes under
 
 ## Results files
 - Simulation: `build/sim/<view>/results.tsv`, tab-separated, one measured value a line:
-  `view corner resmodel bench quantity temp vdd value`. Values in SI units (A, s, %/V as
+  `view corner resmodel bench quantity temp vdd value`. Values in SI units (A, s, % as
   named by the quantity). A value that ngspice could not measure is written `nan` and fails.
+  Quantities: bench `dc`: `imaster` and `iq` at every 50 mV step of the supply staircase;
+  bench `comp`: `compliance` (%) at each end of the supply range; benches `ramp1u`, `ramp1m`
+  (vdd = the ramp's final supply: both ends of the range and the quiescent row's 3.3 V):
+  `tsettle` (s; `inf` never settled, `nan` unmeasured), `ifinal`, `ipeak`, `iq` (supply current
+  less the output at the end of the run) and `istartup` (the start-up devices' own current at
+  the end of the run). Each run folder also keeps `deck.spice`, `ngspice.log` (standard output,
+  where the RESULT lines are read) and `ngspice.err`.
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
-  `lvs.tsv`, `lef.tsv`, `area.tsv`), `quantity value` a line (`drc_magic_errors`,
-  `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`).
-  A step that fails to run leaves no file behind.
+  `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
+  `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`,
+  `ideal_elements`). A step that fails to run leaves no file behind.
+- Limits: the specification's rows in `spec/specification.tsv`; the project's own design targets
+  (limits the project sets itself, not rows of the specification) in `spec/targets.tsv`, same
+  columns, class `target`; the rows and targets found met in `spec/met.txt` (a row found met at
+  review, listed outside the project, must stay there: tests/test_met_rows.tcl).
 
 ## Tests
 Each `tests/test_*.tcl` is a standalone `tclsh` script using `tests/harness.tcl`; it prints one

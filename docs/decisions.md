@@ -19,8 +19,10 @@
   development run (not kept): its output cannot rise above the tail node. So the OTA drives an
   NMOS gain stage (ME) into a diode-connected PMOS leg that sets the gate line O. Miller
   capacitor XCC from E to O.
-- **pnp_05v5_W3p40L3p40** units rather than W0p68L0p68: about 50 mV less VBE at the same current
-  (headroom of the OTA tail) and less mismatch.
+- **pnp_05v5_W3p40L3p40** units rather than W0p68L0p68: 50.7 to 60.5 mV less VBE at the same
+  current (12.5 and 100 nA, -20 and 27 C, tt; the table "pnp_05v5, diode-connected, tt" of the
+  shared note "SKY130 device facts for a nanopower reference"), which is headroom for the OTA
+  tail, and less mismatch.
 - **PMOS legs are self-cascoded** (top W=4 L=10, cascode W=4 L=1; L in [2, 4) um avoided for the
   substrate-current artefact of the ss pfet model). Line sensitivity is at most 0.068 %/V and
   compliance at most 1.0 % over every corner, temperature and resistor model, on both views
@@ -33,11 +35,12 @@
   ss/ff case tried at 1.8 and 3.6 V, -20/27/85 C, 1 us and 1 ms ramps. The start-up does not
   re-arm if the core is later pushed to zero with the rail still up; this is not tested yet.
 - **Master current centred at about 91.5 nA at tt, 27 C, not at 100 nA.** The PTAT current rises
-  with temperature; with the kit's own resistor coefficients restored (the `tc` model) the
-  current spans about -24 % to +38 % around its 27 C value, so a 100 nA centre would put 85 C at
-  about 138 nA, outside the +/-35 % row. The sizing script centres the window for the worse
-  resistor model (equal margin at both ends, about 6.9 %). The CTAT branch of a later issue is
-  what brings the typical value to 100 nA with a flat temperature curve.
+  with temperature; with the kit's own resistor coefficients restored (the `tc` model) the run of
+  `.ci/run` on commit 85407e5 gave 69.06, 91.30 and 125.17 nA at -20, 27 and 85 C (tt, 1.8 V),
+  -24.4 % to +37.1 % around the 27 C value, so a 100 nA centre would put 85 C at about 137 nA,
+  outside the +/-35 % row. `make sizing` (sizing/size.tcl) centres the window for the worse
+  resistor model with an equal ratio margin at both ends, and prints it: 6.88 %. The CTAT branch
+  of a later issue is what brings the typical value to 100 nA with a flat temperature curve.
 - **PTAT resistor**: four series segments of res_xhigh_po_0p35, 81.4 um each (2.40 Mohm), the
   value sizing/size.tcl derives from the kit's sheet resistance and the pnp model's delta-VBE.
 - **Two resistor models in every temperature result**: `kit` (the body's tc1/tc2 dropped by
@@ -64,7 +67,8 @@
   (the six digits the bench prints). `make pex LAYOUT_PEX_IGNORE=` extracts every net.
 - **DC bench nodesets**: the core has a zero-current DC solution (the start-up acts on a supply
   ramp only; in DC its capacitor node is free). One DC sweep of the extracted netlist (ff, tc,
-  85 C, 3.6 V, compliance) fell into it and reported 4.4e5 %; the DC bench now starts the solver
+  85 C, 3.6 V, compliance), in a development run of the flow before the nodesets that was not
+  kept, fell into it; the DC bench now starts the solver
   near the running state with `.nodeset` on E, D1, A, B and T, the loop nodes that sit at about
   the same voltage at every supply. The start-up itself is judged only by the ramp benches.
 
@@ -86,3 +90,41 @@ make -j4, 311 test cases passed, 0 failed):
   extracted settling time at that corner from 122.62 us to 98.9 us. The 122.62 us is from
   `make -j2 build/sim/pex/tt_tc_ramp1u_1.8/results.tsv` on an export (git archive) of commit
   407dfd5, the one before the redraw; `make -j2 all` on commit 68c5611 gave 98.87 us again.
+
+## 2026-12-17: gates hardened (the review's holes closed)
+
+- **The DC bench reads a settled staircase, not a 'dc' sweep.** Judging the master current at
+  every 50 mV step of 1.8 to 3.6 V (not at four points read with meas) showed that the 'dc' sweep
+  landed on non-physical solutions at isolated points: at ff, -20 C, 3.1 V (`kit`, schematic) the
+  output read 0.018 nA with node C of the resistor chain at -1.5e8 V and the supply sinking 1.18
+  mA, and at ff, -20 C, 3.45 to 3.55 V on the extracted netlist (`tc`), in a `make -j4 all` of the
+  working tree during this change (bench/dc.control with a 'dc' sweep read at every step; that
+  version was not committed). A plain `op` with the bench's nodesets, and with nodesets on the
+  resistor chain too, landed on the same solution at 3.1 V. The kit's res_xhigh_po body (combined
+  library) has a resistance that falls to zero some hundreds of volts across it, so a Newton step
+  that overshoots can converge there. The bench now holds each supply step for 0.5 ms in a
+  transient (gear) and reads the end of the step; at ff, -20 C this gave the same currents as `op`
+  to the six printed digits wherever `op` was physical (3.05 V: 77.0686 nA both; 3.6 V: 77.0829 nA
+  by `op`, 77.0826 nA by the staircase), and no jump anywhere. The compliance sweep of the load is
+  stepped the same way: run after the supply staircase, a 'dc' sweep of the load started on
+  another solution at its first point (104 nA against 90 nA, ss, 27 C). No simulator tolerance was
+  changed.
+- **Ramps also end at 3.3 V**, the supply of the quiescent row: the supply current less the output
+  at the end of every ramp run is judged against the quiescent row beside the DC value, so a
+  start-up that never switched off would show there.
+- **Design targets of the project** (spec/targets.tsv, printed apart from the specification's
+  rows, gated once in spec/met.txt): `startup_current`, the start-up devices' own current at the
+  end of every ramp run, at most 1 nA (under 2 % of the master current's low end of 65 nA; the
+  claim "no static current once settled" made a figure). The start-up devices are found by
+  connection, as the MOS with a gate, drain or source on node X (docs/conventions.md). First
+  figure: 1.51e-6 nA at most (ff, 85 C, 3.6 V), `make -j6 all` on commit c7fedd1. And
+  `ideal_elements`, the count of signoff/ideal.tcl, at most 0.
+- **Coverage**: every row is judged over the full grid of process corners and temperatures of
+  spec/corners.tsv, with both supply ends at each corner (master current, line sensitivity) and
+  both final supplies at each corner (settling, compliance); anything missing fails and is named.
+- **Settling** is decided from the waveform: 0 only when every point from the end of the ramp on
+  is inside the band, inf when the last point is outside, otherwise the last crossing found with
+  meas, and nan (a failure) when meas finds none or contradicts the waveform.
+- **The benches refuse a DUT that lacks a node they name** (the nodesets), and fail when ngspice
+  says it ignored a nodeset: the review's fault "label T removed" had passed every figure with the
+  nodeset on T silently dropped.
