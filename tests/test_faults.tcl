@@ -2,6 +2,8 @@
 # Planted faults caught by the specification check. Each fault is a patch in tests/faults/,
 # applied to a copy of the design under build/tests/faults/, never to the design itself.
 #  - pnp_ratio_1to1.patch: the PTAT pair at 1:1 must move the master current out of its row.
+#  - startup_never_off.patch: MS2 deleted, the start-up injects for ever; the start-up design
+#    target and the quiescent current at the end of the ramps must fail.
 #  - layout_label_t_removed.patch: the layout's label of net T removed; the DC bench run on the
 #    extracted netlist must refuse to run (its nodeset on T would be dropped).
 # (The layout faults, diffusion spacing cut and PTAT resistor short, are in test_layout_gates.tcl.)
@@ -124,6 +126,40 @@ test layout_label_t_removed_fails_the_extracted_bench {
     assert {$st != 0} "the DC bench ran on an extracted netlist without net T"
     assert {[string match "*names node x1.T*does not have*" $out]} "failed for another reason: $out"
     say "bench exit $st: [lindex [lsearch -all -inline -not [split [string trim $out] \n] {child process*}] end]"
+}
+
+# --- a start-up that never switches off (MS2 deleted: CX is never charged, MS1 keeps injecting):
+# the start-up design target and the quiescent current at the end of the ramps must fail -------
+test startup_never_off_fails_the_startup_target_and_the_quiescent_row {
+    set c [patched_copy startup_off startup_never_off.patch]
+    exec tclsh [file join $c xschem netlist.tcl] [file join $c xschem tb_nabra_ptat_ramp.sch] [file join $c out] tb.spice
+    set tb [file join $c out tb.spice]
+    assert {![regexp -nocase {\nXMS2 } [nabra::slurp $tb]]} "the patch did not reach the netlist"
+    lassign [run_cmd tclsh [file join $c bench run.tcl] -view sch -corner tt -resmodel kit -bench ramp1u -vfin 3.3 \
+        -out [file join $c run] -tb $tb -dut $tb -iref [file join $::R build sim sch tt_kit_dc results.tsv]] st out
+    assert {$st == 0} "the faulty design did not simulate: $out"
+    # the real results, with the tt/kit 1 us ramp to 3.3 V replaced by the faulty design's
+    set keep {}
+    foreach l [split [nabra::slurp $::real] \n] {
+        set f [split $l \t]
+        if {[lrange $f 1 3] eq {tt kit ramp1u} && [lindex $f 6] == 3.3} continue
+        if {$l ne ""} { lappend keep $l }
+    }
+    set n 0
+    foreach l [split [nabra::slurp [file join $c run results.tsv]] \n] { if {$l ne ""} { lappend keep $l; incr n } }
+    assert {$n == 15} "$n fault records"
+    set rd [file join $c sim sch]
+    file mkdir $rd
+    nabra::spit [file join $rd results.tsv] "[join $keep \n]\n"
+    set metf [file join $c met.txt]
+    nabra::spit $metf "startup_current\nquiescent_current\n"
+    lassign [run_check [file join $c sim] $metf [file join $c check]] st out
+    assert {$st == 1} "the check did not fail (exit $st)"
+    assert {[table_status [file join $c check] startup_current sch] eq "FAIL"} "startup_current not FAIL"
+    assert {[table_status [file join $c check] quiescent_current sch] eq "FAIL"} "quiescent_current not FAIL"
+    foreach l [split $out \n] {
+        if {[regexp {^(startup_current|quiescent_current) +sch +kit +ramp1u } $l]} { say "check exit $st: [regsub -all { +} $l { }]" }
+    }
 }
 
 harness_done
