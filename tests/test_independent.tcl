@@ -1,169 +1,882 @@
 #!/usr/bin/env tclsh
-# Each figure the benches report, compared with an independent simulation and calculation:
-# a deck written here (not by bench/run.tcl) around the schematic's subcircuit, raw
-# waveforms written by ngspice's wrdata, and the figures computed in Tcl from those points.
-# Tolerances are tight enough to catch a factor of 2, a swapped edge or sense, or min for max.
+# Every worst figure the specification check reports, re-simulated independently: for each view
+# (sch, pex) the verdict lines of build/check/table.tsv name the worst points (least and greatest
+# master current, worst line sensitivity, quiescent current, settling time and compliance; the
+# stretch spread names the same points as the master current); this test writes its own decks
+# (not bench/run.tcl's, and none of the bench's measurement files) at each named corner,
+# temperature, supply, resistor model and view, reads ngspice's raw data (ascii raw files and
+# wrdata), computes the figures in Tcl and holds the table's figures against them in one proc,
+# compare. Shared with the bench: the DUT netlists, the kit's library, the loop-node nodeset
+# values and the tc resistor model of bench/tcmodel.tcl (which its own test holds against the
+# kit's declared polynomial). One ngspice run per view, corner and resistor model needed, one
+# thread each; an op is used only when its solution is physical (unphysical), else the point is
+# reached by a transient route in a second run.
+# Tolerances catch a factor of 2, a swapped edge (another corner or supply end named) and min
+# for max (see compare). Planted copies of the table under build/tests/independent/planted/
+# must be rejected by the same proc, without new simulations. The check's least and greatest
+# are also held against a scan of build/sim/<view>/results.tsv written here (scan_results).
+# Not compared here: the design target startup_current (the start-up devices' own drain current
+# at the end of the ramp runs, about 1.5e-6 nA; optional in the task and not done), the mismatch
+# rows (no Monte Carlo bench yet).
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
+source [file join $harness::root signoff check_lib.tcl]
 set R $harness::root
 set W [file join $R build tests independent]
 file delete -force $W
 file mkdir $W
+set t_start [clock seconds]
 
-# Bench results: value of one (view corner resmodel bench quantity temp vdd).
-proc result {view corner resmodel bench quantity temp vdd} {
-    set f [file join $::R build sim $view results.tsv]
-    foreach l [split [nabra::slurp [nabra::need_file $f "bench results"]] \n] {
-        set c [split $l \t]
-        if {[lrange $c 0 4] eq [list $view $corner $resmodel $bench $quantity] &&
-            [lindex $c 5] == $temp && [lindex $c 6] == $vdd} { return [lindex $c 7] }
+set VMIN [nabra::corners supply_min]
+set VMAX [nabra::corners supply_max]
+set VQ [nabra::corners supply_quiescent]
+set CLOW [nabra::corners compliance_low]
+set CMARGIN [nabra::corners compliance_rail_margin]
+set BAND [expr {1.0 - [nabra::corners settle_fraction]/100.0}]
+set RAMPS [dict create ramp1u [nabra::corners ramp_fast -si] ramp1m [nabra::corners ramp_slow -si]]
+set VIEWS {sch pex}
+set PROCS [nabra::corners process]
+# table unit per row item; SI value times this factor gives the table's figure
+set UNIT {nA 1e9 %/V 1.0 us 1e6 % 1.0}
+
+# ==== the worst points of the table ==============================================================
+
+# A point as the check writes it: rm:corner/TC/VV, rm:bench:corner/TC/VV or rm:corner/TC.
+# Returns a dict rm bench corner temp vdd ("" for a part not given).
+proc parse_point {s} {
+    if {![regexp {^(kit|tc):(?:(dc|ramp1u|ramp1m):)?([a-z0-9]+)/(-?[0-9.]+)C(?:/([0-9.]+)V)?$} $s -> rm bench corner temp vdd]} {
+        error "worst point '$s' is not rm:corner/TC/VV, rm:bench:corner/TC/VV or rm:corner/TC"
     }
-    error "no $bench $quantity at $corner $resmodel $temp C $vdd V in $f"
+    return [dict create rm $rm bench $bench corner $corner temp $temp vdd $vdd]
+}
+proc same_point {a b} {
+    foreach k {rm bench corner} { if {[dict get $a $k] ne [dict get $b $k]} { return 0 } }
+    foreach k {temp vdd} {
+        set x [dict get $a $k]; set y [dict get $b $k]
+        if {($x eq "") != ($y eq "")} { return 0 }
+        if {$x ne "" && abs($x - $y) > 1e-6} { return 0 }
+    }
+    return 1
+}
+proc point_label {p} {
+    set l "[dict get $p rm]:"
+    if {[dict get $p bench] ne ""} { append l "[dict get $p bench]:" }
+    append l "[dict get $p corner]/[format %g [dict get $p temp]]C"
+    if {[dict get $p vdd] ne ""} { append l "/[format %g [dict get $p vdd]]V" }
+    return $l
 }
 
-# The independent deck: the schematic's subcircuit as xschem writes it for simulation (taken
-# here from the bench netlist), a plain supply, the load at 0.9 V.
-set tbtext [nabra::slurp [nabra::need_file [file join $R build xschem tb_nabra_ptat_dc.spice] "bench netlist"]]
-if {![regexp -nocase {\n(\.subckt nabra_ptat .*?\n\.ends)} $tbtext -> dutblock]} { error "no nabra_ptat subcircuit in the bench netlist" }
-set dut [file join $W nabra_ptat_sim.spice]
-nabra::spit $dut "$dutblock\n"
-set lib [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice]
-nabra::spit [file join $W .spiceinit] "[nabra::slurp [file join [nabra::kit_dir] libs.tech combined spinit]]\nset num_threads=1\n"
-proc deck {name supply control} {
-    set d "* independent check: $name\n.lib $::lib tt\n.include $::dut\n"
-    append d "Vsup s 0 $supply\nVload o 0 0.9\nXdut s 0 o nabra_ptat\n"
-    append d ".control\n$control\nquit\n.endc\n.end\n"
-    nabra::spit [file join $::W $name.spice] $d
-    set here [pwd]; cd $::W
-    set st [catch {exec timeout 600 ngspice -b $name.spice > $name.out 2>@1} msg]
-    cd $here
-    if {$st} { error "ngspice failed on $name: $msg" }
+# The items of the table's verdict lines (resistor model 'all') of one view: a dict
+#   item -> {point figure unit}
+# items: "master_current least", "master_current greatest", the same for stretch_spread,
+# line_sensitivity, quiescent_current, settle_time, compliance. A missing verdict line, a figure
+# that is not a number or a point of the wrong shape is an error (the comparison cannot run).
+proc worst_items {lines view} {
+    set shape {line_sensitivity {bench 0 vdd 0} quiescent_current {bench 1 vdd 1}
+               settle_time {bench 1 vdd 1} compliance {bench 0 vdd 1}}
+    set out {}
+    foreach row {master_current stretch_spread line_sensitivity quiescent_current settle_time compliance} {
+        set found {}
+        foreach l $lines {
+            if {[dict get $l row] eq $row && [dict get $l view] eq $view && [dict get $l resmodel] eq "all"} { lappend found $l }
+        }
+        if {[llength $found] != 1} { error "table: [llength $found] verdict lines of $row for view $view, want 1" }
+        set l [lindex $found 0]
+        set worst [dict get $l worst]; set fig [dict get $l figure]; set unit [dict get $l unit]
+        set want [dict get {master_current nA stretch_spread nA line_sensitivity %/V quiescent_current nA settle_time us compliance %} $row]
+        if {$unit ne $want} { error "table: $row $view: unit '$unit', want '$want'" }
+        if {$row in {master_current stretch_spread}} {
+            if {![regexp {^least (\S+); greatest (\S+)$} $worst -> pl pg] ||
+                ![regexp {^([-+0-9.eE]+)\.\.([-+0-9.eE]+)$} $fig -> fl fg] ||
+                ![check::is_num $fl] || ![check::is_num $fg]} {
+                error "table: $row $view: cannot read worst '$worst' figure '$fig'"
+            }
+            foreach which {least greatest} p [list $pl $pg] f [list $fl $fg] {
+                set pt [parse_point $p]
+                if {[dict get $pt bench] ne "" || [dict get $pt vdd] eq ""} { error "table: $row $view: point '$p' is not rm:corner/TC/VV" }
+                dict set out "$row $which" [list $pt $f $unit]
+            }
+        } else {
+            if {![check::is_num $fig]} { error "table: $row $view: figure '$fig' is not a number" }
+            set pt [parse_point $worst]
+            foreach {k want} [dict get $shape $row] {
+                if {([dict get $pt $k] ne "") != $want} { error "table: $row $view: point '$worst' has the wrong shape" }
+            }
+            dict set out $row [list $pt $fig $unit]
+        }
+    }
+    return $out
 }
-# wrdata file: columns x y (x y ...); returns list of {x y} of the first vector
-proc readxy {f} {
-    set pts {}
+
+# ==== the comparison ===============================================================================
+
+# compare LINES INDEP MODE: each worst figure of the table's verdict lines (LINES, as
+# check::read_table returns them) against the independent value at the same point.
+# INDEP: dict view -> item -> {points value ?floor?}: the point(s) (labels) of the independent
+# value, its value in the table's unit and an absolute floor of the tolerance (default 0).
+# A table item passes only if it names the independent point (one of them, when the scan found
+# ties) and its figure is within the tolerance:
+#   MODE sim  (an independent simulation): master current and stretch spread 1 %, line
+#             sensitivity 2 % plus the floor, quiescent current 2 %, settling 10 % or 2 us
+#             whichever is larger, compliance 10 %; all relative to the independent value;
+#   MODE scan (the independent min/max of the results): equal at the table's printed digits
+#             (half a unit of the fifth significant digit, the check's %.5g).
+# Returns a list of {view item ok message}, one per item of the table, views of INDEP.
+proc compare {lines indep mode} {
+    set out {}
+    dict for {view items} $indep {
+        dict for {item t} [worst_items $lines $view] {
+            lassign $t pt fig unit
+            set row [lindex $item 0]
+            if {![dict exists $items $item]} { lappend out [list $view $item 0 "no independent value"]; continue }
+            lassign [dict get $items $item] points val floor
+            if {$floor eq ""} { set floor 0 }
+            set named 0
+            foreach p $points { if {[same_point $pt [parse_point $p]]} { set named 1 } }
+            set tl [point_label $pt]
+            if {![check::is_num $val] && ![string is double -strict $val]} {
+                lappend out [list $view $item 0 "independent value '$val' is not a number"]; continue
+            }
+            lassign [tolerance $row $val $floor $mode] tol tdesc
+            set msg "table $fig $unit at $tl; independent [format %.6g $val] $unit at [join $points { or }] (tolerance $tdesc)"
+            if {!$named} {
+                lappend out [list $view $item 0 "REJECTED: the table names another point; $msg"]
+            } elseif {!(abs($fig - $val) <= $tol)} {
+                lappend out [list $view $item 0 "REJECTED: figure off by [format %.3g [expr {abs($fig - $val)}]] $unit; $msg"]
+            } else {
+                lappend out [list $view $item 1 "agrees: $msg"]
+            }
+        }
+    }
+    return $out
+}
+
+# The tolerance of compare: {tol description}, tol in the table's unit (see compare).
+proc tolerance {row val floor mode} {
+    if {$mode eq "scan"} {
+        return [list [expr {$val == 0 ? 0.0 : 0.5 * pow(10, floor(log10(abs($val))) - 4) * 1.000001}] "printed digits"]
+    }
+    if {$mode ne "sim"} { error "compare: mode '$mode' is not sim or scan" }
+    switch -- $row {
+        master_current - stretch_spread { return [list [expr {0.01 * abs($val)}] "1 %"] }
+        line_sensitivity { return [list [expr {0.02 * abs($val) + $floor}] "2 % + [format %.2g $floor] %/V"] }
+        quiescent_current { return [list [expr {0.02 * abs($val)}] "2 %"] }
+        settle_time { return [list [expr {max(0.1 * abs($val), 2.0)}] "10 % or 2 us"] }
+        compliance { return [list [expr {0.1 * abs($val)}] "10 %"] }
+    }
+    error "compare: no tolerance for $row"
+}
+
+# ==== the independent scan of the results ========================================================
+
+# scan_results FILE VIEW: a min/max over the records of one results file, written here (not the
+# check's procs). Returns a dict item -> {points value} in the table's units, points being every
+# record at the extreme (ties); and, for the planted cases, "ITEM min" -> {point value}: the
+# least record of a row judged by its greatest.
+proc scan_results {file view} {
+    global VMIN VMAX VQ PROCS
+    set recs {}
+    foreach l [split [string trim [nabra::slurp [nabra::need_file $file "results of view $view"]]] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} { continue }
+        set f [split $l \t]
+        if {[llength $f] != 8} { error "$file: not 8 fields: '$l'" }
+        lassign $f v c rm b q t vdd val
+        if {$v ne $view || $c ni $PROCS || $rm ni {kit tc}} { error "$file: unexpected record '$l'" }
+        if {[string tolower $val] eq "inf"} { set val Inf }
+        if {![string is double -strict $val] || [string tolower $val] eq "nan"} { error "$file: value '$val' is not a number" }
+        lappend recs [list $c $rm $b $q $t $vdd $val]
+    }
+    # item -> list of {value label}
+    set cand {}
+    set ends {}
+    foreach r $recs {
+        lassign $r c rm b q t vdd val
+        set at "$rm:$c/[format %g $t]C/[format %g $vdd]V"
+        if {$b eq "dc" && $q eq "imaster"} {
+            dict lappend cand imaster [list [expr {$val * 1e9}] $at]
+            if {abs($vdd - $VMIN) < 1e-9} { dict set ends [list $rm $c $t] lo $val }
+            if {abs($vdd - $VMAX) < 1e-9} { dict set ends [list $rm $c $t] hi $val }
+        }
+        if {$q eq "iq" && abs($vdd - $VQ) < 1e-9} { dict lappend cand quiescent_current [list [expr {abs($val) * 1e9}] "$rm:$b:$c/[format %g $t]C/[format %g $vdd]V"] }
+        if {$q eq "tsettle"} { dict lappend cand settle_time [list [expr {$val * 1e6}] "$rm:$b:$c/[format %g $t]C/[format %g $vdd]V"] }
+        if {$b eq "comp" && $q eq "compliance"} { dict lappend cand compliance [list [expr {abs($val)}] $at] }
+    }
+    dict for {k e} $ends {
+        lassign $k rm c t
+        if {![dict exists $e lo] || ![dict exists $e hi]} { error "$file: $rm $c $t C lacks a supply end" }
+        set s [expr {abs([dict get $e hi] - [dict get $e lo]) / [dict get $e lo] / ($VMAX - $VMIN) * 100.0}]
+        dict lappend cand line_sensitivity [list $s "$rm:$c/[format %g $t]C"]
+    }
+    set out {}
+    foreach k {imaster line_sensitivity quiescent_current settle_time compliance} {
+        if {![dict exists $cand $k]} { error "$file: no records for $k" }
+        set vals {}
+        foreach it [dict get $cand $k] { lappend vals [lindex $it 0] }
+        set mn [tcl::mathfunc::min {*}$vals]; set mx [tcl::mathfunc::max {*}$vals]
+        set amn {}; set amx {}
+        foreach it [dict get $cand $k] {
+            if {[lindex $it 0] == $mn} { lappend amn [lindex $it 1] }
+            if {[lindex $it 0] == $mx} { lappend amx [lindex $it 1] }
+        }
+        if {$k eq "imaster"} {
+            foreach row {master_current stretch_spread} {
+                dict set out "$row least" [list $amn $mn]
+                dict set out "$row greatest" [list $amx $mx]
+            }
+        } else {
+            dict set out $k [list $amx $mx]
+            dict set out "$k min" [list [lindex $amn 0] $mn]
+        }
+    }
+    return $out
+}
+
+# ==== the independent decks =======================================================================
+
+set LIB [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice]
+set SPINIT [file join [nabra::kit_dir] libs.tech combined spinit]
+# The loop nodes the DC solver starts from (the values the bench's .nodeset gives: the core has
+# a zero-current DC solution besides the running one).
+set NODESET {E 0.7 D1 0.7 A 0.58 B 0.58 T 1.4}
+
+# The DUT of a view as a file of its own, with the tc resistor model when asked (the kit's
+# declared tc1/tc2 restored by bench/tcmodel.tcl, renamed in this copy of the DUT).
+proc dut_file {view rm} {
+    global R W
+    set f [file join $W dut_${view}_$rm.spice]
+    if {[file exists $f]} { return $f }
+    if {$view eq "sch"} {
+        set tb [nabra::slurp [nabra::need_file [file join $R build xschem tb_nabra_ptat_dc.spice] "bench netlist"]]
+        if {![regexp -nocase {\n(\.subckt nabra_ptat VDD VSS IOUT\s*\n.*?\n\.ends)} $tb -> text]} { error "no nabra_ptat subcircuit in the bench netlist" }
+    } else {
+        set text [nabra::slurp [nabra::need_file [file join $R build pex nabra_ptat.pex.spice] "extracted netlist"]]
+        if {![regexp -nocase -line {^\.subckt nabra_ptat VDD VSS IOUT\s*$} $text]} { error "the extracted netlist has no '.subckt nabra_ptat VDD VSS IOUT'" }
+        regsub -all -line {^\.end\s*$} $text {} text
+    }
+    set inc ""
+    if {$rm eq "tc"} {
+        set tcf [file join $W res_xhigh_po_tc.spice]
+        if {![file exists $tcf]} {
+            lassign [run_cmd tclsh [file join $R bench tcmodel.tcl] $tcf] st msg
+            if {$st} { error "tc model: $msg" }
+        }
+        if {![regsub -all {sky130_fd_pr__res_xhigh_po} $text {nabra_tc_res_xhigh_po} text]} { error "no res_xhigh_po in the $view netlist" }
+        set inc ".include $tcf\n"
+    }
+    nabra::spit $f "$inc$text\n"
+    return $f
+}
+
+# Reads an ascii raw file. Returns a dict names {vector names} points {{values} ...}.
+proc read_raw {f} {
+    set text [nabra::slurp [nabra::need_file $f "raw file"]]
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> nv] || ![regexp {No\. Points:\s*(\d+)} $text -> np]} { error "$f: no variable or point count" }
+    set i [string first "\nVariables:" $text]; set j [string first "\nValues:" $text]
+    if {$i < 0 || $j < 0} { error "$f: no Variables or Values section" }
+    set names {}
+    foreach l [lrange [split [string range $text $i $j] \n] 2 end-1] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] >= 2} { lappend names [lindex $w 1] }
+    }
+    if {[llength $names] != $nv} { error "$f: [llength $names] variables named, $nv declared" }
+    set vals [regexp -all -inline {\S+} [string range $text [expr {$j + 8}] end]]
+    if {$np < 1 || [llength $vals] != $np * ($nv + 1)} { error "$f: [llength $vals] numbers, want $np points of $nv values" }
+    set points {}
+    for {set k 0} {$k < $np} {incr k} {
+        set row [lrange $vals [expr {$k * ($nv + 1)}] [expr {($k + 1) * ($nv + 1) - 1}]]
+        if {[lindex $row 0] != $k} { error "$f: point $k numbered [lindex $row 0]" }
+        foreach x [lrange $row 1 end] { if {![string is double -strict $x]} { error "$f: '$x' is not a number" } }
+        lappend points [lrange $row 1 end]
+    }
+    return [dict create names $names points $points]
+}
+
+# One point of a raw file as a dict name -> value.
+proc raw_point {raw k} {
+    set d {}
+    foreach n [dict get $raw names] v [lindex [dict get $raw points] $k] { dict set d $n $v }
+    return $d
+}
+
+# Is a solution physical? Every DUT node within -0.5 V .. supply + 0.5 V and a positive output
+# current. Returns "" when it is, else why not.
+proc unphysical {pt} {
+    foreach n {v(s) i(vload) i(vsup)} { if {![dict exists $pt $n]} { return "no $n in the solution" } }
+    set vdd [dict get $pt v(s)]
+    set nn 0
+    dict for {n v} $pt {
+        if {![regexp {^v\((m\.)?xdut\.} $n]} { continue }
+        incr nn
+        if {$v < -0.5 || $v > $vdd + 0.5} { return "node $n at [format %.4g $v] V with the supply at [format %.4g $vdd] V" }
+    }
+    if {$nn < 5} { return "only $nn DUT nodes in the solution" }
+    if {!([dict get $pt i(vload)] > 0)} { return "output current [dict get $pt i(vload)] A is not positive" }
+    return ""
+}
+
+# The nodes the nodeset names must be nodes of the solution (an extracted netlist that renamed a
+# net would lose its start-up help silently).
+proc nodesets_present {pt} {
+    foreach {n v} $::NODESET {
+        if {![dict exists $pt "v(xdut.[string tolower $n])"]} { error "node $n of the nodeset is not a node of the DUT" }
+    }
+}
+
+# Writes and runs one deck: view, corner, resistor model; jobs is a list of
+#   {op T V}       operating point at T C, supply V (load at 0.9 V)
+#   {comp T V}     the load swept over the compliance window at supply V (dc sweep, 50 mV steps)
+#   {ramp B T V}   the supply ramped from 0 to V in bench B's ramp time, run 400 us past it
+#   {route T V}    the transient route to a DC point: from an op at the low supply end (with
+#                  the nodeset), held 100 us, the supply ramped to V in 1 ms and held 1 ms. (A
+#                  step of the whole range in 10 us was tried first, while this test was written:
+#                  at ff, -20 C, tc it threw the core into its zero-current state, 58 pA at
+#                  3.45 V, on both views; the start-up does not re-arm.)
+# Output files per job in the run folder: op_N.raw, comp_N.raw, ramp_N.dat (wrdata), route_N.raw.
+proc run_deck {dir view corner rm jobs} {
+    global LIB SPINIT NODESET RAMPS CLOW CMARGIN VMIN
+    file mkdir $dir
+    set ns {}
+    foreach {n v} $NODESET { lappend ns "v(xdut.$n)=$v" }
+    set d "* independent deck (tests/test_independent.tcl): view $view, corner $corner, resistor model $rm\n"
+    append d ".lib $LIB $corner\n.include [dut_file $view $rm]\n"
+    append d "Vsup s 0 dc $VMIN pwl(0 $VMIN 1 $VMIN)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n"
+    append d ".nodeset [join $ns { }]\n"
+    append d ".control\nset filetype=ascii\noption method=gear\n"
+    set k 0
+    foreach j $jobs {
+        switch -- [lindex $j 0] {
+            op {
+                lassign $j - t v
+                append d "option temp=$t\nalter Vsup dc=$v\nalter @Vsup\[pwl\] = \[ 0 $v 1 $v \]\nop\nwrite op_$k.raw\ndestroy all\n"
+            }
+            comp {
+                lassign $j - t v
+                append d "option temp=$t\nalter Vsup dc=$v\nalter @Vsup\[pwl\] = \[ 0 $v 1 $v \]\n"
+                append d "dc Vload $CLOW [format %g [expr {$v - $CMARGIN}]] 0.05\nwrite comp_$k.raw\ndestroy all\n"
+            }
+            ramp {
+                lassign $j - b t v
+                set tr [dict get $RAMPS $b]
+                append d "option temp=$t\nalter Vsup dc=0\nalter @Vsup\[pwl\] = \[ 0 0 $tr $v \]\n"
+                append d "tran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u\nwrdata ramp_$k.dat i(vload) i(vsup)\ndestroy all\n"
+            }
+            route {
+                lassign $j - t v
+                append d "option temp=$t\nalter Vsup dc=$VMIN\nalter @Vsup\[pwl\] = \[ 0 $VMIN 1e-4 $VMIN 1.1e-3 $v \]\n"
+                append d "tran 10u 2.1m 0 10u\nwrite route_$k.raw\ndestroy all\n"
+            }
+            default { error "run_deck: unknown job $j" }
+        }
+        incr k
+    }
+    append d "quit\n.endc\n.end\n"
+    nabra::spit [file join $dir deck.spice] $d
+    nabra::spit [file join $dir .spiceinit] "[nabra::slurp [nabra::need_file $SPINIT {kit spinit}]]\nset num_threads=1\n"
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]; cd $dir
+    set t0 [clock milliseconds]
+    set st [catch {exec timeout 900 ngspice -b deck.spice > ngspice.log 2> ngspice.err} msg]
+    cd $here
+    if {$st} { error "ngspice failed or timed out on [file join $dir deck.spice]: $msg" }
+    foreach l [split "[nabra::slurp [file join $dir ngspice.log]]\n[nabra::slurp [file join $dir ngspice.err]]" \n] {
+        if {[regexp -nocase {^\s*error\M|no such vector|non-existent node|(nodeset|\.ic)\M.*\mignored} $l]} { error "ngspice in $dir: [string trim $l]" }
+    }
+    lappend ::RUNS "$view $corner $rm: [llength $jobs] analyses, [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+}
+
+# wrdata of two vectors: returns {t i(vload) i(vsup)} per line
+proc read_wrdata {f} {
+    set out {}
     foreach l [split [nabra::slurp [nabra::need_file $f "waveform data"]] \n] {
         set c [regexp -all -inline {\S+} $l]
-        if {[llength $c] >= 2 && [string is double -strict [lindex $c 0]]} { lappend pts [lrange $c 0 1] }
+        if {![llength $c]} { continue }
+        if {[llength $c] != 4} { error "$f: not 4 columns: '$l'" }
+        foreach x $c { if {![string is double -strict $x]} { error "$f: '$x' is not a number" } }
+        lappend out [list [lindex $c 0] [lindex $c 1] [lindex $c 3]]
     }
-    if {[llength $pts] < 3} { error "too few points in $f" }
-    return $pts
+    if {[llength $out] < 10} { error "$f: [llength $out] points" }
+    return $out
 }
-proc interp {pts x} {
-    set prev ""
-    foreach p $pts {
-        lassign $p px py
-        if {$prev ne "" && $px >= $x} {
-            lassign $prev qx qy
-            return [expr {$qy + ($py-$qy)*($x-$qx)/double($px-$qx)}]
-        }
-        set prev $p
+
+# Settling figure from a ramp waveform: the last time the output current is outside
+# +/-band of IREF, less the ramp time (0 when never outside after the ramp; Inf when the
+# last point is outside: never settled). Also the supply current less the output at the end.
+proc settle_from {wave iref tramp} {
+    global BAND
+    set tlast ""
+    foreach p $wave {
+        lassign $p t i
+        if {$t >= $tramp && abs($i - $iref) > $BAND * $iref} { set tlast $t }
     }
-    error "x = $x outside the data"
+    lassign [lindex $wave end] tend iend send
+    set ts [expr {$tlast eq "" ? 0.0 : ($tlast == $tend ? Inf : $tlast - $tramp)}]
+    return [list $ts [expr {-$send - $iend}] $iend]
 }
 
-# ---- DC: op points written as plain numbers
-deck dcop "dc 1.8" {
-foreach t -20 27 85
-  option temp=$t
-  foreach v 1.8 3.3 3.6
-    alter Vsup dc=$v
-    op
-    echo OP $t $v $&i(Vload) $&i(Vsup)
-    destroy all
-  end
-end
-}
-array set iload {}; array set isup {}
-foreach l [split [nabra::slurp [file join $W dcop.out]] \n] {
-    if {[regexp {^OP (\S+) (\S+) (\S+) (\S+)} $l -> t v il is]} { set iload($t,$v) $il; set isup($t,$v) $is }
-}
+# ==== what to simulate ============================================================================
 
-test independent_dc_ran {
-    assert {[array size iload] == 9} "expected 9 operating points, got [array size iload]"
-}
-
-foreach {t v} {-20 1.8 27 1.8 27 3.6 85 3.6} {
-    test "imaster_matches_independent_op_${t}C_${v}V" {
-        set bench [result sch tt kit dc imaster $t $v]
-        set ind $iload($t,$v)
-        assert {$ind > 0} "independent output current is not positive: $ind (sense)"
-        assert {abs($bench/$ind - 1) < 0.01} "bench $bench A, independent $ind A"
-    }
-}
-
-test iq_matches_independent_supply_current {
-    # Quiescent = supply current less the delivered output; the supply source's current is
-    # negative in ngspice's sense (it flows out of its + node).
-    foreach t {-20 27 85} {
-        set ind [expr {-$isup($t,3.3) - $iload($t,3.3)}]
-        set bench [result sch tt kit dc iq $t 3.3]
-        assert {$ind > 0 && abs($bench/$ind - 1) < 0.02} "$t C: bench $bench A, independent $ind A"
-    }
-}
-
-test master_current_rises_with_temperature {
-    # PTAT core: the sense of the slope, from the independent points.
-    assert {$iload(-20,1.8) < $iload(27,1.8) && $iload(27,1.8) < $iload(85,1.8)} "slope not positive"
-}
-
-test line_sensitivity_of_the_check_matches_independent_points {
-    # The check's own computation (signoff/check_lib.tcl) on the bench's records, against the
-    # same figure from the independent operating points.
-    source [file join $::R signoff check_lib.tcl]
-    set recs {}
-    foreach t {-20 27 85} {
-        foreach v {1.8 3.6} {
-            lappend recs [list sch tt kit dc imaster $t $v [result sch tt kit dc imaster $t $v] here]
+# Jobs of one view from its table items, plus the typical points and one point of the transient
+# route; returns a dict "corner rm" -> jobs.
+proc plan {items} {
+    global VMIN VMAX
+    set jobs {}
+    dict for {item t} $items {
+        set p [lindex $t 0]
+        set key [list [dict get $p corner] [dict get $p rm]]
+        set tp [dict get $p temp]; set v [dict get $p vdd]
+        switch -- [lindex $item 0] {
+            master_current - stretch_spread { dict lappend jobs $key [list op $tp $v] }
+            line_sensitivity { dict lappend jobs $key [list op $tp $VMIN] [list op $tp $VMAX] }
+            quiescent_current {
+                # the ramp too when the worst came from the dc bench: the ramp path is then
+                # run on a planted copy naming the 1 us ramp at the same point
+                set b [dict get $p bench]
+                dict lappend jobs $key [list op $tp $v] [list ramp [expr {$b eq "dc" ? "ramp1u" : $b}] $tp $v]
+            }
+            settle_time { dict lappend jobs $key [list op $tp $v] [list ramp [dict get $p bench] $tp $v] }
+            compliance { dict lappend jobs $key [list op $tp $v] [list comp $tp $v] }
         }
     }
-    set items [dict get [check::line_sensitivity $recs 1.8 3.6] items]
-    assert {[llength $items] == 3} "expected 3 line-sensitivity items: $items"
-    foreach it $items {
-        lassign $it s lab
-        regexp {tt/(-?[0-9]+)C} $lab -> t
-        set ind [expr {abs($iload($t,3.6) - $iload($t,1.8)) / $iload($t,1.8) / 1.8 * 100.0}]
-        assert {abs($s - $ind) <= 0.02 + 0.1*$ind} "$lab: check $s %/V, independent $ind %/V"
-    }
+    # typical corner, tc model: the slope against temperature; an op at a point where a plain op
+    # of the extracted netlist was seen to land on a non-physical solution (ff, -20 C, 3.45 V, tc)
+    foreach tp {-20 27 85} { dict lappend jobs {tt tc} [list op $tp $VMIN] }
+    dict lappend jobs {ff tc} [list op -20 3.45]
+    dict for {k j} $jobs { dict set jobs $k [lsort -unique $j] }
+    return $jobs
 }
 
-# ---- compliance: the output swept over the window, figure computed here
-deck comp "dc 3.6" {
-option temp=27
-dc Vload 0.4 3.1 0.01
-wrdata comp.dat i(Vload)
-}
-test compliance_matches_independent_sweep {
-    set pts [readxy [file join $W comp.dat]]
-    set ys {}
-    foreach p $pts { if {[lindex $p 0] >= 0.4 - 1e-9 && [lindex $p 0] <= 3.1 + 1e-9} { lappend ys [lindex $p 1] } }
-    set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
-    set ref [interp $pts 0.9]
-    set ind [expr {100.0*($hi-$lo)/$ref}]
-    set bench [result sch tt kit comp compliance 27 3.6]
-    assert {$ind > 0} "no movement at all: $ind"
-    assert {abs($bench - $ind) <= 0.1*$ind + 0.02} "bench $bench %, independent $ind %"
-}
-
-# ---- start-up: the waveform written out, settling computed here
-foreach {bench tramp tstop} {ramp1u 1e-6 4e-4 ramp1m 1e-3 1.4e-3} {
-    deck $bench "pwl(0 0 $tramp 1.8)" "option method=gear\noption temp=-20\ntran 0.2u $tstop 0 1u\nwrdata $bench.dat i(Vload)"
-    test "tsettle_${bench}_matches_independent_waveform" {
-        set pts [readxy [file join $W $bench.dat]]
-        set iref $iload(-20,1.8)
-        # last time the current is outside +/-10 % of the DC value
-        set tlast ""
-        foreach p $pts {
-            lassign $p x y
-            if {abs($y - $iref) > 0.1*$iref} { set tlast $x }
+# Runs the plan of one view; fills ::OP, ::ROUTE (dicts of the solution's imaster iq why),
+# ::COMP (figure), ::RAMP (waveform) keyed by "view corner rm ...". Points whose op is not
+# physical get the transient route in a second run, as do the points of AGAIN (a dict
+# "corner rm" -> route jobs: the route is run there whatever op gives).
+proc simulate {view jobs again} {
+    global W
+    dict for {key js} $jobs {
+        lassign $key corner rm
+        set dir [file join $W $view ${corner}_$rm]
+        run_deck $dir $view $corner $rm $js
+        set k 0
+        foreach j $js {
+            switch -- [lindex $j 0] {
+                op {
+                    lassign $j - t v
+                    set pt [raw_point [read_raw [file join $dir op_$k.raw]] 0]
+                    nodesets_present $pt
+                    set why [unphysical $pt]
+                    set ::OP([list $view $corner $rm $t $v]) [dict create imaster [dict get $pt i(vload)] \
+                        iq [expr {-[dict get $pt i(vsup)] - [dict get $pt i(vload)]}] why $why]
+                    if {$why ne "" && [list route $t $v] ni $js} { dict lappend again $key [list route $t $v] }
+                }
+                comp {
+                    lassign $j - t v
+                    set raw [read_raw [file join $dir comp_$k.raw]]
+                    set n [llength [dict get $raw points]]
+                    set is {}; set iref ""
+                    for {set q 0} {$q < $n} {incr q} {
+                        set pt [raw_point $raw $q]
+                        set why [unphysical $pt]
+                        if {$why ne ""} { error "compliance sweep $view $corner $rm $t C $v V: not physical at point $q: $why" }
+                        lappend is [dict get $pt i(vload)]
+                        if {abs([dict get $pt v(v-sweep)] - 0.9) < 1e-6} { set iref [dict get $pt i(vload)] }
+                    }
+                    if {$iref eq ""} { error "compliance sweep $view $corner $rm: no point at 0.9 V" }
+                    set ::COMP([list $view $corner $rm $t $v]) [dict create figure \
+                        [expr {100.0 * ([tcl::mathfunc::max {*}$is] - [tcl::mathfunc::min {*}$is]) / $iref}] iref $iref n $n]
+                }
+                ramp {
+                    lassign $j - b t v
+                    set ::RAMP([list $view $corner $rm $b $t $v]) [read_wrdata [file join $dir ramp_$k.dat]]
+                }
+                route { set ::ROUTE([list $view $corner $rm {*}[lrange $j 1 2]]) [route_result [file join $dir route_$k.raw]] }
+            }
+            incr k
         }
-        set yend [lindex $pts end 1]
-        assert {abs($yend - $iref) <= 0.1*$iref} "the independent run did not settle: end current $yend A"
-        set ind [expr {$tlast eq "" ? 0.0 : max(0.0, $tlast - $tramp)}]
-        set b [result sch tt kit $bench tsettle -20 1.8]
-        assert {[string is double -strict $b]} "bench tsettle is $b"
-        assert {abs($b - $ind) <= max(2e-6, 0.1*$ind)} "bench $b s, independent $ind s"
+    }
+    dict for {key js} $again {
+        lassign $key corner rm
+        set js [lsort -unique $js]
+        set dir [file join $W $view ${corner}_${rm}_transient]
+        run_deck $dir $view $corner $rm $js
+        set k 0
+        foreach j $js {
+            set ::ROUTE([list $view $corner $rm {*}[lrange $j 1 2]]) [route_result [file join $dir route_$k.raw]]
+            incr k
+        }
     }
 }
 
+# The transient route's result: physical at every time point, read at the end.
+proc route_result {f} {
+    set raw [read_raw $f]
+    set n [llength [dict get $raw points]]
+    set why ""
+    for {set q 0} {$q < $n && $why eq ""} {incr q} {
+        set pt [raw_point $raw $q]
+        set why [unphysical $pt]
+        if {$why ne ""} { set why "at t = [dict get $pt time] s: $why" }
+    }
+    set pt [raw_point $raw [expr {$n - 1}]]
+    return [dict create imaster [dict get $pt i(vload)] iq [expr {-[dict get $pt i(vsup)] - [dict get $pt i(vload)]}] why $why]
+}
+
+# The DC solution at a point: the op when physical, else the transient route; an error when
+# neither is physical (the point could not be decided).
+proc dc_at {view corner rm t v} {
+    set key [list $view $corner $rm $t $v]
+    if {![info exists ::OP($key)]} { error "no independent operating point at $key" }
+    set op $::OP($key)
+    if {[dict get $op why] eq ""} { return [dict merge $op {route op}] }
+    if {![info exists ::ROUTE($key)]} { error "op not physical at $key ([dict get $op why]) and no transient route" }
+    set st $::ROUTE($key)
+    if {[dict get $st why] ne ""} { error "neither op ([dict get $op why]) nor the transient route ([dict get $st why]) is physical at $key" }
+    return [dict merge $st {route transient}]
+}
+
+# Independent values of one view's items: item -> {points value ?floor?}, in the table's units.
+# Line sensitivity's floor: the check computes it from the bench's currents, which ngspice
+# prints with 6 significant digits (results.tsv: e.g. 6.90333E-08); each carries up to half a
+# unit of its sixth digit, and the table prints the figure with 5 (half a unit of the fifth).
+proc independent {view items} {
+    global UNIT VMIN VMAX RAMPS
+    set out {}
+    dict for {item t} $items {
+        lassign $t p fig unit
+        set k [dict get $UNIT $unit]
+        set corner [dict get $p corner]; set rm [dict get $p rm]; set tp [dict get $p temp]; set v [dict get $p vdd]
+        set floor 0
+        switch -- [lindex $item 0] {
+            master_current - stretch_spread { set val [expr {[dict get [dc_at $view $corner $rm $tp $v] imaster] * $k}] }
+            line_sensitivity {
+                set lo [dict get [dc_at $view $corner $rm $tp $VMIN] imaster]
+                set hi [dict get [dc_at $view $corner $rm $tp $VMAX] imaster]
+                set val [expr {abs($hi - $lo) / $lo / ($VMAX - $VMIN) * 100.0}]
+                set h6 {x {expr {0.5 * pow(10, floor(log10(abs($x))) - 5)}}}
+                set floor [expr {100.0 / ($VMAX - $VMIN) * ([apply $h6 $lo] + [apply $h6 $hi]) / $lo + [apply {x {expr {0.5 * pow(10, floor(log10(abs($x))) - 4)}}} $val]}]
+            }
+            quiescent_current {
+                if {[dict get $p bench] eq "dc"} {
+                    set val [expr {abs([dict get [dc_at $view $corner $rm $tp $v] iq]) * $k}]
+                } else {
+                    set b [dict get $p bench]
+                    lassign [settle_from $::RAMP([list $view $corner $rm $b $tp $v]) [dict get [dc_at $view $corner $rm $tp $v] imaster] [dict get $RAMPS $b]] ts iq
+                    set val [expr {abs($iq) * $k}]
+                }
+            }
+            settle_time {
+                set b [dict get $p bench]
+                set iref [dict get [dc_at $view $corner $rm $tp $v] imaster]
+                lassign [settle_from $::RAMP([list $view $corner $rm $b $tp $v]) $iref [dict get $RAMPS $b]] ts
+                set val [expr {$ts * $k}]
+            }
+            compliance { set val [dict get $::COMP([list $view $corner $rm $tp $v]) figure] }
+        }
+        dict set out $item [list [list [point_label $p]] $val $floor]
+    }
+    return $out
+}
+
+# The bench's value of one record (view corner rm bench quantity temp vdd), or "".
+proc bench_value {view corner rm bench q t v} {
+    foreach l [split [nabra::slurp [file join $::R build sim $view results.tsv]] \n] {
+        lassign [split $l \t] a c m b qq tt vv val
+        if {$a eq $view && $c eq $corner && $m eq $rm && $b eq $bench && $qq eq $q && $tt == $t && abs($vv - $v) < 1e-9} { return $val }
+    }
+    return ""
+}
+
+# ---- planted copies of the table
+
+# A copy of the table with the verdict line of ROW, VIEW changed by the script EDIT, which sees
+# the variables worst and figure and changes them. Returns the lines as check::read_table reads
+# them back from the copy (build/tests/independent/planted/NAME/table.tsv).
+proc plant {name view row edit} {
+    set text [nabra::slurp $::TABLE]
+    set out {}; set hit 0
+    foreach l [split [string trimright $text \n] \n] {
+        set f [split $l \t]
+        if {[lindex $f 0] eq $row && [lindex $f 2] eq $view && [lindex $f 3] eq "all"} {
+            set worst [lindex $f 5]; set figure [lindex $f 6]
+            eval $edit
+            lset f 5 $worst; lset f 6 $figure
+            set l [join $f \t]
+            incr hit
+        }
+        lappend out $l
+    }
+    if {$hit != 1} { error "plant $name: $hit verdict lines of $row $view" }
+    set f [file join $::W planted $name table.tsv]
+    nabra::spit $f "[join $out \n]\n"
+    return [check::read_table $f]
+}
+# Another process corner in a point label
+proc other_corner {label} {
+    regexp {^(.*:)?([a-z0-9]+)(/.*)$} $label -> pre c post
+    set o [lindex [lsearch -all -inline -not -exact $::PROCS $c] 0]
+    return "$pre$o$post"
+}
+# The other supply end (or, without a supply, the other temperature end)
+proc other_edge {label} {
+    if {[regexp {^(.*/)([0-9.]+)V$} $label -> pre v]} {
+        return "$pre[expr {abs($v - $::VMIN) < 1e-9 ? [format %g $::VMAX] : [format %g $::VMIN]}]V"
+    }
+    regexp {^(.*/)(-?[0-9.]+)C$} $label -> pre t
+    set temps [nabra::corners temperature]
+    set lo [tcl::mathfunc::min {*}$temps]; set hi [tcl::mathfunc::max {*}$temps]
+    return "$pre[expr {$t == $lo ? $hi : $lo}]C"
+}
+# Runs COMPARE on a planted table; the rejected items must be exactly WANT.
+proc expect_rejected {lines indep mode want} {
+    set rej {}
+    foreach r [compare $lines $indep $mode] {
+        lassign $r v item ok msg
+        if {!$ok} { lappend rej $item; say "$mode: $item: $msg" }
+    }
+    assert {[lsort $rej] eq [lsort $want]} "rejected {$rej}, want exactly {$want}"
+}
+
+# The edit (for plant) that sets a figure: the whole figure, or its least or greatest part
+proc figure_edit {which f} {
+    if {$which eq ""} { return [list set figure $f] }
+    if {$which eq "least"} { return "regexp {^(\\S+)\\.\\.(\\S+)\$} \$figure -> lo hi; set figure $f..\$hi" }
+    return "regexp {^(\\S+)\\.\\.(\\S+)\$} \$figure -> lo hi; set figure \$lo..$f"
+}
+
+# ==== cases: the real table against the independent runs ==========================================
+
+set TABLE [file join $R build check table.tsv]
+set lines {}
+test independent_inputs {
+    set ::lines [check::read_table [nabra::need_file $::TABLE "the check's table"]]
+    foreach v $::VIEWS { nabra::need_file [file join $::R build sim $v results.tsv] "results of view $v" }
+    nabra::need_tool ngspice
+}
+
+set INDEP {}
+set SCAN {}
+set RUNS {}
+foreach view $VIEWS {
+    set items {}
+    test "${view}_worst_points_read_from_the_table" {
+        set ::items [worst_items $::lines $view]
+        foreach {i t} $::items { say "$i: [lindex $t 1] [lindex $t 2] at [point_label [lindex $t 0]]" }
+    }
+    test "${view}_worst_points_equal_an_independent_scan_of_the_results" {
+        dict set ::SCAN $view [scan_results [file join $::R build sim $view results.tsv] $view]
+        set bad {}
+        foreach r [compare $::lines [dict create $view [dict get $::SCAN $view]] scan] {
+            lassign $r v item ok msg
+            say "$item: $msg"
+            if {!$ok} { lappend bad $item }
+        }
+        assert {![llength $bad]} "the check's worst differs from the scan for: [join $bad {, }]"
+    }
+    test "${view}_independent_runs" {
+        set t0 [clock seconds]
+        # the transient route at ff, -20 C, 3.45 V, tc is run on both views whatever op gives
+        simulate $view [plan $::items] {{ff tc} {{route -20 3.45}}}
+        dict set ::INDEP $view [independent $view $::items]
+        foreach r $::RUNS { if {[string match "$view *" $r]} { say $r } }
+        say "[expr {[clock seconds] - $t0}] s for view $view"
+    }
+    if {![dict exists $INDEP $view]} { continue }
+    foreach r [compare $lines [dict create $view [dict get $INDEP $view]] sim] {
+        lassign $r v item ok msg
+        test "${view}_[string map {{ } _} $item]_matches_independent_simulation" {
+            say $msg
+            assert {$ok} $msg
+        }
+    }
+    test "${view}_quiescent_current_through_the_other_bench" {
+        # The same point judged on the other bench (the 1 us ramp when the table's worst came from
+        # the dc bench, else the dc bench), with the bench's figure there: a planted copy of the
+        # table, re-simulated on that bench's path, must agree.
+        set p [lindex [dict get [worst_items $::lines $view] quiescent_current] 0]
+        set b [expr {[dict get $p bench] eq "dc" ? "ramp1u" : "dc"}]
+        set bv [bench_value $view [dict get $p corner] [dict get $p rm] $b iq [dict get $p temp] [dict get $p vdd]]
+        assert {[string is double -strict $bv]} "no bench value of $b iq at [point_label $p]"
+        dict set p bench $b
+        set edit [list set worst [point_label $p]]
+        append edit \n [list set figure [format %.5g [expr {abs($bv) * 1e9}]]]
+        set pl [plant ${view}_quiescent_$b $view quiescent_current $edit]
+        set it [dict create quiescent_current [dict get [worst_items $pl $view] quiescent_current]]
+        set res [compare $pl [dict create $view [independent $view $it]] sim]
+        set r [lindex $res [lsearch -index 1 $res quiescent_current]]
+        say [lindex $r 3]
+        assert {[lindex $r 2]} [lindex $r 3]
+    }
+    test "${view}_transient_route_at_ff_-20C_3.45V_tc" {
+        # The route used when an op is not physical, run at a point where an op of the extracted
+        # netlist fell into a non-physical solution; both routes are reported, the one the test
+        # would take must be physical and agree with the bench's staircase there within 1 %.
+        set key [list $view ff tc -20 3.45]
+        set op $::OP($key); set st $::ROUTE($key)
+        say "op: [format %.6g [dict get $op imaster]] A[expr {[dict get $op why] ne "" ? " (not physical: [dict get $op why])" : ""}]"
+        say "transient route: [format %.6g [dict get $st imaster]] A[expr {[dict get $st why] ne "" ? " (not physical: [dict get $st why])" : ""}]"
+        assert {[dict get $st why] eq ""} "the transient route is not physical: [dict get $st why]"
+        set d [dc_at $view ff tc -20 3.45]
+        set b [bench_value $view ff tc dc imaster -20 3.45]
+        assert {[string is double -strict $b]} "no bench value at ff tc -20 C 3.45 V"
+        say "route taken: [dict get $d route]; bench staircase $b A"
+        assert {abs([dict get $d imaster] / $b - 1) < 0.01} "independent [dict get $d imaster] A, bench $b A"
+        if {[dict get $op why] eq ""} {
+            assert {abs([dict get $op imaster] / [dict get $st imaster] - 1) < 0.001} "op and transient route disagree"
+        }
+    }
+    test "${view}_every_independent_op_agrees_with_the_bench" {
+        # every point solved here (op or the transient route) against the bench's staircase
+        set n 0
+        foreach key [lsort [array names ::OP [list $view *]]] {
+            lassign $key - corner rm t v
+            set d [dc_at $view $corner $rm $t $v]
+            foreach q {imaster iq} tol {0.01 0.02} {
+                set b [bench_value $view $corner $rm dc $q $t $v]
+                if {$b eq ""} { continue }
+                incr n
+                assert {abs([dict get $d $q] / $b - 1) < $tol} "$q at $corner $rm $t C $v V: independent [dict get $d $q] A ([dict get $d route]), bench $b A"
+            }
+        }
+        assert {$n >= 8} "only $n points compared"
+        say "$n values within 1 % (imaster) and 2 % (iq)"
+    }
+    test "${view}_master_current_rises_with_temperature" {
+        set i {}
+        foreach t {-20 27 85} { lappend i [dict get [dc_at $view tt tc $t $::VMIN] imaster] }
+        say "tt, tc, $::VMIN V: [join $i { < }] A"
+        assert {[lindex $i 0] < [lindex $i 1] && [lindex $i 1] < [lindex $i 2]} "slope not positive: $i"
+    }
+}
+
+# ==== planted tables: the same comparison must reject each ========================================
+
+foreach view [dict keys $INDEP] {
+    set ind [dict create $view [dict get $INDEP $view]]
+    set items [worst_items $lines $view]
+    foreach item [dict keys $items] {
+        set row [lindex $item 0]; set which [lindex $item 1]
+        set tag "${view}_[string map {{ } _} $item]"
+        # figure doubled and halved
+        foreach {kind k} {doubled 2.0 halved 0.5} {
+            test "planted_${tag}_${kind}_rejected" {
+                if {$which eq ""} {
+                    set edit "set figure \[expr {\$figure * $k}\]"
+                } else {
+                    set edit "regexp {^(\\S+)\\.\\.(\\S+)\$} \$figure -> lo hi; if {{$which} eq {least}} { set lo \[expr {\$lo * $k}\] } else { set hi \[expr {\$hi * $k}\] }; set figure \$lo..\$hi"
+                }
+                set pl [plant ${tag}_$kind $view $row $edit]
+                expect_rejected $pl $ind sim [list $item]
+                expect_rejected $pl [dict create $view [dict get $SCAN $view]] scan [list $item]
+            }
+        }
+        # just past the tolerance on each side (rejected), just inside it (accepted)
+        lassign [dict get $ind $view $item] pts val floor
+        lassign [tolerance $row $val $floor sim] tol tdesc
+        foreach {kind k want} {just_past_above 1.05 rejected just_past_below -1.05 rejected
+                               just_inside_above 0.95 accepted just_inside_below -0.95 accepted} {
+            test "planted_${tag}_${kind}_$want" {
+                set pl [plant ${tag}_$kind $view $row [figure_edit $which [format %.6g [expr {$val + $k * $tol}]]]]
+                expect_rejected $pl $ind sim [expr {$want eq "rejected" ? [list $item] : {}}]
+            }
+        }
+        # the worst point names another corner, or the other edge
+        foreach kind {other_corner other_edge} {
+            if {$row in {quiescent_current} && $kind eq "other_edge"} { continue }
+            test "planted_${tag}_${kind}_rejected" {
+                if {$which eq ""} {
+                    set edit "set worst \[$kind \$worst\]"
+                } else {
+                    set edit "regexp {^least (\\S+); greatest (\\S+)\$} \$worst -> pl pg; if {{$which} eq {least}} { set pl \[$kind \$pl\] } else { set pg \[$kind \$pg\] }; set worst \"least \$pl; greatest \$pg\""
+                }
+                set pl [plant ${tag}_$kind $view $row $edit]
+                expect_rejected $pl $ind sim [list $item]
+                expect_rejected $pl [dict create $view [dict get $SCAN $view]] scan [list $item]
+            }
+        }
+    }
+    # min for max: least and greatest swapped (points and figures)
+    foreach row {master_current stretch_spread} {
+        test "planted_${view}_${row}_least_and_greatest_swapped_rejected" {
+            set edit {
+                regexp {^least (\S+); greatest (\S+)$} $worst -> pl pg; set worst "least $pg; greatest $pl"
+                regexp {^(\S+)\.\.(\S+)$} $figure -> lo hi; set figure $hi..$lo
+            }
+            set pl [plant ${view}_${row}_swapped $view $row $edit]
+            expect_rejected $pl $ind sim [list "$row least" "$row greatest"]
+            if {[dict exists $SCAN $view]} { expect_rejected $pl [dict create $view [dict get $SCAN $view]] scan [list "$row least" "$row greatest"] }
+        }
+    }
+    # min for max in the rows judged by their greatest: the least record reported instead
+    if {[dict exists $SCAN $view]} {
+        foreach row {line_sensitivity quiescent_current settle_time compliance} {
+            test "planted_${view}_${row}_least_for_greatest_rejected" {
+                lassign [dict get $SCAN $view "$row min"] pt val
+                set edit [list set worst $pt]
+                append edit "\n" [list set figure [format %.5g $val]]
+                set pl [plant ${view}_${row}_least $view $row $edit]
+                expect_rejected $pl [dict create $view [dict get $SCAN $view]] scan [list $row]
+                expect_rejected $pl $ind sim [list $row]
+            }
+        }
+    }
+}
+
+# ==== the comparison cannot run: it fails ==========================================================
+
+test compare_fails_without_a_verdict_line {
+    set pl {}
+    foreach l $lines { if {!([dict get $l row] eq "compliance" && [dict get $l resmodel] eq "all")} { lappend pl $l } }
+    say [expect_fail { compare $pl $INDEP sim } "*verdict lines of compliance*"]
+}
+test compare_fails_on_a_garbled_point {
+    set view [lindex [dict keys $INDEP] 0]
+    set pl [plant garbled_point $view settle_time {set worst "tc:ramp1u:tt-20C1.8V"}]
+    say [expect_fail { compare $pl $INDEP sim } "*not rm:*"]
+}
+test compare_fails_on_a_garbled_figure {
+    set view [lindex [dict keys $INDEP] 0]
+    set pl [plant garbled_figure $view master_current {set figure "69.03..x"}]
+    say [expect_fail { compare $pl $INDEP sim } "*cannot read*"]
+}
+test compare_fails_on_a_missing_table {
+    say [expect_fail { check::read_table [file join $W planted none table.tsv] } "*missing*"]
+}
+test scan_fails_on_a_missing_or_garbled_results_file {
+    say [expect_fail { scan_results [file join $W none results.tsv] sch } "*missing*"]
+    set f [file join $W planted garbled_results results.tsv]
+    nabra::spit $f "sch\ttt\ttc\tdc\timaster\t27\t1.8\tx9e-8\n"
+    say [expect_fail { scan_results $f sch } "*not a number*"]
+}
+test physical_check_rejects_a_node_at_1e8_V {
+    # the solution ngspice's op gave at ff, -20 C, 3.1 V (kit, schematic), the node B brought back
+    # into range so that only the node at -1.5e8 V is wrong
+    set pt [dict create v(s) 3.1 i(vload) 1.8e-11 i(vsup) -1e-3 v(xdut.a) 0.48 v(xdut.b) 3.0 v(xdut.c) -1.5e8 v(xdut.e) 0.27 v(xdut.t) 1.0]
+    set why [unphysical $pt]
+    say $why
+    assert {[string match "node v(xdut.c)*" $why]} "a node at -1.5e8 V passed as physical"
+}
+test physical_check_rejects_a_reversed_output_current {
+    set pt [dict create v(s) 1.8 i(vload) -6.9e-8 i(vsup) -1.4e-7 v(xdut.a) 0.6 v(xdut.b) 0.6 v(xdut.c) 0.5 v(xdut.e) 0.7 v(xdut.t) 1.4]
+    set why [unphysical $pt]
+    say $why
+    assert {[string match "output current*" $why]} "a negative output current passed"
+}
+test physical_check_passes_a_running_solution {
+    set pt [dict create v(s) 1.8 i(vload) 6.9e-8 i(vsup) -1.4e-7 v(xdut.a) 0.6 v(xdut.b) 0.6 v(xdut.c) 0.5 v(xdut.e) 0.7 v(xdut.t) 1.4]
+    assert {[unphysical $pt] eq ""} "a running solution was rejected: [unphysical $pt]"
+}
+test run_fails_on_a_garbled_dut {
+    # a DUT that calls a subcircuit that does not exist: ngspice cannot run the deck
+    nabra::spit [file join $W dut_garbled_kit.spice] ".subckt nabra_ptat VDD VSS IOUT\nXbad VDD IOUT nosuch_device\n.ends\n"
+    say [expect_fail { run_deck [file join $W planted garbled_dut] garbled tt kit {{op 27 1.8}} }]
+}
+test raw_reader_fails_on_a_truncated_file {
+    set src [lindex [glob -nocomplain [file join $W * *_* op_0.raw]] 0]
+    assert {$src ne ""} "no raw file of this run to truncate"
+    set t [nabra::slurp $src]
+    set f [file join $W planted truncated op_0.raw]
+    nabra::spit $f [string range $t 0 [expr {[string length $t] - 60}]]
+    say [expect_fail { read_raw $f } "*numbers, want*"]
+    say [expect_fail { read_raw [file join $W planted none.raw] } "*missing*"]
+}
+
+say "test file took [expr {[clock seconds] - $t_start}] s"
 harness_done
