@@ -222,7 +222,7 @@ test "ramp bench: never entering the band (50 nA, a stuck state) -> inf" {
     assert {$ts eq "inf"} "tsettle $ts, want inf"
 }
 test "ramp bench: a truncated waveform (the run cut to 20 us, before the 58 us crossing) -> inf" {
-    set ts [synthetic_ramp truncated "0 0 41u 0 61u 100n" {{tran 0.2u $tstop 0 1u} {tran 0.2u 20u 0 1u}}]
+    set ts [synthetic_ramp truncated "0 0 41u 0 61u 100n" {{tran 0.2u $tstop 0 0.5u} {tran 0.2u 20u 0 0.5u}}]
     assert {$ts eq "inf"} "tsettle $ts, want inf"
 }
 test "ramp bench: a meas that finds no crossing -> nan (unmeasured), and the check fails it" {
