@@ -16,98 +16,16 @@
 # the test fails.
 
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
+source [file join $::harness::root tests gate_helpers.tcl]
 set root $::harness::root
 cd $root
 source [file join $root signoff signoff_lib.tcl]
 
-set T [file join $root build tests drc_gates]
-file delete -force $T
-file mkdir $T
-set SCH [file join $root build xschem nabra_ptat.spice]
-if {![file exists $SCH]} {
-    puts "FAIL schematic_netlist_present: $SCH not made (make netlist)"
-    exit 1
-}
-set RC [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-# the flow's own results, which no case may touch: {file mtime size} now
-proc flow_results {} {
-    set out {}
-    foreach f [lsort [concat [glob -nocomplain -directory [file join $::root build signoff] *.tsv] \
-                   [glob -nocomplain [file join $::root build layout *]]]] {
-        lappend out [list $f [file mtime $f] [file size $f]]
-    }
-    return $out
-}
+set T [test_folder drc_gates]
+set SCH [flow_schematic]
 set flow_before [flow_results]
 
 # --- helpers ------------------------------------------------------------------------------------
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set h [open $file w]; puts -nonewline $h $text; close $h
-    return $file
-}
-proc read_text {file} { set h [open $file]; set t [read $h]; close $h; return $t }
-# value of quantity Q in a gate's tsv; an error when the file or the line is missing
-proc tsv {file q} {
-    foreach l [split [read_text $file] \n] {
-        if {[lindex $l 0] eq $q} { return [lindex $l 1] }
-    }
-    error "$file: no '$q'"
-}
-# runs a gate script (a path, or a name under signoff/) with tclsh: returns {status output}
-proc gate {script args} {
-    if {[file pathtype $script] ne "absolute"} { set script [file join $::root signoff $script] }
-    return [run_cmd tclsh $script {*}$args]
-}
-# builds the layout from SCRIPT into OUT; returns {status output}
-proc build_layout {script out} {
-    set ::env(NABRA_OUT) $out
-    set ::env(NABRA_ROOT) $::root
-    set ::env(NABRA_NETLIST) $::SCH
-    set r [run_cmd sh -c "exec magic -dnull -noconsole -rcfile '$::RC' '$script' </dev/null"]
-    unset ::env(NABRA_OUT) ::env(NABRA_ROOT) ::env(NABRA_NETLIST)
-    return $r
-}
-# a copy of FILE (a path in the project) with patch PATCH applied (patch -p1 in the copy's root
-# DIR); for a gate script, the shared library goes next to it. Returns the patched copy.
-proc patched_copy {patch dir file} {
-    set files [list $file]
-    if {[string match signoff/* $file]} { lappend files signoff/signoff_lib.tcl }
-    foreach f $files {
-        file mkdir [file join $dir [file dirname $f]]
-        file copy -force [file join $::root $f] [file join $dir $f]
-    }
-    lassign [run_cmd sh -c "exec patch -p1 -d '$dir' < '[file join $::root tests faults $patch]'"] st out
-    if {$st} { error "patch $patch did not apply: $out" }
-    return [file join $dir $file]
-}
-# the gate's last line (its verdict), without Tcl's exec notice
-proc verdict {out} {
-    set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] {^\s*$|child process exited abnormally}]
-    return [lindex $lines end]
-}
-# a gate that must fail: with Q, its tsv must hold Q > 0; without, it must leave no tsv behind
-proc must_fail {result tsvfile {q ""}} {
-    lassign $result st out
-    if {$st == 0} { error "the gate passed: [verdict $out]" }
-    say "gate exit $st: [verdict $out]"
-    if {$q eq ""} {
-        if {[file exists $tsvfile]} { error "the gate left $tsvfile behind after failing to run" }
-    } else {
-        set n [tsv $tsvfile $q]
-        if {!($n > 0)} { error "$q is '$n', not above 0" }
-    }
-    return $out
-}
-# a gate that must pass with 0 errors in its tsv
-proc must_pass {result tsvfile q} {
-    lassign $result st out
-    if {$st != 0} { error "the gate failed: [verdict $out]" }
-    say "gate exit 0: [verdict $out]"
-    set n [tsv $tsvfile $q]
-    if {$n != 0} { error "$q is '$n', not 0" }
-    return $out
-}
 # the rule category names a report declares
 proc categories {lyrdb} {
     set t [read_text $lyrdb]
@@ -189,28 +107,21 @@ test drc_magic_style_misspelled_fails {
 # --- a KLayout log that does not show the whole deck ---------------------------------------------
 # a stand-in 'klayout' on PATH: runs the real one and drops the log lines matching FAKE_KLAYOUT_DROP
 set fakebin [file join $T fakebin]
-write $fakebin/klayout [string map [list @REAL@ [auto_execok klayout]] {#!/bin/sh
+fake_tool $fakebin/klayout [string map [list @REAL@ [auto_execok klayout]] {#!/bin/sh
 # stand-in for klayout in tests/test_drc_gates.tcl: the real one, one line of its log dropped
 '@REAL@' "$@" 2>&1 | grep -v -x -e "$FAKE_KLAYOUT_DROP"
 exit 0
 }]
-file attributes $fakebin/klayout -permissions 0755
 foreach {case drop} {beol_line {BEOL section} release_line {release .*}} {
     test drc_klayout_log_without_${case}_fails [string map [list @C@ $case @D@ $drop] {
-        set path $::env(PATH)
-        set ::env(PATH) "$fakebin:$path"
-        set ::env(FAKE_KLAYOUT_DROP) {@D@}
-        set c [catch {
+        with_env [list PATH "$fakebin:$::env(PATH)" FAKE_KLAYOUT_DROP {@D@}] {
             set d [file join $T log_@C@]
             set out [must_fail [gate drc_klayout.tcl -gds $R/out/nabra_ptat.gds -tsv $d/drc_klayout.tsv \
                                     -work $d/drc_klayout] $d/drc_klayout.tsv]
             # the report itself is the full one: only the log tells
             assert {[llength [categories $d/drc_klayout/nabra_ptat.lyrdb]] == 236} "the report is not the full one"
             assert {[string match "*the whole deck did not run*" $out]} "failed for another reason"
-        } r]
-        set ::env(PATH) $path
-        unset ::env(FAKE_KLAYOUT_DROP)
-        if {$c} { error $r }
+        }
     }]
 }
 test drc_klayout_garbled_gds_fails {

@@ -12,11 +12,10 @@
 #   - a missing, empty, cut or garbled netlist makes the gate fail and leave no result file.
 # Needs the flow's netlists (make netlist lvs pex); without them the test fails.
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
+source [file join $::harness::root tests gate_helpers.tcl]
 set root $::harness::root
 cd $root
-set T [file join $root build tests ideal]
-file delete -force $T
-file mkdir $T
+set T [test_folder ideal]
 
 set REAL [dict create -sch build/xschem/nabra_ptat.spice -tb build/xschem/tb_nabra_ptat_dc.spice \
               -lvs build/lvs/nabra_ptat.lvs.spice -pex build/pex/nabra_ptat.pex.spice]
@@ -27,12 +26,7 @@ dict for {k f} $REAL {
     }
 }
 
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set h [open $file w]; puts -nonewline $h $text; close $h
-    return $file
-}
-proc read_text {file} { set h [open $file]; set t [read $h]; close $h; return $t }
+# gate, must_fail, must_pass: local, in place of the shared ones (four netlists a run, an exact count)
 # runs the gate on the real netlists, with the ones given in ARGS replaced; result in TSV
 proc gate {tsv args} {
     set o [dict merge $::REAL $args]
@@ -51,8 +45,7 @@ proc must_fail {tsv result {n ""}} {
     foreach l [split [string trim $out] \n] {
         if {[string match "ideal: *:*: *" $l] || [string match "ideal: ERROR*" $l]} { say $l }
     }
-    set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] {^\s*$|child process exited abnormally}]
-    say "gate exit $st: [lindex $lines end]"
+    say "gate exit $st: [verdict $out]"
     if {$n eq ""} {
         if {[file exists $tsv]} { error "the gate left $tsv behind after failing to run" }
     } elseif {[count $tsv] != $n} {
@@ -92,15 +85,8 @@ test schematic_with_ideal_isource_fails {
     # a copy of the schematic folder and its netlister: the copy's xschemrc puts the copy's
     # folder on the symbol path, so the bench picks up the patched block
     set c [file join $T patched]
-    file mkdir [file join $c xschem] [file join $c lib]
-    foreach f {nabra_ptat.sch nabra_ptat.sym tb_nabra_ptat_dc.sch xschemrc netlist.tcl} {
-        file copy [file join $root xschem $f] [file join $c xschem $f]
-    }
-    file copy [file join $root lib nabra.tcl] [file join $c lib nabra.tcl]
-    set pf [file join $root tests faults ideal_isource.patch]
-    assert {[string match "DELIBERATE TEST BUG*" [lindex [split [read_text $pf] \n] 0]]} "patch does not say it is a test bug"
-    lassign [run_cmd sh -c "exec patch -p1 --batch --forward -d '$c' < '$pf'"] st out
-    assert {$st == 0} "patch did not apply: $out"
+    patched_copy ideal_isource.patch $c xschem/nabra_ptat.sch xschem/nabra_ptat.sym \
+        xschem/tb_nabra_ptat_dc.sch xschem/xschemrc xschem/netlist.tcl lib/nabra.tcl
     set nl [file join $c xschem netlist.tcl]
     lassign [run_cmd tclsh $nl [file join $c xschem nabra_ptat.sch] [file join $c out] nabra_ptat.spice lvs] st out
     assert {$st == 0} "netlisting the patched schematic failed: $out"

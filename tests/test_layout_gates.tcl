@@ -11,107 +11,14 @@
 
 
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
+source [file join $::harness::root tests gate_helpers.tcl]
 set root $::harness::root
 cd $root
 source [file join $root signoff signoff_lib.tcl]
 
-set T [file join $root build tests layout_gates]
-file delete -force $T
-file mkdir $T
-set SCH [file join $root build xschem nabra_ptat.spice]
-if {![file exists $SCH]} {
-    puts "FAIL schematic_netlist_present: $SCH not made (make netlist)"
-    exit 1
-}
-set RC [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-# the flow's own results, which no case may touch: {file mtime size} now
-proc flow_results {} {
-    set out {}
-    foreach f [lsort [concat [glob -nocomplain -directory [file join $::root build signoff] *.tsv] \
-                   [glob -nocomplain [file join $::root build pex nabra_ptat.pex.spice]] \
-                   [glob -nocomplain [file join $::root build layout *]] \
-                   [glob -nocomplain [file join $::root views nabra_ptat.lef]]]] {
-        lappend out [list $f [file mtime $f] [file size $f]]
-    }
-    return $out
-}
+set T [test_folder layout_gates]
+set SCH [flow_schematic]
 set flow_before [flow_results]
-
-# --- helpers ------------------------------------------------------------------------------------
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set h [open $file w]; puts -nonewline $h $text; close $h
-    return $file
-}
-proc read_text {file} { set h [open $file]; set t [read $h]; close $h; return $t }
-# value of quantity Q in a gate's tsv; an error when the file or the line is missing
-proc tsv {file q} {
-    foreach l [split [read_text $file] \n] {
-        if {[lindex $l 0] eq $q} { return [lindex $l 1] }
-    }
-    error "$file: no '$q'"
-}
-# runs a gate script with tclsh: returns {status output}
-proc gate {script args} {
-    return [run_cmd tclsh [file join $::root signoff $script] {*}$args]
-}
-# builds the layout from SCRIPT into OUT; returns {status output}
-proc build_layout {script out {netlist ""}} {
-    set ::env(NABRA_OUT) $out
-    set ::env(NABRA_ROOT) $::root
-    if {$netlist ne ""} { set ::env(NABRA_NETLIST) $netlist }
-    set r [run_cmd sh -c "exec magic -dnull -noconsole -rcfile '$::RC' '$script' </dev/null"]
-    unset ::env(NABRA_OUT) ::env(NABRA_ROOT)
-    catch {unset ::env(NABRA_NETLIST)}
-    return $r
-}
-# a copy of the layout script with a fault patch applied (patch -p1 in the copy's root)
-proc patched_script {patch dir} {
-    file mkdir [file join $dir layout]
-    file copy -force [file join $::root layout nabra_ptat.tcl] [file join $dir layout nabra_ptat.tcl]
-    lassign [run_cmd sh -c "exec patch -p1 -d '$dir' < '[file join $::root tests faults $patch]'"] st out
-    if {$st} { error "patch $patch did not apply: $out" }
-    return [file join $dir layout nabra_ptat.tcl]
-}
-# a gate that must fail and must not leave a count behind
-proc must_fail {result tsvfile {q ""}} {
-    lassign $result st out
-    if {$st == 0} { error "the gate passed: [lindex [split $out \n] end]" }
-    set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] {^\s*$|child process exited abnormally}]
-    say "gate exit $st: [lindex $lines end]"
-    if {$q eq ""} {
-        if {[file exists $tsvfile]} { error "the gate left $tsvfile behind after failing to run" }
-    } else {
-        set n [tsv $tsvfile $q]
-        if {!($n > 0)} { error "$q is '$n', not above 0" }
-    }
-    return $out
-}
-# scales parameter KEY of instance INST on its card by F (in a netlist copy)
-proc scale_param {text inst key f} {
-    set out {}
-    foreach l [split $text \n] {
-        if {[lindex $l 0] eq $inst} {
-            if {![regexp -nocase "(\\s$key=)(\[0-9.eE+-\]+)" $l -> pre v]} { error "$inst has no $key" }
-            set nv [format %.6g [expr {$v * $f}]]
-            regsub -nocase "\\s$key=\[0-9.eE+-\]+" $l "$pre$nv" l
-        }
-        lappend out $l
-    }
-    return [join $out \n]
-}
-# swaps the first two ports on the '.subckt CELL' line
-proc swap_ports {text cell} {
-    set out {}
-    foreach l [split $text \n] {
-        if {[string tolower [lindex $l 0]] eq ".subckt" && [lindex $l 1] eq $cell} {
-            set p [lrange $l 2 end]
-            set l [join [concat [lrange $l 0 1] [lindex $p 1] [lindex $p 0] [lrange $p 2 end]] " "]
-        }
-        lappend out $l
-    }
-    return [join $out \n]
-}
 
 # --- the real cell ------------------------------------------------------------------------------
 set R [file join $T real]
@@ -222,10 +129,6 @@ test lvs_missing_mag_fails {
     must_fail [gate lvs.tcl -mag $T/nothing/nabra_ptat.mag -sch $SCH -tsv $T/lvs_in/c.tsv \
                    -work $T/lvs_in/c] $T/lvs_in/c.tsv
 }
-proc first_half {file} {
-    set l [split [read_text $file] \n]
-    return [join [lrange $l 0 [expr {[llength $l]/2 - 1}]] \n]
-}
 test lvs_truncated_schematic_fails {
     set f [write $T/lvs_in/sch_half.spice [first_half $SCH]]
     must_fail [gate lvs.tcl -lay $LAYNET -sch $f -tsv $T/lvs_in/d.tsv -work $T/lvs_in/d] $T/lvs_in/d.tsv
@@ -236,7 +139,7 @@ test lvs_truncated_layout_netlist_fails {
 }
 # a stand-in 'netgen' on PATH that writes no report, a garbled one or a truncated one
 set fakebin [file join $T fakebin]
-write $fakebin/netgen [string map [list @JSON@ $R/lvs/lvs.json @REP@ $R/lvs/lvs.rep] {#!/usr/bin/env tclsh
+fake_tool $fakebin/netgen [string map [list @JSON@ $R/lvs/lvs.json @REP@ $R/lvs/lvs.rep] {#!/usr/bin/env tclsh
 # stand-in for netgen in tests/test_layout_gates.tcl: writes a damaged report
 set rep [lindex $argv end-1]
 set json [file rootname $rep].json
@@ -255,16 +158,9 @@ switch -- $env(FAKE_NETGEN) {
 }
 exit 0
 }]
-file attributes $fakebin/netgen -permissions 0755
+# local: this stand-in is told which damaged report to write (test_lvs_gates' copies given ones)
 proc with_fake_netgen {mode body} {
-    set path $::env(PATH)
-    set ::env(PATH) "$::fakebin:$path"
-    set ::env(FAKE_NETGEN) $mode
-    set c [catch {uplevel 1 $body} r]
-    set ::env(PATH) $path
-    unset ::env(FAKE_NETGEN)
-    if {$c} { error $r }
-    return $r
+    uplevel 1 [list with_env [list PATH "$::fakebin:$::env(PATH)" FAKE_NETGEN $mode] $body]
 }
 foreach mode {none garbled truncated} {
     test lvs_netgen_report_${mode}_fails [string map [list @M@ $mode] {
@@ -364,12 +260,7 @@ set nobin [file join $T notools]
 file mkdir $nobin
 file link -symbolic [file join $nobin tclsh] [auto_execok tclsh]
 proc without_tools {body} {
-    set path $::env(PATH)
-    set ::env(PATH) $::nobin
-    set c [catch {uplevel 1 $body} r]
-    set ::env(PATH) $path
-    if {$c} { error $r }
-    return $r
+    uplevel 1 [list with_env [list PATH $::nobin] $body]
 }
 test gates_without_tools_fail {
     without_tools {

@@ -16,103 +16,17 @@
 # The schematic netlist is build/xschem/nabra_ptat.spice (make netlist); without it the test
 # fails.
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
+source [file join $::harness::root tests gate_helpers.tcl]
 set root $::harness::root
 cd $root
 source [file join $root signoff signoff_lib.tcl]
 
-set T [file join $root build tests lvs_gates]
-file delete -force $T
-file mkdir $T
-set SCH [file join $root build xschem nabra_ptat.spice]
+set T [test_folder lvs_gates]
+set SCH [flow_schematic]
 set PINS [file join $root spec pins.tsv]
-if {![file exists $SCH]} {
-    puts "FAIL schematic_netlist_present: $SCH not made (make netlist)"
-    exit 1
-}
-set RC [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-# the flow's own results, which no case may touch: {file mtime size} now
-proc flow_results {} {
-    set out {}
-    foreach f [lsort [concat [glob -nocomplain -directory [file join $::root build signoff] *.tsv] \
-                   [glob -nocomplain [file join $::root build pex nabra_ptat.pex.spice]] \
-                   [glob -nocomplain [file join $::root build layout *]] \
-                   [glob -nocomplain [file join $::root views nabra_ptat.lef]]]] {
-        lappend out [list $f [file mtime $f] [file size $f]]
-    }
-    return $out
-}
 set flow_before [flow_results]
 
 # --- helpers ------------------------------------------------------------------------------------
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set h [open $file w]; puts -nonewline $h $text; close $h
-    return $file
-}
-proc read_text {file} { set h [open $file]; set t [read $h]; close $h; return $t }
-# value of quantity Q in a gate's tsv; an error when the file or the line is missing
-proc tsv {file q} {
-    foreach l [split [read_text $file] \n] {
-        if {[lindex $l 0] eq $q} { return [lindex $l 1] }
-    }
-    error "$file: no '$q'"
-}
-proc gate {script args} {
-    return [run_cmd tclsh [file join $::root signoff $script] {*}$args]
-}
-proc build_layout {script out} {
-    set ::env(NABRA_OUT) $out
-    set ::env(NABRA_ROOT) $::root
-    set ::env(NABRA_NETLIST) $::SCH
-    set r [run_cmd sh -c "exec magic -dnull -noconsole -rcfile '$::RC' '$script' </dev/null"]
-    unset ::env(NABRA_OUT) ::env(NABRA_ROOT) ::env(NABRA_NETLIST)
-    return $r
-}
-proc patched_script {patch dir} {
-    file mkdir [file join $dir layout]
-    file copy -force [file join $::root layout nabra_ptat.tcl] [file join $dir layout nabra_ptat.tcl]
-    lassign [run_cmd sh -c "exec patch -p1 -d '$dir' < '[file join $::root tests faults $patch]'"] st out
-    if {$st} { error "patch $patch did not apply: $out" }
-    return [file join $dir layout nabra_ptat.tcl]
-}
-# the gate's own lines (no blank line, no Tcl exit notice)
-proc gate_lines {out} {
-    return [lsearch -all -inline -not -regexp [split [string trim $out] \n] {^\s*$|child process exited abnormally}]
-}
-# a gate that must fail: with Q, it must write Q above 0; without, it must leave no TSVFILE
-# (a check that could not run). Prints the gate's verdict (its last line) under the case.
-proc must_fail {result tsvfile {q ""}} {
-    lassign $result st out
-    if {$st == 0} { error "the gate passed: [lindex [split $out \n] end]" }
-    say "gate exit $st: [lindex [gate_lines $out] end]"
-    if {$q eq ""} {
-        if {$tsvfile ne "" && [file exists $tsvfile]} { error "the gate left $tsvfile behind after failing to run" }
-    } else {
-        set n [tsv $tsvfile $q]
-        if {!($n > 0)} { error "$q is '$n', not above 0" }
-    }
-    return $out
-}
-proc must_pass {result} {
-    lassign $result st out
-    if {$st != 0} { error "the gate failed: [lindex [gate_lines $out] end]" }
-    return $out
-}
-# scales parameter KEY of instance INST on its card by F (in a netlist copy)
-proc scale_param {text inst key f} {
-    set out {}; set hit 0
-    foreach l [split $text \n] {
-        if {[lindex $l 0] eq $inst} {
-            if {![regexp -nocase "(\\s$key=)(\[0-9.eE+-\]+)" $l -> pre v]} { error "$inst has no $key" }
-            set nv [format %.6g [expr {$v * $f}]]
-            regsub -nocase "\\s$key=\[0-9.eE+-\]+" $l "$pre$nv" l
-            incr hit
-        }
-        lappend out $l
-    }
-    if {$hit != 1} { error "$inst found $hit times" }
-    return [join $out \n]
-}
 # sets parameter KEY of instance INST to V
 proc set_param {text inst key v} {
     set out {}; set hit 0
@@ -125,22 +39,6 @@ proc set_param {text inst key v} {
     }
     if {$hit != 1} { error "$inst found $hit times" }
     return [join $out \n]
-}
-# swaps the first two ports on the '.subckt CELL' line
-proc swap_ports {text cell} {
-    set out {}
-    foreach l [split $text \n] {
-        if {[string tolower [lindex $l 0]] eq ".subckt" && [lindex $l 1] eq $cell} {
-            set p [lrange $l 2 end]
-            set l [join [concat [lrange $l 0 1] [lindex $p 1] [lindex $p 0] [lrange $p 2 end]] " "]
-        }
-        lappend out $l
-    }
-    return [join $out \n]
-}
-proc first_half {file} {
-    set l [split [read_text $file] \n]
-    return [join [lrange $l 0 [expr {[llength $l]/2 - 1}]] \n]
 }
 # the line 'lvs: CELL: Netgen N errors, M unpaired resistor segments' of an LVS run: {N M}
 proc lvs_parts {out} {
@@ -295,24 +193,17 @@ foreach {tag text} [list missing "" header "cell ports\nnabra_ptat\tVDD VSS IOUT
 # --- Netgen's final verdict ------------------------------------------------------------------
 # A stand-in 'netgen' on PATH that writes the given report files (FAKE_REP, FAKE_JSON).
 set fakebin [file join $T fakebin]
-write $fakebin/netgen {#!/usr/bin/env tclsh
+fake_tool $fakebin/netgen {#!/usr/bin/env tclsh
 # stand-in for netgen in tests/test_lvs_gates.tcl: copies the reports it is given
 set rep [lindex $argv end-1]
 file copy -force $env(FAKE_REP) $rep
 file copy -force $env(FAKE_JSON) [file rootname $rep].json
 exit 0
 }
-file attributes $fakebin/netgen -permissions 0755
+# local: this stand-in copies the report it is given (test_layout_gates' writes damaged ones)
 proc with_fake_netgen {rep body} {
-    set path $::env(PATH)
-    set ::env(PATH) "$::fakebin:$path"
-    set ::env(FAKE_REP) $rep
-    set ::env(FAKE_JSON) [file join $::R lvs lvs.json]
-    set c [catch {uplevel 1 $body} r]
-    set ::env(PATH) $path
-    unset ::env(FAKE_REP) ::env(FAKE_JSON)
-    if {$c} { error $r }
-    return $r
+    set vars [list PATH "$::fakebin:$::env(PATH)" FAKE_REP $rep FAKE_JSON [file join $::R lvs lvs.json]]
+    uplevel 1 [list with_env $vars $body]
 }
 set REP [read_text [file join $R lvs lvs.rep]]
 # the real report with its final verdict replaced by VERDICT

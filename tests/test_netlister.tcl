@@ -12,12 +12,11 @@
 #     fail the script.
 # Needs the flow's netlists (make netlist); without them the test fails.
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
+source [file join $::harness::root tests gate_helpers.tcl]
 set root $::harness::root
 cd $root
 source [file join $root xschem netlist.tcl]
-set T [file join $root build tests netlister]
-file delete -force $T
-file mkdir $T
+set T [test_folder netlister]
 set XS [file join $root build xschem]
 foreach f {nabra_ptat.spice tb_nabra_ptat_dc.spice tb_nabra_ptat_ramp.spice} {
     if {![file exists [file join $XS $f]] || ![file exists [file join $XS $f.xschem.log]]} {
@@ -26,12 +25,6 @@ foreach f {nabra_ptat.spice tb_nabra_ptat_dc.spice tb_nabra_ptat_ramp.spice} {
     }
 }
 
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set h [open $file w]; puts -nonewline $h $text; close $h
-    return $file
-}
-proc read_text {file} { set h [open $file]; set t [read $h]; close $h; return $t }
 proc real {f} { return [read_text [file join $::XS $f]] }
 set LOG [real nabra_ptat.spice.xschem.log]
 set LVS [real nabra_ptat.spice]
@@ -130,8 +123,7 @@ test bench_with_open_subckt_fails {
 # --- the script, with a stand-in xschem on PATH --------------------------------------------------
 # The stand-in writes the flow's good LVS netlist to OUTDIR/NAME and prints LOGFILE.
 proc standin {dir logfile} {
-    file mkdir $dir
-    write [file join $dir xschem] [string map [list @NET@ [file join $::XS nabra_ptat.spice] @LOG@ $logfile] {#!/bin/sh
+    fake_tool [file join $dir xschem] [string map [list @NET@ [file join $::XS nabra_ptat.spice] @LOG@ $logfile] {#!/bin/sh
 # stand-in for xschem in tests/test_netlister.tcl: writes a good netlist and a given log
 out=""; name=""
 while [ $# -gt 0 ]; do
@@ -145,15 +137,12 @@ cp '@NET@' "$out/$name"
 cat '@LOG@'
 exit 0
 }]]
-    file attributes [file join $dir xschem] -permissions 0755
 }
 proc run_with_standin {dir} {
-    set old $::env(PATH)
-    set ::env(PATH) "$dir:$old"
-    set r [run_cmd tclsh [file join $::root xschem netlist.tcl] [file join $::root xschem nabra_ptat.sch] \
-               [file join $dir out] nabra_ptat.spice lvs]
-    set ::env(PATH) $old
-    return $r
+    with_env [list PATH "$dir:$::env(PATH)"] {
+        run_cmd tclsh [file join $::root xschem netlist.tcl] [file join $::root xschem nabra_ptat.sch] \
+            [file join $dir out] nabra_ptat.spice lvs
+    }
 }
 test standin_xschem_clean_log_passes {
     set d [file join $T standin_clean]
@@ -173,15 +162,8 @@ test standin_xschem_error_on_log_line_3_fails {
 # --- a planted fault in the schematic, through the real xschem -----------------------------------
 test missing_symbol_patch_fails {
     set c [file join $T missing]
-    file mkdir [file join $c xschem] [file join $c lib]
-    foreach f {nabra_ptat.sch nabra_ptat.sym xschemrc netlist.tcl} {
-        file copy [file join $root xschem $f] [file join $c xschem $f]
-    }
-    file copy [file join $root lib nabra.tcl] [file join $c lib nabra.tcl]
-    set pf [file join $root tests faults missing_symbol.patch]
-    assert {[string match "DELIBERATE TEST BUG*" [lindex [split [read_text $pf] \n] 0]]} "patch does not say it is a test bug"
-    lassign [run_cmd sh -c "exec patch -p1 --batch --forward -d '$c' < '$pf'"] st out
-    assert {$st == 0} "patch did not apply: $out"
+    patched_copy missing_symbol.patch $c xschem/nabra_ptat.sch xschem/nabra_ptat.sym xschem/xschemrc \
+        xschem/netlist.tcl lib/nabra.tcl
     lassign [run_cmd tclsh [file join $c xschem netlist.tcl] [file join $c xschem nabra_ptat.sch] \
                  [file join $c out] nabra_ptat.spice lvs] st out
     assert {$st != 0} "netlist.tcl exited 0 on a missing symbol: $out"
