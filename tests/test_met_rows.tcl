@@ -37,10 +37,12 @@ proc rows_met {file} {
     return $out
 }
 # The check: every row of ROWSFILE is in the met list METFILE (read as the specification check
-# reads it, against SPECFILE). Errors name the rows missing.
+# reads it, against SPECFILE and the project's design targets of spec/targets.tsv, which the met
+# list may also name). Errors name the rows missing.
 proc met_rows_check {rowsfile metfile specfile} {
     set rows [rows_met $rowsfile]
-    set met [check::read_met $metfile [check::read_spec $specfile]]
+    set targets [check::read_spec [file join $::harness::root spec targets.tsv] {target}]
+    set met [check::read_met $metfile [concat [check::read_spec $specfile] $targets]]
     set missing {}
     foreach r $rows { if {$r ni $met} { lappend missing $r } }
     if {[llength $missing]} {
@@ -63,7 +65,7 @@ test comments_and_blank_lines_are_skipped {
 }
 test extra_row_in_rows_met_fails {
     # a row of the specification that spec/met.txt does not list
-    assert {"mismatch_20n" ni [check::read_met $MET [check::read_spec $SPEC]]} "mismatch_20n is met now: pick another row"
+    assert {"mismatch_20n" ni [check::read_met $MET [concat [check::read_spec $SPEC] [check::read_spec [file join $::harness::root spec targets.tsv] {target}]]]} "mismatch_20n is met now: pick another row"
     set f [write $W/extra.txt "[read_text $ROWS]mismatch_20n\n"]
     must_fail $f $MET $SPEC
 }

@@ -51,5 +51,7 @@ Each `tests/test_*.tcl` is a standalone `tclsh` script using `tests/harness.tcl`
 line per case, `PASS name`, `FAIL name: why` or `MISS name: why` (a listed miss: a failing case
 that stays in and does not fail CI), and exits non-zero if any case failed. `tests/run.tcl`
 runs them all and closes with `N passed, N failed`.
+The gate tests (layout, DRC, LVS, ideal elements, netlister) share their helpers in
+`tests/gate_helpers.tcl` (sourced after `tests/harness.tcl`; it holds no case).
 A planted fault is a patch in `tests/faults/`, applied by a test to a copy of the design under
 `build/`; its first lines say it is a deliberate test bug.
