@@ -15,9 +15,8 @@
 # for max (see compare). Planted copies of the table under build/tests/independent/planted/
 # must be rejected by the same proc, without new simulations. The check's least and greatest
 # are also held against a scan of build/sim/<view>/results.tsv written here (scan_results).
-# Not compared here: the design target startup_current (the start-up devices' own drain current
-# at the end of the ramp runs, about 1.5e-6 nA; optional in the task and not done), the mismatch
-# rows (no Monte Carlo bench yet).
+# The design target startup_current is held the same way at the end of the file. Not compared
+# here: the mismatch rows (no Monte Carlo bench yet).
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
 source [file join $harness::root signoff check_lib.tcl]
@@ -876,6 +875,106 @@ test raw_reader_fails_on_a_truncated_file {
     nabra::spit $f [string range $t 0 [expr {[string length $t] - 60}]]
     say [expect_fail { read_raw $f } "*numbers, want*"]
     say [expect_fail { read_raw [file join $W planted none.raw] } "*missing*"]
+}
+
+# ==== the design target startup_current: the start-up devices' own current once settled =========
+# The table's verdict names the worst ramp run (e.g. kit:ramp1u:ff/85C/3.6V) and its figure in nA
+# (about 1.5e-6 nA: the devices' leakage). Held here against (1) a scan of the results written
+# here and (2) this test's own ramp deck at that point, with the start-up devices found by
+# connection in the DUT netlist by this test's own reading (MOS with gate, drain or source on X)
+# and their drain currents written with wrdata, summed at the last point. The figure is a leakage
+# of the same devices at the same operating point, so 10 % relative holds it; a factor of 2, the
+# least named for the greatest, or another point named fails (planted cases below).
+proc startup_devices {dutfile} {
+    set out {}
+    set in 0
+    foreach l [split [nabra::slurp $dutfile] \n] {
+        if {[regexp -nocase {^\.subckt\s+nabra_ptat\s} $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { break }
+        set w [regexp -all -inline {\S+} $l]
+        if {!$in || [llength $w] < 6 || ![string match -nocase x* [lindex $w 0]]} continue
+        if {![regexp -nocase {fet} [lindex $w 5]]} continue
+        lassign [lrange $w 1 3] d g s
+        if {"X" in [list [string toupper $d] [string toupper $g] [string toupper $s]]} {
+            lappend out "@m.xdut.[string tolower [lindex $w 0]].m[string tolower [lindex $w 5]]\[id\]"
+        }
+    }
+    if {![llength $out]} { error "no MOS on node X in $dutfile" }
+    return $out
+}
+proc startup_verdict {lines view} {
+    foreach l $lines {
+        if {[dict get $l row] eq "startup_current" && [dict get $l view] eq $view && [dict get $l resmodel] eq "all"} {
+            if {![check::is_num [dict get $l figure]]} { error "startup_current $view: figure '[dict get $l figure]'" }
+            return [list [parse_point [dict get $l worst]] [dict get $l figure]]
+        }
+    }
+    error "table: no startup_current verdict line for view $view"
+}
+# the greatest and least |istartup| of a results file, with their points (this test's own scan)
+proc startup_scan {file view} {
+    set hi ""; set lo ""
+    foreach l [split [nabra::slurp [nabra::need_file $file "results"]] \n] {
+        set f [split $l \t]
+        if {[lindex $f 4] ne "istartup"} continue
+        lassign $f v c rm b q t vdd val
+        if {![string is double -strict $val]} { error "$file: istartup '$val'" }
+        set p [dict create rm $rm bench $b corner $c temp $t vdd $vdd]
+        set a [expr {abs($val) * 1e9}]
+        if {$hi eq "" || $a > [lindex $hi 1]} { set hi [list $p $a] }
+        if {$lo eq "" || $a < [lindex $lo 1]} { set lo [list $p $a] }
+    }
+    if {$hi eq ""} { error "$file: no istartup record" }
+    return [list $hi $lo]
+}
+# table {point figure} against independent {point value}: "" when they agree, else why not
+proc startup_compare {table indep} {
+    lassign $table tp tf; lassign $indep ip iv
+    if {![same_point $tp $ip]} { return "REJECTED: the table names [point_label $tp], the independent worst is [point_label $ip]" }
+    if {!(abs($tf - $iv) <= 0.1 * abs($iv))} { return "REJECTED: table $tf nA, independent [format %.5g $iv] nA (10 %)" }
+    return ""
+}
+foreach view $VIEWS {
+    test "${view}_startup_current_matches_scan_and_independent_ramp" [string map [list @V@ $view] {
+        set tv [startup_verdict $::lines @V@]
+        lassign [startup_scan [file join $::R build sim @V@ results.tsv] @V@] hi lo
+        assert {[same_point [lindex $tv 0] [lindex $hi 0]] && abs([lindex $tv 1] - [lindex $hi 1]) <= 1e-4 * [lindex $hi 1]} \
+            "table [lindex $tv 1] nA at [point_label [lindex $tv 0]], scan [lindex $hi 1] nA at [point_label [lindex $hi 0]]"
+        set p [lindex $tv 0]
+        set dut [dut_file @V@ [dict get $p rm]]
+        set devs [startup_devices $dut]
+        set tr [dict get $::RAMPS [dict get $p bench]]
+        set v [dict get $p vdd]
+        set dir [file join $::W startup_@V@]
+        file mkdir $dir
+        set d "* independent start-up current (tests/test_independent.tcl), view @V@\n.lib $::LIB [dict get $p corner]\n.include $dut\n"
+        append d "Vsup s 0 pwl(0 0 $tr $v)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n.control\noption method=gear\noption temp=[dict get $p temp]\n"
+        append d "save all [join $devs { }]\ntran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u\nwrdata st.dat [join $devs { }]\nquit\n.endc\n.end\n"
+        nabra::spit [file join $dir deck.spice] $d
+        nabra::spit [file join $dir .spiceinit] "[nabra::slurp $::SPINIT]\nset num_threads=1\n"
+        set here [pwd]; cd $dir
+        set st [catch {exec timeout 600 ngspice -b deck.spice > ngspice.log 2> ngspice.err} msg]
+        cd $here
+        assert {!$st} "ngspice failed: $msg"
+        set last ""
+        foreach l [split [nabra::slurp [file join $dir st.dat]] \n] { if {[llength $l] == 2 * [llength $devs]} { set last $l } }
+        assert {$last ne ""} "no data in st.dat"
+        set sum 0.0
+        foreach {t i} $last { set sum [expr {$sum + abs($i)}] }
+        set ind [list $p [expr {$sum * 1e9}]]
+        set why [startup_compare $tv $ind]
+        assert {$why eq ""} $why
+        say "@V@: table [lindex $tv 1] nA at [point_label $p]; independent [format %.5g [lindex $ind 1]] nA ([llength $devs] devices)"
+        # planted: a doubled and a halved figure, the least named in place of the greatest, and
+        # another corner at the same figure are rejected by the same comparison
+        foreach {name tab} [list doubled [list $p [expr {2 * [lindex $tv 1]}]] halved [list $p [expr {[lindex $tv 1] / 2}]] \
+                                least $lo other_corner [list [dict replace $p corner [expr {[dict get $p corner] eq "ff" ? "ss" : "ff"}]] [lindex $tv 1]]] {
+            set why [startup_compare $tab $ind]
+            assert {[string match REJECTED* $why]} "planted $name passed"
+        }
+        foreach f {1.09 0.91} { assert {[startup_compare [list $p [expr {$f * [lindex $ind 1]}]] $ind] eq ""} "x$f rejected" }
+        foreach f {1.11 0.89} { assert {[startup_compare [list $p [expr {$f * [lindex $ind 1]}]] $ind] ne ""} "x$f passed" }
+    }]
 }
 
 say "test file took [expr {[clock seconds] - $t_start}] s"
