@@ -591,17 +591,8 @@ proc check::evaluate {spec cond views data signoff} {
         # quiescent current at the quiescent supply: greatest magnitude (a bench may write the
         # supply current with either sign), from the DC sweep and from the end of every ramp run
         # (where the start-up has acted: a start-up that never switches off shows there)
-        set row [spec_row $spec quiescent_current]
-        set parts {}
-        foreach bench [concat dc $ramps] {
-            foreach rm $resmodels {
-                set p [judge_part $row [select $data $view $rm $bench iq] $cond greatest_abs -vddonly [dict get $cond viq]]
-                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no $bench/iq data for resistor model $rm" }
-                lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
-                lappend parts [dict_with_rm $p "$rm:$bench"]
-            }
-        }
-        lappend lines [verdict $row $view $parts greatest]
+        set lines [concat $lines [greatest_over_benches [spec_row $spec quiescent_current] $data $view \
+            [concat dc $ramps] iq $cond -vddonly [dict get $cond viq]]]
         # settle time, both ramps
         set row [spec_row $spec settle_time]
         set parts {}
@@ -676,19 +667,27 @@ proc check::evaluate_targets {targets cond views data signoff} {
     set vends [list [dict get $cond vmin] [dict get $cond vmax]]
     set lines {}
     foreach view $views {
-        set row [spec_row $targets startup_current]
-        set parts {}
-        foreach bench $ramps {
-            foreach rm $resmodels {
-                set p [judge_part $row [select $data $view $rm $bench istartup] $cond greatest_abs -ends $vends]
-                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no $bench/istartup data for resistor model $rm" }
-                lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
-                lappend parts [dict_with_rm $p "$rm:$bench"]
-            }
-        }
-        lappend lines [verdict $row $view $parts greatest]
+        set lines [concat $lines [greatest_over_benches [spec_row $targets startup_current] $data $view \
+            $ramps istartup $cond -ends $vends]]
     }
     lappend lines [count_line [spec_row $targets ideal_elements] ideal_elements $signoff]
+    return $lines
+}
+
+# Lines of a row judged by the greatest magnitude of quantity Q over several benches: one part a
+# bench and resistor model (judge_part greatest_abs with ARGS), then the verdict.
+proc check::greatest_over_benches {row data view benches q cond args} {
+    variable resmodels
+    set lines {}; set parts {}
+    foreach bench $benches {
+        foreach rm $resmodels {
+            set p [judge_part $row [select $data $view $rm $bench $q] $cond greatest_abs {*}$args]
+            if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no $bench/$q data for resistor model $rm" }
+            lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+            lappend parts [dict_with_rm $p "$rm:$bench"]
+        }
+    }
+    lappend lines [verdict $row $view $parts greatest]
     return $lines
 }
 
