@@ -111,13 +111,13 @@ proc worst_items {lines view} {
 
 # compare LINES INDEP MODE: each worst figure of the table's verdict lines (LINES, as
 # check::read_table returns them) against the independent value at the same point.
-# INDEP: dict view -> item -> {points value ?floor?}: the point(s) (labels) of the independent
-# value, its value in the table's unit and an absolute floor of the tolerance (default 0).
+# INDEP: dict view -> item -> {points value}: the point(s) (labels) of the independent value and
+# its value in the table's unit.
 # A table item passes only if it names the independent point (one of them, when the scan found
 # ties) and its figure is within the tolerance:
 #   MODE sim  (an independent simulation): master current and stretch spread 1 %, line
-#             sensitivity 2 % plus the floor, quiescent current 2 %, settling 10 % or 2 us
-#             whichever is larger, compliance 10 %; all relative to the independent value;
+#             sensitivity 2 %, quiescent current 2 %, settling 10 %, compliance 10 %; all
+#             relative to the independent value, none absolute;
 #   MODE scan (the independent min/max of the results): equal at the table's printed digits
 #             (half a unit of the fifth significant digit, the check's %.5g).
 # Returns a list of {view item ok message}, one per item of the table, views of INDEP.
@@ -128,15 +128,14 @@ proc compare {lines indep mode} {
             lassign $t pt fig unit
             set row [lindex $item 0]
             if {![dict exists $items $item]} { lappend out [list $view $item 0 "no independent value"]; continue }
-            lassign [dict get $items $item] points val floor
-            if {$floor eq ""} { set floor 0 }
+            lassign [dict get $items $item] points val
             set named 0
             foreach p $points { if {[same_point $pt [parse_point $p]]} { set named 1 } }
             set tl [point_label $pt]
             if {![check::is_num $val] && ![string is double -strict $val]} {
                 lappend out [list $view $item 0 "independent value '$val' is not a number"]; continue
             }
-            lassign [tolerance $row $val $floor $mode] tol tdesc
+            lassign [tolerance $row $val $mode] tol tdesc
             set msg "table $fig $unit at $tl; independent [format %.6g $val] $unit at [join $points { or }] (tolerance $tdesc)"
             if {!$named} {
                 lappend out [list $view $item 0 "REJECTED: the table names another point; $msg"]
@@ -151,16 +150,16 @@ proc compare {lines indep mode} {
 }
 
 # The tolerance of compare: {tol description}, tol in the table's unit (see compare).
-proc tolerance {row val floor mode} {
+proc tolerance {row val mode} {
     if {$mode eq "scan"} {
         return [list [expr {$val == 0 ? 0.0 : 0.5 * pow(10, floor(log10(abs($val))) - 4) * 1.000001}] "printed digits"]
     }
     if {$mode ne "sim"} { error "compare: mode '$mode' is not sim or scan" }
     switch -- $row {
         master_current - stretch_spread { return [list [expr {0.01 * abs($val)}] "1 %"] }
-        line_sensitivity { return [list [expr {0.02 * abs($val) + $floor}] "2 % + [format %.2g $floor] %/V"] }
+        line_sensitivity { return [list [expr {0.02 * abs($val)}] "2 %"] }
         quiescent_current { return [list [expr {0.02 * abs($val)}] "2 %"] }
-        settle_time { return [list [expr {max(0.1 * abs($val), 2.0)}] "10 % or 2 us"] }
+        settle_time { return [list [expr {0.1 * abs($val)}] "10 %"] }
         compliance { return [list [expr {0.1 * abs($val)}] "10 %"] }
     }
     error "compare: no tolerance for $row"
@@ -531,10 +530,10 @@ proc dc_at {view corner rm t v} {
     return [dict merge $st {route transient}]
 }
 
-# Independent values of one view's items: item -> {points value ?floor?}, in the table's units.
-# Line sensitivity's floor: the check computes it from the bench's currents, which ngspice
-# prints with 6 significant digits (results.tsv: e.g. 6.90333E-08); each carries up to half a
-# unit of its sixth digit, and the table prints the figure with 5 (half a unit of the fifth).
+# Independent values of one view's items: item -> {points value}, in the table's units. (Line
+# sensitivity: the check computes it from the bench's currents, which ngspice prints with 6
+# significant digits; over a difference of about 0.1 % of the current that is about 0.1 % of the
+# figure, well inside the 2 % of compare.)
 proc independent {view items} {
     global UNIT VMIN VMAX RAMPS
     set out {}
@@ -542,15 +541,12 @@ proc independent {view items} {
         lassign $t p fig unit
         set k [dict get $UNIT $unit]
         set corner [dict get $p corner]; set rm [dict get $p rm]; set tp [dict get $p temp]; set v [dict get $p vdd]
-        set floor 0
         switch -- [lindex $item 0] {
             master_current - stretch_spread { set val [expr {[dict get [dc_at $view $corner $rm $tp $v] imaster] * $k}] }
             line_sensitivity {
                 set lo [dict get [dc_at $view $corner $rm $tp $VMIN] imaster]
                 set hi [dict get [dc_at $view $corner $rm $tp $VMAX] imaster]
                 set val [expr {abs($hi - $lo) / $lo / ($VMAX - $VMIN) * 100.0}]
-                set h6 {x {expr {0.5 * pow(10, floor(log10(abs($x))) - 5)}}}
-                set floor [expr {100.0 / ($VMAX - $VMIN) * ([apply $h6 $lo] + [apply $h6 $hi]) / $lo + [apply {x {expr {0.5 * pow(10, floor(log10(abs($x))) - 4)}}} $val]}]
             }
             quiescent_current {
                 if {[dict get $p bench] eq "dc"} {
@@ -569,7 +565,7 @@ proc independent {view items} {
             }
             compliance { set val [dict get $::COMP([list $view $corner $rm $tp $v]) figure] }
         }
-        dict set out $item [list [list [point_label $p]] $val $floor]
+        dict set out $item [list [list [point_label $p]] $val]
     }
     return $out
 }
@@ -767,8 +763,8 @@ foreach view [dict keys $INDEP] {
             }
         }
         # just past the tolerance on each side (rejected), just inside it (accepted)
-        lassign [dict get $ind $view $item] pts val floor
-        lassign [tolerance $row $val $floor sim] tol tdesc
+        lassign [dict get $ind $view $item] pts val
+        lassign [tolerance $row $val sim] tol tdesc
         foreach {kind k want} {just_past_above 1.05 rejected just_past_below -1.05 rejected
                                just_inside_above 0.95 accepted just_inside_below -0.95 accepted} {
             test "planted_${tag}_${kind}_$want" {
