@@ -9,10 +9,10 @@
 # (-dut) that replaces the DUT subcircuit of the xschem bench netlist.
 # Output: DIR/results.tsv (view corner resmodel bench quantity temp vdd value), DIR/deck.spice,
 # DIR/ngspice.log (standard output, where the RESULT lines are read) and DIR/ngspice.err (its
-# messages, kept apart so that they cannot break a RESULT line). Exit non-zero if ngspice fails, times out, or any expected result is missing;
-# if a node the bench names (a .nodeset on the DUT) is not a node of the DUT netlist; or if
-# ngspice says it ignored a nodeset or an initial condition (a bench that silently lost its
-# start-up help would judge a different circuit).
+# messages, kept apart so that they cannot break a RESULT line). Exit non-zero if ngspice fails,
+# times out, or any expected result is missing; if a node the bench names (a .nodeset on the
+# DUT) is not a node of the DUT netlist; or if ngspice says it ignored a nodeset or an initial
+# condition (a bench that silently lost its start-up help would judge a different circuit).
 source [file join [file dirname [info script]] .. lib nabra.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -bench dc -vfin 1.8 -out "" -tb "" -dut ""
