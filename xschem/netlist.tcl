@@ -5,7 +5,8 @@
 # (netlist_problems): an error word on any line of the log, 'IS MISSING' in the netlist, and a
 # netlist that is not closed. The LVS netlist of cell C (C is the schematic's name) must hold
 # '.subckt C' and its '.ends', and nothing but '.end' or '.global' outside its subcircuits; a
-# bench netlist must end with '.end'; in both, every '.subckt' must be closed by its '.ends'. Sourced by a test (which calls netlist_problems), it does not run.
+# bench netlist must end with '.end'; in both, every '.subckt' must be closed by its '.ends'.
+# Sourced by a test (which calls netlist_problems), it does not run.
 source [file join [file dirname [info script]] .. lib nabra.tcl]
 
 # What xschem prints on a failure (seen in its output and in the strings of xschem 3.4.7):
