@@ -522,6 +522,15 @@ proc check::verdict {row view parts kind} {
     return [line $row $view all all $worst $figure $status "worse of the parts above"]
 }
 
+# ROWS (read_spec) must hold exactly the ids of KNOWN: a missing one, or one the check has no
+# computation for, is an error. WHAT names the file in the message.
+proc check::same_rows {rows known what} {
+    foreach id $known { spec_row $rows $id }
+    foreach r $rows {
+        if {[dict get $r id] ni $known} { error "$what: row '[dict get $r id]' has no computation in the check" }
+    }
+}
+
 # Evaluates every row. spec: read_spec; cond: conditions; views: list; data: all records;
 # signoff: read_signoff dict. Returns the list of table lines (dicts).
 # Lines with resmodel 'all' (simulation rows) or '-' (sign-off rows) are the row verdicts.
@@ -531,10 +540,7 @@ proc check::evaluate {spec cond views data signoff} {
     variable resmodels
     variable ramps
     variable scale
-    foreach id $known_rows { spec_row $spec $id }
-    foreach r $spec {
-        if {[dict get $r id] ni $known_rows} { error "specification: row '[dict get $r id]' has no computation in the check" }
-    }
+    same_rows $spec $known_rows specification
     set lines {}
     set vends [list [dict get $cond vmin] [dict get $cond vmax]]
     foreach view $views {
@@ -660,10 +666,7 @@ proc check::evaluate_targets {targets cond views data signoff} {
     variable known_targets
     variable resmodels
     variable ramps
-    foreach id $known_targets { spec_row $targets $id }
-    foreach r $targets {
-        if {[dict get $r id] ni $known_targets} { error "design targets: '[dict get $r id]' has no computation in the check" }
-    }
+    same_rows $targets $known_targets "design targets"
     set vends [list [dict get $cond vmin] [dict get $cond vmax]]
     set lines {}
     foreach view $views {

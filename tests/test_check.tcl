@@ -607,6 +607,16 @@ test "a specification row the check cannot compute -> exit 2" {
     lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -spec $dir/spec.tsv] st msg
     assert {$st == 2 && [string match "*no computation*" $msg]} "exit $st: $msg"
 }
+test "a design target the check cannot compute, or one missing -> exit 2" {
+    set dir [plant extratarget {}]
+    spit $dir/met.txt ""
+    spit $dir/targets.tsv "[slurp [file join $::root spec targets.tsv]]new_target\ttarget\tsomething\t-\t-\t1\tnA\tthe project's design target, not a row of the specification\n"
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -targets $dir/targets.tsv] st msg
+    assert {$st == 2 && [string match "*design targets: row 'new_target' has no computation*" $msg]} "extra: exit $st: $msg"
+    spit $dir/targets2.tsv [regsub -line {^ideal_elements\t.*\n} [slurp [file join $::root spec targets.tsv]] ""]
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -targets $dir/targets2.tsv] st msg
+    assert {$st == 2 && [string match "*ideal_elements*missing*" $msg]} "missing: exit $st: $msg"
+}
 test "-views {sch} reads only sch and says the pex results were not read" {
     set dir [plant onlysch {}]
     lassign [run_check $dir {} -views sch] st out table
