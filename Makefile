@@ -43,7 +43,7 @@ $(XS)/tb_nabra_ptat_%.spice: xschem/tb_nabra_ptat_%.sch $(SCH_SRC) xschem/netlis
 PEX_NETLIST := $(BUILD)/pex/nabra_ptat.pex.spice
 dut_sch = $(TB_DC)
 dut_pex = $(PEX_NETLIST)
-BENCH_SRC := bench/run.tcl bench/tcmodel.tcl lib/nabra.tcl
+BENCH_SRC := bench/run.tcl bench/bench_lib.tcl bench/tcmodel.tcl lib/nabra.tcl
 
 # sim_rules VIEW CORNER RESMODEL
 define sim_rules
@@ -61,16 +61,22 @@ sim_parts = $(foreach c,$(CORNERS),$(foreach r,$(RESMODELS),$(BUILD)/sim/$(1)/$(
   $(foreach b,$(RAMPS),$(foreach v,$(VFINS),$(BUILD)/sim/$(1)/$(c)_$(r)_$(b)_$(v)/results.tsv))))
 $(foreach w,sch pex,$(foreach c,$(CORNERS),$(foreach r,$(RESMODELS),$(eval $(call sim_rules,$(w),$(c),$(r))))))
 
+# The result parts of each view; a bench fragment in mk/ adds its run folders' results.tsv with
+# SIM_PARTS_sch += ... and SIM_PARTS_pex += ...
+SIM_PARTS_sch := $(call sim_parts,sch)
+SIM_PARTS_pex := $(call sim_parts,pex)
+
+# ---- the other jobs: one fragment per area (sizing, benches, layout and sign-off, check and
+# unmet list)
+include $(sort $(wildcard mk/*.mk))
+
 $(BUILD)/sim/%/results.tsv: bench/collect.tcl
-	tclsh bench/collect.tcl $@ $(call sim_parts,$*)
-$(BUILD)/sim/sch/results.tsv: $(call sim_parts,sch)
-$(BUILD)/sim/pex/results.tsv: $(call sim_parts,pex)
+	tclsh bench/collect.tcl $@ $(SIM_PARTS_$*)
+$(BUILD)/sim/sch/results.tsv: $(SIM_PARTS_sch)
+$(BUILD)/sim/pex/results.tsv: $(SIM_PARTS_pex)
 sim-sch: $(BUILD)/sim/sch/results.tsv
 sim-pex: $(BUILD)/sim/pex/results.tsv
 sim: sim-sch sim-pex
-
-# ---- the other jobs: one fragment per area (sizing, layout and sign-off, check and unmet list)
-include $(sort $(wildcard mk/*.mk))
 
 # ---- tests
 test: all

@@ -14,6 +14,7 @@
 # DUT) is not a node of the DUT netlist; or if ngspice says it ignored a nodeset or an initial
 # condition (a bench that silently lost its start-up help would judge a different circuit).
 source [file join [file dirname [info script]] .. lib nabra.tcl]
+source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -bench dc -vfin 1.8 -out "" -tb "" -dut ""
                -iref "" -temps {-20 27 85} -vcomp {1.8 3.6} -vload 0.9 -vstep 0.05 -tdwell 5e-4
@@ -27,116 +28,13 @@ if {$opt(-view) ni {sch pex}} { nabra::die "view must be sch or pex" }
 if {$opt(-resmodel) ni {kit tc}} { nabra::die "resmodel must be kit or tc" }
 if {$opt(-bench) ni {dc ramp1m ramp1u}} { nabra::die "bench must be dc, ramp1m or ramp1u" }
 
-# Extract one .subckt block (case-insensitive name) from a netlist text; returns {block rest}.
-proc split_subckt {text name} {
-    set lines [split $text \n]
-    set in 0; set block {}; set rest {}; set found 0
-    foreach l $lines {
-        if {!$in && [regexp -nocase "^\\.subckt\\s+$name\\s" $l]} { set in 1; incr found }
-        if {$in} { lappend block $l } else { lappend rest $l }
-        if {$in && [regexp -nocase {^\.ends} $l]} { set in 0 }
-    }
-    if {$found != 1 || $in} { error "netlist has [expr {$in ? "an unterminated" : $found}] .subckt $name block(s), expected one" }
-    return [list [join $block \n] [join $rest \n]]
-}
-
-# Nodes of the DUT subcircuit block (its ports and every node of its cards; lower case).
-proc block_nodes {block} {
-    set nodes {}
-    set lines [split $block \n]
-    foreach w [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end] { dict set nodes [string tolower $w] 1 }
-    foreach l [lrange $lines 1 end] {
-        set w [regexp -all -inline {\S+} $l]
-        if {![llength $w] || [string match {[*.+]*} [lindex $w 0]]} { continue }
-        set pos {}
-        foreach x [lrange $w 1 end] { if {[string first = $x] >= 0} break; lappend pos $x }
-        switch -- [string tolower [string index [lindex $w 0] 0]] {
-            x - m - q { set pos [lrange $pos 0 end-1] }
-            default   { set pos [lrange $pos 0 1] }
-        }
-        foreach n $pos { dict set nodes [string tolower $n] 1 }
-    }
-    return $nodes
-}
-
-# The DUT's instance name in the bench (the card that calls nabra_ptat).
-proc dut_instance {tbrest} {
-    set found {}
-    foreach l [split $tbrest \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] >= 5 && [string match -nocase x* [lindex $w 0]] && [string equal -nocase [lindex $w end] nabra_ptat]} {
-            lappend found [string tolower [lindex $w 0]]
-        }
-    }
-    if {[llength $found] != 1} { error "bench netlist calls nabra_ptat [llength $found] times, expected once" }
-    return [lindex $found 0]
-}
-
-# The start-up devices of the DUT: the MOS whose gate or drain/source is the start-up node X
-# (the start-up capacitor's node; docs/conventions.md). Returns a list of ngspice current
-# vectors (drain current of the kit's inner BSIM4 device), one per device.
-proc startup_currents {block inst} {
-    set out {}
-    foreach l [lrange [split $block \n] 1 end] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] < 6 || ![string match -nocase x* [lindex $w 0]]} { continue }
-        set model [lindex $w 5]
-        if {![regexp -nocase {^sky130_fd_pr__[np]fet_} $model]} { continue }
-        lassign [lrange $w 1 4] d g s b
-        if {[string equal -nocase $g X] || [string equal -nocase $d X] || [string equal -nocase $s X]} {
-            lappend out "@m.$inst.[string tolower [lindex $w 0]].m[string tolower $model]\[id\]"
-        }
-    }
-    if {![llength $out]} { error "no start-up device (a MOS on node X) found in the DUT netlist" }
-    return $out
-}
-
 if {[catch {
     nabra::need_tool ngspice
     set kd [nabra::kit_dir $opt(-kit)]
     set lib [nabra::need_file [file join $kd libs.tech combined sky130.lib.spice] "kit model library"]
-    set spinit [nabra::need_file [file join $kd libs.tech combined spinit] "kit spinit"]
-    set tbtext [nabra::slurp [nabra::need_file $opt(-tb) "bench netlist"]]
-    lassign [split_subckt $tbtext nabra_ptat] schblock tbrest
-    if {$opt(-view) eq "sch"} {
-        set duttext [nabra::slurp [nabra::need_file $opt(-dut) "schematic netlist"]]
-    } else {
-        set duttext [nabra::slurp [nabra::need_file $opt(-dut) "extracted netlist"]]
-    }
-    set dutblock [lindex [split_subckt $duttext nabra_ptat] 0]
-    # the DUT's ports in the order the project declares them (spec/pins.tsv)
-    source [file join $nabra::root signoff signoff_lib.tcl]
-    set ports [so::declared_ports [file join $nabra::root spec pins.tsv] nabra_ptat]
-    set want ".subckt nabra_ptat [join $ports { }]"
-    if {[string tolower [regexp -all -inline {\S+} [lindex [split $dutblock \n] 0]]] ne [string tolower [regexp -all -inline {\S+} $want]]} {
-        error "DUT subcircuit line is not '$want': [lindex [split $dutblock \n] 0]"
-    }
-    # The DUT of an extracted netlist may call further subcircuits defined in the same file.
-    if {$opt(-view) eq "sch"} {
-        set dutall $dutblock
-    } else {
-        set dutall $duttext
-        regsub -all -line {^\.end\s*$} $dutall {} dutall
-    }
-    # Every DUT node the bench names (.nodeset v(x1.N)) must be a node of the DUT netlist: an
-    # extracted netlist that renamed or lost a net would otherwise drop the nodeset silently.
-    set inst [dut_instance $tbrest]
-    set dutnodes [block_nodes $dutblock]
-    foreach {all n} [regexp -all -inline -nocase "v\\(${inst}\\.(\[^)\\s\]+)\\)" $tbrest] {
-        if {![dict exists $dutnodes [string tolower $n]]} {
-            error "the bench names node $inst.$n, which the $opt(-view) netlist of the DUT does not have"
-        }
-    }
-    set tcinc ""
-    if {$opt(-resmodel) eq "tc"} {
-        set n [regsub -all {sky130_fd_pr__res_xhigh_po} $dutall {nabra_tc_res_xhigh_po} dutall]
-        if {$n == 0} { error "resmodel tc: no res_xhigh_po instance found in the DUT netlist" }
-        set tcf [file join $opt(-out) res_xhigh_po_tc.spice]
-        if {[catch {exec tclsh [file join $nabra::root bench tcmodel.tcl] $tcf $opt(-kit)} msg]} { error "tc model: $msg" }
-        set tcinc ".include [file normalize $tcf]\n"
-    }
-    regsub -all -line {^\.end\s*$} $tbrest {} tbrest
-    regsub -all -line {^\.GLOBAL GND\s*$} $tbrest {} tbrest
+    set p [bench::prepare $opt(-view) $opt(-tb) $opt(-dut) $opt(-resmodel) $opt(-out) $opt(-kit)]
+    set dutblock [dict get $p dutblock]
+    set inst [dict get $p inst]
 
     set temps $opt(-temps)
     # Conditions named once, in spec/corners.tsv.
@@ -202,44 +100,14 @@ if {[catch {
             set params ".param tramp=$tramp vfin=$opt(-vfin)\n"
             set expect [expr {5*[llength $temps]}]
             # the start-up devices' drain currents, saved and summed (see bench/ramp.control)
-            set ist [startup_currents $dutblock $inst]
+            set ist [bench::startup_currents $dutblock $inst]
             set sums {}
             foreach v $ist { lappend sums "abs($v)" }
             set ctl [string map [list @STARTSAVE@ "save all [join $ist { }]" @ISTART@ [join $sums { + }]] $ctl]
         }
     }
-    file mkdir $opt(-out)
-    set deck "* nabra_ptat bench $opt(-bench), view $opt(-view), corner $opt(-corner), resistor model $opt(-resmodel)\n"
-    append deck ".lib $lib $opt(-corner)\n" $tcinc $params
-    append deck "* ---- DUT ($opt(-view))\n" $dutall "\n* ---- bench stimulus (xschem)\n" $tbrest "\n"
-    append deck ".control\n" $pre $ctl "quit\n.endc\n.end\n"
-    nabra::spit [file join $opt(-out) deck.spice] $deck
-    nabra::spit [file join $opt(-out) .spiceinit] "[nabra::slurp $spinit]\nset num_threads=1\n"
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $opt(-out)
-    set status [catch {exec timeout $opt(-timeout) ngspice -b deck.spice > ngspice.log 2> ngspice.err} msg]
-    cd $here
-    set logtext [nabra::slurp [file join $opt(-out) ngspice.log]]
-    set errtext [nabra::slurp [file join $opt(-out) ngspice.err]]
-    if {$status} { error "ngspice failed or timed out ($msg); see [file join $opt(-out) ngspice.log] and ngspice.err" }
-    foreach l [split "$logtext\n$errtext" \n] {
-        if {[regexp -nocase {nodeset on non-existent node|\mic on non-existent node|(nodeset|\.ic)\M.*\mignored} $l]} {
-            error "ngspice dropped a start-up condition: '[string trim $l]'; see [file join $opt(-out) ngspice.log] and ngspice.err"
-        }
-    }
-    set rows {}
-    foreach l [split $logtext \n] {
-        if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $l -> b q t v val]} {
-            if {[string match RESULT* $l]} { error "unparsed result line: $l" }
-            continue
-        }
-        if {![string is double -strict $val] && $val ne "inf"} { set val nan }
-        lappend rows [join [list $opt(-view) $opt(-corner) $opt(-resmodel) $b $q $t $v $val] \t]
-    }
-    if {[llength $rows] != $expect} {
-        error "expected $expect results, ngspice printed [llength $rows]; see [file join $opt(-out) ngspice.log]"
-    }
-    nabra::spit [file join $opt(-out) results.tsv] "[join $rows \n]\n"
+    set title "nabra_ptat bench $opt(-bench), view $opt(-view), corner $opt(-corner), resistor model $opt(-resmodel)"
+    set rows [bench::run_deck $opt(-out) $title ".lib $lib $opt(-corner)" $params $p $pre $ctl $opt(-timeout) $opt(-kit)]
+    bench::write_results $opt(-out) $opt(-view) $opt(-corner) $opt(-resmodel) $rows $expect
 } err]} { nabra::die "$opt(-bench) $opt(-view) $opt(-corner) $opt(-resmodel): $err" }
 puts "$opt(-bench) $opt(-view) $opt(-corner) $opt(-resmodel): [llength $rows] results in $opt(-out)"
