@@ -7,7 +7,7 @@ E {}
 T {nabra_ptat: master reference of Nabra (PTAT + CTAT, Banba form)} -120 -600 0 0 0.5 0.5 {}
 T {1:8 pnp_05v5 pair Q1/Q2; PTAT resistor R1..R6 (B to C); CTAT resistors RA1..RA28 (A to VSS) and RB1..RB28 (B to VSS), equal;} -120 -535 0 0 0.3 0.3 {}
 T {the PMOS-input OTA (MA, MB; loads MC, MD with MD/MC = 4/5, a designed offset that pushes E up wherever V(A) = V(B) with the pnps off)} -120 -510 0 0 0.3 0.3 {}
-T {and the gain stage ME into the diode leg MDT/MDC set the gate line O so that V(B) - V(A) = the OTA offset; CE (E to VSS) is the dominant pole;} -120 -485 0 0 0.3 0.3 {}
+T {and the gain stage ME into the diode leg MDT/MDC set the gate line O so that V(B) - V(A) = the OTA offset; CE1..CE7 (E to VSS) set the dominant pole;} -120 -485 0 0 0.3 0.3 {}
 T {O has no capacitor to ground (its gate capacitance is to VDD), so the gate line follows the rail. Start-up: MS1 injects into E while X is low;} -120 -460 0 0 0.3 0.3 {}
 T {MS2, a copy of the core current, charges CX and turns MS1 off (no static current once settled); a dip of the rail pulls X down through the} -120 -435 0 0 0.3 0.3 {}
 T {junction of MS2's drain in the VDD n-well, which re-arms the start-up. MO: the master output. Sizes: sizing/size.tcl.} -120 -410 0 0 0.3 0.3 {}
@@ -342,22 +342,40 @@ C {lab_pin.sym} 1520 270 2 0 {name=l249 sig_type=std_logic lab=O}
 C {lab_pin.sym} 1480 300 0 0 {name=l250 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1520 330 2 0 {name=l251 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 300 2 0 {name=l252 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=CE model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=CE1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 270 2 0 {name=l253 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1700 330 2 0 {name=l254 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CE2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 270 2 0 {name=l255 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1800 330 2 0 {name=l256 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 0 0 {name=CE3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 270 2 0 {name=l257 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1900 330 2 0 {name=l258 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CE4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 270 2 0 {name=l259 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2000 330 2 0 {name=l260 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CE5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 270 2 0 {name=l261 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2100 330 2 0 {name=l262 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=CE6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 270 2 0 {name=l263 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2200 330 2 0 {name=l264 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 300 0 0 {name=CE7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 270 2 0 {name=l265 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2300 330 2 0 {name=l266 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -300 0 0 {name=MS2 W=2 L=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 -270 2 0 {name=l255 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1080 -300 0 0 {name=l256 sig_type=std_logic lab=O}
-C {lab_pin.sym} 1120 -330 2 0 {name=l257 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -300 2 0 {name=l258 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -270 2 0 {name=l267 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1080 -300 0 0 {name=l268 sig_type=std_logic lab=O}
+C {lab_pin.sym} 1120 -330 2 0 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -300 2 0 {name=l270 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=MS1 W=0.42 L=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1320 -270 2 0 {name=l259 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1280 -300 0 0 {name=l260 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 -330 2 0 {name=l261 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -300 2 0 {name=l262 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -270 2 0 {name=l271 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1280 -300 0 0 {name=l272 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 -330 2 0 {name=l273 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -300 2 0 {name=l274 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -330 2 0 {name=l263 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1500 -270 2 0 {name=l264 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -330 2 0 {name=l275 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1500 -270 2 0 {name=l276 sig_type=std_logic lab=VSS}
 C {iopin.sym} -200 -420 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -380 2 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -340 2 0 {name=p3 lab=IOUT}
