@@ -44,14 +44,18 @@ PEX_NETLIST := $(BUILD)/pex/nabra_ptat.pex.spice
 dut_sch = $(TB_DC)
 dut_pex = $(PEX_NETLIST)
 BENCH_SRC := bench/run.tcl bench/bench_lib.tcl bench/tcmodel.tcl lib/nabra.tcl
+# The slice of the kit's model library for one section (mk/slice.mk, bench/slice.tcl); every
+# bench rule depends on the slice of its section.
+SLICE_DIR := $(BUILD)/models
+slice_of = $(SLICE_DIR)/$(1).lib.spice
 
 # sim_rules VIEW CORNER RESMODEL
 define sim_rules
-$(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv: $(TB_DC) $(dut_$(1)) bench/dc.control $(BENCH_SRC)
+$(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv: $(TB_DC) $(dut_$(1)) bench/dc.control $(BENCH_SRC) $(call slice_of,$(2))
 	tclsh bench/run.tcl -view $(1) -corner $(2) -resmodel $(3) -bench dc -out $$(@D) \
 	  -tb $(TB_DC) -dut $(dut_$(1)) -temps "$(TEMPS)" -vcomp "$(VSUP_MIN) $(VSUP_MAX)"
 $(foreach r,$(RAMPS),$(foreach v,$(VFINS),
-$(BUILD)/sim/$(1)/$(2)_$(3)_$(r)_$(v)/results.tsv: $(TB_RAMP) $(dut_$(1)) bench/ramp.control $(BENCH_SRC) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
+$(BUILD)/sim/$(1)/$(2)_$(3)_$(r)_$(v)/results.tsv: $(TB_RAMP) $(dut_$(1)) bench/ramp.control $(BENCH_SRC) $(call slice_of,$(2)) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
 	tclsh bench/run.tcl -view $(1) -corner $(2) -resmodel $(3) -bench $(r) -vfin $(v) -out $$(@D) \
 	  -tb $(TB_RAMP) -dut $(if $(filter sch,$(1)),$(TB_RAMP),$(dut_$(1))) -temps "$(TEMPS)" \
 	  -iref $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv

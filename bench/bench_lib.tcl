@@ -117,6 +117,44 @@ proc bench::prepare {view tb dut resmodel out kit} {
     return [dict create dutblock $dutblock dutall $dutall tbrest $tbrest inst $inst tcinc $tcinc]
 }
 
+# The model library of a deck: LIB 'slice' (the slice of SECTION that bench/slice.tcl writes to
+# build/models/SECTION.lib.spice, 'make slices'), 'full' (the kit's combined library) or the path
+# of a slice file. Returns {libline file}. A missing slice is an error, never a fall-back to the
+# full library; so is a slice written from another kit.
+proc bench::library {lib section kit} {
+    switch -- $lib {
+        full  { set f [nabra::need_file [file join [nabra::kit_dir $kit] libs.tech combined sky130.lib.spice] "kit model library"] }
+        slice { set f [nabra::need_file [file join $nabra::root build models $section.lib.spice] "model slice of section $section (make slices)"] }
+        default { set f [nabra::need_file $lib "model slice"] }
+    }
+    set f [file normalize $f]
+    if {$lib ne "full"} {
+        set h [open $f r]; set first [gets $h]; close $h
+        if {![string match "* Slice of ${kit}'s combined model library*" $first]} {
+            error "$f is not a model slice of kit $kit (first line: '$first')"
+        }
+    }
+    return [list ".lib $f $section" $f]
+}
+
+# Fails unless the slice file SLICE defines every kit subcircuit or model (sky130_fd_pr__...)
+# that TEXT (the deck's DUT and bench) calls, naming the ones it lacks: a device added to the
+# block must be added to the slice (bench/slice.tcl), not found missing by ngspice.
+proc bench::slice_covers {slice text} {
+    set have {}
+    foreach {m n} [regexp -all -inline -nocase -line {^\.(?:subckt|model)\s+(sky130_fd_pr__\S+)} [nabra::slurp $slice]] {
+        dict set have [string tolower $n] 1
+    }
+    set lack {}
+    regsub -all -line {^\s*\*.*$} $text {} text
+    foreach n [regexp -all -inline -nocase {\msky130_fd_pr__[A-Za-z0-9_]+} $text] {
+        if {![dict exists $have [string tolower $n]]} { lappend lack [string tolower $n] }
+    }
+    if {[llength $lack]} {
+        error "the model slice $slice lacks [join [lsort -unique $lack] {, }] that the deck calls (bench/slice.tcl holds the block's devices)"
+    }
+}
+
 # Writes OUT/deck.spice (title, the model library line LIBLINE, HEAD: includes and params, the
 # DUT, the bench, and a .control block of PRE and CTL), OUT/.spiceinit (the kit's spinit, one
 # thread), runs ngspice in OUT (standard output to ngspice.log, messages to ngspice.err), fails

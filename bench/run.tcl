@@ -3,6 +3,9 @@
 #   tclsh bench/run.tcl -view sch|pex -corner tt|ff|ss -resmodel kit|tc -bench dc|ramp1m|ramp1u
 #         -vfin V (ramp benches) -out DIR -tb TBNETLIST -dut DUTNETLIST ?-iref DCRESULTS?
 #         ?-temps {-20 27 85}? ?-vcomp {1.8 3.6}? ?-vstep 0.05? ?-tdwell 5e-4? ?-timeout S?
+#         ?-lib slice|full|SLICEFILE?
+# -lib selects the model library: the slice of the corner's section (default, build/models/,
+# 'make slices', bench/slice.tcl), the kit's full combined library, or a given slice file.
 # The DC bench steps the supply from the low to the high end of spec/corners.tsv in -vstep
 # volts, each step held -tdwell seconds (bench/dc.control says why), and reads every step.
 # The same bench runs on the schematic or on the extracted netlist: -view selects the netlist
@@ -18,7 +21,7 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -bench dc -vfin 1.8 -out "" -tb "" -dut ""
                -iref "" -temps {-20 27 85} -vcomp {1.8 3.6} -vload 0.9 -vstep 0.05 -tdwell 5e-4
-               -timeout 900 -kit sky130A}
+               -timeout 900 -kit sky130A -lib slice}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
@@ -31,8 +34,9 @@ if {$opt(-bench) ni {dc ramp1m ramp1u}} { nabra::die "bench must be dc, ramp1m o
 if {[catch {
     nabra::need_tool ngspice
     set kd [nabra::kit_dir $opt(-kit)]
-    set lib [nabra::need_file [file join $kd libs.tech combined sky130.lib.spice] "kit model library"]
+    lassign [bench::library $opt(-lib) $opt(-corner) $opt(-kit)] libline libfile
     set p [bench::prepare $opt(-view) $opt(-tb) $opt(-dut) $opt(-resmodel) $opt(-out) $opt(-kit)]
+    if {$opt(-lib) ne "full"} { bench::slice_covers $libfile "[dict get $p dutall]\n[dict get $p tbrest]" }
     set dutblock [dict get $p dutblock]
     set inst [dict get $p inst]
 
@@ -107,7 +111,7 @@ if {[catch {
         }
     }
     set title "nabra_ptat bench $opt(-bench), view $opt(-view), corner $opt(-corner), resistor model $opt(-resmodel)"
-    set rows [bench::run_deck $opt(-out) $title ".lib $lib $opt(-corner)" $params $p $pre $ctl $opt(-timeout) $opt(-kit)]
+    set rows [bench::run_deck $opt(-out) $title $libline $params $p $pre $ctl $opt(-timeout) $opt(-kit)]
     bench::write_results $opt(-out) $opt(-view) $opt(-corner) $opt(-resmodel) $rows $expect
 } err]} { nabra::die "$opt(-bench) $opt(-view) $opt(-corner) $opt(-resmodel): $err" }
 puts "$opt(-bench) $opt(-view) $opt(-corner) $opt(-resmodel): [llength $rows] results in $opt(-out)"

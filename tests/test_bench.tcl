@@ -9,6 +9,9 @@ file delete -force $W
 file mkdir $W
 set tb [file join $R build xschem tb_nabra_ptat_dc.spice]
 set tbr [file join $R build xschem tb_nabra_ptat_ramp.spice]
+# the flow's model slice of tt (make slices): a copy of the flow's bench folder has no build/
+# of its own, so its runs are given the slice file
+set SLICE [file join $R build models tt.lib.spice]
 
 proc runbench {args} {
     return [run_cmd tclsh [file join $::R bench run.tcl] {*}$args]
@@ -73,7 +76,7 @@ test bench_fails_on_garbled_result_line {
     assert {$n == 1} "the garbling edit did not apply to bench/dc.control"
     nabra::spit [file join $copy bench dc.control] $c
     lassign [run_cmd tclsh [file join $copy bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
-                 -temps 27 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out
+                 -temps 27 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb -lib $::SLICE] st out
     assert {$st != 0} "a garbled result line passed: $out"
     assert {[string match *unparsed* $out] || [string match *expected* $out]} "wrong reason: $out"
 }
@@ -85,17 +88,20 @@ test bench_fails_on_missing_results {
     foreach d {bench lib spec signoff} { file copy [file join $::R $d] [file join $copy $d] }
     nabra::spit [file join $copy bench dc.control] "op\n"
     lassign [run_cmd tclsh [file join $copy bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
-                 -temps 27 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb] st out
+                 -temps 27 -vcomp 1.8 -out [file join $copy out] -tb $::tb -dut $::tb -lib $::SLICE] st out
     assert {$st != 0} "a run with no results passed"
+    assert {[string match "*expected*results*" $out]} "wrong reason: $out"
 }
 
 test bench_fails_on_ngspice_error {
+    # with the full library, so that ngspice itself meets the unknown device (on a slice the
+    # bench refuses the deck first: tests/test_slice.tcl)
     set t [nabra::slurp $::tb]
     regsub {sky130_fd_pr__nfet_g5v0d10v5} $t {sky130_fd_pr__nfet_nokit} t
     nabra::spit [file join $::W badmodel.spice] $t
-    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 -lib full \
                  -out [file join $::W badmodel] -tb [file join $::W badmodel.spice] -dut [file join $::W badmodel.spice]] st out
-    assert {$st != 0} "an ngspice error passed"
+    assert {$st != 0 && [string match "*ngspice failed*" $out]} "an ngspice error passed: $out"
 }
 
 test bench_fails_on_wrong_kit {
@@ -193,7 +199,7 @@ proc synthetic_ramp {name pwl {edit {}}} {
     }
     lassign [run_cmd tclsh $runner -view sch -corner tt -resmodel kit -bench ramp1u -vfin 1.8 -temps 27 \
                  -out [file join $d run] -tb [file join $d tb.spice] -dut [file join $d tb.spice] \
-                 -iref [file join $::W ramp_iref.tsv]] st out
+                 -iref [file join $::W ramp_iref.tsv] -lib $::SLICE] st out
     if {$st} { error "bench failed: $out" }
     foreach l [split [nabra::slurp [file join $d run results.tsv]] \n] {
         lassign [split $l \t] - - - b q tt v val

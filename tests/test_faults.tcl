@@ -55,6 +55,10 @@ proc table_status {out row view} {
     error "no $row/$view line in the table"
 }
 
+# the flow's model slice of tt (make slices): a patched copy has no build/ of its own, so its
+# bench runs are given the slice file
+set SLICE [nabra::need_file [file join $R build models tt.lib.spice] "model slice of tt (make slices)"]
+
 set met [file join $W met_master.txt]
 nabra::spit $met "master_current\n"
 set real [nabra::need_file [file join $R build sim sch results.tsv] "schematic bench results"]
@@ -74,7 +78,7 @@ test pnp_1to1_fails_master_current_row {
     set tb [file join $c out tb.spice]
     assert {[regexp {XQ2 \S+ \S+ \S+ sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 } [nabra::slurp $tb]]} "the patch did not reach the netlist"
     lassign [run_cmd tclsh [file join $c bench run.tcl] -view sch -corner tt -resmodel kit -bench dc \
-        -out [file join $c run] -tb $tb -dut $tb] st out
+        -out [file join $c run] -tb $tb -dut $tb -lib $::SLICE] st out
     assert {$st == 0} "the faulty design did not simulate: $out"
     set rd [file join $c sim sch]
     file mkdir $rd
@@ -136,7 +140,7 @@ test startup_never_off_fails_the_startup_target_and_the_quiescent_row {
     set tb [file join $c out tb.spice]
     assert {![regexp -nocase {\nXMS2 } [nabra::slurp $tb]]} "the patch did not reach the netlist"
     lassign [run_cmd tclsh [file join $c bench run.tcl] -view sch -corner tt -resmodel kit -bench ramp1u -vfin 3.3 \
-        -out [file join $c run] -tb $tb -dut $tb -iref [file join $::R build sim sch tt_kit_dc results.tsv]] st out
+        -out [file join $c run] -tb $tb -dut $tb -iref [file join $::R build sim sch tt_kit_dc results.tsv] -lib $::SLICE] st out
     assert {$st == 0} "the faulty design did not simulate: $out"
     # the real results, with the tt/kit 1 us ramp to 3.3 V replaced by the faulty design's
     set keep {}

@@ -6,11 +6,12 @@
 # (not bench/run.tcl's, and none of the bench's measurement files) at each named corner,
 # temperature, supply, resistor model and view, reads ngspice's raw data (ascii raw files and
 # wrdata), computes the figures in Tcl and holds the table's figures against them in one proc,
-# compare. Shared with the bench: the DUT netlists, the kit's library, the loop-node nodeset
-# values and the tc resistor model of bench/tcmodel.tcl (which its own test holds against the
-# kit's declared polynomial). One ngspice run per view, corner and resistor model needed, one
-# thread each; an op is used only when its solution is physical (unphysical), else the point is
-# reached by a transient route in a second run.
+# compare. Shared with the bench: the DUT netlists, the kit's library (its slice per corner,
+# bench/slice.tcl, which tests/test_slice.tcl holds equal to the full library), the loop-node
+# nodeset values and the tc resistor model of bench/tcmodel.tcl (which its own test holds
+# against the kit's declared polynomial). One ngspice run per view, corner and resistor model
+# needed, one thread each; an op is used only when its solution is physical (unphysical), else
+# the point is reached by a transient route in a second run.
 # Tolerances catch a factor of 2, a swapped edge (another corner or supply end named) and min
 # for max (see compare). Planted copies of the table under build/tests/independent/planted/
 # must be rejected by the same proc, without new simulations. The check's least and greatest
@@ -231,7 +232,12 @@ proc scan_results {file view} {
 
 # ==== the independent decks =======================================================================
 
-set LIB [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice]
+# The model library: the slice of each corner's section that bench/slice.tcl writes from the kit
+# (build/models/, 'make slices'; tests/test_slice.tcl holds it equal to the kit's combined
+# library). Only the library file is shared with the bench, not its measurements.
+proc model_lib {corner} {
+    return [file normalize [nabra::need_file [file join $::R build models $corner.lib.spice] "model slice of $corner (make slices)"]]
+}
 set SPINIT [file join [nabra::kit_dir] libs.tech combined spinit]
 # The loop nodes the DC solver starts from (the values the bench's .nodeset gives: the core has
 # a zero-current DC solution besides the running one).
@@ -331,12 +337,12 @@ proc nodesets_present {pt} {
 #                  3.45 V, on both views; the start-up does not re-arm.)
 # Output files per job in the run folder: op_N.raw, comp_N.raw, ramp_N.dat (wrdata), route_N.raw.
 proc run_deck {dir view corner rm jobs} {
-    global LIB SPINIT NODESET RAMPS CLOW CMARGIN VMIN
+    global SPINIT NODESET RAMPS CLOW CMARGIN VMIN
     file mkdir $dir
     set ns {}
     foreach {n v} $NODESET { lappend ns "v(xdut.$n)=$v" }
     set d "* independent deck (tests/test_independent.tcl): view $view, corner $corner, resistor model $rm\n"
-    append d ".lib $LIB $corner\n.include [dut_file $view $rm]\n"
+    append d ".lib [model_lib $corner] $corner\n.include [dut_file $view $rm]\n"
     append d "Vsup s 0 dc $VMIN pwl(0 $VMIN 1 $VMIN)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n"
     append d ".nodeset [join $ns { }]\n"
     append d ".control\nset filetype=ascii\noption method=gear\n"
@@ -943,7 +949,7 @@ foreach view $VIEWS {
         set v [dict get $p vdd]
         set dir [file join $::W startup_@V@]
         file mkdir $dir
-        set d "* independent start-up current (tests/test_independent.tcl), view @V@\n.lib $::LIB [dict get $p corner]\n.include $dut\n"
+        set d "* independent start-up current (tests/test_independent.tcl), view @V@\n.lib [model_lib [dict get $p corner]] [dict get $p corner]\n.include $dut\n"
         append d "Vsup s 0 pwl(0 0 $tr $v)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n.control\noption method=gear\noption temp=[dict get $p temp]\n"
         append d "save all [join $devs { }]\ntran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u\nwrdata st.dat [join $devs { }]\nquit\n.endc\n.end\n"
         nabra::spit [file join $dir deck.spice] $d
