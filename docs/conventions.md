@@ -26,6 +26,27 @@ Shared by every script of the project; change them only here and in the code tog
 elsewhere, `faults/` planted-fault patches), `lib/` Tcl shared by the scripts, `mk/` one Make
 fragment per area, included by the top Makefile. Everything generated goes under `build/`.
 
+## Model library
+- Every bench loads a slice of the kit's combined model library, one file per library section:
+  `build/models/<section>.lib.spice`, written by `bench/slice.tcl` from the kit at build time
+  (`make slices`; generated, never committed) for the process corners of `spec/corners.tsv`
+  (`tt ff ss`), their mismatch sections (`tt_mm ff_mm ss_mm`) and the resistor corners `hh ll`.
+  A deck loads it as it loads the full library: `.lib build/models/tt.lib.spice tt`. The kit's
+  `spinit` is still copied to `.spiceinit` in each run folder.
+- A slice holds the kit's own text (comment lines dropped, the kit's order) of the subcircuits
+  the block instantiates (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `pnp_05v5_W3p40L3p40` and
+  `_W0p68L0p68`, `res_xhigh_po` with its `_0p35` to `_5p73` wrappers, `cap_mim_m3_1`), the
+  subcircuits and models they call, every parameter they use, the section's options, and every
+  top-level parameter that draws a random number directly or through another parameter (so that
+  a Monte Carlo with `setseed` and `mc_source` draws the same samples as the full library). What
+  each card needs is found by parsing; the generator fails on a kit it cannot parse or that lacks
+  a needed subcircuit, model or parameter. Its header lists the kit files the section reads.
+- `bench/run.tcl -lib slice` (the default) loads the slice of its corner, `-lib full` the kit's
+  full library, `-lib FILE` a given slice file. A deck that calls a kit device (`sky130_fd_pr__...`)
+  its slice lacks is refused and the device named: a device added to the block is added to the
+  list in `bench/slice.tcl`. `tests/test_slice.tcl` holds the slice equal to the full library.
+- A bench rule depends on the slice of its section: `$(call slice_of,SECTION)` (top Makefile).
+
 ## Results files
 - Simulation: `build/sim/<view>/results.tsv`, tab-separated, one measured value a line:
   `view corner resmodel bench quantity temp vdd value`. Values in SI units (A, s, % as

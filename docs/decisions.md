@@ -128,3 +128,52 @@ make -j4, 311 test cases passed, 0 failed):
 - **The benches refuse a DUT that lacks a node they name** (the nodesets), and fail when ngspice
   says it ignored a nodeset: the review's fault "label T removed" had passed every figure with the
   nodeset on T silently dropped.
+
+## 2026-12-17: the benches load a slice of the kit's model library
+
+- **Why**: every ngspice run of the flow loaded the kit's whole combined library (section `tt`
+  reads 2.9 MB of model text in 119 files, 2.0 MB of it the MOS models of every device of the
+  kit) to simulate a block of four device types. `make all` makes 84 bench runs (3 corners, 2
+  resistor models, 2 views, a DC and six ramp benches), `tests/test_independent.tcl` some twenty
+  more, and the Monte Carlo benches to come loop over `mc_source`.
+- **What**: `bench/slice.tcl` writes `build/models/<section>.lib.spice` (`make slices`) from the
+  kit at build time for `tt ff ss`, `tt_mm ff_mm ss_mm`, `hh` and `ll`: the kit's own text of the
+  subcircuits the block instantiates, what they call, every parameter they use, the section's
+  options and the parameters that draw random numbers (the conventions of the flow, section
+  "Model library").
+  Section `tt`: 76 of its 1981 cards, 0.5 MB. Only the list of the block's devices is written
+  by hand: what each card needs is found by parsing, and a kit that lacks one of them, or that
+  the parser cannot read, stops the generator. `bench/run.tcl` loads the slice by default (`-lib full` the kit's library) and
+  refuses a deck that calls a kit device its slice lacks; each bench rule depends on its slice.
+- **The Monte Carlo draws depend on parameters the block does not use.** In development runs
+  (a deck of one nfet, one pfet, both pnp, two res_xhigh_po and a MiM capacitor at `tt_mm`,
+  `setseed` 1 to 3 and `mc_source` per sample; the decks were not kept), a slice with only the
+  parameters the devices use and the 36 that call agauss or gauss themselves drew other samples
+  than the full library (seed 1: supply current 3.94108 uA against 3.94764 uA). Keeping also the
+  parameters that draw through another parameter (`sw_func_rdn = sw_rdn/120`,
+  `sw_func_pw_dnw_cj`, `sw_func_dnw_sub_cj`; 43 in all in `tt_mm`) gave the full library's samples
+  at `tt_mm`, `ff_mm` and `ss_mm`; so the slice keeps them, found to a fixed point.
+- **The same results**: the 84 bench runs of `make -j2 all` on the working tree of commit aed018a
+  (the committed generator writes byte-identical slices), re-run with `-lib full` (the commands
+  of the make log with another run folder, two at a time): all 84 results.tsv byte-identical,
+  3816 values on both views. `tests/test_slice.tcl` keeps the check in a short form: the real DC
+  bench (27 C) and the 1 us ramp at tt (both resistor models), ff and ss with both libraries,
+  every value equal to 1e-6 relative (it finds them identical); a `tt_mm` Monte Carlo of the
+  block's DC point, seeds 1 to 3, the same three master currents (91.7647, 77.1869, 91.9005 nA)
+  with both libraries (`tclsh tests/run.tcl tests/test_slice.tcl` on commit aed018a), and other
+  samples from a slice copy without `sw_func_rdn`; slices that lack
+  a device (a planted fault in a copy of the generator, a subcircuit deleted from a copy) or a
+  parameter fail the run; the generator fails on garbled copies of the kit's files (truncated, a
+  parameter, model, called subcircuit or instantiated subcircuit renamed, a section missing) in a
+  fake `PDK_ROOT` and on the kit name `nokit`.
+- **Time** (commit aed018a, one ngspice thread per run, on this shared machine at a load average
+  of about 14 on 8 cores, so absolute times are above a quiet machine's): `tclsh bench/run.tcl
+  -view sch -corner tt -resmodel kit -bench dc -temps "-20 27 85" -vcomp "1.8 3.6" -tb
+  build/xschem/tb_nabra_ptat_dc.spice -dut build/xschem/tb_nabra_ptat_dc.spice -out DIR -lib L`,
+  three runs each: 11.3 to 11.8 s with `-lib full`, 3.9 to 4.0 s with the slice; the same with
+  `-bench ramp1u -vfin 1.8 -iref build/sim/sch/tt_kit_dc/results.tsv` and the ramp netlist: 8.0 to
+  8.9 s against 0.9 to 1.0 s. The 84 runs above, two at a time: 7 min 19 s with the full library,
+  2 min 18 s with the slices. `tclsh tests/test_independent.tcl` (181 cases, the same figures):
+  102 s as of commit d6a2af4 (full library) against 15.5 s with the slices. The new test itself
+  took 81 and 116 s in two runs, most of it its full-library runs (61 and 69 s of bench runs
+  against 4 and 5 s for the same runs on the slices).
