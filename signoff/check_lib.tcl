@@ -20,7 +20,7 @@ namespace eval ::check {
     variable signoff_rows {drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors}
     # The project's own design targets (spec/targets.tsv): not rows of the specification; printed
     # apart, and gated like rows once listed in the met list.
-    variable known_targets {startup_current ideal_elements}
+    variable known_targets {startup_current ideal_elements master_mismatch}
     variable resmodels {kit tc}
     variable ramps {ramp1u ramp1m}
     variable table_header {row class view resmodel bench worst figure unit limit status note}
@@ -185,6 +185,8 @@ proc check::conditions {corners} {
     dict set c vmin [lindex [dict get $corners supply_min] 0]
     dict set c vmax [lindex [dict get $corners supply_max] 0]
     dict set c viq [lindex [dict get $corners supply_quiescent] 0]
+    dict set c mc_ci [lindex [dict get $corners mc_samples_ci] 0]
+    dict set c mc_full [lindex [dict get $corners mc_samples_full] 0]
     if {[llength [dict get $c ptyp]] != 1 || [dict get $c ptyp] ni [dict get $c procs]} {
         error "corners: typical process '[dict get $c ptyp]' is not one of the process corners"
     }
@@ -644,7 +646,7 @@ proc check::evaluate {spec cond views data signoff} {
                 lappend parts [dict_with_rm $p $rm]
             }
             if {![llength $parts]} {
-                lappend lines [line $row $view all all - - "NOT BUILT" "no Monte Carlo bench yet: no mc/mismatch data"]
+                lappend lines [line $row $view all all - - "NOT BUILT" "no output-to-output Monte Carlo data yet (mc/mismatch): the distribution tree is not built"]
             } else {
                 lappend lines [verdict $row $view $parts greatest]
             }
@@ -662,6 +664,8 @@ proc check::evaluate {spec cond views data signoff} {
 #   startup_current: the start-up devices' own current at the end of every ramp run (greatest
 #     magnitude; every corner-temperature, both supply ends), per ramp and resistor model
 #   ideal_elements: the count the ideal-element gate writes (signoff/ideal.tcl)
+#   master_mismatch: the Monte Carlo bench's sigma of the master current (judge_mc_master), CI
+#     form: mc_samples_ci samples at the typical corner and temperature, both supply ends
 proc check::evaluate_targets {targets cond views data signoff} {
     variable known_targets
     variable resmodels
@@ -674,7 +678,137 @@ proc check::evaluate_targets {targets cond views data signoff} {
             $ramps istartup $cond -ends $vends]]
     }
     lappend lines [count_line [spec_row $targets ideal_elements] ideal_elements $signoff]
+    set grid [list [list [dict get $cond ptyp] [dict get $cond ttyp]]]
+    set lines [concat $lines [master_mismatch_lines [spec_row $targets master_mismatch] $data $views \
+        [dict get $cond mc_ci] $grid $vends]]
     return $lines
+}
+
+# Lines of the design target master_mismatch: one part a view and resistor model (judge_mc_master;
+# the resistor model kit is required, tc judged when present), then one verdict over every view
+# and supply (view 'all'): the greatest sigma, and the worse status (a view without Monte Carlo
+# results is NOT BUILT, so the verdict is never a pass without every view).
+proc check::master_mismatch_lines {row data views nsamples grid vdds} {
+    variable resmodels
+    set lines {}; set parts {}
+    foreach view $views {
+        foreach rm $resmodels {
+            set recs {}
+            foreach r $data {
+                lassign $r v c m b
+                if {$v eq $view && $m eq $rm && $b eq "mc"} { lappend recs $r }
+            }
+            set p [judge_mc_master $row $recs $nsamples $grid $vdds]
+            if {$rm ne "kit" && [dict get $p status] eq "NOT BUILT"} { continue }
+            lappend lines [line $row $view $rm mc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+            lappend parts [dict_with_rm $p "$view:$rm"]
+        }
+    }
+    lappend lines [verdict $row all $parts greatest]
+    return $lines
+}
+
+# Monte Carlo results of the master current (bench mc, one view and resistor model): each
+# {corner temp vdd} group holds imaster_s<k> and state_s<k> for k = 1..NSAMPLES exactly once,
+# mean_master, sigma_master (%) and nbad_master once. A group FAILS on: a sample missing, twice or
+# beyond NSAMPLES; an unmeasured (nan) or non-positive value; a state other than 0 or 1; nbad
+# above 0 (a sample in a zero-current, intermediate or unsettled state) or not the count of the
+# samples with state 0; a mean that is not positive; a negative sigma; a mean or sigma that the samples do not give (the mean
+# and the sample standard deviation over n - 1 recomputed here, within 1e-4 relative and 1e-4 %
+# absolute for the six digits the bench prints); sigma above the row's maximum. Every {corner
+# temp} of GRID must have a group at each supply of VDDS. Returns a judge_part-like dict
+# (figure: the greatest sigma in magnitude; items: {|sigma| label}).
+proc check::judge_mc_master {row recs nsamples grid vdds} {
+    set groups {}
+    foreach r $recs {
+        lassign $r v corner rm bench qty temp vdd val where
+        # the quantities of this bench's master current only (bench mc holds others too)
+        if {$qty ni {mean_master sigma_master nbad_master inom} && ![regexp {^(imaster|state)_s[0-9]+$} $qty]} { continue }
+        set key [list $corner $temp $vdd]
+        if {[regexp {^(imaster|state)_s([0-9]+)$} $qty -> kind k]} { set qty $kind,[scan $k %d] }
+        set vals {}
+        if {[dict exists $groups $key $qty]} { set vals [dict get $groups $key $qty] }
+        lappend vals [list $val $where]
+        dict set groups $key $qty $vals
+    }
+    if {![dict size $groups]} {
+        return [dict create status "NOT BUILT" figure - worst - note "no Monte Carlo results of the master current (mc/sigma_master ...)" items {}]
+    }
+    set ok 1; set notes {}; set items {}
+    foreach g $grid {
+        lassign $g c t
+        foreach vdd $vdds {
+            set found 0
+            foreach key [dict keys $groups] {
+                lassign $key kc kt kv
+                if {$kc eq $c && [same $kt $t] && [same $kv $vdd]} { set found 1 }
+            }
+            if {!$found} { set ok 0; lappend notes "missing $c/[fmt $t]C at [fmt $vdd] V" }
+        }
+    }
+    dict for {key q} $groups {
+        lassign $key corner temp vdd
+        set lab "$corner/[fmt $temp]C/[fmt $vdd]V"
+        set bad {}
+        # one value of each figure
+        foreach f {mean_master sigma_master nbad_master} {
+            if {![dict exists $q $f]} { lappend bad "no $f"; set $f nan; continue }
+            if {[llength [dict get $q $f]] != 1} { lappend bad "$f given [llength [dict get $q $f]] times" }
+            set $f [lindex [dict get $q $f] 0 0]
+        }
+        set xs {}; set nzero 0
+        for {set k 1} {$k <= $nsamples} {incr k} {
+            foreach kind {imaster state} {
+                if {![dict exists $q $kind,$k]} { lappend bad "sample $k: no $kind"; continue }
+                if {[llength [dict get $q $kind,$k]] != 1} { lappend bad "sample $k: $kind given [llength [dict get $q $kind,$k]] times"; continue }
+                set x [lindex [dict get $q $kind,$k] 0 0]
+                if {$kind eq "imaster"} {
+                    if {[is_nan $x] || ![is_finite $x] || $x <= 0} { lappend bad "sample $k: current $x" } else { lappend xs $x }
+                } elseif {$x != 0 && $x != 1} {
+                    lappend bad "sample $k: state $x is not 0 or 1"
+                } elseif {$x == 0} { incr nzero }
+            }
+        }
+        dict for {f v} $q {
+            if {[regexp {^(imaster|state),([0-9]+)$} $f -> kind k] && ($k < 1 || $k > $nsamples)} {
+                lappend bad "sample $k: $kind beyond the $nsamples samples"
+            }
+        }
+        if {[is_nan $nbad_master] || ![is_finite $nbad_master] || $nbad_master != round($nbad_master) || $nbad_master < 0} {
+            lappend bad "nbad_master '$nbad_master' is not a count"
+        } else {
+            if {$nbad_master > 0} { lappend bad "[fmt $nbad_master] of $nsamples samples in a wrong state (zero-current, intermediate or not settled)" }
+            if {$nbad_master != $nzero} { lappend bad "nbad_master [fmt $nbad_master] but $nzero samples with state 0" }
+        }
+        if {[is_nan $mean_master] || ![is_finite $mean_master] || $mean_master <= 0} { lappend bad "mean_master $mean_master" }
+        if {[is_nan $sigma_master] || ![is_finite $sigma_master]} {
+            lappend bad "sigma_master $sigma_master"
+        } else {
+            if {$sigma_master < 0} { lappend bad "negative sigma_master [fmt $sigma_master]" }
+            lappend items [list [expr {abs($sigma_master)}] $lab]
+            if {![le_max [expr {abs($sigma_master)}] [dict get $row max]]} { set ok 0; lappend notes "$lab: sigma [fmt $sigma_master] % above [dict get $row max] %" }
+        }
+        if {[llength $xs] == $nsamples && $nsamples >= 2 && [is_finite $mean_master] && [is_finite $sigma_master]} {
+            set mu [expr {[tcl::mathop::+ {*}$xs] / double($nsamples)}]
+            set ss 0.0
+            foreach x $xs { set ss [expr {$ss + ($x - $mu) * ($x - $mu)}] }
+            set sg [expr {100.0 * sqrt($ss / ($nsamples - 1)) / $mu}]
+            if {abs($mu - $mean_master) > 1e-4 * abs($mu)} { lappend bad "mean_master [fmt $mean_master] but the samples' mean is [fmt $mu]" }
+            if {abs($sg - $sigma_master) > 1e-4 * abs($sg) + 1e-4} { lappend bad "sigma_master [fmt $sigma_master] % but the samples give [fmt $sg] %" }
+        }
+        if {[llength $bad]} {
+            set ok 0
+            if {[llength $bad] > 6} { set bad [concat [lrange $bad 0 5] [list "[expr {[llength $bad] - 6}] more"]] }
+            lappend notes "$lab: [join $bad {, }]"
+        }
+    }
+    lappend notes "[dict size $groups] groups of $nsamples samples"
+    set e [extremes $items]
+    if {[dict get $e n] == 0} {
+        return [dict create status FAIL figure nan worst - note [join $notes "; "] items {}]
+    }
+    return [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure [fmt [dict get $e greatest]] \
+        worst [dict get $e greatest_at] note [join $notes "; "] items $items]
 }
 
 # Lines of a row judged by the greatest magnitude of quantity Q over several benches: one part a

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # The conditions the benches actually ran at, compared with the specification's as data
 # (spec/corners.tsv): process corners, temperatures, supply ends, the quiescent supply, the
-# two ramps, the compliance window and the settling band, for both views.
+# two ramps, the compliance window and the settling band, for both views (and, for the Monte
+# Carlo bench, its library section, ramp and supplies).
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
 set R $harness::root
@@ -55,6 +56,14 @@ test decks_use_the_specification_conditions {
         if {[string match *_dc [file tail [file dirname $f]]]} {
             assert {[regexp -line "^set clow = [nabra::corners compliance_low]\$" $t]} "$f: compliance window low end"
             assert {[regexp -line "^set cmargin = [nabra::corners compliance_rail_margin]\$" $t]} "$f: rail margin"
+            incr n
+        } elseif {[string match *_mc [file tail [file dirname $f]]]} {
+            # the Monte Carlo bench: the kit's mismatch section of its corner, the fast ramp from
+            # 0 V, both ends of the supply range
+            set corner [lindex [split [file tail [file dirname $f]] _] 0]
+            assert {[regexp -line "^\\.lib \\S+ ${corner}_mm\$" $t]} "$f: library section ${corner}_mm"
+            assert {[regexp -line {^set tramp = (\S+)$} $t -> tr] && abs($tr - [nabra::corners ramp_fast -si]) < 1e-15} "$f: ramp"
+            assert {[regexp -line {^set vdds = \( (.*) \)$} $t -> vs] && $vs eq "[nabra::corners supply_min] [nabra::corners supply_max]"} "$f: supplies"
             incr n
         } else {
             set band [expr {1.0 - [nabra::corners settle_fraction]/100.0}]

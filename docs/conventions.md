@@ -35,16 +35,35 @@ fragment per area, included by the top Makefile. Everything generated goes under
   (vdd = the ramp's final supply: both ends of the range and the quiescent row's 3.3 V):
   `tsettle` (s; `inf` never settled, `nan` unmeasured), `ifinal`, `ipeak`, `iq` (supply current
   less the output at the end of the run) and `istartup` (the start-up devices' own current at
-  the end of the run). Each run folder also keeps `deck.spice`, `ngspice.log` (standard output,
-  where the RESULT lines are read) and `ngspice.err`.
+  the end of the run). Bench `mc` (the Monte Carlo bench of the master current, bench/mc.tcl;
+  run folder `<corner>_<resmodel>_mc`; vdd = the supply the block was ramped to from 0 V; one
+  group of lines per temperature and supply): `inom` (A, the no-mismatch current of the same
+  deck, mismatch_factor 0), `imaster_s<k>` (A, the master current of sample k, k = 1..N, the
+  current into the load held at 0.9 V at the end of the hold), `state_s<k>` (1: sample k in the
+  intended state, settled (moved at most 0.1 % over the last 100 us of its 500 us hold) and
+  within 0.5 to 1.5 times `inom`; 0: a zero-current, intermediate
+  or spurious state, not settled, or unmeasured), `mean_master` (A, the mean over every sample),
+  `sigma_master` (%, the sample standard deviation over n - 1 divided by the mean; no sample is
+  left out) and `nbad_master` (the count of samples with state 0). Sample k always uses line k
+  of `bench/mc_seeds.tsv` (its seed). The CI form (N = mc_samples_ci of spec/corners.tsv, tt,
+  27 C, both supply ends, resistor model `kit`) joins each view's results; `make mc-full`
+  writes `build/mc-full/<view>/<corner>_<resmodel>/results.tsv` (N = mc_samples_full, every
+  corner and temperature) and `build/mc-full/summary.tsv` (`view resmodel corner temp vdd
+  mean_nA sigma_pct nbad`), apart from the check's results. The quantity `mismatch` of bench
+  `mc` is kept for the output-to-output mismatch rows (not built).
+  Each run folder also keeps `deck.spice`, `ngspice.log` (standard output, where the RESULT
+  lines are read; the Monte Carlo bench also prints `MCSAMPLE <k> <seed>` there) and
+  `ngspice.err`.
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
   `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
   `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`,
   `ideal_elements`). A step that fails to run leaves no file behind.
 - Limits: the specification's rows in `spec/specification.tsv`; the project's own design targets
   (limits the project sets itself, not rows of the specification) in `spec/targets.tsv`, same
-  columns, class `target`; the rows and targets found met in `spec/met.txt` (a row found met at
-  review, listed outside the project, must stay there: tests/test_met_rows.tcl).
+  columns, class `target` (`master_mismatch`: the greatest `sigma_master` over views and
+  supplies, with every sample present, no sample in a wrong state, and the mean and sigma equal
+  to those of the printed samples); the rows and targets found met in `spec/met.txt` (a row
+  found met at review, listed outside the project, must stay there: tests/test_met_rows.tcl).
 
 ## Tests
 Each `tests/test_*.tcl` is a standalone `tclsh` script using `tests/harness.tcl`; it prints one
