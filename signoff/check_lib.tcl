@@ -734,7 +734,7 @@ proc check::judge_mc_master {row recs nsamples grid vdds} {
     if {![dict size $groups]} {
         return [dict create status "NOT BUILT" figure - worst - note "no Monte Carlo results of the master current (mc/sigma_master ...)" items {}]
     }
-    set ok 1; set notes {}; set items {}
+    set ok 1; set notes {}; set items {}; set nabove 0
     foreach g $grid {
         lassign $g c t
         foreach vdd $vdds {
@@ -786,7 +786,7 @@ proc check::judge_mc_master {row recs nsamples grid vdds} {
         } else {
             if {$sigma_master < 0} { lappend bad "negative sigma_master [fmt $sigma_master]" }
             lappend items [list [expr {abs($sigma_master)}] $lab]
-            if {![le_max [expr {abs($sigma_master)}] [dict get $row max]]} { set ok 0; lappend notes "$lab: sigma [fmt $sigma_master] % above [dict get $row max] %" }
+            if {![le_max [expr {abs($sigma_master)}] [dict get $row max]]} { set ok 0; incr nabove }
         }
         if {[llength $xs] == $nsamples && $nsamples >= 2 && [is_finite $mean_master] && [is_finite $sigma_master]} {
             set mu [expr {[tcl::mathop::+ {*}$xs] / double($nsamples)}]
@@ -802,6 +802,7 @@ proc check::judge_mc_master {row recs nsamples grid vdds} {
             lappend notes "$lab: [join $bad {, }]"
         }
     }
+    if {$nabove} { lappend notes "sigma above [dict get $row max] % in $nabove of [dict size $groups] groups" }
     lappend notes "[dict size $groups] groups of $nsamples samples"
     set e [extremes $items]
     if {[dict get $e n] == 0} {

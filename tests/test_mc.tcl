@@ -220,6 +220,55 @@ test "master_mismatch: the greatest over views and supplies, records in either o
     }
 }
 
+# --- the summary of make mc-full on planted results -----------------------------------------------
+
+# Writes planted mc-full results (every corner and temperature, both supplies, NFULL samples at
+# 2 %, or SIGMA at one {view corner temp vdd}) under build/tests/mc/full_NAME/; returns the files.
+set NFULL [dict get $cond mc_full]
+proc plant_full {name {at {}} {sigma 2}} {
+    set files {}
+    foreach view {sch pex} {
+        foreach c [dict get $::cond procs] {
+            set lines {}
+            foreach t [dict get $::cond temps] {
+                foreach v [list [dict get $::cond vmin] [dict get $::cond vmax]] {
+                    set s [expr {[list $view $c $t $v] eq $at ? $sigma : 2}]
+                    set lines [concat $lines [mc_group $view $v $::NFULL 9.1e-08 $s -corner $c -temp $t]]
+                }
+            }
+            set f [file join $::W full_$name $view ${c}_kit results.tsv]
+            nabra::spit $f "[join $lines \n]\n"
+            lappend files $f
+        }
+    }
+    return $files
+}
+proc summary {files} { return [run_cmd tclsh [file join $::R bench mc_summary.tcl] -out [file join $::W summary.tsv] {*}$files] }
+proc summary_verdict {out} {
+    foreach l [split $out \n] { if {[string match "master_mismatch all all:*" $l]} { return $l } }
+    error "no verdict line in the summary: $out"
+}
+test "mc-full summary: planted results at 2 % -> PASS; one group at 3.001 % -> FAIL naming it" {
+    lassign [summary [plant_full pass]] st out
+    assert {$st == 0 && [string match "*2 % (limit <= 3 %) PASS*" [summary_verdict $out]]} "exit $st: [summary_verdict $out]"
+    lassign [summary [plant_full past {pex ss 85 3.6} 3.001]] st out
+    assert {[string match "*3.001 % (limit <= 3 %) FAIL; worst pex:kit:ss/85C/3.6V*" [summary_verdict $out]]} "[summary_verdict $out]"
+    say [summary_verdict $out]
+}
+test "mc-full summary: a corner's results left out -> FAIL naming what is missing; a garbled line -> exit 2" {
+    set files [plant_full miss]
+    lassign [summary [lrange $files 0 end-1]] st out
+    assert {[string match "*FAIL*" [summary_verdict $out]] && [string match "*missing ss/-20C at 1.8 V*" $out]} "[summary_verdict $out]"
+    say [summary_verdict $out]
+    set f [lindex $files 0]
+    nabra::spit $f [string map [list "\tmean_master\t" "\tmean_master\t\t"] [nabra::slurp $f]]
+    lassign [summary $files] st out
+    assert {$st == 2} "garbled: exit $st"
+    say [lindex [split [string trim $out] \n] 0]
+    lassign [summary [concat $files [list [file join $::W nowhere results.tsv]]]] st out
+    assert {$st == 2} "missing file: exit $st"
+}
+
 # --- the CI form's results: the bench's mean and sigma against an independent calculation -------
 
 # Per {temp vdd} of a results file's mc lines: dict with samples (k -> current), states, and the

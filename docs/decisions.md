@@ -128,3 +128,71 @@ make -j4, 311 test cases passed, 0 failed):
 - **The benches refuse a DUT that lacks a node they name** (the nodesets), and fail when ngspice
   says it ignored a nodeset: the review's fault "label T removed" had passed every figure with the
   nodeset on T silently dropped.
+
+## 2026-12-17: Monte Carlo bench of the master current (issue 6, item 3)
+
+- **What is judged, and why this measure.** The master current (the current IOUT delivers into a
+  load held at 0.9 V, as the DC bench reads it) over samples of device mismatch: its mean and its
+  sample standard deviation over the mean, per view, corner, temperature and supply. Every output
+  of the distribution tree copies the master current, so its spread from mismatch adds directly to
+  the +/-35 % master current row; a review put it at 10.3 % (200 samples, 27 C, 1.8 V). The design
+  target `master_mismatch` (at most 3 %, spec/targets.tsv) is the project's own: the statement of
+  work's mismatch rows (section Specification) are output-to-output at 20 nA and belong to the
+  distribution tree; they stay NOT BUILT. The target is not in the met list.
+- **Method** (bench/mc.tcl, bench/mc.control). The kit's `<corner>_mm` section of the combined
+  library (tt_mm, ff_mm, ss_mm; each mismatch term of the kit is `mismatch_factor*MC_MM_SWITCH*AGAUSS`).
+  One ngspice run (one thread) per view, corner and resistor model, every temperature and supply in
+  it. First a no-mismatch pass (`alterparam mismatch_factor=0`, `mc_source`; in a one-transistor
+  check this gave the plain `tt` section's voltage to the six printed digits), then for each
+  sample `alterparam mismatch_factor=1`, `setseed <seed>`, `mc_source`, then at each temperature
+  and supply one transient (gear) that ramps the supply from 0 V in 1 us (the fast ramp of
+  spec/corners.tsv) and holds it 500 us; the current is read 1 us before the end. The circuit as
+  parsed before the loop (an unseeded draw) is never measured; `op` is not used (extra DC states,
+  and the non-physical solutions of the kit resistor). Each supply is reached from 0 V: one
+  transient stepping the no-mismatch core from 1.8 V to 3.6 V in 10 us (tried first, not kept)
+  left it at 0.26 nA instead of 90.9 nA (tt, 27 C, schematic), the rail-step weakness of this issue.
+- **Seeds**: `bench/mc_seeds.tsv`, 500 fixed six-digit seeds (a Park-Miller sequence from
+  20261217, made once; six digits because ngspice prints numbers to six significant digits). Sample
+  k uses seed k in every run, so the 40 samples of CI are the first 40 of `make mc-full`'s 500 and
+  a sample is the same draw at every temperature and supply of its run. ngspice echoes each
+  sample's seed (`MCSAMPLE`) and the runner holds them to its list. Without `setseed` two runs
+  drew differently (two runs of a one-transistor deck); tests/test_mc.tcl plants that fault.
+- **State check.** A sample is in the intended state when its current moved by at most 0.1 % over
+  the last 100 us of the hold and lies within 0.5 to 1.5 times the no-mismatch current of the same
+  run at the same temperature and supply; otherwise its state is 0 (zero-current, intermediate or
+  spurious state, not settled by the end of the hold, or unmeasured). Bad samples stay in the mean
+  and the sigma and are counted (`nbad_master`); any count above 0 fails the target. The hold of
+  500 us is 2.5 times the settling row's 200 us: a sample still moving then is a failing block,
+  even if it would settle later. The no-mismatch current itself must agree within 1 % with the DC
+  bench's current of the same view, corner and resistor model, or the run fails (a reference in a
+  wrong state would make the window meaningless). The 0.5 bound is 5 sigma at today's 10 %; once
+  the sigma is near 3 % a narrower window would catch intermediate states nearer the nominal.
+- **Statistics**: mean and sample standard deviation (over n - 1) are computed in ngspice; the
+  check recomputes both from the printed per-sample currents and fails on a difference of more
+  than 1e-4 relative (plus 1e-4 % absolute, for the six printed digits); over n instead of n - 1
+  differs by 1.3 % at 40 samples. It also requires every sample 1..N once (N = mc_samples_ci),
+  the states' count of 0 equal to `nbad_master`, and both supply ends on every view (a view
+  without results is NOT BUILT).
+- **Resistor model**: `kit` only, in CI and by default in `make mc-full` (`MC_FULL_RESMODELS="kit
+  tc"` runs both). The `tc` copy only restores the resistor's declared temperature coefficients;
+  its mismatch terms are the kit's, so it moves the mean with temperature, not the spread.
+- **Views.** The schematic draws the output as one device with `m=4 mult=4` (the kit scales its
+  mismatch by 1/sqrt(mult)), the extracted netlist as four devices; the draws of a seed differ
+  between the views (other devices, other order), so their sigmas differ by sampling noise: 40
+  samples give a sigma to about +/-11 % of itself (1/sqrt(2(n - 1))), 500 samples to about 3 %.
+- **First figures, CI form** (commit 88a241f, `make build/sim/sch/tt_kit_mc/results.tsv` and the
+  same for pex, one at a time on this shared machine): tt, 27 C, 40 samples: schematic 11.29 %
+  (1.8 V) and 11.31 % (3.6 V), mean 90.45 and 90.54 nA; extracted 9.22 % and 9.23 %, mean 90.32
+  and 90.38 nA; no sample in a wrong state. The target fails, as the review's figure said it would.
+  CPU time 12.6 s (schematic) and 11.4 s (extracted), about 4 s of each loading the library.
+- **`make mc-full`** (commit 88a241f, `make -j2 mc-full`: six runs, one a view and corner, 657 s
+  wall and 1048 s CPU in all, about 175 s CPU a run; 500 samples): sigma 7.7 % (extracted, 85 C)
+  to 12.0 % (schematic, -20 C) wherever every sample was in the intended state; at tt, -20 C,
+  1.8 V 20 of 500 samples on each view had not settled by the end of the 500 us hold (schematic:
+  10 of them below 1 nA, the others 1 to 67 nA; extracted: 2 below 1 nA, the others 2.5 to 80 nA),
+  which puts the sigma there at 20.8 % (schematic) and 17.0 % (extracted); at ss, -20 C, 1.8 V one
+  sample on the schematic; none at ff. Samples 12, 18 and 85 of the schematic (0.42 to 66.8 nA at
+  500 us) held 2 ms instead (`tclsh bench/mc.tcl -view sch -corner tt -resmodel kit -temps -20
+  -vdds 1.8 -thold 2e-3` with their three seeds) settled at 57.5, 68.6 and 66.8 nA: the start-up is
+  slow at the cold, low-supply end under mismatch. The greatest sigma: 20.83 % (schematic, tt,
+  -20 C, 1.8 V). The summary: `build/mc-full/summary.tsv`.
