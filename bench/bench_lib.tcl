@@ -167,3 +167,250 @@ proc bench::write_results {out view corner resmodel rows expect} {
     foreach r $rows { lappend lines [join [concat [list $view $corner $resmodel] $r] \t] }
     nabra::spit [file join $out results.tsv] "[join $lines \n]\n"
 }
+
+# A netlist block with its continuation lines ('+ ...') joined to their cards, one card a line.
+proc bench::join_cards {block} {
+    set out {}
+    foreach l [split $block \n] {
+        if {[regexp {^\+(.*)$} $l -> rest] && [llength $out]} {
+            lset out end "[lindex $out end] [string trim $rest]"
+        } else {
+            lappend out $l
+        }
+    }
+    return [join $out \n]
+}
+
+# The loop-gain break of the PTAT regulation loop (bench/loopgain.tcl). The gain stage is found
+# by connection in the DUT block of either view: the NMOS (a kit nfet) whose gate is E and whose
+# drain is O (an extracted netlist may name the drain the source: either diffusion terminal on
+# O counts), and every capacitor between E and O (the Miller capacitor, a kit MiM device, and in
+# an extracted netlist the parasitic capacitance between the two nets). The NMOS must be found
+# exactly once. SIDE O splits node O: the gain stage's output terminals (the NMOS's O terminal
+# and the capacitors' O terminals) move to a new node, the driving side x; the rest of O (the
+# gates of the PMOS legs, the diode-connected PMOS, the start-up sense) stays O, the load side y.
+# SIDE E splits node E: the gain stage's input terminals (the NMOS's gate and the capacitors' E
+# terminals) move to the new node, the load side y; the OTA's output stays E, the driving side x.
+# Inside the block, a voltage source Vlginj (plus terminal on y) joins x to y and a current
+# source Ilginj injects into y, both 0 at DC and 0 in AC until the bench sets one of them to 1:
+# ideal sources in the bench's copy of the DUT, never in the block itself.
+# Returns a dict: block (the rewritten block), x, y (node names in the block), gain (the NMOS's
+# instance name), caps (the capacitors moved).
+proc bench::loop_break {block side} {
+    if {$side ni {O E}} { error "loop break side must be O or E, not '$side'" }
+    set new LGBREAK
+    set lines [split [join_cards $block] \n]
+    if {[dict exists [block_nodes $block] [string tolower $new]]} { error "the DUT already has a node $new" }
+    set gains {}
+    set caps {}
+    set out {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        set first [string tolower [string index [lindex $w 0] 0]]
+        if {$first eq "x" && [llength $w] >= 6 && [regexp -nocase {^sky130_fd_pr__nfet_} [lindex $w 5]]
+            && [string equal -nocase [lindex $w 2] E]} {
+            set k [lsearch -nocase -exact [lrange $w 1 3] O]
+            if {$k == 0 || $k == 2} {
+                lappend gains [lindex $w 0]
+                if {$side eq "O"} { lset w [expr {$k + 1}] $new } else { lset w 2 $new }
+                set l [join $w " "]
+            }
+        } elseif {($first eq "x" && [llength $w] >= 4 && [regexp -nocase {^sky130_fd_pr__cap_} [lindex $w 3]]) ||
+                  ($first eq "c" && [llength $w] >= 4)} {
+            set a [string toupper [lindex $w 1]]; set b [string toupper [lindex $w 2]]
+            if {($a eq "E" && $b eq "O") || ($a eq "O" && $b eq "E")} {
+                lappend caps [lindex $w 0]
+                lset w [expr {$a eq $side ? 1 : 2}] $new
+                set l [join $w " "]
+            }
+        }
+        lappend out $l
+    }
+    if {[llength $gains] != 1} {
+        error "the gain-stage NMOS (a kit nfet with gate E and drain O) is found [llength $gains] times in the DUT[expr {[llength $gains] ? " ([join $gains {, }])" : ""}], expected once"
+    }
+    if {$side eq "O"} { set x $new; set y O } else { set x E; set y $new }
+    set end [lsearch -regexp $out {^\.[eE][nN][dD][sS]}]
+    set out [linsert $out $end "Vlginj $y $x dc 0 ac 0" "Ilginj 0 $y dc 0 ac 0"]
+    return [dict create block [join $out \n] x $x y $y gain [lindex $gains 0] caps $caps]
+}
+
+# Complex numbers as {re im}.
+proc bench::cmul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
+}
+proc bench::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0} { error "division by a complex zero" }
+    return [list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]]
+}
+proc bench::cadd {a b} { return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]] }
+proc bench::cneg {a} { return [list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}]] }
+
+# Reads one wrdata file of the loop-gain bench (frequency, then v(x), v(y) and the current of
+# Vlginj, each as real and imaginary columns). Returns a list of {f vx vy iv}, complex values.
+proc bench::read_injection {file} {
+    set rows {}
+    foreach l [split [nabra::slurp [nabra::need_file $file "loop-gain injection data"]] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w] || ![string is double -strict [lindex $w 0]]} { continue }
+        if {[llength $w] != 7} { error "$file: want 7 columns (frequency and three complex values): '$l'" }
+        foreach x $w { if {![string is double -strict $x]} { error "$file: not a number '$x' in '$l'" } }
+        lassign $w f a b c d e g
+        lappend rows [list $f [list $a $b] [list $c $d] [list $e $g]]
+    }
+    if {[llength $rows] < 2} { error "$file: fewer than two frequencies" }
+    return $rows
+}
+
+# Middlebrook's double injection at one break point (docs/decisions.md says why it holds for this
+# loop). VROWS: the run with the series voltage source at 1 (v(y) = v(x) + 1); IROWS: the run with
+# the current source at 1 into y. Tv = -v(x)/v(y); the current from x to y through the source is
+# ix = -i(Vlginj), the current into y's side iy = ix + 1, Ti = -ix/iy; the loop gain
+# T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for a negative feedback loop.
+# Returns a list of {f T} with T complex.
+proc bench::middlebrook {vrows irows} {
+    if {[llength $vrows] != [llength $irows]} { error "the two injection runs have [llength $vrows] and [llength $irows] frequencies" }
+    set out {}
+    foreach rv $vrows ri $irows {
+        lassign $rv f vx vy
+        lassign $ri fi - - iv
+        if {abs($f - $fi) > 1e-9 * abs($f)} { error "the two injection runs differ in frequency ($f, $fi)" }
+        set tv [cneg [cdiv $vx $vy]]
+        set ix [cneg $iv]
+        set iy [cadd $ix {1 0}]
+        set ti [cneg [cdiv $ix $iy]]
+        set t [cdiv [cadd [cmul $tv $ti] {-1 0}] [cadd [cadd $tv $ti] {2 0}]]
+        lappend out [list $f $t]
+    }
+    return $out
+}
+
+# Margins of a loop gain sampled at rising frequencies (a list of {f T}, T complex, T positive at
+# DC for negative feedback). Magnitude in dB and phase in degrees, the phase unwrapped from the
+# lowest frequency; crossings interpolated linearly in log frequency. Returns a dict:
+#   t0_db: |T| at the lowest frequency, in dB (the DC loop gain: the phase there must be within
+#     DCPHASE degrees of 0, else the sweep does not reach DC or T is not positive there: error)
+#   fu, pm: the unity-gain frequency and the phase margin 180 + phase there (deg); with several
+#     unity-gain crossings the least margin and its frequency. No crossing: error (a loop that
+#     never has a gain of 1 does not regulate; the margin is undefined, never a pass).
+#   f180, gm: where T is real and negative (the phase crosses an odd multiple of -180 deg),
+#     gm = -|T| in dB there; with several, the least (a crossing below fu gives a negative
+#     margin). No crossing in the sweep: gm = Inf when |T| at the top of the sweep is at most
+#     FLOORDB dB (no frequency of the sweep puts the loop at -180 deg, and the loop gain has
+#     fallen below FLOORDB, 30 dB past the gain-margin target, by its end), f180 = Inf;
+#     otherwise error (undecided: the sweep ends before the loop gain has fallen far enough).
+#   note: text naming how gm was decided.
+proc bench::loop_margins {rows {dcphase 5.0} {floordb -40.0}} {
+    if {[llength $rows] < 2} { error "loop gain: fewer than two frequencies" }
+    set pi [expr {acos(-1)}]
+    set pts {}
+    set prev {}
+    foreach r $rows {
+        lassign $r f t
+        lassign $t re im
+        set m [expr {hypot($re, $im)}]
+        if {$m == 0 || $f <= 0} { error "loop gain: zero magnitude or frequency at $f Hz" }
+        if {$prev ne "" && $f <= [lindex $prev 0]} { error "loop gain: frequencies not rising at $f Hz" }
+        set ph [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$prev ne ""} {
+            set p0 [lindex $prev 2]
+            set ph [expr {$ph + 360.0 * round(($p0 - $ph) / 360.0)}]
+        }
+        set prev [list $f [expr {20.0 * log10($m)}] $ph]
+        lappend pts $prev
+    }
+    lassign [lindex $pts 0] f0 t0 ph0
+    if {abs($ph0) > $dcphase} {
+        error "loop gain: phase [format %.2f $ph0] deg at the lowest frequency ([format %g $f0] Hz), not within [format %g $dcphase] deg of 0: the sweep does not start at DC, or the loop is not a negative feedback loop there (T not positive)"
+    }
+    set pms {}; set gms {}
+    for {set i 1} {$i < [llength $pts]} {incr i} {
+        lassign [lindex $pts [expr {$i-1}]] fa da pa
+        lassign [lindex $pts $i] fb db pb
+        set la [expr {log10($fa)}]; set lb [expr {log10($fb)}]
+        # unity gain: the magnitude crosses 0 dB (a point exactly at 0 dB counts once)
+        if {($da >= 0 && $db < 0) || ($da < 0 && $db >= 0)} {
+            set a [expr {$da / ($da - $db)}]
+            set fx [expr {10 ** ($la + $a * ($lb - $la))}]
+            set px [expr {$pa + $a * ($pb - $pa)}]
+            lappend pms [list [expr {180.0 + $px}] $fx]
+        }
+        # T real and negative: the phase crosses -180 + 360 k
+        set ka [expr {floor(($pa + 180.0) / 360.0)}]
+        set kb [expr {floor(($pb + 180.0) / 360.0)}]
+        if {$ka != $kb} {
+            set target [expr {360.0 * max($ka, $kb) - 180.0}]
+            set a [expr {($target - $pa) / ($pb - $pa)}]
+            set fx [expr {10 ** ($la + $a * ($lb - $la))}]
+            set dx [expr {$da + $a * ($db - $da)}]
+            lappend gms [list [expr {-$dx}] $fx]
+        }
+    }
+    if {![llength $pms]} {
+        error "loop gain: |T| never crosses 1 in the sweep ([format %.2f $t0] dB at [format %g $f0] Hz): no unity-gain frequency, the phase margin is undefined"
+    }
+    set pmw [lindex [lsort -real -index 0 $pms] 0]
+    set r [dict create t0_db $t0 pm [lindex $pmw 0] fu [lindex $pmw 1] ncross [llength $pms]]
+    lassign [lindex $pts end] fe de pe
+    if {[llength $gms]} {
+        set gmw [lindex [lsort -real -index 0 $gms] 0]
+        dict set r gm [lindex $gmw 0]
+        dict set r f180 [lindex $gmw 1]
+        dict set r note "gain margin at the phase crossing of -180 deg"
+    } elseif {$de <= $floordb} {
+        dict set r gm Inf
+        dict set r f180 Inf
+        dict set r note "gain margin inf: the phase never reaches -180 deg up to [format %g $fe] Hz (reaches [format %.2f $pe] deg), where |T| is [format %.1f $de] dB"
+    } else {
+        error "loop gain: the phase never reaches -180 deg up to [format %g $fe] Hz and |T| there is [format %.1f $de] dB, above [format %g $floordb] dB: the gain margin is undecided"
+    }
+    return $r
+}
+
+# The measurement file of the loop-gain bench (bench/loopgain.control) for the DUT instance INST
+# and the break BR (bench::loop_break): its placeholders replaced by full node names.
+proc bench::loopgain_control {inst br} {
+    return [string map [list @X@ $inst.[string tolower [dict get $br x]] @Y@ $inst.[string tolower [dict get $br y]] \
+        @INST@ $inst] [nabra::slurp [file join $nabra::root bench loopgain.control]]]
+}
+
+# One point (temperature T, supply V) of a loop-gain run in folder OUT: the operating point's
+# master current (the RESULT rows of bench::run_deck) must be within BAND % of IREF (the DC
+# bench's settled value), else an error; the loop gain from the two injection files
+# (bench::middlebrook), written to OUT/lg_T_<T>_<V>.tsv, and its margins (bench::loop_margins).
+# Returns {rows message}: rows {bench quantity temp vdd value} of phase_margin (deg), gain_margin
+# (dB or inf), unity_gain_freq (Hz) and dc_loop_gain (dB).
+proc bench::loopgain_measure {out rows t v iref band} {
+    set im ""
+    foreach r $rows {
+        lassign $r b q rt rv val
+        if {$b eq "loopgain" && $q eq "imaster" && $rt == $t && abs($rv - $v) < 1e-6} { set im $val }
+    }
+    if {![string is double -strict $im]} { error "no operating-point master current printed at $t C, $v V" }
+    set dev [expr {100.0 * ($im - $iref) / $iref}]
+    if {abs($dev) > $band} {
+        error "operating point at $t C, $v V: master current $im A is [format %+.3g $dev] % from the DC bench's $iref A (band $band %): not the running state"
+    }
+    set tl [middlebrook [read_injection [file join $out lg_v_${t}_$v.dat]] [read_injection [file join $out lg_i_${t}_$v.dat]]]
+    set tab "# frequency (Hz)\t|T| (dB)\tphase (deg, unwrapped)\n"
+    set ph0 ""
+    foreach ft $tl {
+        lassign $ft f c
+        set ph [expr {atan2([lindex $c 1], [lindex $c 0]) * 180.0 / acos(-1)}]
+        if {$ph0 ne ""} { set ph [expr {$ph + 360.0 * round(($ph0 - $ph) / 360.0)}] }
+        set ph0 $ph
+        append tab [format "%.6g\t%.4f\t%.3f\n" $f [expr {20 * log10(hypot([lindex $c 0], [lindex $c 1]))}] $ph]
+    }
+    nabra::spit [file join $out lg_T_${t}_$v.tsv] $tab
+    if {[catch {loop_margins $tl} m]} { error "$t C, $v V: $m" }
+    set gm [expr {[dict get $m gm] == Inf ? "inf" : [format %.6g [dict get $m gm]]}]
+    set msg [format "%s C %s V: imaster %.5g A (%+.3f %% from DC), T0 %.2f dB, fu %.4g Hz, PM %.2f deg, GM %s dB (%s)" \
+        $t $v $im $dev [dict get $m t0_db] [dict get $m fu] [dict get $m pm] $gm [dict get $m note]]
+    return [list [list [list loopgain phase_margin $t $v [format %.6g [dict get $m pm]]] \
+                       [list loopgain gain_margin $t $v $gm] \
+                       [list loopgain unity_gain_freq $t $v [format %.6g [dict get $m fu]]] \
+                       [list loopgain dc_loop_gain $t $v [format %.6g [dict get $m t0_db]]]] $msg]
+}

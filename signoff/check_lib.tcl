@@ -7,7 +7,7 @@
 
 namespace eval ::check {
     # Factor from SI units to the specification's unit.
-    variable scale {nA 1e9 %/V 1.0 % 1.0 us 1e6 mm2 1.0 count 1.0}
+    variable scale {nA 1e9 %/V 1.0 % 1.0 us 1e6 mm2 1.0 count 1.0 deg 1.0 dB 1.0}
     # Relative slack of a limit comparison: only decimal-to-binary rounding (a value written
     # exactly at the limit passes); far below any "just past the limit" step of 1e-3.
     variable reltol 1e-9
@@ -20,7 +20,11 @@ namespace eval ::check {
     variable signoff_rows {drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors}
     # The project's own design targets (spec/targets.tsv): not rows of the specification; printed
     # apart, and gated like rows once listed in the met list.
-    variable known_targets {startup_current ideal_elements}
+    variable known_targets {startup_current ideal_elements phase_margin gain_margin railstep_deviation railstep_recovery}
+    # The supplies the rail-step bench steps to (bench/railstep.tcl: +10, -10, +100 and -100 mV
+    # from 3.3 V; its results name each step by the supply it goes to): every corner-temperature
+    # must have a result at each.
+    variable railstep_supplies {3.31 3.29 3.4 3.2}
     variable resmodels {kit tc}
     variable ramps {ramp1u ramp1m}
     variable table_header {row class view resmodel bench worst figure unit limit status note}
@@ -432,7 +436,7 @@ proc check::line {row view rm bench worst figure status note} {
 
 # Judges one part of a corner row. recs: records of the part (any conditions); kind: range
 # (least and greatest against min and max) | greatest (greatest against max) | greatest_abs
-# (greatest magnitude against max). Options: -ends {V ...}: every corner-temperature must have
+# (greatest magnitude against max) | least (least against min). Options: -ends {V ...}: every corner-temperature must have
 # a value at each of these supplies; -vddonly V: judge only the values at supply V (the others are noted, not judged);
 # -nonneg 1: a negative value fails (a time). Returns a dict status figure worst note items
 # (items: {value label} of the judged values, in the specification's unit).
@@ -491,6 +495,10 @@ proc check::judge_part {row recs cond kind args} {
         set worst "least [dict get $e least_at]; greatest [dict get $e greatest_at]"
         if {![ge_min [dict get $e least] [dict get $row min]]} { set ok 0 }
         if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+    } elseif {$kind eq "least"} {
+        set figure [fmt [dict get $e least]]
+        set worst [dict get $e least_at]
+        if {![ge_min [dict get $e least] [dict get $row min]]} { set ok 0 }
     } else {
         set figure [fmt [dict get $e greatest]]
         set worst [dict get $e greatest_at]
@@ -515,6 +523,9 @@ proc check::verdict {row view parts kind} {
     if {$kind eq "range"} {
         set figure "[fmt [dict get $e least]]..[fmt [dict get $e greatest]]"
         set worst "least [dict get $e least_at]; greatest [dict get $e greatest_at]"
+    } elseif {$kind eq "least"} {
+        set figure [fmt [dict get $e least]]
+        set worst [dict get $e least_at]
     } else {
         set figure [fmt [dict get $e greatest]]
         set worst [dict get $e greatest_at]
@@ -662,16 +673,55 @@ proc check::evaluate {spec cond views data signoff} {
 #   startup_current: the start-up devices' own current at the end of every ramp run (greatest
 #     magnitude; every corner-temperature, both supply ends), per ramp and resistor model
 #   ideal_elements: the count the ideal-element gate writes (signoff/ideal.tcl)
+#   phase_margin, gain_margin: the least over every corner-temperature and both supply ends of
+#     the loop-gain bench, per resistor model (a gain margin 'inf', the phase never reaching
+#     -180 deg, is above any limit and is named in the note)
+#   railstep_deviation: the greatest magnitude of the rail-step bench's deviation, and
+#   railstep_recovery: its greatest recovery time ('inf', not recovered within the hold,
+#     fails), both over every corner-temperature and every step (railstep_supplies)
 proc check::evaluate_targets {targets cond views data signoff} {
     variable known_targets
     variable resmodels
     variable ramps
+    variable railstep_supplies
     same_rows $targets $known_targets "design targets"
     set vends [list [dict get $cond vmin] [dict get $cond vmax]]
     set lines {}
     foreach view $views {
         set lines [concat $lines [greatest_over_benches [spec_row $targets startup_current] $data $view \
             $ramps istartup $cond -ends $vends]]
+    }
+    foreach view $views {
+        foreach {id q} {phase_margin phase_margin gain_margin gain_margin} {
+            set row [spec_row $targets $id]
+            set parts {}
+            foreach rm $resmodels {
+                set p [judge_part $row [select $data $view $rm loopgain $q] $cond least -ends $vends]
+                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no loopgain/$q data for resistor model $rm" }
+                if {$id eq "gain_margin" && [string match "*infinite at*" [dict get $p note]]} {
+                    dict set p note "[dict get $p note] (inf: the phase never reaches -180 deg in the sweep and |T| has fallen below -40 dB by its top; no gain margin is defined there, and the point is judged as above the limit)"
+                }
+                lappend lines [line $row $view $rm loopgain [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                lappend parts [dict_with_rm $p $rm]
+            }
+            lappend lines [verdict $row $view $parts least]
+        }
+        foreach {id q kind} {railstep_deviation deviation greatest_abs railstep_recovery trecover greatest} {
+            set row [spec_row $targets $id]
+            set parts {}
+            foreach rm $resmodels {
+                set p [judge_part $row [select $data $view $rm railstep $q] $cond $kind -ends $railstep_supplies \
+                    -nonneg [expr {$q eq "trecover"}]]
+                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no railstep/$q data for resistor model $rm" }
+                if {[string match "*infinite at*" [dict get $p note]]} {
+                    dict set p status FAIL
+                    dict set p note "not recovered within the hold (inf) or an infinite value; [dict get $p note]"
+                }
+                lappend lines [line $row $view $rm railstep [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                lappend parts [dict_with_rm $p $rm]
+            }
+            lappend lines [verdict $row $view $parts greatest]
+        }
     }
     lappend lines [count_line [spec_row $targets ideal_elements] ideal_elements $signoff]
     return $lines

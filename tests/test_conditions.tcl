@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # The conditions the benches actually ran at, compared with the specification's as data
 # (spec/corners.tsv): process corners, temperatures, supply ends, the quiescent supply, the
-# two ramps, the compliance window and the settling band, for both views.
+# two ramps, the compliance window and the settling band, for both views; the loop-gain bench at
+# both supply ends and the rail-step bench at the supplies of its steps (as the check requires).
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
+source [file join $harness::root signoff check_lib.tcl]
 set R $harness::root
 
 proc ran {view} {
@@ -25,7 +27,7 @@ proc uniqs {l} { return [lsort -unique $l] }
 foreach view {sch pex} {
     test "${view}_covers_every_corner_temperature_and_model" {
         set d [ran $view]
-        foreach b {dc comp ramp1m ramp1u} {
+        foreach b {dc comp ramp1m ramp1u loopgain railstep} {
             assert {[dict exists $d corner,$b]} "$view: no $b results"
             assert {[uniqs [dict get $d corner,$b]] eq [lsort [nabra::corners process]]} "$view $b corners [uniqs [dict get $d corner,$b]]"
             assert {[uniq [dict get $d temp,$b]] eq [lsort -real [nabra::corners temperature]]} "$view $b temperatures"
@@ -40,6 +42,9 @@ foreach view {sch pex} {
         foreach b {ramp1m ramp1u} {
             assert {[uniq [dict get $d vdd,$b]] eq [lsort -real [list $lo $q $hi]]} "$view $b supplies [uniq [dict get $d vdd,$b]]"
         }
+        # the loop-gain bench at both supply ends; the rail-step bench at the supplies of its steps
+        assert {[uniq [dict get $d vdd,loopgain]] eq [lsort -real [list $lo $hi]]} "$view loopgain supplies [uniq [dict get $d vdd,loopgain]]"
+        assert {[uniq [dict get $d vdd,railstep]] eq [lsort -real $check::railstep_supplies]} "$view railstep supplies [uniq [dict get $d vdd,railstep]]"
         # the DC bench reads the master current at every 50 mV step of the whole supply range
         set steps [uniq [dict get $d vdd,dc]]
         assert {[llength $steps] == round(($hi - $lo) / 0.05) + 1} "$view dc: [llength $steps] supply steps"
@@ -55,6 +60,13 @@ test decks_use_the_specification_conditions {
         if {[string match *_dc [file tail [file dirname $f]]]} {
             assert {[regexp -line "^set clow = [nabra::corners compliance_low]\$" $t]} "$f: compliance window low end"
             assert {[regexp -line "^set cmargin = [nabra::corners compliance_rail_margin]\$" $t]} "$f: rail margin"
+            incr n
+        } elseif {[string match *_loopgain [file tail [file dirname $f]]]} {
+            assert {[regexp -line "^set temps = \\( [nabra::corners temperature] \\)\$" $t]} "$f: temperatures"
+            assert {[regexp -line "^set vdds = \\( [nabra::corners supply_min] [nabra::corners supply_max] \\)\$" $t]} "$f: supply ends"
+            incr n
+        } elseif {[string match *_railstep [file tail [file dirname $f]]]} {
+            assert {[regexp -line "^set temps = \\( [nabra::corners temperature] \\)\$" $t]} "$f: temperatures"
             incr n
         } else {
             set band [expr {1.0 - [nabra::corners settle_fraction]/100.0}]

@@ -13,6 +13,13 @@ Shared by every script of the project; change them only here and in the code tog
   (the kit's own declared tc1/tc2 restored in a model copy made at run time under `build/`).
 - Views: `sch` (xschem netlist) and `pex` (Magic R+C extraction). One variable, `VIEW`, selects
   the netlist a bench runs on.
+- Loop break (the loop-gain bench): the gain stage is the kit nfet whose gate is `E` and one of
+  whose diffusion terminals is `O` (an extracted netlist may call the drain the source), found
+  by connection in either view, exactly once (none or two fail the bench), together with every
+  capacitor between `E` and `O` (the Miller capacitor and, extracted, the parasitic capacitance
+  between the two nets). `bench::loop_break` in `bench/bench_lib.tcl` moves the gain stage's
+  terminals on `O` to a new node of the bench's copy of the DUT and joins it to `O` through the
+  injection sources `Vlginj` and `Ilginj` (ideal sources in the bench's copy only).
 - Start-up: the start-up capacitor's node is `X`; the start-up devices are the MOS with a gate,
   drain or source on `X` (the ramp benches find them by that connection in either view and
   report their own current). The DC bench's nodesets name nodes of the block (`x1.E` ...); every
@@ -29,13 +36,21 @@ fragment per area, included by the top Makefile. Everything generated goes under
 ## Results files
 - Simulation: `build/sim/<view>/results.tsv`, tab-separated, one measured value a line:
   `view corner resmodel bench quantity temp vdd value`. Values in SI units (A, s, % as
-  named by the quantity). A value that ngspice could not measure is written `nan` and fails.
+  named by the quantity; deg and dB for the loop's margins). A value that ngspice could not
+  measure is written `nan` and fails.
   Quantities: bench `dc`: `imaster` and `iq` at every 50 mV step of the supply staircase;
   bench `comp`: `compliance` (%) at each end of the supply range; benches `ramp1u`, `ramp1m`
   (vdd = the ramp's final supply: both ends of the range and the quiescent row's 3.3 V):
   `tsettle` (s; `inf` never settled, `nan` unmeasured), `ifinal`, `ipeak`, `iq` (supply current
   less the output at the end of the run) and `istartup` (the start-up devices' own current at
-  the end of the run). Each run folder also keeps `deck.spice`, `ngspice.log` (standard output,
+  the end of the run); bench `loopgain` (vdd = each end of the supply range): `phase_margin`
+  (deg), `gain_margin` (dB; `inf` when the phase never reaches -180 deg in the sweep and |T| is
+  at most -40 dB at its top), `unity_gain_freq` (Hz) and `dc_loop_gain` (dB, |T| at 0.01 Hz) of
+  the PTAT regulation loop; bench `railstep` (vdd = the supply a step goes to from 3.3 V: 3.31,
+  3.29, 3.4 and 3.2 V): `deviation` (%, the greatest excursion of the output current from its
+  value at the start of the step, signed) and `trecover` (s, from the start of the step's edge
+  until the output is back within 1 % of the DC bench's current at the step's supply for good;
+  `inf`: not back by the end of the 200 us hold). Each run folder also keeps `deck.spice`, `ngspice.log` (standard output,
   where the RESULT lines are read) and `ngspice.err`.
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
   `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
