@@ -128,3 +128,122 @@ make -j4, 311 test cases passed, 0 failed):
 - **The benches refuse a DUT that lacks a node they name** (the nodesets), and fail when ngspice
   says it ignored a nodeset: the review's fault "label T removed" had passed every figure with the
   nodeset on T silently dropped.
+
+## 2026-12-17: loop-gain and rail-step benches (issue 6, item 4)
+
+- **Loop gain by Middlebrook's double injection, at the gate line O split at the gain stage's
+  output** (bench/loopgain.tcl, bench/loopgain.control; the procs `loop_break`, `middlebrook`
+  and `loop_margins` in bench/bench_lib.tcl). Two AC runs per point at one operating point: a
+  1 V series source between the two sides of the break (Tv = -v(x)/v(y)) and a 1 A current into
+  the load side (Ti = -ix/iy), combined as T = (Tv Ti - 1)/(Tv + Ti + 2). This is the loop's
+  return ratio at the break whatever the impedances on either side: no ratio of them has to be
+  large. That matters here: on the gain stage's side the NMOS's output and the Miller capacitor,
+  on the other the diode-connected PMOS and about ten PMOS gates. In the test circuit of
+  tests/test_loopgain.tcl (impedance ratio 1), either injection alone reads about 1000 where the
+  loop gain is 500.
+- **Where to break, and why the result is the loop's margin.** The loop runs from O through the
+  PMOS legs to A and B, through the OTA to E, and back to O by two parallel paths: the gain-stage
+  NMOS (gate E, drain O, inverting) and the Miller capacitor from E to O (non-inverting, and
+  dominant at high frequency). The NMOS and the capacitor also form a local loop of their own
+  (E, NMOS, O, capacitor, back to E). No split of a single node cuts all three loops: each way of
+  splitting the connections at E or at O leaves one of them whole. The bench therefore cuts both
+  global paths. It splits O between the gain stage's output (the NMOS's drain and every
+  capacitor between E and O: the MiM capacitor and, in the extracted netlist, the 36.9 fF
+  parasitic between the two nets) and the rest of the gate line (the PMOS gates, the diode and
+  the start-up's sense device MS2). The local Miller loop stays closed inside T, as in any
+  Miller-compensated amplifier. On its own it is a two-node stage, one transconductance with a
+  capacitor across it, whose characteristic polynomial has only positive coefficients. So it is
+  stable, and the Nyquist criterion on T decides the block's stability. The start-up path
+  (O, MS2, X, MS1, E) passes through the break as well.
+  Breaking at the NMOS's drain alone, with the capacitor left across the break, measures another
+  function. At tt, kit, 27 C, 1.8 V (schematic) it gave a unity-gain frequency of 79 kHz and a
+  phase margin of 85 deg, and its phase never reached -180 deg: it flattened at -179.3 deg and
+  -33 dB up to 1 GHz, the capacitor's path around the break, so it has no gain margin.
+  Breaking at the NMOS's gate alone gave the same function. Both figures come from a working
+  copy of bench/bench_lib.tcl with the capacitor rule removed, run with `tclsh
+  bench/loopgain.tcl -view sch -corner tt -resmodel kit -temps 27 -vdds 1.8 ...` before commit
+  8e9e0ab; that copy is not kept. The same loop cut on the other side of the gain stage (split
+  E: the NMOS's gate and the capacitors' E plates moved, `-break E`) gives the bench's loop gain
+  to the digits printed: PM 62.110 deg, GM 8.871 dB, fu 23.12 kHz, 40.603 dB at DC. This holds
+  when the loop is computed by the test's own closed form of the two runs, 1 + T = 1/(a + b + 2),
+  with a = v(x) in the voltage run and b the current from x to y in the current run. tests/test_loopgain.tcl keeps that comparison as the independent check. A loop gain off
+  by a factor of 2 would move PM by 32 deg and GM by 6.0 dB there, and a sign error is refused.
+- **The gain stage is found by connection** (docs/conventions.md, Names): the kit nfet with gate
+  E and a diffusion terminal on O, exactly once. In the extracted netlist, Magic names that
+  terminal the source. None or two fail the bench. A redesign that splits that NMOS into
+  parallel instances would fail the extracted view until the rule takes them together.
+- **Operating point.** ngspice's own DC solution, from the DC bench's nodesets, at each
+  temperature and supply end. The bench then holds its master current to the DC bench's settled
+  value (a staircase transient) within 1 %, or the run fails. A zero-current or intermediate
+  state is never measured. It is not a transient start: an AC analysis linearises around a DC
+  solution it solves itself, and ngspice's control language cannot turn the end of a transient
+  into nodesets within the same run. In the run below the 72 points sat -0.001 % to +0.018 %
+  from the DC bench.
+- **Margins decided explicitly** (`bench::loop_margins`). The sweep runs from 0.01 Hz to 1 GHz at
+  20 points a decade, and crossings are interpolated in log frequency. T must lie within 5 deg
+  of 0 at 0.01 Hz (negative feedback at DC), or the run fails. PM is the least over every
+  unity-gain crossing; no crossing fails the run. GM is the least of -|T| over every crossing of
+  the phase through an odd multiple of 180 deg, so a crossing below fu gives a negative margin.
+  When the phase never reaches -180 deg in the sweep, GM is written `inf` only if |T| at 1 GHz
+  is at most -40 dB (30 dB past the target); otherwise the run fails as undecided. The check
+  judges `inf` above the limit and names it in the note. Today's circuit crosses -180 deg at
+  every point, so no `inf` appears. The DC loop gain is |T| at 0.01 Hz.
+- **Rail-step bench** (bench/railstep.tcl, bench/railstep.control, on the ramp bench's
+  stimulus). The supply ramps from 0 to 3.3 V in 1 us, so the block starts physically, and is
+  held there to 600 us. Then come steps of +10, -10, +100 and -100 mV, each from 3.3 V with 1 us
+  edges, held 200 us, back to 3.3 V in 1 us and held 200 us. Before every step the output must
+  be within 1 % of the DC bench's value at 3.3 V (settled and in the running state), or the run
+  fails. The bench measures two things per step. The deviation is the larger in magnitude of the
+  highest and lowest output current over the step's hold, relative to the value at the start of
+  its edge, in %, signed. The recovery is the time from the start of the edge to the output's
+  last return into +/-1 % of the DC bench's current at the step's supply; `inf` if it is not
+  back by the end of the hold. The 1 % band is a third of the specification's 3 % mismatch row,
+  so what is left of a step is below the error the consumers already tolerate between outputs.
+  The stand-in DUT of tests/test_railstep.tcl checks the bench against closed forms: the sign,
+  a step down that moves nothing while its return edge does (swapped edges), the recovery, and
+  a recovery past the hold.
+- **Design targets of item 4** (spec/targets.tsv). `phase_margin` >= 45 deg and `gain_margin`
+  >= 10 dB, the issue's limits. `railstep_deviation` <= 5 % and `railstep_recovery` <= 25 us,
+  the greatest over every step, corner, temperature, resistor model and view.
+  Why these two, from the client's use. The reader talks to the tag by switching its carrier
+  off and on: the dissertation "Contributions to the Design of the Energy Recovery and
+  Stabilization System for Long Range Passive Wireless Sensors", section 4.3.1, gives Tari
+  6.25 to 25 us and pulses of at most 0.525 Tari, so absences of RF power of up to 13.125 us.
+  During each absence the storage capacitor alone carries the tag. With that work's own
+  figures, a tag current of about 25 uA (90 kOhm at 2.25 V, section 4.5.1) on its 1.2 nF supply
+  capacitor (Table 4.6), one absence drops the rail by about 25 uA x 13.125 us / 1.2 nF = 270
+  mV, and the rail recovers when the carrier returns. The bias currents therefore see
+  rail steps of tens to a few hundred mV with edges of a microsecond, at the symbol rate.
+  Deviation: the consumers (the regulators' error amplifiers, the power-up voltage sensor and the
+  over-voltage limiter of the statement of work's supply chain, whose thresholds and speed
+  depend on these currents) are designed for the specification's window of +/-35 % around 100 nA. The static spread
+  already takes part of it: about +/-6 to 8 % over temperature, process and supply with both
+  resistor models (issue 6's review), and 9 % for three sigma of the 3 % mismatch row. That
+  leaves about 18 %. A 270 mV droop is 2.7 times the 100 mV step. If the deviation grows in
+  proportion, 5 % at 100 mV puts the longest absence at about 13.5 %, inside what is left, while
+  10 % would put it at 27 %, outside. Recovery: the longest Tari is 25 us, and at the reader's
+  lowest data rate (20 kbit/s, the dissertation's Table 4.3, the case it calls most restrictive
+  for the supply) its pulses come every 25 to 50 us. Recovering within 25 us brings the bias
+  back before the next pulse in that case. At shorter Tari the pulses come faster than any
+  nanopower loop recovers, and the deviation target is the one that holds the current.
+  These targets are set by what the consumers need, not by today's circuit, which misses them
+  by far (below). They are not in spec/met.txt.
+- **Figures of today's circuit**: `make -j2 loopgain railstep` on commit 8e9e0ab (run folders
+  removed first), then `make -j2 report`. The figures below are least or greatest over tt/ff/ss,
+  -20/27/85 C and both resistor models.
+  - Loop gain, schematic: PM 61.58 to 62.81 deg and GM 8.72 to 9.05 dB, both least at ss, tc,
+    -20 C, 3.6 V. Unity-gain frequency 20.8 to 26.5 kHz; DC loop gain 37.6 to 42.7 dB.
+  - Loop gain, extracted: PM 57.85 to 59.17 deg and GM 8.13 to 8.43 dB, both least at ss, tc,
+    -20 C, 3.6 V. Unity-gain frequency 19.2 to 24.5 kHz; DC loop gain 37.6 to 42.7 dB.
+  - `phase_margin` is met on both views. `gain_margin` fails on both (8.13 dB extracted against
+    10 dB), which confirms the review's "about 9 dB".
+  - Rail steps, tt, 27 C (schematic / extracted): +100 mV +179.5 / +159.4 %, -100 mV -59.5 /
+    -58.4 %, +10 mV +9.95 / +9.50 %, -10 mV -8.99 / -8.64 %. Recovery of the 100 mV steps 33.2
+    to 34.2 us, of the 10 mV steps 10.1 to 13.3 us.
+  - Rail steps, worst over the grid (ff, tc, -20 C): deviation +247.5 % schematic and +213.8 %
+    extracted on the +100 mV step; recovery 60.7 us schematic and 51.4 us extracted.
+  - Both rail-step targets fail.
+  - CPU time, on this shared machine at a load average of 13 to 15 on 8 cores: the 12
+    loop-gain runs took 97.5 s of user CPU (60 s wall at make -j2) and the 12 rail-step runs
+    159.8 s (109 s wall). tests/test_loopgain.tcl runs in about 18 s and tests/test_railstep.tcl
+    in about 30 s.
