@@ -4,7 +4,7 @@
 # and supply end of one view, corner and resistor model.
 #   tclsh bench/loopgain.tcl -view sch|pex -corner C -resmodel kit|tc -out DIR -tb TB -dut DUT
 #         -iref DCRESULTS ?-temps {-20 27 85}? ?-vdds {1.8 3.6}? ?-break O|E? ?-band 1?
-#         ?-fstart 0.01? ?-fstop 1e9? ?-npd 20? ?-timeout S? ?-kit sky130A?
+#         ?-fstart 0.01? ?-fstop 1e9? ?-npd 20? ?-timeout S? ?-kit sky130A? ?-lib slice|full|SLICEFILE?
 # TB is the DC bench netlist (its load at 0.9 V and its nodesets), DUT the netlist of the view.
 # The loop is broken in the bench's copy of the DUT at the gain stage (bench::loop_break in
 # bench/bench_lib.tcl: -break O splits the gate line O at the gain stage's output, the default;
@@ -24,7 +24,7 @@ source [file join [file dirname [info script]] .. lib nabra.tcl]
 source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -iref "" -temps {-20 27 85}
-               -vdds {1.8 3.6} -break O -band 1 -fstart 0.01 -fstop 1e9 -npd 20 -timeout 900 -kit sky130A}
+               -vdds {1.8 3.6} -break O -band 1 -fstart 0.01 -fstop 1e9 -npd 20 -timeout 900 -kit sky130A -lib slice}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
@@ -44,7 +44,6 @@ if {[catch {
         if {![string is double -strict $v] || $v < $vmin || $v > $vmax} { error "supply '$v' outside the range $vmin..$vmax V of spec/corners.tsv" }
     }
     set kd [nabra::kit_dir $opt(-kit)]
-    set lib [nabra::need_file [file join $kd libs.tech combined sky130.lib.spice] "kit model library"]
     set p [bench::prepare $opt(-view) $opt(-tb) $opt(-dut) $opt(-resmodel) $opt(-out) $opt(-kit)]
     set inst [dict get $p inst]
     # the break, in the deck's copy of the DUT (its resistor models already renamed for tc)
@@ -71,7 +70,9 @@ if {[catch {
     foreach f [glob -nocomplain -directory $opt(-out) lg_*] { file delete $f }
     set title "nabra_ptat bench loopgain, view $opt(-view), corner $opt(-corner), resistor model $opt(-resmodel)"
     set t0 [clock milliseconds]
-    set rows [bench::run_deck $opt(-out) $title ".lib $lib $opt(-corner)" "" $p $pre $ctl $opt(-timeout) $opt(-kit)]
+    lassign [bench::library $opt(-lib) $opt(-corner) $opt(-kit)] libline libfile
+    if {$opt(-lib) ne "full"} { bench::slice_covers $libfile "[dict get $p dutall]\n[dict get $p tbrest]" }
+    set rows [bench::run_deck $opt(-out) $title $libline "" $p $pre $ctl $opt(-timeout) $opt(-kit)]
     set cpu [expr {([clock milliseconds] - $t0) / 1000.0}]
     set out {}
     foreach t $opt(-temps) {

@@ -3,7 +3,7 @@
 # run folder for one view, process corner and resistor model, every temperature and supply in it.
 #   tclsh bench/mc.tcl -view sch|pex -corner tt|ff|ss -resmodel kit|tc -out DIR -tb TBNETLIST
 #         -dut DUTNETLIST -iref DCRESULTS -nsamples N ?-temps {27}? ?-vdds {1.8 3.6}?
-#         ?-seeds bench/mc_seeds.tsv? ?-thold 5e-4? ?-timeout S? ?-kit sky130A?
+#         ?-seeds bench/mc_seeds.tsv? ?-thold 5e-4? ?-timeout S? ?-kit sky130A? ?-lib slice|full|SLICEFILE?
 # The model library is the kit's <corner>_mm section (device mismatch drawn at each mc_source).
 # Sample k (1..N) uses the seed of line k of the seed list (-seeds; fixed data). At each supply
 # of -vdds, each sample is brought up by a supply ramp from 0 V (the fast ramp of
@@ -23,7 +23,7 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -iref "" -nsamples ""
                -temps {27} -vdds {1.8 3.6} -seeds "" -vload 0.9 -thold 5e-4 -timeout 3600
-               -kit sky130A}
+               -kit sky130A -lib slice}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
@@ -76,7 +76,6 @@ if {[catch {
     set thold $opt(-thold)
     if {![string is double -strict $thold] || $thold <= 2 * $tchk} { error "hold time '$thold' is not above [expr {2 * $tchk}] s" }
     set kd [nabra::kit_dir $opt(-kit)]
-    set lib [nabra::need_file [file join $kd libs.tech combined sky130.lib.spice] "kit model library"]
     set section "$opt(-corner)_mm"
     if {![regexp -line "^\\.lib\\s+$section\\s*$" [nabra::slurp $lib]]} { error "the kit's model library has no section $section" }
 
@@ -109,7 +108,9 @@ if {[catch {
     foreach s $seeds { append pre "let seedv\[$k\] = $s\n"; incr k }
     set ctl [nabra::slurp [file join $nabra::root bench mc.control]]
     set title "nabra_ptat bench mc, view $opt(-view), corner $section, resistor model $opt(-resmodel), $n samples"
-    set rows [bench::run_deck $opt(-out) $title ".lib $lib $section" "" $p $pre $ctl $opt(-timeout) $opt(-kit)]
+    lassign [bench::library $opt(-lib) $section $opt(-kit)] libline libfile
+    if {$opt(-lib) ne "full"} { bench::slice_covers $libfile "[dict get $p dutall]\n[dict get $p tbrest]" }
+    set rows [bench::run_deck $opt(-out) $title $libline "" $p $pre $ctl $opt(-timeout) $opt(-kit)]
 
     # Every sample used its own seed, in order.
     set used {}

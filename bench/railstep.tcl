@@ -4,7 +4,7 @@
 # temperature of one view, corner and resistor model.
 #   tclsh bench/railstep.tcl -view sch|pex -corner C -resmodel kit|tc -out DIR -tb TB -dut DUT
 #         -iref DCRESULTS ?-temps {-20 27 85}? ?-vbase 3.3? ?-steps {0.01 -0.01 0.1 -0.1}?
-#         ?-edge 1e-6? ?-hold 2e-4? ?-tpre 6e-4? ?-band 1? ?-timeout S? ?-kit sky130A?
+#         ?-edge 1e-6? ?-hold 2e-4? ?-tpre 6e-4? ?-band 1? ?-timeout S? ?-kit sky130A? ?-lib slice|full|SLICEFILE?
 # TB is the ramp bench netlist (tb_nabra_ptat_ramp: the supply source VDD and the load at 0.9 V),
 # DUT the netlist of the view. The supply ramps from 0 to -vbase in -edge (the block starts
 # physically) and is held there until -tpre; then each step of -steps (V): from -vbase to
@@ -23,7 +23,7 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -iref "" -temps {-20 27 85}
                -vbase 3.3 -steps {0.01 -0.01 0.1 -0.1} -edge 1e-6 -hold 2e-4 -tpre 6e-4 -band 1
-               -timeout 1800 -kit sky130A}
+               -timeout 1800 -kit sky130A -lib slice}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
@@ -68,7 +68,6 @@ if {[catch {
         lappend vks $v
     }
     set kd [nabra::kit_dir $opt(-kit)]
-    set lib [nabra::need_file [file join $kd libs.tech combined sky130.lib.spice] "kit model library"]
     set p [bench::prepare $opt(-view) $opt(-tb) $opt(-dut) $opt(-resmodel) $opt(-out) $opt(-kit)]
     set dcres [nabra::slurp [nabra::need_file $opt(-iref) "DC results for the rail-step reference"]]
     set irefs {}
@@ -100,7 +99,9 @@ if {[catch {
     set title "nabra_ptat bench railstep, view $opt(-view), corner $opt(-corner), resistor model $opt(-resmodel)"
     set params ".param tramp=$e vfin=$vb\n"
     set t1 [clock milliseconds]
-    set rows [bench::run_deck $opt(-out) $title ".lib $lib $opt(-corner)" $params $p $pre $ctl $opt(-timeout) $opt(-kit)]
+    lassign [bench::library $opt(-lib) $opt(-corner) $opt(-kit)] libline libfile
+    if {$opt(-lib) ne "full"} { bench::slice_covers $libfile "[dict get $p dutall]\n[dict get $p tbrest]" }
+    set rows [bench::run_deck $opt(-out) $title $libline $params $p $pre $ctl $opt(-timeout) $opt(-kit)]
     set cpu [expr {([clock milliseconds] - $t1) / 1000.0}]
     # the block settled at vbase, in its running state, before every step
     set out {}

@@ -12,7 +12,7 @@ LOOPGAIN_SRC := bench/loopgain.tcl bench/loopgain.control bench/bench_lib.tcl be
 
 # loopgain_rules VIEW CORNER RESMODEL
 define loopgain_rules
-$(BUILD)/sim/$(1)/$(2)_$(3)_loopgain/results.tsv: $(TB_DC) $(dut_$(1)) $(LOOPGAIN_SRC) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
+$(BUILD)/sim/$(1)/$(2)_$(3)_loopgain/results.tsv: $(TB_DC) $(dut_$(1)) $(LOOPGAIN_SRC) $(call slice_of,$(2)) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
 	tclsh bench/loopgain.tcl -view $(1) -corner $(2) -resmodel $(3) -out $$(@D) -tb $(TB_DC) -dut $(dut_$(1)) \
 	  -temps "$(TEMPS)" -vdds "$(VSUP_MIN) $(VSUP_MAX)" -iref $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
 endef

@@ -24,7 +24,7 @@ MC_FULL_TIMEOUT ?= 14400
 
 # mc_rule OUTDIR VIEW CORNER RESMODEL NSAMPLES TEMPS TIMEOUT
 define mc_rule
-$(1)/results.tsv: $(TB_DC) $(dut_$(2)) $(MC_SRC) $(BUILD)/sim/$(2)/$(3)_$(4)_dc/results.tsv
+$(1)/results.tsv: $(TB_DC) $(dut_$(2)) $(MC_SRC) $(call slice_of,$(3)_mm) $(BUILD)/sim/$(2)/$(3)_$(4)_dc/results.tsv
 	tclsh bench/mc.tcl -view $(2) -corner $(3) -resmodel $(4) -out $(1) -tb $(TB_DC) -dut $(dut_$(2)) \
 	  -iref $(BUILD)/sim/$(2)/$(3)_$(4)_dc/results.tsv -nsamples $(5) -temps "$(6)" \
 	  -vdds "$(VSUP_MIN) $(VSUP_MAX)" -timeout $(7)

@@ -13,7 +13,7 @@ RAILSTEP_SRC := bench/railstep.tcl bench/railstep.control bench/bench_lib.tcl be
 
 # railstep_rules VIEW CORNER RESMODEL (the schematic's DUT is the one in the ramp bench netlist)
 define railstep_rules
-$(BUILD)/sim/$(1)/$(2)_$(3)_railstep/results.tsv: $(TB_RAMP) $(dut_$(1)) $(RAILSTEP_SRC) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
+$(BUILD)/sim/$(1)/$(2)_$(3)_railstep/results.tsv: $(TB_RAMP) $(dut_$(1)) $(RAILSTEP_SRC) $(call slice_of,$(2)) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
 	tclsh bench/railstep.tcl -view $(1) -corner $(2) -resmodel $(3) -out $$(@D) -tb $(TB_RAMP) \
 	  -dut $(if $(filter sch,$(1)),$(TB_RAMP),$(dut_$(1))) -temps "$(TEMPS)" \
 	  -iref $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
