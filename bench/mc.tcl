@@ -77,7 +77,6 @@ if {[catch {
     if {![string is double -strict $thold] || $thold <= 2 * $tchk} { error "hold time '$thold' is not above [expr {2 * $tchk}] s" }
     set kd [nabra::kit_dir $opt(-kit)]
     set section "$opt(-corner)_mm"
-    if {![regexp -line "^\\.lib\\s+$section\\s*$" [nabra::slurp $lib]]} { error "the kit's model library has no section $section" }
 
     # The DC bench's current at each temperature and supply (the check of the no-mismatch run).
     set dcres [nabra::slurp [nabra::need_file $opt(-iref) "DC results for the no-mismatch reference"]]
