@@ -157,6 +157,28 @@ proc bench::run_deck {out title libline head p pre ctl timeout kit} {
     return $rows
 }
 
+# The DC bench's master current (dc/imaster) at each of TEMPS and supply VDD, read from FILE
+# (the DC bench's results.tsv of the same view, corner and resistor model): one value per
+# temperature, in order. A missing file, or a value missing, not a number or not positive at one
+# of them, is an error.
+proc bench::dc_refs {file temps vdd} {
+    set text [nabra::slurp [nabra::need_file $file "DC results for the reference current"]]
+    set out {}
+    foreach t $temps {
+        set found ""
+        foreach l [split $text \n] {
+            lassign [split $l \t] v c r b q tt vv val
+            if {$b eq "dc" && $q eq "imaster" && [string is double -strict $tt] && $tt == $t &&
+                [string is double -strict $vv] && abs($vv - $vdd) < 1e-9} { set found $val }
+        }
+        if {$found eq "" || ![string is double -strict $found] || $found <= 0} {
+            error "no usable DC reference current at $t C, $vdd V in $file"
+        }
+        lappend out $found
+    }
+    return $out
+}
+
 # Writes OUT/results.tsv from ROWS ({bench quantity temp vdd value}), prefixed with view,
 # corner and resistor model; fails unless there are exactly EXPECT rows.
 proc bench::write_results {out view corner resmodel rows expect} {

@@ -5,9 +5,10 @@
 #
 # Usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR?
 #                                ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE?
+#                                ?-rearm FILE?
 # Defaults: -views {sch pex} -results build/sim -signoff build/signoff -out build/check
 #           -spec spec/specification.tsv -targets spec/targets.tsv -corners spec/corners.tsv
-#           -met spec/met.txt
+#           -met spec/met.txt -rearm spec/rearm.tsv (the cases of the design target rearm_time)
 # The project's own design targets (spec/targets.tsv) are judged the same way and printed apart
 # from the specification's rows, under their own heading; the met list may name them too.
 # (paths relative to the repository root unless absolute).
@@ -23,7 +24,7 @@ source [file join $here check_lib.tcl]
 
 proc usage {msg} {
     puts stderr "check: $msg"
-    puts stderr "usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR? ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE?"
+    puts stderr "usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR? ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE? ?-rearm FILE?"
     exit 2
 }
 proc hard {msg} {
@@ -37,7 +38,8 @@ proc path {p} {
 }
 
 set opt [dict create -views {sch pex} -results build/sim -signoff build/signoff -out build/check \
-    -spec spec/specification.tsv -targets spec/targets.tsv -corners spec/corners.tsv -met spec/met.txt]
+    -spec spec/specification.tsv -targets spec/targets.tsv -corners spec/corners.tsv -met spec/met.txt \
+    -rearm spec/rearm.tsv]
 if {[llength $argv] % 2} { usage "options come in pairs" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { usage "unknown option '$k'" }
@@ -60,6 +62,7 @@ if {[catch {
     set targets [check::read_spec [path [dict get $opt -targets]] {target}]
     set corners [check::read_corners [path [dict get $opt -corners]]]
     set cond [check::conditions $corners]
+    dict set cond rearm [check::read_rearm [path [dict get $opt -rearm]]]
     set met [check::read_met [path [dict get $opt -met]] [concat $spec $targets]]
     set data {}
     set read {}

@@ -20,7 +20,7 @@ namespace eval ::check {
     variable signoff_rows {drc_magic_errors drc_klayout_errors lvs_errors lvs_port_order_errors lef_pin_errors}
     # The project's own design targets (spec/targets.tsv): not rows of the specification; printed
     # apart, and gated like rows once listed in the met list.
-    variable known_targets {startup_current ideal_elements}
+    variable known_targets {startup_current ideal_elements rearm_time}
     variable resmodels {kit tc}
     variable ramps {ramp1u ramp1m}
     variable table_header {row class view resmodel bench worst figure unit limit status note}
@@ -173,6 +173,64 @@ proc check::read_corners {file} {
         if {![dict exists $out $item]} { error "$file: item '$item' missing" }
     }
     return $out
+}
+
+# Reads spec/rearm.tsv, the cases of the re-arm design target (slow supply ramps and
+# brown-outs; same columns as spec/corners.tsv). Returns a dict: temps (C), supply (V), edge (s),
+# band (a fraction), cases: a list of dicts {bench kind low hold ramp} in file order, values in
+# SI units: one case 'ramp<N>m' per slow ramp of N ms (kind ramp), and one case
+# 'dip<V>_<H>u' per dip_low V and dip_hold H us (kind dip); a '.' in a number is written 'v'. The bench
+# (bench/brownout.tcl) and the check both take the cases from here.
+proc check::read_rearm {file} {
+    set lines [read_lines $file]
+    if {![llength $lines]} { error "$file: empty" }
+    set want {item values unit note}
+    lassign [lindex $lines 0] n hdr
+    if {[split $hdr \t] ne $want} { error "$file:$n: header is not '[join $want { }]' (tab-separated)" }
+    set units {temperature C supply V ramp ms dip_low V dip_hold us edge us band %}
+    set d {}
+    foreach l [lrange $lines 1 end] {
+        lassign $l n text
+        if {$text eq ""} { continue }
+        set f [split $text \t]
+        if {[llength $f] != 4} { error "$file:$n: [llength $f] fields, want 4: '$text'" }
+        lassign $f item values unit
+        if {![dict exists $units $item]} { error "$file:$n: unknown item '$item'" }
+        if {[dict exists $d $item]} { error "$file:$n: item '$item' given twice" }
+        if {$unit ne [dict get $units $item]} { error "$file:$n: unit of '$item' is '$unit', want '[dict get $units $item]'" }
+        if {![llength $values]} { error "$file:$n: '$item' has no value" }
+        foreach v $values {
+            if {![is_num $v]} { error "$file:$n: '$v' in '$item' is not a number" }
+            if {$item ne "temperature" && $v <= 0} { error "$file:$n: '$v' in '$item' is not positive" }
+        }
+        if {[llength [lsort -unique -real $values]] != [llength $values]} { error "$file:$n: '$item' repeats a value" }
+        if {$item in {supply edge band} && [llength $values] != 1} { error "$file:$n: '$item' takes one value" }
+        dict set d $item $values
+    }
+    dict for {item u} $units {
+        if {![dict exists $d $item]} { error "$file: item '$item' missing" }
+    }
+    set supply [expr {double([dict get $d supply])}]
+    foreach v [dict get $d dip_low] {
+        if {$v >= $supply} { error "$file: dip_low $v V is not below the supply $supply V" }
+    }
+    set band [expr {[dict get $d band] / 100.0}]
+    if {$band >= 1} { error "$file: band [dict get $d band] % is not below 100 %" }
+    set cases {}
+    foreach r [dict get $d ramp] {
+        lappend cases [dict create bench "ramp[string map {. v} $r]m" kind ramp low 0.0 hold 0.0 ramp [expr {$r * 1e-3}]]
+    }
+    foreach v [dict get $d dip_low] {
+        foreach h [dict get $d dip_hold] {
+            lappend cases [dict create bench "dip[string map {. v} $v]_[string map {. v} $h]u" kind dip low [expr {double($v)}] \
+                hold [expr {$h * 1e-6}] ramp 0.0]
+        }
+    }
+    foreach c $cases {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $c bench]]} { error "$file: case name '[dict get $c bench]' is not a bench name" }
+    }
+    return [dict create temps [dict get $d temperature] supply $supply edge [expr {[dict get $d edge] * 1e-6}] \
+        band $band cases $cases]
 }
 
 # The conditions the check needs, from the corners dict.
@@ -662,6 +720,8 @@ proc check::evaluate {spec cond views data signoff} {
 #   startup_current: the start-up devices' own current at the end of every ramp run (greatest
 #     magnitude; every corner-temperature, both supply ends), per ramp and resistor model
 #   ideal_elements: the count the ideal-element gate writes (signoff/ideal.tcl)
+#   rearm_time: the greatest time to re-arm over the cases of spec/rearm.tsv, with their state
+#     checks (check::rearm_lines); COND must hold the re-arm cases under the key rearm
 proc check::evaluate_targets {targets cond views data signoff} {
     variable known_targets
     variable resmodels
@@ -674,6 +734,111 @@ proc check::evaluate_targets {targets cond views data signoff} {
             $ramps istartup $cond -ends $vends]]
     }
     lappend lines [count_line [spec_row $targets ideal_elements] ideal_elements $signoff]
+    if {![dict exists $cond rearm]} { error "design target rearm_time: the re-arm cases (spec/rearm.tsv, check::read_rearm) were not given" }
+    foreach view $views {
+        set lines [concat $lines [rearm_lines [spec_row $targets rearm_time] $data $view $cond]]
+    }
+    return $lines
+}
+
+# Lines of the design target rearm_time for VIEW: one part per resistor model, then the verdict.
+# The cases, temperatures, supply and band are those of spec/rearm.tsv (dict get $cond rearm,
+# from check::read_rearm); the process corners those of spec/corners.tsv. Every case must be
+# there at every corner and temperature with its time to re-arm (trearm), its final output
+# current (ifinal) and, for a brown-out, the output current before the dip (ibefore). Figure: the
+# greatest time to re-arm (inf: never back). The part fails on a figure past the limit, a case
+# missing, a value unmeasured (nan) or negative, and on a state check: ifinal (the state the
+# block ends in) and ibefore (the state a brown-out starts from) must be within the band of the
+# DC bench's master current (dc/imaster) at the same view, corner, resistor model, temperature and
+# supply; a zero-current or intermediate state fails there even where it has 'settled', and a
+# missing DC current fails (the state cannot be judged).
+proc check::rearm_lines {row data view cond} {
+    variable resmodels
+    variable scale
+    set re [dict get $cond rearm]
+    set k [dict get $scale [dict get $row unit]]
+    set band [dict get $re band]; set sup [dict get $re supply]
+    set kinds {}
+    foreach c [dict get $re cases] { dict set kinds [dict get $c bench] [dict get $c kind] }
+    set lines {}; set parts {}
+    foreach rm $resmodels {
+        set idx {}; set dc {}; set n 0; set offc 0
+        foreach r $data {
+            lassign $r v corner m b q t vdd val where
+            if {$v ne $view || $m ne $rm} { continue }
+            if {$b eq "dc" && $q eq "imaster" && [same $vdd $sup]} { dict set dc [list $corner $t] $val; continue }
+            if {![dict exists $kinds $b] || $q ni {trearm ifinal ibefore}} { continue }
+            incr n
+            set tl ""
+            foreach x [dict get $re temps] { if {[same $t $x 1e-9]} { set tl $x } }
+            if {$tl eq "" || ![same $vdd $sup]} { incr offc; continue }
+            set key [list $corner $tl $b]
+            if {[dict exists $idx $key $q]} { error "$where: $b $q given twice at $corner/[fmt $t]C" }
+            dict set idx $key $q $val
+        }
+        if {!$n} {
+            set p [dict create status "NOT BUILT" figure - worst - note "no re-arm data (cases of spec/rearm.tsv) for resistor model $rm" items {}]
+            lappend lines [line $row $view $rm rearm - - "NOT BUILT" [dict get $p note]]
+            lappend parts $p
+            continue
+        }
+        set items {}; set missing {}; set nans {}; set infs {}; set negs {}; set states {}; set nodc {}
+        set ncase 0; set ncomplete 0
+        foreach corner [dict get $cond procs] {
+            foreach t [dict get $re temps] {
+                set idc ""
+                foreach {key val} $dc { if {[lindex $key 0] eq $corner && [same [lindex $key 1] $t 1e-9]} { set idc $val } }
+                dict for {b kind} $kinds {
+                    incr ncase
+                    set lab "$b:$corner/[fmt $t]C/[fmt $sup]V"
+                    set key [list $corner $t $b]
+                    set qs [expr {$kind eq "dip" ? {trearm ifinal ibefore} : {trearm ifinal}}]
+                    set complete 1
+                    foreach q $qs {
+                        if {![dict exists $idx $key $q]} { lappend missing "$q $lab"; set complete 0; continue }
+                        set v [dict get $idx $key $q]
+                        if {[is_nan $v]} { lappend nans "$q $lab"; continue }
+                        if {$q eq "trearm"} {
+                            if {$v < 0} { lappend negs $lab; continue }
+                            if {![is_finite $v]} { lappend infs $lab }
+                            lappend items [list [expr {$v * $k}] $lab]
+                            continue
+                        }
+                        if {$idc eq "" || ![is_finite $idc] || $idc <= 0} {
+                            if {"$corner/[fmt $t]C" ni $nodc} { lappend nodc "$corner/[fmt $t]C" }
+                            continue
+                        }
+                        set rel [expr {$v / $idc - 1.0}]
+                        if {!(abs($rel) <= $band * (1 + 1e-9))} {
+                            set what [expr {$q eq "ifinal" ? "ends at" : "starts the dip at"}]
+                            lappend states "$lab $what [format %.3g [expr {100.0 * $v / $idc}]] % of the DC current"
+                        }
+                    }
+                    incr ncomplete $complete
+                }
+            }
+        }
+        set ok 1; set notes {}
+        lappend notes "$ncomplete of $ncase cases complete"
+        if {$offc} { lappend notes "$offc values at other temperatures or supplies not judged" }
+        if {[llength $missing]} { set ok 0; lappend notes "missing [join $missing {, }]" }
+        if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
+        if {[llength $negs]} { set ok 0; lappend notes "negative at [join $negs {, }]" }
+        if {[llength $infs]} { set ok 0; lappend notes "never back (inf) at [join $infs {, }]" }
+        if {[llength $nodc]} { set ok 0; lappend notes "no DC current at [fmt $sup] V to judge the state at [join $nodc {, }]" }
+        if {[llength $states]} { set ok 0; lappend notes "not the running state (band [fmt [expr {100.0 * $band}]] %): [join $states {, }]" }
+        set e [extremes $items]
+        if {[dict get $e n] == 0} {
+            set p [dict create status FAIL figure nan worst - note [join $notes "; "] items {}]
+        } else {
+            if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+            set p [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure [fmt [dict get $e greatest]] \
+                worst [dict get $e greatest_at] note [join $notes "; "] items $items]
+        }
+        lappend lines [line $row $view $rm rearm [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+        lappend parts [dict_with_rm $p $rm]
+    }
+    lappend lines [verdict $row $view $parts greatest]
     return $lines
 }
 

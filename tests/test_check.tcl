@@ -21,6 +21,7 @@ proc spit {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewli
 
 set spec [check::read_spec [file join $root spec specification.tsv]]
 set cond [check::conditions [check::read_corners [file join $root spec corners.tsv]]]
+dict set cond rearm [check::read_rearm [file join $root spec rearm.tsv]]
 set binding {}; set signoffrows {}
 foreach r $spec {
     if {[dict get $r class] eq "binding"} { lappend binding [dict get $r id] }

@@ -4,6 +4,7 @@
 # two ramps, the compliance window and the settling band, for both views.
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
+source [file join $harness::root signoff check_lib.tcl]
 set R $harness::root
 
 proc ran {view} {
@@ -55,6 +56,16 @@ test decks_use_the_specification_conditions {
         if {[string match *_dc [file tail [file dirname $f]]]} {
             assert {[regexp -line "^set clow = [nabra::corners compliance_low]\$" $t]} "$f: compliance window low end"
             assert {[regexp -line "^set cmargin = [nabra::corners compliance_rail_margin]\$" $t]} "$f: rail margin"
+            incr n
+        } elseif {[string match *_brownout [file tail [file dirname $f]]]} {
+            # the re-arm bench: its conditions are those of spec/rearm.tsv
+            set re [check::read_rearm [file join $R spec rearm.tsv]]
+            assert {[regexp -line {^set temps = \( (.*) \)$} $t -> tl] && $tl eq [dict get $re temps]} "$f: temperatures"
+            assert {[regexp -line {^set supply = (\S+)$} $t -> s] && $s == [dict get $re supply]} "$f: supply"
+            assert {[regexp -line {^set band = (\S+)$} $t -> b] && abs($b - [dict get $re band]) < 1e-12} "$f: band"
+            foreach k [dict get $re cases] {
+                assert {[regexp -line "^set c = [dict get $k bench]\$" $t]} "$f: case [dict get $k bench] not run"
+            }
             incr n
         } else {
             set band [expr {1.0 - [nabra::corners settle_fraction]/100.0}]

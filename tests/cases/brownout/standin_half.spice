@@ -1,0 +1,10 @@
+* Stand-in DUT for tests/test_brownout.tcl (written by the project; never signed off): the output
+* current is a piecewise-linear source of time, 100 nA from the start; it drops to 50 nA just
+* after 101.5 us and stays there: settled, but in an intermediate state at 50 % of the DC
+* reference, never back in the band (inf) and failing the state check. Run with
+* tests/cases/brownout/rearm_short.tsv and -lead 1e-4: the 1 us ramp from 0 V ends at 1 us, the
+* rail falls from 101 us to 102 us and returns from 122 us to 123 us.
+.subckt nabra_ptat VDD VSS IOUT
+IOUT1 VSS IOUT pwl(0 100n 101.5u 100n 102u 50n)
+RV VDD VSS 1e9
+.ends

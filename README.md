@@ -27,8 +27,8 @@ clone with an empty HOME; it closes with `N passed, N failed`.
 |---|---|
 | `spec/` | the specification as data (`specification.tsv`: binding, stretch and sign-off rows), the project's own design targets (`targets.tsv`: limits the project sets itself, printed apart), corners and conditions (`corners.tsv`), the block's declared port order (`pins.tsv`), the rows and targets met so far (`met.txt`), the statement of work's items and their state (`scope.tsv`) |
 | `sizing/` | `size.tcl` reads the kit's resistor and pnp models and prints every device size; `model.tcl` is the Tcl model of the master current against temperature; `compare.tcl` holds it against ngspice |
-| `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch` and `tb_nabra_ptat_ramp.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
-| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time) |
+| `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch`, `tb_nabra_ptat_ramp.sch` and `tb_nabra_ptat_brownout.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
+| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the re-arm bench `brownout.tcl` with `brownout.control` (slow supply ramps of 10 and 100 ms and brown-outs to 1.2, 0.8 and 0.3 V, the cases of `spec/rearm.tsv`, one ngspice run per view, corner and resistor model: the time until the output is back within 10 % of its DC value, and its state) |
 | `layout/` | `nabra_ptat.tcl`, the Magic layout script (kit device generators, sizes read from the schematic netlist) |
 | `signoff/` | Magic DRC (style verified as `drc(full)`) and KLayout DRC (the whole deck proved to have run), Netgen LVS with a per-segment resistor check and a port-order check against the declared order, R+C extraction with a device count check, LEF (pins with a metal shape each), the ideal-element gate `ideal.tcl`, the specification check `check.tcl` (rows and design targets) and the unmet list `unmet.tcl` |
 | `views/` | `nabra_ptat.lef` written by Magic |
@@ -45,7 +45,9 @@ PMOS output. Why each choice: `docs/decisions.md`.
 
 `make sizing`, `make netlist`, `make sim-sch`, `make layout`, `make drc`, `make lvs`,
 `make pex`, `make lef`, `make ideal`, `make signoff`, `make sim-pex`, `make check`, `make unmet`,
-`make report` (check, then the unmet list), `make model-compare`, `make test`.
+`make report` (check, then the unmet list), `make model-compare`, `make brownout` (the re-arm
+bench, part of `make all`), `make brownout-halfstep` (its runs again at half the step limits,
+compared with the flow's; not in CI), `make test`.
 Corners, temperatures, supplies, ramps and the compliance window are read from
 `spec/corners.tsv`; every temperature result is simulated with both resistor models (`kit`:
 ngspice drops the body's tc1/tc2; `tc`: the kit's declared coefficients restored) and the

@@ -17,6 +17,10 @@ Shared by every script of the project; change them only here and in the code tog
   drain or source on `X` (the ramp benches find them by that connection in either view and
   report their own current). The DC bench's nodesets name nodes of the block (`x1.E` ...); every
   one must exist in the netlist a bench runs on, or the bench fails.
+- Loads: the DC and ramp benches hold IOUT at 0.9 V with a voltage source; the re-arm bench
+  (`tb_nabra_ptat_brownout`) loads it with a diode-connected nfet_g5v0d10v5 (W 4 L 4) to ground
+  through a 0 V ammeter `VOUT`, a load that cannot drive current back into IOUT when the rail
+  falls below the output (the decisions log, entry "the re-arm bench").
 
 ## Folders
 `spec/` specification as data, `sizing/` Tcl sizing, `xschem/` schematic, symbol and benches,
@@ -35,15 +39,24 @@ fragment per area, included by the top Makefile. Everything generated goes under
   (vdd = the ramp's final supply: both ends of the range and the quiescent row's 3.3 V):
   `tsettle` (s; `inf` never settled, `nan` unmeasured), `ifinal`, `ipeak`, `iq` (supply current
   less the output at the end of the run) and `istartup` (the start-up devices' own current at
-  the end of the run). Each run folder also keeps `deck.spice`, `ngspice.log` (standard output,
-  where the RESULT lines are read) and `ngspice.err`.
+  the end of the run). Bench `brownout` (the re-arm bench, one run folder
+  `<corner>_<resmodel>_brownout` per view, corner and resistor model) writes one bench name per
+  case of `spec/rearm.tsv`: `ramp<N>m` (a slow ramp from 0 V to the supply in N ms) and
+  `dip<V>_<H>u` (a brown-out from the supply to V volts held H us; a '.' in a number is written
+  'v': `dip1v2_20u`), vdd = the case's supply (3.3 V); quantities `trearm` (s, the time to
+  re-arm after the end of the rail's return or of the ramp; `inf` never back, `nan`
+  unmeasured), `ifinal` (A, the output at the end of the run) and, for a brown-out, `ibefore`
+  (A, the output just before the dip). Each run folder also keeps `deck.spice`, `ngspice.log`
+  (standard output, where the RESULT lines are read) and `ngspice.err`.
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
   `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
   `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`,
   `ideal_elements`). A step that fails to run leaves no file behind.
 - Limits: the specification's rows in `spec/specification.tsv`; the project's own design targets
   (limits the project sets itself, not rows of the specification) in `spec/targets.tsv`, same
-  columns, class `target`; the rows and targets found met in `spec/met.txt` (a row found met at
+  columns, class `target`; the cases of the design target `rearm_time` (temperatures, supply,
+  slow ramps, brown-out depths and holds, edge, band) in `spec/rearm.tsv`, the columns of
+  `spec/corners.tsv`, read by `check::read_rearm` for the bench and the check alike; the rows and targets found met in `spec/met.txt` (a row found met at
   review, listed outside the project, must stay there: tests/test_met_rows.tcl).
 
 ## Tests
