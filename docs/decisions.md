@@ -128,3 +128,100 @@ make -j4, 311 test cases passed, 0 failed):
 - **The benches refuse a DUT that lacks a node they name** (the nodesets), and fail when ngspice
   says it ignored a nodeset: the review's fault "label T removed" had passed every figure with the
   nodeset on T silently dropped.
+
+## 2026-12-17: the re-arm bench (slow supply ramps and brown-outs) and the design target rearm_time
+
+- **Cases** (spec/rearm.tsv, read by the bench and by the check alike): slow supply ramps from 0 V
+  to 3.3 V in 10 ms and in 100 ms; brown-outs in which the rail, brought from 0 V to 3.3 V by a 1
+  us ramp and held there 2 ms, falls in 1 us to 1.2, 0.8 or 0.3 V, stays there 20 us or 2 ms, and
+  returns in 1 us to 3.3 V. Every case runs on 1 ms past the end of the ramp or of the return edge
+  (the time to re-arm is measured from there; the target's limit is 200 us). Corners tt/ff/ss, -20
+  and 27 C, both resistor models, schematic and extracted netlist. Each case is its own transient
+  from 0 V, so that no state carries from one case to the next; all cases and both temperatures
+  share one ngspice run per view, corner and resistor model (12 runs).
+- **Final supply 3.3 V**: the supply of the quiescent row, the rail the brown-outs start from and
+  return to, and a supply at which the DC bench reads its reference current. A slow ramp passes
+  through every lower supply, the 1.8 V bottom of the range included, at 33 or 330 V/s, so the
+  block goes through them close to its DC state; slow ramps ending at 1.8 or 3.6 V were not run
+  (the 1 us and 1 ms ramp benches end at all three).
+- **2 ms at 3.3 V before the dip**: the start-up capacitor's node X read 3.300 V already 1 ms
+  after the 1 us ramp (sch and pex, tt and ss, kit, -20 and 27 C; the bench of commit ab88757 with
+  v(x1.x) saved and read with meas), so the block is settled, start-up included, when the rail
+  falls. A redesigned start-up with a slower capacitor needs a longer lead (bench option -lead).
+- **Load: a diode-connected nfet_g5v0d10v5 (W 4 L 4) to ground**, through the 0 V ammeter VOUT
+  (xschem/tb_nabra_ptat_brownout.sch). It only sinks current out of IOUT and stores no energy
+  beyond its node capacitance, so when the rail falls below the output it cannot push current back
+  into the block. A 0.9 V voltage source, as in the DC and ramp benches, could: with the rail at
+  0.3 V the output PMOS drain's junction to its n-well (on VDD) is forward-biased, and an ideal
+  source would feed the block through it and hold its nodes up (reasoned, not simulated). It is
+  also what the master output drives in use, the input of a current mirror. Its voltage is 0.72 to
+  0.88 V at 65 to 135 nA (tt/ff/ss, -20 and 27 C; ngspice op of the device alone), inside the
+  compliance window, where the output moves at most 1.0 %, so the DC bench's current at 0.9 V
+  stays the reference: the final currents of the slow ramps equal it to 0.03 % (tt, kit, 27 C:
+  90.9506 nA against 90.9293 nA).
+- **Time to re-arm** (bench/brownout.control): from the end of the return edge (or of the slow
+  ramp) to the last exit from the band of +/-10 % around the DC bench's master current at the same
+  view, corner, resistor model, temperature and 3.3 V; 'inf' when the run ends outside the band,
+  'nan' when unmeasured. The band is around the DC current and not around the run's own final
+  value, so a block stuck at zero or at an intermediate current is never its own reference. State
+  check in the check (check::rearm_lines): the final current and, for a brown-out, the current
+  just before the dip must be within the same band of the DC current; a brown-out of a block that
+  was not running proves nothing, and a settled 50 % state fails even where its time is finite.
+  The check takes the greatest time over every case; a missing case, corner, temperature, quantity
+  or DC current fails, and a view or resistor model without re-arm data is NOT BUILT.
+- **Steps**: ngspice keeps one step limit per transient, so the run's limit is 50 us and three 0 V
+  pulse sources (each tied only to its own resistor) put a breakpoint every 0.5 us from 5 us
+  before each edge to 20 us after it, and over 220 us after the return (200 us and 10 % margin).
+  Steps there are at most 0.5 us: ngspice cuts the step to a tenth after each breakpoint, and the
+  longest step found in a window was 0.267 us (every run of `make brownout`; 0.133 us at half the
+  spacing). The bench fails a case (nan) if a step in the window after the return is longer than
+  0.5 us, and if the supply read back at three points of the case is off by more than 1 mV. That
+  read-back is there because ngspice 45 drops an `alter` of a long PWL without a word: in a test
+  deck (a 1 kohm/1 nF RC driven by a PWL source, `alter @V1[pwl] = [ ... ]`, then `tran`) 480
+  points took and 500 did not, and the run went on with the netlist's waveform; the fine grid is
+  therefore not written into the supply's PWL.
+- **Step check** (`make -j2 brownout-halfstep` on commit ab88757: every run again at 0.25 us and
+  25 us, compared by bench/brownout_steps.tcl): no verdict changed among the 192 figures (every
+  'inf' stayed 'inf', every finite figure stayed finite, none crossed the 200 us limit). Within
+  the fine window the greatest change was 6.1 us (pex, ss, tc, 0.8 V for 20 us at 27 C: 40.0 to
+  33.8 us; on the schematic at most 5.5 us, sch tt tc 1.2 V for 2 ms at -20 C: 16.0 to 21.4 us), 3
+  % of the 200 us limit: the output comes back with a ringing tail close to the band edge, and the
+  last crossing moves with it. Recoveries later than the window move more (pex ss tc 1.2 V for 2
+  ms at -20 C: 541.5 to 520.0 us, in the 50 us steps after the window); they are far past the
+  limit either way. A run limit of 20 us instead of 50 us moved no figure by more than 0.03 us at
+  tt, kit, -20 and 27 C, on the schematic, nor did 10 us instead of 20 us with 0.25 us windows
+  (development runs of the bench, not kept).
+- **CPU time of the CI form** (`/usr/bin/time` around each of the 12 bench commands of `make
+  brownout`, two at a time, on commit ab88757, on this shared 8-core machine): schematic 15.0 to
+  19.9 s a run, extracted netlist 25.6 to 28.7 s, 272.9 s in all; about 140 s of wall time at make
+  -j2. The fine windows are about three quarters of it (some 2000 of the 2500 time points of a
+  brown-out case). A breakpoint every 0.9 us instead of every 0.5 us would cut about 40 % (the
+  longest step was 0.53 times the breakpoint spacing in the runs measured, at 0.5 and 1 us), but
+  would leave the step guard 4 % of margin; not done.
+- **Results on the spine's start-up** (`make -j2 all` on the tree of commit ab88757): the slow
+  ramps pass everywhere (0: inside the band from the end of the ramp on). A dip to 1.2 V for 20 us
+  leaves the block in the zero-current state at every corner, resistor model, temperature and view
+  (final current 0.09 to 0.14 % of the DC current at tt, -20 C), as does a dip to 0.8 V for 20 us
+  at -20 C; at 27 C that dip recovers in 17.3 to 20.3 us (sch) and 28.0 to 40.0 us (pex). A dip to
+  1.2 V for 2 ms recovers at 27 C (11.9 to 19.5 us sch, 27.6 to 43.0 us pex) and at -20 C in 16.0
+  to 23.9 us on the schematic but in 92.5 (ff) to 541.5 us (ss, tc) on the extracted netlist, past
+  the limit at tt and ss. Dips to 0.8 V for 2 ms recover in 15.8 to 44.8 us, dips to 0.3 V in 17
+  to 28 us, everywhere. rearm_time is FAIL on both views (inf); it is not in spec/met.txt.
+- **Junction geometry of the schematic view**: the schematic view is simulated from the benches'
+  xschem netlists, which carry every MOS's ad, as, pd and ps (the kit symbols' expressions: an
+  area of W x 0.29 um2 and a perimeter of 2 (W + 0.29) um per side); only the LVS netlist
+  (`lvs_netlist`) leaves them out, and it is not simulated. The geometry decides the brown-out:
+  with ad/as/pd/ps removed from every MOS of the block in the bench netlist (sed on
+  build/xschem/tb_nabra_ptat_brownout.spice, the bench of commit ab88757 with the ramp of 10 ms
+  and the 20 us dips, tt, kit), every 20 us dip recovers in 16.0 to 21.2 us, where the netlist as
+  netlisted stays at zero after 1.2 V (-20 and 27 C) and 0.8 V (-20 C). Removing them from MS2
+  alone (drain on X, source and body on VDD) gives the same recoveries (16.1 to 21.2 us); removing
+  them from any one of the other 16 MOS leaves the block at zero after 1.2 V at 27 C (a
+  development run of the same bench before that commit, one run per device, 1.2 V for 20 us only).
+  So a schematic without junction geometry passes a brown-out the layout fails: the schematic must
+  keep the symbols' ad/as/pd/ps on every MOS (tests/test_brownout.tcl holds every MOS of the block
+  in the re-arm bench netlist to ad, as, pd and ps above 0). Nothing in xschem/nabra_ptat.sch
+  needs to change for it today.
+- **Not run**: 85 C, supplies other than 3.3 V for the brown-outs and the slow ramps, repeated
+  dips, dips from 1.8 V, the resistor corners. The check judges -20 and 27 C only (the
+  temperatures of spec/rearm.tsv).
