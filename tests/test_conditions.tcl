@@ -77,6 +77,16 @@ test decks_use_the_specification_conditions {
         } elseif {[string match *_railstep [file tail [file dirname $f]]]} {
             assert {[regexp -line "^set temps = \\( [nabra::corners temperature] \\)\$" $t]} "$f: temperatures"
             incr n
+        } elseif {[string match *_brownout [file tail [file dirname $f]]]} {
+            # the re-arm bench: its conditions are those of spec/rearm.tsv
+            set re [check::read_rearm [file join $R spec rearm.tsv]]
+            assert {[regexp -line {^set temps = \( (.*) \)$} $t -> tl] && $tl eq [dict get $re temps]} "$f: temperatures"
+            assert {[regexp -line {^set supply = (\S+)$} $t -> s] && $s == [dict get $re supply]} "$f: supply"
+            assert {[regexp -line {^set band = (\S+)$} $t -> b] && abs($b - [dict get $re band]) < 1e-12} "$f: band"
+            foreach k [dict get $re cases] {
+                assert {[regexp -line "^set c = [dict get $k bench]\$" $t]} "$f: case [dict get $k bench] not run"
+            }
+            incr n
         } else {
             set band [expr {1.0 - [nabra::corners settle_fraction]/100.0}]
             assert {[regexp -line {^set band = (\S+)$} $t -> b] && abs($b - $band) < 1e-12} "$f: settling band"
