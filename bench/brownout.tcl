@@ -51,7 +51,6 @@ if {[catch {
     set E [dict get $re edge]
     set L $opt(-lead); set T $opt(-tail); set W $opt(-window); set M $opt(-maxstep)
     set kd [nabra::kit_dir $opt(-kit)]
-    set lib [nabra::need_file [file join $kd libs.tech combined sky130.lib.spice] "kit model library"]
     set irefs [bench::dc_refs $opt(-iref) $temps $S]
     set p [bench::prepare $opt(-view) $opt(-tb) $opt(-dut) $opt(-resmodel) $opt(-out) $opt(-kit)]
 
@@ -115,7 +114,9 @@ if {[catch {
     append head "* each drives only its own resistor\n"
     foreach n {1 2 3} { append head "VSTEP$n nstep$n 0 dc 0 pulse(0 0 1 1 1 1 4 1)\nRSTEP$n nstep$n 0 1k\n" }
     set title "nabra_ptat bench brownout, view $opt(-view), corner $opt(-corner), resistor model $opt(-resmodel)"
-    set rows [bench::run_deck $opt(-out) $title ".lib $lib $opt(-corner)" $head $p $pre $ctl $opt(-timeout) $opt(-kit)]
+    lassign [bench::library $opt(-lib) $opt(-corner) $opt(-kit)] libline libfile
+    if {$opt(-lib) ne "full"} { bench::slice_covers $libfile "[dict get $p dutall]\n[dict get $p tbrest]" }
+    set rows [bench::run_deck $opt(-out) $title $libline $head $p $pre $ctl $opt(-timeout) $opt(-kit)]
     bench::write_results $opt(-out) $opt(-view) $opt(-corner) $opt(-resmodel) $rows $expect
 } err]} { nabra::die "brownout $opt(-view) $opt(-corner) $opt(-resmodel): $err" }
 puts "brownout $opt(-view) $opt(-corner) $opt(-resmodel): [llength $rows] results in $opt(-out)"

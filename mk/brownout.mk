@@ -16,7 +16,7 @@ netlist: $(BROWNOUT_TB)
 
 # brownout_rules VIEW CORNER RESMODEL OUTROOT EXTRA-OPTIONS
 define brownout_rules
-$(4)/$(1)/$(2)_$(3)_brownout/results.tsv: $(BROWNOUT_TB) $(dut_$(1)) $(BROWNOUT_SRC) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
+$(4)/$(1)/$(2)_$(3)_brownout/results.tsv: $(BROWNOUT_TB) $(dut_$(1)) $(BROWNOUT_SRC) $(call slice_of,$(2)) $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv
 	tclsh bench/brownout.tcl -view $(1) -corner $(2) -resmodel $(3) -out $$(@D) -tb $(BROWNOUT_TB) \
 	  -dut $(if $(filter sch,$(1)),$(BROWNOUT_TB),$(dut_$(1))) -iref $(BUILD)/sim/$(1)/$(2)_$(3)_dc/results.tsv $(5)
 endef
