@@ -27,7 +27,7 @@ source [file join $nabra::root signoff check_lib.tcl]
 
 array set opt [list -view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -iref "" \
     -rearm [file join $nabra::root spec rearm.tsv] -temps "" -lead 2e-3 -tail 1e-3 -window 2.2e-4 \
-    -maxstep 5e-7 -tmax 5e-5 -timeout 1800 -kit sky130A]
+    -maxstep 5e-7 -tmax 5e-5 -timeout 1800 -kit sky130A -lib slice]
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
