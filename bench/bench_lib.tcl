@@ -167,3 +167,14 @@ proc bench::write_results {out view corner resmodel rows expect} {
     foreach r $rows { lappend lines [join [concat [list $view $corner $resmodel] $r] \t] }
     nabra::spit [file join $out results.tsv] "[join $lines \n]\n"
 }
+
+# CPU time (s, user + system) of the child processes this process has waited for so far, from
+# /proc/self/stat (cutime, cstime): the difference across a run_deck is the CPU time of its
+# ngspice run.
+proc bench::children_cpu {} {
+    set s [nabra::slurp /proc/self/stat]
+    set f [regexp -all -inline {\S+} [string range $s [expr {[string last ")" $s] + 1}] end]]
+    # fields after the command name start at field 3 (state); cutime and cstime are fields 16, 17
+    set ticks [exec getconf CLK_TCK]
+    return [expr {([lindex $f 13] + [lindex $f 14]) / double($ticks)}]
+}

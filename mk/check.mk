@@ -21,7 +21,7 @@ CHECK_ARGS     = -views "$(CHECK_VIEWS)" -results $(CHECK_RESULTS) -signoff $(CH
 # after every job that writes them.
 CHECK_SIGNOFF_FILES ?= $(addprefix $(CHECK_SIGNOFF)/,drc_magic.tsv drc_klayout.tsv lvs.tsv lef.tsv area.tsv ideal.tsv)
 CHECK_INPUTS   = signoff/check.tcl signoff/check_lib.tcl $(CHECK_SPEC) $(CHECK_TARGETS) $(CHECK_CORNERS) $(CHECK_MET) \
-                 $(foreach v,$(CHECK_VIEWS),$(CHECK_RESULTS)/$(v)/results.tsv) \
+                 $(foreach v,$(CHECK_VIEWS),$(CHECK_RESULTS)/$(v)/results.tsv $(CHECK_RESULTS)/$(v)/reported.tsv) \
                  $(CHECK_SIGNOFF_FILES)
 
 .PHONY: check unmet report

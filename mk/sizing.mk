@@ -1,7 +1,8 @@
 # mk/sizing.mk -- sizing of nabra_ptat and the Tcl model against ngspice.
 # Included by the top Makefile (include mk/*.mk); run from the repository root.
 #   make sizing         -> build/sizing/sizes.tsv (device sizes, R_ptat segment length)
-#   make model-compare  -> build/sizing/compare.tsv (model vs build/sim/sch/results.tsv)
+#   make model-compare  -> build/sizing/compare.tsv (model vs build/sim/sch/results.tsv: the
+#                          temperature sweep bench at every temperature of its sweep, tt, 1.8 V)
 
 SIZING_TCLSH    ?= tclsh
 SIZING_KIT      ?= sky130A
@@ -10,6 +11,10 @@ SIZING_DIR      := build/sizing
 SIZING_SIZES    := $(SIZING_DIR)/sizes.tsv
 SIZING_COMPARE  := $(SIZING_DIR)/compare.tsv
 SIZING_RESULTS  ?= build/sim/sch/results.tsv
+# the ngspice side of the comparison: the temperature sweep bench (22 temperatures; the DC bench
+# has only -20, 27 and 85 C)
+SIZING_BENCH    ?= tsweep
+SIZING_TEMPS    ?= $(shell tclsh lib/corners.tcl temperature_sweep)
 SIZING_SCRIPTS  := sizing/size.tcl sizing/model.tcl
 SIZING_SPEC     := spec/specification.tsv spec/corners.tsv
 # the PDK root comes from the environment (PDK_ROOT); a given SIZING_PDK_ROOT overrides it
@@ -29,4 +34,4 @@ $(SIZING_SIZES): $(SIZING_SCRIPTS) $(SIZING_SPEC)
 
 # phony: always compares the current results with the model
 model-compare: $(SIZING_RESULTS) $(SIZING_SIZES) sizing/compare.tcl sizing/model.tcl
-	$(SIZING_TCLSH) sizing/compare.tcl -results $(SIZING_RESULTS) -sizes $(SIZING_SIZES) -kit $(SIZING_KIT) $(SIZING_PDK_OPT) -corner tt -out $(SIZING_COMPARE)
+	$(SIZING_TCLSH) sizing/compare.tcl -results $(SIZING_RESULTS) -sizes $(SIZING_SIZES) -kit $(SIZING_KIT) $(SIZING_PDK_OPT) -corner tt -bench $(SIZING_BENCH) -temps "$(SIZING_TEMPS)" -out $(SIZING_COMPARE)

@@ -11,6 +11,12 @@
 # The project's own design targets (spec/targets.tsv) are judged the same way and printed apart
 # from the specification's rows, under their own heading; the met list may name them too.
 # (paths relative to the repository root unless absolute).
+# Each view also needs <results>/<view>/reported.tsv: what the temperature sweep bench prints
+# and the check never judges (its reported temperatures, -40 and 125 C, and the kit's resistor
+# corners hh and ll over the whole sweep; spec/corners.tsv). It is printed in its own section,
+# "Reported, not judged", after a table of the master current per corner and resistor model
+# (least..greatest over the judged points and the spread in % of the typical value). A missing,
+# garbled or incomplete reported file, or a nan in it, is a hard failure like one in results.tsv.
 #
 # Exit status: 0 when every row listed in the met file passes; 1 when a row listed there is
 # FAIL or NOT BUILT; 2 on a hard failure: a missing or unparsable input (specification,
@@ -62,6 +68,7 @@ if {[catch {
     set cond [check::conditions $corners]
     set met [check::read_met [path [dict get $opt -met]] [concat $spec $targets]]
     set data {}
+    set rep {}
     set read {}
     foreach v $views {
         set f [file join $resdir $v results.tsv]
@@ -71,11 +78,23 @@ if {[catch {
         set recs [check::read_results $f $v [dict get $cond procs]]
         lappend read "$f ([llength $recs] values)"
         set data [concat $data $recs]
+        # what the benches print and the check never judges: required, complete and measured
+        set rf [file join $resdir $v reported.tsv]
+        if {![file exists $rf]} { error "required view '$v': $rf missing (the data reported, not judged)" }
+        set rrecs [check::read_reported $rf $v $cond]
+        set miss [check::reported_missing $rrecs $v $cond]
+        if {[llength $miss]} {
+            error "$rf: [llength $miss] points of the data reported, not judged, missing: [join [lrange $miss 0 9] {, }][expr {[llength $miss] > 10 ? { ...} : {}}]"
+        }
+        lappend read "$rf ([llength $rrecs] values, reported, not judged)"
+        set rep [concat $rep $rrecs]
     }
     set signoff [check::read_signoff $sodir]
     foreach f [lsort [glob -nocomplain -directory $sodir *.tsv]] { lappend read $f }
     set lines [check::evaluate $spec $cond $views $data $signoff]
     set tlines [check::evaluate_targets $targets $cond $views $data $signoff]
+    set sweep [check::sweep_summary $views $data $cond]
+    set reported [check::reported_summary $views $rep $data $cond]
 } err]} {
     hard $err
 }
@@ -127,6 +146,32 @@ puts ""
 puts "Design targets of the project (its own limits, not rows of the specification):"
 print_lines $tlines
 
+# The master current per corner and resistor model, and the data reported, not judged.
+set typ "[dict get $cond ptyp]/[check::fmt [dict get $cond ttyp]]C/[check::fmt [dict get $cond vmin]]V"
+set sweephead "The master current over the temperature sweep and the DC bench, [check::fmt [dict get $cond tmin]]..[check::fmt [dict get $cond tmax]] C and [check::fmt [dict get $cond vmin]]..[check::fmt [dict get $cond vmax]] V (judged above as master_current), per corner and resistor model; spread in % of the typical value ($typ, DC bench):"
+set sweepcols {view resmodel corner nA spread_% typical_nA}
+set rephead "Reported, not judged: the temperature sweep at [join [lmap t [dict get $cond trep] {check::fmt $t}] { and }] C (outside the specified conditions), and the kit's resistor corners [join [dict get $cond preported] { and }] (tt MOS) over the same sweep; spread in % of the typical value ($typ, DC bench):"
+set repcols {view resmodel corner temperatures nA spread_% note}
+proc print_rows {cols rows} {
+    set w {}
+    foreach c $cols { lappend w [string length $c] }
+    foreach r $rows {
+        set i 0
+        foreach v $r { if {[string length $v] > [lindex $w $i]} { lset w $i [string length $v] }; incr i }
+    }
+    foreach r [concat [list $cols] $rows] {
+        set s {}
+        foreach v $r n $w { append s [format "%-*s  " $n $v] }
+        puts [string trimright $s]
+    }
+}
+puts ""
+puts $sweephead
+print_rows $sweepcols $sweep
+puts ""
+puts $rephead
+print_rows $repcols $reported
+
 file mkdir $outdir
 set f [open $tsvfile w]
 puts -nonewline $f [check::table_tsv [concat $lines $tlines]]
@@ -155,6 +200,13 @@ proc md_table {lines} {
 append md [md_table $lines]
 append md "\n## Design targets of the project\n\nThe project's own limits (spec/targets.tsv), not rows of the specification.\n\n"
 append md [md_table $tlines]
+proc md_rows {cols rows} {
+    set md "| [join $cols { | }] |\n|[string repeat {---|} [llength $cols]]\n"
+    foreach r $rows { append md "| [join $r { | }] |\n" }
+    return $md
+}
+append md "\n## The master current per corner and resistor model\n\n$sweephead\n\n[md_rows $sweepcols $sweep]"
+append md "\n## Reported, not judged\n\n$rephead\n\n[md_rows $repcols $reported]"
 set f [open $mdfile w]
 puts -nonewline $f $md
 close $f
@@ -162,7 +214,7 @@ puts ""
 puts "Wrote $tsvfile and $mdfile"
 
 set status 0
-set nans [check::nans $data $signoff]
+set nans [check::nans [concat $data $rep] $signoff]
 if {[llength $nans]} {
     puts stderr "check: ERROR: [llength $nans] unmeasured (nan) values: [join [lrange $nans 0 9] {, }][expr {[llength $nans] > 10 ? { ...} : {}}]"
     set status 2

@@ -150,6 +150,7 @@ proc check::read_corners {file} {
         process - process_typical - temperature C temperature_typical C supply_min V supply_max V
         supply_quiescent V ramp_fast us ramp_slow ms settle_fraction % compliance_low V
         compliance_rail_margin V mismatch_current nA mc_samples_ci count mc_samples_full count
+        temperature_sweep C temperature_reported C process_reported -
     }
     set out {}
     foreach l [lrange $lines 1 end] {
@@ -195,7 +196,31 @@ proc check::conditions {corners} {
     if {!([dict get $c vmin] < [dict get $c vmax])} { error "corners: supply_min is not below supply_max" }
     dict set c tmin [tcl::mathfunc::min {*}[dict get $c temps]]
     dict set c tmax [tcl::mathfunc::max {*}[dict get $c temps]]
+    # the temperature sweep: judged at each of its temperatures, from the low to the high end of
+    # the binding temperatures; the reported temperatures and corners are printed, never judged
+    dict set c tsweep [lsort -real [lindex [dict get $corners temperature_sweep] 0]]
+    dict set c trep [lsort -real [lindex [dict get $corners temperature_reported] 0]]
+    dict set c preported [lindex [dict get $corners process_reported] 0]
+    set ts [dict get $c tsweep]
+    if {![same [lindex $ts 0] [dict get $c tmin] 1e-9] || ![same [lindex $ts end] [dict get $c tmax] 1e-9]} {
+        error "corners: temperature_sweep runs from [lindex $ts 0] to [lindex $ts end] C, not over the binding range [dict get $c tmin]..[dict get $c tmax] C"
+    }
+    foreach t [dict get $c trep] {
+        if {$t >= [dict get $c tmin] - 1e-9 && $t <= [dict get $c tmax] + 1e-9} {
+            error "corners: reported temperature $t C is within the binding range (it would be judged)"
+        }
+    }
+    foreach p [dict get $c preported] {
+        if {$p in [dict get $c procs]} { error "corners: reported corner '$p' is a process corner of the binding rows" }
+    }
     return $c
+}
+
+# The conditions of the temperature sweep bench: those of COND with the sweep's temperatures as
+# the grid every corner must cover.
+proc check::sweep_cond {cond} {
+    dict set cond temps [dict get $cond tsweep]
+    return $cond
 }
 
 # Reads spec/met.txt: one row id a line; blank lines and '#' comments allowed; an empty file is
@@ -247,6 +272,133 @@ proc check::read_results {file view procs} {
         lappend out [list $view $corner $rm $bench $qty [expr {double($temp)}] [expr {double($vdd)}] $x "$file:$n"]
     }
     if {![llength $out]} { error "$file: empty (no result line)" }
+    return $out
+}
+
+# Reads one build/sim/<view>/reported.tsv: what the benches print and the check never judges
+# (the sweep's reported temperatures at the process corners, and every temperature of the
+# reported corners: the kit's resistor corners with tt MOS). Same columns and parsing as
+# read_results; the corner is a process corner or a reported one. A value of a process corner at
+# the specified conditions belongs in results.tsv, where it is judged: here it is an error.
+proc check::read_reported {file view cond} {
+    set recs [read_results $file $view [concat [dict get $cond procs] [dict get $cond preported]]]
+    foreach r $recs {
+        lassign $r v corner rm bench qty temp vdd val where
+        if {$corner in [dict get $cond procs] && [llength [lindex [at_conditions [list $r] $cond] 0]]} {
+            error "$where: $corner at [fmt $temp] C, [fmt $vdd] V is within the specified conditions: it belongs in results.tsv, where it is judged"
+        }
+    }
+    return $recs
+}
+
+# What the reported data of VIEW must hold: tsweep/imaster at both supply ends, for each
+# resistor model, at each reported temperature of every process corner, and at every
+# temperature of the sweep and every reported one of each reported corner. Returns what is
+# missing ("rm:corner/TC/VV", empty when complete).
+proc check::reported_missing {recs view cond} {
+    variable resmodels
+    set have {}
+    foreach r $recs {
+        lassign $r vw c m b q t v
+        if {$vw eq $view && $b eq "tsweep" && $q eq "imaster"} { dict set have [list $m $c [fmt $t] [fmt $v]] 1 }
+    }
+    set miss {}
+    foreach rm $resmodels {
+        foreach corner [concat [dict get $cond procs] [dict get $cond preported]] {
+            set temps [dict get $cond trep]
+            if {$corner in [dict get $cond preported]} { set temps [concat [dict get $cond tsweep] $temps] }
+            foreach t $temps {
+                foreach v [list [dict get $cond vmin] [dict get $cond vmax]] {
+                    if {![dict exists $have [list $rm $corner [fmt $t] [fmt $v]]]} { lappend miss "$rm:$corner/[fmt $t]C/[fmt $v]V" }
+                }
+            }
+        }
+    }
+    return $miss
+}
+
+# The typical master current of a view and resistor model: dc/imaster at the typical corner and
+# temperature and the low supply end, or "" when there is none (or it is not a positive number).
+proc check::typical_current {data view rm cond} {
+    foreach r [select $data $view $rm dc imaster] {
+        lassign $r vw c m b q t v val
+        if {$c eq [dict get $cond ptyp] && [same $t [dict get $cond ttyp] 1e-9] && [same $v [dict get $cond vmin]] &&
+            [is_finite $val] && $val > 0} { return $val }
+    }
+    return ""
+}
+
+# least..greatest (nA) of RECS and their spread in % of REF (A; "" for none), skipping nan.
+# Returns {figure spread n nnan}.
+proc check::spread_of {recs ref} {
+    set items {}; set nnan 0
+    foreach r $recs {
+        set v [lindex $r 7]
+        if {[is_nan $v]} { incr nnan; continue }
+        lappend items [list $v [label $r]]
+    }
+    set e [extremes $items]
+    if {[dict get $e n] == 0} { return [list - - 0 $nnan] }
+    set lo [dict get $e least]; set hi [dict get $e greatest]
+    set fig "[fmt [expr {$lo * 1e9}]]..[fmt [expr {$hi * 1e9}]]"
+    set sp -
+    if {$ref ne ""} {
+        set sp [format "%+.1f..%+.1f" [expr {($lo / $ref - 1) * 100}] [expr {($hi / $ref - 1) * 100}]]
+    }
+    return [list $fig $sp [dict get $e n] $nnan]
+}
+
+# The master current per view, resistor model and process corner over the judged points of the
+# DC and sweep benches, with its spread in % of the typical value (typical_current); one line
+# per resistor model over every corner too. Printed by check.tcl, never judged (the rows above
+# judge the same values). Returns a list of {view resmodel corner figure spread reference}.
+proc check::sweep_summary {views data cond} {
+    variable resmodels
+    set out {}
+    foreach view $views {
+        foreach rm $resmodels {
+            set ref [typical_current $data $view $rm $cond]
+            set recs [lindex [at_conditions [concat [select $data $view $rm dc imaster] [select $data $view $rm tsweep imaster]] $cond] 0]
+            foreach corner [concat [dict get $cond procs] all] {
+                set sel {}
+                foreach r $recs { if {$corner eq "all" || [lindex $r 1] eq $corner} { lappend sel $r } }
+                lassign [spread_of $sel $ref] fig sp
+                lappend out [list $view $rm $corner $fig $sp [expr {$ref eq "" ? "-" : [fmt [expr {$ref * 1e9}]]}]]
+            }
+        }
+    }
+    return $out
+}
+
+# The reported data (read_reported) per view, resistor model, corner and temperature group:
+# each reported temperature of a process corner; for a reported corner the whole sweep and each
+# reported temperature. Spread in % of the typical value of the judged data (typical_current).
+# Returns a list of {view resmodel corner temperatures figure spread note}.
+proc check::reported_summary {views rep data cond} {
+    variable resmodels
+    set out {}
+    foreach view $views {
+        foreach rm $resmodels {
+            set ref [typical_current $data $view $rm $cond]
+            foreach corner [concat [dict get $cond procs] [dict get $cond preported]] {
+                set groups {}
+                if {$corner in [dict get $cond preported]} {
+                    lappend groups [list "[fmt [dict get $cond tmin]]..[fmt [dict get $cond tmax]]C" [dict get $cond tmin] [dict get $cond tmax]]
+                }
+                foreach t [dict get $cond trep] { lappend groups [list "[fmt $t]C" $t $t] }
+                foreach g $groups {
+                    lassign $g name t0 t1
+                    set sel {}
+                    foreach r $rep {
+                        lassign $r vw c m b q t
+                        if {$vw eq $view && $c eq $corner && $m eq $rm && $t >= $t0 - 1e-9 && $t <= $t1 + 1e-9} { lappend sel $r }
+                    }
+                    lassign [spread_of $sel $ref] fig sp n nnan
+                    lappend out [list $view $rm $corner $name $fig $sp [expr {$nnan ? "$nnan unmeasured (nan)" : "$n values"}]]
+                }
+            }
+        }
+    }
     return $out
 }
 
@@ -544,16 +696,21 @@ proc check::evaluate {spec cond views data signoff} {
     set lines {}
     set vends [list [dict get $cond vmin] [dict get $cond vmax]]
     foreach view $views {
-        # master current and stretch spread (every point of the supply sweep: the least and the
-        # greatest over the whole range): every dc/imaster value within the range
+        # master current and stretch spread (the least and the greatest over every point of the
+        # supply range): every imaster value within the conditions, of the DC bench (the
+        # binding temperatures) and of the temperature sweep bench (every temperature of the
+        # sweep must be there, with both supply ends)
         foreach id {master_current stretch_spread} {
             set row [spec_row $spec $id]
             set parts {}
-            foreach rm $resmodels {
-                set p [judge_part $row [select $data $view $rm dc imaster] $cond range -ends $vends]
-                if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no dc/imaster data for resistor model $rm" }
-                lappend lines [line $row $view $rm dc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
-                lappend parts [dict_with_rm $p $rm]
+            foreach bench {dc tsweep} {
+                set bcond [expr {$bench eq "tsweep" ? [sweep_cond $cond] : $cond}]
+                foreach rm $resmodels {
+                    set p [judge_part $row [select $data $view $rm $bench imaster] $bcond range -ends $vends]
+                    if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no $bench/imaster data for resistor model $rm" }
+                    lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+                    lappend parts [dict_with_rm $p $rm]
+                }
             }
             lappend lines [verdict $row $view $parts range]
         }

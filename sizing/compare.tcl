@@ -2,10 +2,12 @@
 #
 #   tclsh sizing/compare.tcl ?-results build/sim/sch/results.tsv? ?-sizes build/sizing/sizes.tsv?
 #        ?-lseg L -nseg N? ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-view sch? ?-vdd 1.8?
-#        ?-temps {-20 27 85}? ?-tol 0.10? ?-ratio_tol 0.05? ?-out build/sizing/compare.tsv?
+#        ?-temps {-20 27 85}? ?-bench dc? ?-tol 0.10? ?-ratio_tol 0.05? ?-out build/sizing/compare.tsv?
 #
-# Reads the rows `view corner resmodel bench quantity temp vdd value` with bench dc, quantity
-# imaster for both resistor models (kit, tc) at the three temperatures, and compares each with
+# Reads the rows `view corner resmodel bench quantity temp vdd value` with bench -bench (dc: the
+# DC bench, at -20, 27 and 85 C; tsweep: the temperature sweep bench, which make model-compare
+# uses with every temperature of its sweep), quantity imaster, for both resistor models (kit,
+# tc) at each of -temps, and compares each with
 # sizing/model.tcl's imaster for the resistor segments of the sizes file (or -lseg/-nseg).
 # Pass: every point within tol (relative) of the model, and for each resistor model the ratio
 # I(last temp)/I(first temp) within ratio_tol (relative) of the model's ratio. Writes the
@@ -21,7 +23,7 @@ namespace eval ::cmp {
 
 proc ::cmp::num_eq {a b} { return [expr {abs($a-$b) <= 1e-9*max(1.0,abs($a),abs($b))}] }
 
-proc ::cmp::read_results {path view corner vdd temps} {
+proc ::cmp::read_results {path view corner vdd temps bench_want} {
     if {![file exists $path]} { ::nabra::fail "results file missing: $path (made by the simulation bench, `make sim`)" }
     set fh [open $path r]; set data [read $fh]; close $fh
     set found [dict create]
@@ -42,7 +44,7 @@ proc ::cmp::read_results {path view corner vdd temps} {
             ::nabra::fail "$path line $n: value '$val' is not a number"
         }
         incr nrows
-        if {$v ne $view || $c ne $corner || $bench ne "dc" || $q ne "imaster" || ![num_eq $vd $vdd]} continue
+        if {$v ne $view || $c ne $corner || $bench ne $bench_want || $q ne "imaster" || ![num_eq $vd $vdd]} continue
         if {$rm ni {kit tc}} continue
         foreach T $temps {
             if {[num_eq $t $T]} {
@@ -57,7 +59,7 @@ proc ::cmp::read_results {path view corner vdd temps} {
     foreach rm {kit tc} {
         foreach T $temps {
             if {![dict exists $found $rm $T]} {
-                ::nabra::fail "$path has no row '$view $corner $rm dc imaster $T $vdd'"
+                ::nabra::fail "$path has no row '$view $corner $rm $bench_want imaster $T $vdd'"
             }
             set val [dict get $found $rm $T]
             if {[string tolower $val] eq "nan"} { ::nabra::fail "$path: ngspice could not measure imaster for $rm at $T C (nan)" }
@@ -70,7 +72,7 @@ proc ::cmp::main {argv} {
     variable root
     set opt [dict create -results [file join $root build sim sch results.tsv] \
         -sizes [file join $root build sizing sizes.tsv] -lseg "" -nseg 4 \
-        -kit sky130A -pdk_root "" -corner tt -view sch -vdd 1.8 -temps {-20 27 85} \
+        -kit sky130A -pdk_root "" -corner tt -view sch -vdd 1.8 -temps {-20 27 85} -bench dc \
         -tol 0.10 -ratio_tol 0.05 -out [file join $root build sizing compare.tsv]]
     if {[llength $argv] % 2} { ::nabra::fail "options come in pairs: [dict keys $opt]" }
     foreach {k v} $argv {
@@ -87,11 +89,11 @@ proc ::cmp::main {argv} {
     } else {
         set lsegs [::nabra::sizes_lsegs ${-sizes}]
     }
-    set sim [read_results ${-results} ${-view} ${-corner} ${-vdd} $temps]
+    set sim [read_results ${-results} ${-view} ${-corner} ${-vdd} $temps ${-bench}]
     ::nabra::kit_open -kit ${-kit} -pdk_root ${-pdk_root} -corner ${-corner}
     ::nabra::set_design lsegs $lsegs
     set rows {}; set nfail 0
-    puts "model vs ngspice (${-view} ${-corner} ${-vdd} V): [llength $lsegs] segments of [lsort -unique $lsegs] um"
+    puts "model vs ngspice (${-view} ${-corner} ${-vdd} V, bench ${-bench}, [llength $temps] temperatures): [llength $lsegs] segments of [lsort -unique $lsegs] um"
     foreach rm {kit tc} {
         foreach T $temps {
             set m [imaster $T $rm]
@@ -121,7 +123,7 @@ proc ::cmp::main {argv} {
     }
     file mkdir [file dirname ${-out}]
     set fh [open ${-out}.tmp w]
-    puts $fh "# resmodel quantity temp model ngspice rel_err tol status (from [file tail ${-results}])"
+    puts $fh "# resmodel quantity temp model ngspice rel_err tol status (from [file tail ${-results}], bench ${-bench})"
     foreach r $rows { puts $fh [join $r \t] }
     close $fh
     file rename -force ${-out}.tmp ${-out}

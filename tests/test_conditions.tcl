@@ -46,13 +46,41 @@ foreach view {sch pex} {
     }
 }
 
+# the temperature sweep bench: every corner and resistor model at every temperature of the sweep,
+# both supply ends at each; its reported data at the reported temperatures and corners
+foreach view {sch pex} {
+    test "${view}_tsweep_covers_the_sweep_at_both_supply_ends" {
+        set d [ran $view]
+        assert {[dict exists $d corner,tsweep]} "$view: no tsweep results"
+        assert {[uniqs [dict get $d corner,tsweep]] eq [lsort [nabra::corners process]]} "$view tsweep corners"
+        assert {[uniq [dict get $d temp,tsweep]] eq [lsort -real [nabra::corners temperature_sweep]]} "$view tsweep temperatures [uniq [dict get $d temp,tsweep]]"
+        assert {[uniqs [dict get $d rm,tsweep]] eq {kit tc}} "$view tsweep resistor models"
+        set v [uniq [dict get $d vdd,tsweep]]
+        assert {[lindex $v 0] == [nabra::corners supply_min] && [lindex $v end] == [nabra::corners supply_max]} "$view tsweep supplies $v"
+        set f [nabra::need_file [file join $::R build sim $view reported.tsv] "$view reported data"]
+        set cs {}; set ts {}
+        foreach l [split [nabra::slurp $f] \n] {
+            if {$l eq "" || [string index $l 0] eq "#"} continue
+            lassign [split $l \t] - c r b q t
+            lappend cs $c; lappend ts $t
+        }
+        assert {[uniqs $cs] eq [lsort [concat [nabra::corners process] [nabra::corners process_reported]]]} "$view reported corners [uniqs $cs]"
+        assert {[uniq $ts] eq [lsort -real [concat [nabra::corners temperature_sweep] [nabra::corners temperature_reported]]]} "$view reported temperatures"
+    }
+}
+
 test decks_use_the_specification_conditions {
     set decks [glob -nocomplain [file join $R build sim sch * deck.spice]]
     assert {[llength $decks] > 0} "no decks"
     set n 0
     foreach f $decks {
         set t [nabra::slurp $f]
-        if {[string match *_dc [file tail [file dirname $f]]]} {
+        if {[string match *_tsweep [file tail [file dirname $f]]]} {
+            set want [concat [nabra::corners temperature_sweep] [nabra::corners temperature_reported]]
+            assert {[regexp -line {^set temps = \( (.*) \)$} $t -> got] && $got eq $want} "$f: temperatures"
+            assert {[regexp -line "^set vmin = [nabra::corners supply_min]\$" $t] && [regexp -line "^set vmax = [nabra::corners supply_max]\$" $t]} "$f: supply range"
+            incr n
+        } elseif {[string match *_dc [file tail [file dirname $f]]]} {
             assert {[regexp -line "^set clow = [nabra::corners compliance_low]\$" $t]} "$f: compliance window low end"
             assert {[regexp -line "^set cmargin = [nabra::corners compliance_rail_margin]\$" $t]} "$f: rail margin"
             incr n

@@ -44,6 +44,8 @@ proc merge_results {base fault corner rm bench qty out} {
 }
 
 proc run_check {resdir met out} {
+    # the data reported, not judged, of the flow's own run (the check requires it; no fault here changes it)
+    file copy -force [nabra::need_file [file join $::R build sim sch reported.tsv] "reported data"] [file join $resdir sch reported.tsv]
     return [run_cmd tclsh [file join $::R signoff check.tcl] -views sch -results $resdir \
         -signoff [file join $::R tests cases check pass signoff] -met $met -out $out]
 }

@@ -190,8 +190,8 @@ proc scan_results {file view} {
     foreach r $recs {
         lassign $r c rm b q t vdd val
         set at "$rm:$c/[format %g $t]C/[format %g $vdd]V"
+        if {$b in {dc tsweep} && $q eq "imaster"} { dict lappend cand imaster [list [expr {$val * 1e9}] $at] }
         if {$b eq "dc" && $q eq "imaster"} {
-            dict lappend cand imaster [list [expr {$val * 1e9}] $at]
             if {abs($vdd - $VMIN) < 1e-9} { dict set ends [list $rm $c $t] lo $val }
             if {abs($vdd - $VMAX) < 1e-9} { dict set ends [list $rm $c $t] hi $val }
         }

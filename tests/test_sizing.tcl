@@ -315,6 +315,32 @@ test compare_passes_on_the_real_results {
     assert {[regexp {compare: pass \(8 checks\)} $out]} "unexpected output: $out"
 }
 
+test compare_passes_on_the_real_temperature_sweep {
+    # what make model-compare runs: the sweep bench's 22 temperatures, both resistor models
+    assert {[file exists $::simres]} "results file missing: $::simres (make sim)"
+    set temps [exec tclsh [file join $::root lib corners.tcl] temperature_sweep]
+    lassign [compare_run $::simres -sizes $::sizesfile -bench tsweep -temps $temps] st out
+    assert {$st == 0} "compare.tcl failed ($st): $out"
+    set n [expr {2 * [llength $temps] + 2}]
+    assert {[regexp "compare: pass \\($n checks\\)" $out]} "unexpected output: $out"
+    say [lindex [split $out \n] 0]
+}
+
+test compare_fails_on_a_sweep_temperature_missing {
+    set f [file join $::work sweep_missing.tsv]
+    set keep {}
+    foreach l [split [slurp $::simres] \n] {
+        set c [split $l \t]
+        if {[lindex $c 3] eq "tsweep" && [lindex $c 5] == 45} continue
+        lappend keep $l
+    }
+    spit $f [join $keep \n]
+    set temps [exec tclsh [file join $::root lib corners.tcl] temperature_sweep]
+    lassign [compare_run $f -sizes $::sizesfile -bench tsweep -temps $temps] st out
+    assert {$st == 2 && [string match "*has no row 'sch tt kit tsweep imaster 45 1.8'*" $out]} "status $st: $out"
+    say $out
+}
+
 test compare_passes_on_the_planted_control {
     lassign [compare_run [file join $cases results_good.tsv] -lseg 81] st out
     assert {$st == 0} "control failed ($st): $out"

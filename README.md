@@ -28,7 +28,7 @@ clone with an empty HOME; it closes with `N passed, N failed`.
 | `spec/` | the specification as data (`specification.tsv`: binding, stretch and sign-off rows), the project's own design targets (`targets.tsv`: limits the project sets itself, printed apart), corners and conditions (`corners.tsv`), the block's declared port order (`pins.tsv`), the rows and targets met so far (`met.txt`), the statement of work's items and their state (`scope.tsv`) |
 | `sizing/` | `size.tcl` reads the kit's resistor and pnp models and prints every device size; `model.tcl` is the Tcl model of the master current against temperature; `compare.tcl` holds it against ngspice |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch` and `tb_nabra_ptat_ramp.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
-| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time) |
+| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time), the temperature sweep `tsweep.tcl` with `tsweep.control` (-20 to 85 C in 5 C steps over the supply range, every point validated; -40 and 125 C and the resistor corners hh and ll reported, not judged) |
 | `layout/` | `nabra_ptat.tcl`, the Magic layout script (kit device generators, sizes read from the schematic netlist) |
 | `signoff/` | Magic DRC (style verified as `drc(full)`) and KLayout DRC (the whole deck proved to have run), Netgen LVS with a per-segment resistor check and a port-order check against the declared order, R+C extraction with a device count check, LEF (pins with a metal shape each), the ideal-element gate `ideal.tcl`, the specification check `check.tcl` (rows and design targets) and the unmet list `unmet.tcl` |
 | `views/` | `nabra_ptat.lef` written by Magic |
@@ -45,7 +45,9 @@ PMOS output. Why each choice: `docs/decisions.md`.
 
 `make sizing`, `make netlist`, `make sim-sch`, `make layout`, `make drc`, `make lvs`,
 `make pex`, `make lef`, `make ideal`, `make signoff`, `make sim-pex`, `make check`, `make unmet`,
-`make report` (check, then the unmet list), `make model-compare`, `make test`.
+`make report` (check, then the unmet list), `make model-compare`, `make tsweep` (the temperature
+sweep, CI form), `make tsweep-full` (its long form, 50 mV supply steps, and the check on it),
+`make test`.
 Corners, temperatures, supplies, ramps and the compliance window are read from
 `spec/corners.tsv`; every temperature result is simulated with both resistor models (`kit`:
 ngspice drops the body's tc1/tc2; `tc`: the kit's declared coefficients restored) and the

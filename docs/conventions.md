@@ -8,7 +8,10 @@ Shared by every script of the project; change them only here and in the code tog
   holds the schematic's and the layout's `.subckt` lines to it as well as to each other, the
   R+C extraction its netlist's ports, the LEF check its pin names. IOUT sources the master
   current into a load held at 0.9 V by the bench.
-- Corners: `tt ff ss` at `-20 27 85` C, supply 1.8 to 3.6 V (`spec/corners.tsv`).
+- Corners: `tt ff ss` at `-20 27 85` C, supply 1.8 to 3.6 V (`spec/corners.tsv`). The
+  temperature sweep runs `-20` to `85` C in 5 C steps (`temperature_sweep`, each judged) and
+  also `-40` and `125` C (`temperature_reported`) and the kit's resistor corners `hh` and `ll`
+  (`process_reported`: library sections with tt MOS), which are printed and never judged.
 - Resistor models: `kit` (res_xhigh_po as the kit ships it: ngspice drops its tc1/tc2) and `tc`
   (the kit's own declared tc1/tc2 restored in a model copy made at run time under `build/`).
 - Views: `sch` (xschem netlist) and `pex` (Magic R+C extraction). One variable, `VIEW`, selects
@@ -35,8 +38,24 @@ fragment per area, included by the top Makefile. Everything generated goes under
   (vdd = the ramp's final supply: both ends of the range and the quiescent row's 3.3 V):
   `tsettle` (s; `inf` never settled, `nan` unmeasured), `ifinal`, `ipeak`, `iq` (supply current
   less the output at the end of the run) and `istartup` (the start-up devices' own current at
-  the end of the run). Each run folder also keeps `deck.spice`, `ngspice.log` (standard output,
-  where the RESULT lines are read) and `ngspice.err`.
+  the end of the run); bench `tsweep` (the temperature sweep, `bench/tsweep.tcl`): `imaster` at
+  every temperature of `temperature_sweep` and every supply step of the range (0.3 V in the
+  flow's CI form, `TSWEEP_VSTEP`; 50 mV in `make tsweep-full`). Each run folder also keeps
+  `deck.spice`, `ngspice.log` (standard output, where the RESULT lines are read) and
+  `ngspice.err`.
+- Reported, not judged: `build/sim/<view>/reported.tsv`, the same columns (bench `tsweep`,
+  quantity `imaster`), holds what the sweep bench prints and the check never judges: the
+  reported temperatures (-40 and 125 C) at the process corners, and every temperature of the
+  sweep and the reported ones at the resistor corners `hh` and `ll` (a corner results.tsv may
+  not hold). Each sweep run folder writes its part (`reported.tsv`; the resistor corners write
+  no `results.tsv`). The check requires the file for every view, complete (both supply ends at
+  each of those temperatures, corners and resistor models) and measured (a nan is a hard
+  failure), and prints it in its own section, "Reported, not judged"; a value of a process
+  corner at the specified conditions in it is an error (it belongs in results.tsv).
+- A point of the sweep bench that is not physical (a DUT node more than 0.1 V outside the rails,
+  the OTA inputs A and B more than 5 mV apart, or the master current outside 10 nA..1 uA) is
+  solved again by the settled staircase of the DC bench, and written `nan` if it is still not
+  physical (`bench/tsweep.control`).
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
   `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
   `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`,
