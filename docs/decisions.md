@@ -128,3 +128,77 @@ make -j4, 311 test cases passed, 0 failed):
 - **The benches refuse a DUT that lacks a node they name** (the nodesets), and fail when ngspice
   says it ignored a nodeset: the review's fault "label T removed" had passed every figure with the
   nodeset on T silently dropped.
+
+## 2026-12-17: the temperature sweep bench, and the master current judged over it (issue 6, item 2)
+
+- **What runs.** `bench/tsweep.tcl` with `bench/tsweep.control` (`mk/tsweep.mk`): one ngspice run
+  per view, corner and resistor model, every temperature batched in it: the 22 temperatures of
+  `temperature_sweep` (-20 to 85 C in 5 C steps; 27 C is not one of them, the DC bench keeps it),
+  and -40 and 125 C; the kit's resistor corners hh and ll (library sections with tt MOS) run the
+  same temperatures. The master current into the load held at 0.9 V is read at every supply
+  step of 1.8 to 3.6 V: 0.3 V steps in the flow (CI form, 7 supplies including 2.4 and 3.3 V),
+  50 mV in `make tsweep-full` (the long form, in `build/tsweep-full/`, with the check run on it).
+  The CI form judges every temperature at both supply ends and five supplies between; the DC
+  bench still judges every 50 mV step at -20, 27 and 85 C.
+- **Method: a 'dc' sweep of the supply at each temperature, every point validated, the settled
+  staircase where one is not physical.** A point is physical when every plain-named node of the
+  DUT (the schematic's nets; an extracted sub-node such as `XQ1/Emitter.n1` sits within ohms of
+  its net) is within 0.1 V of the rails, |V(A) - V(B)| is at most 5 mV (0.37 mV at ss, 45 C,
+  2.4 V, `tc`, in the test's own deck) and the master current is within 10 nA..1 uA (the
+  zero-current and non-physical solutions read about 0.02 nA; the band is wide enough that a
+  value outside the row's 65..135 nA is still written and judged, not hidden as nan). If any
+  point fails, the whole temperature is solved again by the DC bench's staircase (each step held
+  0.5 ms), validated step by step; a step still not physical is written nan, which fails the
+  check. The long form on commit 3c1e0df (`make -j2 tsweep-full`) caught 28 points in 7 of its 20
+  runs, every one solved again physically (no nan): currents of 0.0146 to 0.0206 nA with 8 limits
+  broken (the non-physical solution of the DC bench's header: sch `tt tc` 5 C, 2.5 to 3.05 V,
+  12 points; pex `ll kit` -40 C, 2.75 to 3 V; pex `ff tc` -20 C, 3.45 to 3.55 V; single points
+  elsewhere) and 117.7 uA and 121.2 uA with 7 and 6 broken (sch `ff tc` 0 C, 3.6 V; sch `hh kit`
+  -20 C, 3.6 V). The CI form of the same commit (`make -j2 all`) caught 2 (sch `tt tc` 10 C,
+  3.3 V; sch `ff tc` 0 C, 3.6 V). Planted in a copy of the bench (tests/test_tsweep.tcl), a point
+  lost at 2.4 V is caught and solved again within 0.05 % of the bench without the fault, and a
+  point no method solves is written nan and fails the check.
+- **A fresh circuit before each analysis (`reset`).** Without it, the operating point of the next
+  temperature started from the state the staircase left and landed on a solution no node limit
+  shows: on the working tree before that change (CI form, sch `tt tc`), after the staircase at
+  10 C every later temperature read 211.7 to 225.0 nA at 1.8 V instead of 85.2 to 125.2 nA, the
+  pnp at node C carrying 56 nA at a VBE of 0.487 V at 1.8 V and 21 nA at 0.553 V at 3.6 V in the
+  same sweep; in a 50 mV run of the same tree, after the staircase at 5 C, 10 to 85 C read about
+  17 % high (134.68 nA at 85 C). `make model-compare` on the sweep failed 16 of 46 points; the
+  check would have passed the 17 % case. With `reset`, 15 C and 85 C read 85.2281 and 125.167 nA,
+  as a single `dc TEMP -40 125 5` sweep at 1.8 V on a fresh circuit gives (8.522808e-08 and
+  1.251671e-07 A). bench/dc.control and bench/ramp.control also run several temperatures in one
+  run with no reset between their analyses; they are not changed here.
+- **Why not a nested sweep.** `dc VDD 1.8 3.6 0.05 TEMP -40 125 5` on sch `tt tc` took 76 s for its
+  1258 points in a development run (not kept), against 50 to 56 s for the 24 per-temperature
+  sweeps with their validation; a `dc TEMP` sweep alone is fast (34 points in under 1 s) but holds
+  one supply.
+- **Cold temperatures cost most.** Below 0 C every point of a supply sweep needed gmin stepping:
+  at sch `tt tc`, -20 C, a 37-point sweep took 44544 Newton iterations (about 5 s, against 0.1 s
+  for a sweep above 0 C); with the start-up devices MS1 and MS2 deleted from a copy of the deck it
+  took 2783, with MS1 alone deleted 7768 (development runs, not kept): MS2 sits at VDS = 0 (X at
+  the rail) and MS1 at VGS = 0. A redesigned start-up changes this cost.
+- **CPU per run** (one thread, shared 8-core machine, from the runner's own figure: the run's
+  child CPU time): CI form 12.4 to 19.6 s, 311 s for the 20 runs (`make -j2 all` on commit
+  3c1e0df; about 6.5 s of each run is ngspice loading the kit's library); long form 41.9 to 69.7
+  s, 1142 s for the 20 runs, 10 min 20 s wall with `make -j2 tsweep-full`. The 8 runs of the
+  resistor corners are 129 s of the CI form's 311 s; `TSWEEP_VSTEP` sets the CI step.
+- **The check** judges `master_current` and `stretch_spread` over the DC bench and the sweep: a
+  part per bench and resistor model, each with its own coverage (the sweep: every corner at every
+  one of its temperatures with both supply ends; a missing temperature fails). What is printed and
+  never judged has its own file, `build/sim/<view>/reported.tsv` (the results file admits only
+  tt, ff and ss, and a value there within the conditions is judged); the check requires it
+  complete and measured and prints it under "Reported, not judged", after a table of the master
+  current per corner and resistor model with its spread in % of the tt, 27 C, 1.8 V value.
+- **Figures** (`make -j2 all` on commit 3c1e0df, CI form; the long form gave the same to the
+  printed digits except sch `tt kit` least 77.041 nA, see below): master current 77.015 to 108.05
+  nA with the kit's resistor as shipped (-15.2 to +18.9 % of 90.853 nA) and 69.03 to 125.34 nA with
+  its coefficients restored (-24.4 to +37.3 % of 91.301 nA), on both views; the three corners
+  differ by under 0.1 %. Reported, not judged (`tc`): 60.8 nA at -40 C, 153.3 nA at 125 C;
+  hh 59.87 to 110.24 nA and ll 81.49 to 145.68 nA over -20..85 C (`kit`: 67.19 to 94.05 and 90.38
+  to 126.88 nA). The Tcl model (`make model-compare`, now on the sweep's 22 temperatures at tt,
+  1.8 V) is 0.61 to 0.92 % above ngspice at every temperature for both resistor models, its
+  85 C / -20 C ratio within 0.31 %.
+- **Points of a 'dc' sweep converged by gmin stepping can sit up to 0.1 % off their neighbours**
+  (long form, sch `tt kit`, -20 C: 77.041 nA at 2.35 V and 77.155 nA at 2.45 V between 77.077 and
+  77.085 nA); they are physical and judged as they are. No simulator tolerance was changed.
