@@ -149,8 +149,8 @@ make -j4, 311 test cases passed, 0 failed):
   value outside the row's 65..135 nA is still written and judged, not hidden as nan). If any
   point fails, the whole temperature is solved again by the DC bench's staircase (each step held
   0.5 ms), validated step by step; a step still not physical is written nan, which fails the
-  check. The long form on commit 3c1e0df (`make -j2 tsweep-full`) caught 28 points in 7 of its 20
-  runs, every one solved again physically (no nan): currents of 0.0146 to 0.0206 nA with 8 limits
+  check. The long form on commit 3c1e0df (`make -j2 tsweep-full`) caught 27 points in 7 of its 20
+  runs, every one solved again physically (no nan): currents of 0.0146 to 0.0207 nA with 8 limits
   broken (the non-physical solution of the DC bench's header: sch `tt tc` 5 C, 2.5 to 3.05 V,
   12 points; pex `ll kit` -40 C, 2.75 to 3 V; pex `ff tc` -20 C, 3.45 to 3.55 V; single points
   elsewhere) and 117.7 uA and 121.2 uA with 7 and 6 broken (sch `ff tc` 0 C, 3.6 V; sch `hh kit`
@@ -163,9 +163,9 @@ make -j4, 311 test cases passed, 0 failed):
   shows: on the working tree before that change (CI form, sch `tt tc`), after the staircase at
   10 C every later temperature read 211.7 to 225.0 nA at 1.8 V instead of 85.2 to 125.2 nA, the
   pnp at node C carrying 56 nA at a VBE of 0.487 V at 1.8 V and 21 nA at 0.553 V at 3.6 V in the
-  same sweep; in a 50 mV run of the same tree, after the staircase at 5 C, 10 to 85 C read about
-  17 % high (134.68 nA at 85 C). `make model-compare` on the sweep failed 16 of 46 points; the
-  check would have passed the 17 % case. With `reset`, 15 C and 85 C read 85.2281 and 125.167 nA,
+  same sweep (`make model-compare` on it failed 16 of its 46 checks); in a 50 mV run of the same
+  tree, after the staircase at 5 C, 10 to 85 C read 7.6 to 16.7 % high (96.57 nA at 10 C, 134.68
+  nA at 85 C), within the row, which the check would have passed. With `reset`, 15 C and 85 C read 85.2281 and 125.167 nA,
   as a single `dc TEMP -40 125 5` sweep at 1.8 V on a fresh circuit gives (8.522808e-08 and
   1.251671e-07 A). bench/dc.control and bench/ramp.control also run several temperatures in one
   run with no reset between their analyses; they are not changed here.
@@ -182,7 +182,7 @@ make -j4, 311 test cases passed, 0 failed):
   child CPU time): CI form 12.4 to 19.6 s, 311 s for the 20 runs (`make -j2 all` on commit
   3c1e0df; about 6.5 s of each run is ngspice loading the kit's library); long form 41.9 to 69.7
   s, 1142 s for the 20 runs, 10 min 20 s wall with `make -j2 tsweep-full`. The 8 runs of the
-  resistor corners are 129 s of the CI form's 311 s; `TSWEEP_VSTEP` sets the CI step.
+  resistor corners are 132 s of the CI form's 311 s; `TSWEEP_VSTEP` sets the CI step.
 - **The check** judges `master_current` and `stretch_spread` over the DC bench and the sweep: a
   part per bench and resistor model, each with its own coverage (the sweep: every corner at every
   one of its temperatures with both supply ends; a missing temperature fails). What is printed and
@@ -197,8 +197,8 @@ make -j4, 311 test cases passed, 0 failed):
   differ by under 0.1 %. Reported, not judged (`tc`): 60.8 nA at -40 C, 153.3 nA at 125 C;
   hh 59.87 to 110.24 nA and ll 81.49 to 145.68 nA over -20..85 C (`kit`: 67.19 to 94.05 and 90.38
   to 126.88 nA). The Tcl model (`make model-compare`, now on the sweep's 22 temperatures at tt,
-  1.8 V) is 0.61 to 0.92 % above ngspice at every temperature for both resistor models, its
-  85 C / -20 C ratio within 0.31 %.
+  1.8 V): ngspice reads 0.61 to 0.92 % below the model at every temperature for both resistor
+  models, and its 85 C / -20 C ratio within 0.31 % of the model's.
 - **Points of a 'dc' sweep converged by gmin stepping can sit up to 0.1 % off their neighbours**
   (long form, sch `tt kit`, -20 C: 77.041 nA at 2.35 V and 77.155 nA at 2.45 V between 77.077 and
   77.085 nA); they are physical and judged as they are. No simulator tolerance was changed.
