@@ -11,9 +11,9 @@
 #   make tsweep-full   the long form: the same runs with the 50 mV supply step, in
 #                      build/tsweep-full/sim/<view>/..., and the check on them (dc, ramp and
 #                      compliance results taken from build/sim)
-TSWEEP_TEMPS    := $(shell tclsh lib/corners.tcl temperature_sweep)
 TSWEEP_XCORNERS := $(shell tclsh lib/corners.tcl process_reported)
-# Supply step of the CI form (V); the long form uses TSWEEP_VSTEP_FULL.
+# Supply step of the CI form (V); the long form uses TSWEEP_VSTEP_FULL. Make does not track a
+# changed step: remove build/sim/*/*_tsweep before running with another one.
 TSWEEP_VSTEP      ?= 0.3
 TSWEEP_VSTEP_FULL ?= 0.05
 TSWEEP_SRC := bench/tsweep.tcl bench/tsweep.control bench/bench_lib.tcl bench/tcmodel.tcl lib/nabra.tcl spec/corners.tsv
