@@ -474,3 +474,14 @@ proc bench::loopgain_measure {out rows t v iref band} {
                        [list loopgain unity_gain_freq $t $v [format %.6g [dict get $m fu]]] \
                        [list loopgain dc_loop_gain $t $v [format %.6g [dict get $m t0_db]]]] $msg]
 }
+
+# CPU time (s, user + system) of the child processes this process has waited for so far, from
+# /proc/self/stat (cutime, cstime): the difference across a run_deck is the CPU time of its
+# ngspice run.
+proc bench::children_cpu {} {
+    set s [nabra::slurp /proc/self/stat]
+    set f [regexp -all -inline {\S+} [string range $s [expr {[string last ")" $s] + 1}] end]]
+    # fields after the command name start at field 3 (state); cutime and cstime are fields 16, 17
+    set ticks [exec getconf CLK_TCK]
+    return [expr {([lindex $f 13] + [lindex $f 14]) / double($ticks)}]
+}

@@ -31,6 +31,7 @@ clone with an empty HOME; it closes with `N passed, N failed`.
 | `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the Monte Carlo bench of the master current: `mc.tcl` (its runner), `mc.control` (its measurements), `mc_seeds.tsv` (the fixed seed list), `mc_summary.tcl` (the summary of `make mc-full`); `slice.tcl` (the slice of the kit's model library per section that the benches load, `make slices`); the loop-gain bench `loopgain.tcl` with `loopgain.control` (phase and gain margin of the PTAT loop by Middlebrook's double injection at the gain stage's output) and the rail-step bench `railstep.tcl` with `railstep.control` (output deviation and recovery after 10 mV and 100 mV supply steps on 3.3 V), each with its own make fragment in `mk/` |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch`, `tb_nabra_ptat_ramp.sch` and `tb_nabra_ptat_brownout.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
 | `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the re-arm bench `brownout.tcl` with `brownout.control` (slow supply ramps of 10 and 100 ms and brown-outs to 1.2, 0.8 and 0.3 V, the cases of `spec/rearm.tsv`, one ngspice run per view, corner and resistor model: the time until the output is back within 10 % of its DC value, and its state) |
+| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time), the temperature sweep `tsweep.tcl` with `tsweep.control` (-20 to 85 C in 5 C steps over the supply range, every point validated; -40 and 125 C and the resistor corners hh and ll reported, not judged) |
 | `layout/` | `nabra_ptat.tcl`, the Magic layout script (kit device generators, sizes read from the schematic netlist) |
 | `signoff/` | Magic DRC (style verified as `drc(full)`) and KLayout DRC (the whole deck proved to have run), Netgen LVS with a per-segment resistor check and a port-order check against the declared order, R+C extraction with a device count check, LEF (pins with a metal shape each), the ideal-element gate `ideal.tcl`, the specification check `check.tcl` (rows and design targets) and the unmet list `unmet.tcl` |
 | `views/` | `nabra_ptat.lef` written by Magic |
@@ -53,6 +54,9 @@ of `make all`), `make loopgain`, `make railstep`.
 `make report` (check, then the unmet list), `make model-compare`, `make brownout` (the re-arm
 bench, part of `make all`), `make brownout-halfstep` (its runs again at half the step limits,
 compared with the flow's; not in CI), `make test`.
+`make report` (check, then the unmet list), `make model-compare`, `make tsweep` (the temperature
+sweep, CI form), `make tsweep-full` (its long form, 50 mV supply steps, and the check on it),
+`make test`.
 Corners, temperatures, supplies, ramps and the compliance window are read from
 `spec/corners.tsv`; every temperature result is simulated with both resistor models (`kit`:
 ngspice drops the body's tc1/tc2; `tc`: the kit's declared coefficients restored) and the
