@@ -1,6 +1,7 @@
 # mk/sizing.mk -- sizing of nabra_ptat and the Tcl model against ngspice.
 # Included by the top Makefile (include mk/*.mk); run from the repository root.
-#   make sizing         -> build/sizing/sizes.tsv (device sizes, R_ptat segment length)
+#   make sizing         -> build/sizing/sizes.tsv (device sizes; the CTAT resistor count and the
+#                          segment length derived from the kit, sizing/size.tcl)
 #   make model-compare  -> build/sizing/compare.tsv (model vs build/sim/sch/results.tsv)
 
 SIZING_TCLSH    ?= tclsh

@@ -1,30 +1,37 @@
-# sizing/model.tcl -- kit reader and Tcl model of the nabra_ptat master current.
+# sizing/model.tcl -- kit reader and Tcl model of the nabra_ptat master current (Banba core).
 #
 # Source it from another script, or run it:
-#   tclsh sizing/model.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-sizes FILE? ?-lseg L -nseg 4?
+#   tclsh sizing/model.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-sizes FILE? ?-lseg L -nseg 6 -nc 28?
 # which prints the master current against temperature for both resistor models, for the
-# resistor segments of the sizes file (default build/sizing/sizes.tsv) or -lseg/-nseg.
+# resistor chains of the sizes file (default build/sizing/sizes.tsv: the segments of each chain
+# named by their `role` lines) or for -nseg PTAT and -nc CTAT segments of -lseg um.
 #
-# Everything the model uses is read from the kit's combined SPICE library
+# Everything the model reads is read from the kit's combined SPICE library
 # ($PDK_ROOT/<kit>/libs.tech/combined): the corner's .lib section in sky130.lib.spice gives the
 # parameter files; res_xhigh_po's head and body equations, its tc1/tc2, and the
-# pnp_05v5_W3p40L3p40 Gummel-Poon parameters are evaluated from the model files themselves.
+# pnp_05v5_W3p40L3p40 Gummel-Poon parameters are evaluated from the model files themselves. The
+# one MOS figure it uses, the OTA input pair's slope factor, is a design value (set_design).
 #
 # Model (independent of ngspice's circuit solution):
 #   - each pnp: emitter current Ie = m*(Ic + Ib), Ic = cbe/qb, Ib = cbe/BF(T) + cben, with
 #     cbe = IS(T)*(exp(VBE/(NF(T)*Vt))-1), cben = ISE(T)*(exp(VBE/(NE*Vt))-1),
 #     qb = q1*(1+(1+4*cbe/IKF(T))^NKF)/2, q1 = 1/(1-VBE/VAR) (VBC = 0: base and collector on VSS),
 #     temperature scaling as SPICE Gummel-Poon (EG, XTI, XTB, TNF1/2, TIKF1/2, TNOM = tref);
-#   - loop: both emitters carry the unit current Iu (V(A) = V(B) forced by the OTA), so
-#     VBE1(Iu, m=1) - VBE2(Iu, m=8) = Iu * R_ptat(T); solved by fixed-point iteration;
-#   - R_ptat = sum of segments, each 2 heads + body, the kit's own expressions; model `kit`:
-#     body without temperature dependence (as ngspice runs the kit), heads with their tc;
+#   - loop (Banba): the OTA holds V(B) - V(A) at its designed offset Vos = n kT/q ln(5/4) (its
+#     loads MC m=5, MD m=4), the mirror holds the two legs equal:
+#       V(A) = VBE1(I1, 1 unit), V(B) = V(A) + Vos = VBE2(I2, 8 units) + I2 * R_ptat(T),
+#       leg = I1 + V(A)/R_CA = I2 + V(B)/R_CB: I_ptat = I2 = (dVBE + Vos)/R_ptat,
+#       I_ctat = V(A)/R_CA; solved for VBE2 at fixed resistances, then the resistances again at
+#       the new node voltages;
+#   - each resistor = sum of its segments, each 2 heads + body, the kit's own expressions; model
+#     `kit`: body without temperature dependence (as ngspice runs the kit), heads with their tc;
 #     model `tc`: body also times (1 + tc1*(T-tnom) + tc2*(T-tnom)^2) with the kit's tc1/tc2;
 #     the body's voltage and substrate coefficients are applied with the loop's node voltages;
-#   - I_master = mirror ratio (4) * Iu. Not modelled: MOS mirror errors (VDS difference between
-#     the legs and IOUT at 0.9 V, channel-length modulation), OTA offset, leakage.
-# With ::nabra::ideal_bjt 1 the pnp is a pure exponential (IS, NF only): then
-# I_master = 4 * NF(T) * kT/q * ln(8) / R_ptat exactly (the hand check in the tests).
+#   - I_master = 2 legs (the output MO, 4 units, against one leg of 2 units). Not modelled: MOS
+#     mirror errors (VDS difference between the legs and IOUT at 0.9 V, channel-length
+#     modulation), the OTA's own systematic errors beyond its designed offset, leakage.
+# With ::nabra::ideal_bjt 1 the pnp is a pure exponential (IS, NF only), which the tests'
+# hand calculation solves independently.
 
 namespace eval ::nabra {
     variable ideal_bjt 0
@@ -463,14 +470,37 @@ proc ::nabra::read_pnp {} {
 }
 
 # ---------------------------------------------------------------- the model
+# The design the model solves (set_design KEY VALUE ...):
+#   lsegs      segment lengths (um) of the PTAT resistor, B to C (res_xhigh_po_0p35)
+#   csega      segment lengths of the CTAT resistor from A to VSS (empty: no CTAT branch)
+#   csegb      the same from B to VSS
+#   pair       emitter units of Q2 (Q1 is one unit)
+#   mirror     output units over the units of one leg (MO m=4 against M1, M2 m=2 each)
+#   nota       weak-inversion slope factor of the OTA input pair, ota_ratio the current ratio of
+#              its loads (MC m=5 against MD m=4): the designed offset V(B) - V(A) =
+#              nota*kT/q*ln(ota_ratio). nota = 1.83 is the pair's (W 60, L 3, 11 and 14 nA) as
+#              ngspice gives it, not read from the kit: an operating point of the schematic of
+#              commit 15bfa61 (tt, kit, 1.8 V; the DC bench's deck.spice with its .control
+#              replaced by op and print) gave V(B) - V(A) = 9.01 / 10.56 / 12.55 mV at -20 / 27 /
+#              85 C with the loads at 13.77 / 11.01 nA (ratio 1.2507): n = 1.851 / 1.826 / 1.823.
+#   dleg, dvos perturbations for the mismatch estimates: leg B's current over leg A's less 1, and
+#              an offset (V) added to the designed one
+#   rfac       scale factors of the chains: dict ptat 1 ca 1 cb 1 (mismatch estimates)
 proc ::nabra::set_design {args} {
     variable design
     if {![info exists design]} {
-        set design [dict create lsegs {81 81 81 81} pair 8 mirror 4]
+        set design [dict create lsegs [lrepeat 6 87.2] csega [lrepeat 28 87.2] csegb [lrepeat 28 87.2] \
+            pair 8 mirror 2 nota 1.83 ota_ratio 1.25 dleg 0.0 dvos 0.0 rfac {ptat 1.0 ca 1.0 cb 1.0}]
     }
     foreach {k v} $args { dict set design [string trimleft $k -] $v }
-    foreach l [dict get $design lsegs] {
-        if {![string is double -strict $l] || $l <= 0.1} { fail "bad segment length '$l'" }
+    foreach key {lsegs csega csegb} {
+        foreach l [dict get $design $key] {
+            if {![string is double -strict $l] || $l <= 0.1} { fail "bad segment length '$l' ($key)" }
+        }
+    }
+    if {![llength [dict get $design lsegs]]} { fail "no PTAT resistor segment" }
+    foreach key {pair mirror nota ota_ratio dleg dvos} {
+        if {![string is double -strict [dict get $design $key]]} { fail "design value $key is not a number: '[dict get $design $key]'" }
     }
 }
 
@@ -501,15 +531,34 @@ proc ::nabra::rseg {l T resmodel {vbody 0.0} {vr1 0.0}} {
     return [expr {$rb+2*$rh}]
 }
 
-proc ::nabra::rptat {T resmodel {vtop 0.0} {vbot 0.0}} {
-    variable design
-    set ls [dict get $design lsegs]
-    set n [llength $ls]
-    set r 0.0; set k 0
-    foreach l $ls {
-        incr k
-        set vr1 [expr {$vtop-($vtop-$vbot)*$k/double($n)}]
-        set r [expr {$r+[rseg $l $T $resmodel [expr {($vtop-$vbot)/$n}] $vr1]}]
+# resistance of a series chain of segments (lengths ls) from vtop down to vbot; the voltage
+# divides evenly, each segment's r1 node taken at its lower end (the PTAT chain as drawn; in the
+# CTAT chains r1 is the upper end, which moves the substrate term by about 1e-5 of a segment).
+# The equations of rseg, with the terms that do not depend on the segment taken once.
+proc ::nabra::rchain {ls T resmodel {vtop 0.0} {vbot 0.0}} {
+    variable res
+    dict with res {
+        set dth [expr {$T-$htnom}]
+        set rh [expr {$rhead*(1+$htc1*$dth+$htc2*$dth*$dth)}]
+        switch -- $resmodel {
+            kit { set ftc 1.0 }
+            tc { set dt [expr {$T-$tnom}]; set ftc [expr {1+$tc1*$dt+$tc2*$dt*$dt}] }
+            default { fail "unknown resistor model '$resmodel' (kit or tc)" }
+        }
+        set n [llength $ls]
+        set vseg [expr {($vtop-$vbot)/double($n)}]
+        set ks0 [expr {$sub1+$sub2*tanh($sub3*$sub5)}]
+        set r 0.0; set k 0; set lprev ""
+        foreach l $ls {
+            incr k
+            if {$l != $lprev} {
+                set leff [expr {$l-$dl}]
+                set efac [expr {1.0/$leff*(1+$bp22/$w+$bp23*min(0.2,$leff-0.5)*log($leff/$w))}]
+                set rbk [expr {$rbody_per_um*$leff*(1-$bp2+$bp2*sqrt(1+($bq2*abs($vseg)*$efac)**2))*$ftc/$ks0}]
+                set lprev $l
+            }
+            set r [expr {$r+$rbk*($sub1+$sub2*tanh($sub3*(min(-2.0*($vtop-$vseg*$k),$sub4)+$sub5)))+2*$rh}]
+        }
     }
     return $r
 }
@@ -544,37 +593,110 @@ proc ::nabra::ie_of {bt vbe m} {
 }
 
 # VBE of an m-unit pnp carrying emitter current ie (bisection on VBE; monotonic)
-proc ::nabra::vbe_of {bt ie m} {
+proc ::nabra::vbe_of {bt ie m {tol 1e-15}} {
     set lo 0.0; set hi 1.5
     for {set i 0} {$i < 200} {incr i} {
         set mid [expr {($lo+$hi)/2}]
         if {[ie_of $bt $mid $m] > $ie} { set hi $mid } else { set lo $mid }
-        if {$hi-$lo < 1e-15} break
+        if {$hi-$lo < $tol} break
     }
     return [expr {($lo+$hi)/2}]
 }
 
-# Full solution at T (C): dict iu imaster vbe1 vbe2 dvbe r
+
+# Full solution at T (C). The loop holds the legs equal (the mirror; dleg for a mismatch) and
+# V(B) - V(A) at the OTA's offset vos:
+#   V(A) = VBE1(I1, 1 unit), V(B) = V(A) + vos, V(B) = VBE2(I2, pair units) + I2*R_ptat,
+#   leg A = I1 + V(A)/R_CA, leg B = I2 + V(B)/R_CB = (1 + dleg) * leg A, I_master = mirror * leg A.
+# For fixed resistances the leg balance f(VBE2) = leg B - (1 + dleg) * leg A is positive below
+# the running point and falls through zero once (bisection on VBE2); the resistances are then
+# taken again at the new node voltages (their voltage and substrate terms) until the current
+# settles. Returns a dict: imaster ileg i1 i2 va vb vc vos dvbe dvbe_ideal iptat ictat r rca rcb
+# nf vt.
 proc ::nabra::solve {T resmodel} {
-    variable design; variable res; variable bjt
+    variable design; variable res; variable bjt; variable lastv2
     if {![info exists res] || ![info exists bjt]} { fail "kit not loaded: call ::nabra::kit_open first" }
     if {![info exists design]} { set_design }
+    dict with design {}
     set bt [bjt_at $T]
-    set n [dict get $design pair]
-    set r [rptat $T $resmodel]
-    set iu [expr {[dict get $bt nf]*[dict get $bt vt]*log($n)/$r}]
-    for {set it 0} {$it < 100} {incr it} {
-        set v1 [vbe_of $bt $iu 1]
-        set v2 [vbe_of $bt $iu $n]
-        set r [rptat $T $resmodel $v1 $v2]
-        set new [expr {($v1-$v2)/$r}]
-        if {abs($new-$iu) < 1e-10*abs($iu)} { set iu $new; break }
-        set iu $new
+    set vt [dict get $bt vt]
+    set vos [expr {$nota*$vt*log($ota_ratio)+$dvos}]
+    set va 0.0; set vb 0.0; set vc 0.0; set ileg 0.0
+    # the whole range: Q2 at 10 pA, and Q2 with 0.5 V across the PTAT resistor
+    set vlo [vbe_of $bt 1e-11 $pair 1e-6]
+    set vhi ""
+    for {set it 0} {$it < 50} {incr it} {
+        set r1 [expr {[rchain $lsegs $T $resmodel $vb $vc]*[dict get $rfac ptat]}]
+        set ga [expr {[llength $csega] ? 1.0/([rchain $csega $T $resmodel $va 0.0]*[dict get $rfac ca]) : 0.0}]
+        set gb [expr {[llength $csegb] ? 1.0/([rchain $csegb $T $resmodel $vb 0.0]*[dict get $rfac cb]) : 0.0}]
+        if {$vhi eq ""} { set vhi [vbe_of $bt [expr {0.5/$r1}] $pair 1e-6] }
+        # the bracket: the last solution (of this call, else of the last call) +/- 2 mV (30 mV)
+        # where the sign changes there, else the whole range; the result does not depend on it
+        set lo $vlo; set hi $vhi; set flo ""
+        if {$it > 0 || [info exists lastv2]} {
+            set w [expr {$it > 0 ? 2e-3 : 3e-2}]
+            if {$it == 0} { set v2 $lastv2 }
+            set a [expr {max($vlo,$v2-$w)}]; set b [expr {min($vhi,$v2+$w)}]
+            if {$a < $b} {
+                set fa [leg_balance $bt $a $r1 $ga $gb $vos $pair $dleg]
+                set fb [leg_balance $bt $b $r1 $ga $gb $vos $pair $dleg]
+                if {$fa > 0 && $fb < 0} { set lo $a; set hi $b; set flo $fa; set fhi $fb }
+            }
+        }
+        if {$flo eq ""} {
+            set flo [leg_balance $bt $lo $r1 $ga $gb $vos $pair $dleg]
+            set fhi [leg_balance $bt $hi $r1 $ga $gb $vos $pair $dleg]
+        }
+        if {$flo <= 0 || $fhi >= 0} {
+            fail [format "no running solution at %g C (%s): the leg balance does not change sign between VBE2 = %g and %g V" $T $resmodel $lo $hi]
+        }
+        # bisection down to 1 mV, then regula falsi (Illinois)
+        set side 0; set last $lo
+        for {set k 0} {$k < 200 && $hi-$lo > 1e-13} {incr k} {
+            if {$hi-$lo > 1e-3} {
+                set mid [expr {($lo+$hi)/2}]
+            } else {
+                set mid [expr {($lo*$fhi-$hi*$flo)/($fhi-$flo)}]
+                if {$mid <= $lo || $mid >= $hi} { set mid [expr {($lo+$hi)/2}] }
+                if {abs($mid-$last) < 1e-13} { set lo $mid; set hi $mid; break }
+            }
+            set last $mid
+            set fm [leg_balance $bt $mid $r1 $ga $gb $vos $pair $dleg]
+            if {$fm > 0} {
+                set lo $mid; set flo $fm
+                if {$side == 1} { set fhi [expr {$fhi/2}] }
+                set side 1
+            } elseif {$fm < 0} {
+                set hi $mid; set fhi $fm
+                if {$side == -1} { set flo [expr {$flo/2}] }
+                set side -1
+            } else { set lo $mid; set hi $mid }
+        }
+        set v2 [expr {($lo+$hi)/2}]
+        set i2 [ie_of $bt $v2 $pair]
+        set vc $v2
+        set vb [expr {$v2+$i2*$r1}]
+        set va [expr {$vb-$vos}]
+        set i1 [ie_of $bt $va 1]
+        set new [expr {$i1+$va*$ga}]
+        if {$it > 0 && abs($new-$ileg) < 1e-8*abs($new)} { set ileg $new; break }
+        set ileg $new
     }
-    if {$it >= 100} { fail "model did not converge at $T C" }
-    set ideal [expr {[dict get $bt nf]*[dict get $bt vt]*log($n)}]
-    return [dict create iu $iu imaster [expr {[dict get $design mirror]*$iu}] vbe1 $v1 vbe2 $v2 \
-        dvbe [expr {$v1-$v2}] dvbe_ideal $ideal r $r nf [dict get $bt nf] vt [dict get $bt vt]]
+    if {$it >= 50} { fail "model did not converge at $T C" }
+    set lastv2 $v2
+    set ideal [expr {[dict get $bt nf]*$vt*log($pair)}]
+    return [dict create imaster [expr {$mirror*$ileg}] ileg $ileg i1 $i1 i2 $i2 va $va vb $vb vc $vc \
+        vos $vos dvbe [expr {$va-$vc}] dvbe_ideal $ideal iptat $i2 ictat [expr {$va*$ga}] \
+        r $r1 rca [expr {$ga > 0 ? 1.0/$ga : Inf}] rcb [expr {$gb > 0 ? 1.0/$gb : Inf}] \
+        nf [dict get $bt nf] vt $vt]
+}
+
+# leg B less (1 + dleg) x leg A for VBE2 = v2 at fixed resistances (ga, gb: CTAT conductances)
+proc ::nabra::leg_balance {bt v2 r1 ga gb vos pair dleg} {
+    set i2 [ie_of $bt $v2 $pair]
+    set vb [expr {$v2+$i2*$r1}]
+    set va [expr {$vb-$vos}]
+    return [expr {$i2+$vb*$gb-(1.0+$dleg)*([ie_of $bt $va 1]+$va*$ga)}]
 }
 
 # The master current (A) at T_C (Celsius) for resistor model kit or tc
@@ -583,49 +705,77 @@ proc imaster {T_C resmodel} {
 }
 
 # ---------------------------------------------------------------- command line
-# resistor segment lengths of a sizes file (instance model param value)
-proc ::nabra::sizes_lsegs {path} {
+# resistor segment lengths of a sizes file (instance model param value): the segments of each
+# chain are the res_xhigh_po instances whose `role` line names it (ptat, ctat_a, ctat_b), in
+# the order of their instance names. Returns a dict lsegs csega csegb.
+proc ::nabra::sizes_chains {path} {
     if {![file exists $path]} { fail "sizes file missing: $path (make sizing, or give -lseg)" }
     set fh [open $path r]; set data [read $fh]; close $fh
-    set ls [dict create]
+    set len [dict create]; set role [dict create]
+    set n 0
     foreach line [split $data \n] {
+        incr n
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] inst model p v
-        if {[string match -nocase *res_xhigh_po* $model] && $p eq "L"} {
-            if {![string is double -strict $v]} { fail "$path: length '$v' of $inst is not a number" }
-            dict set ls $inst $v
+        set f [split $line \t]
+        if {[llength $f] != 4} { fail "$path line $n: expected 4 fields (instance model param value): '$line'" }
+        lassign $f inst model p v
+        if {![string match -nocase *res_xhigh_po* $model]} continue
+        switch -- $p {
+            L {
+                if {![string is double -strict $v]} { fail "$path: length '$v' of $inst is not a number" }
+                dict set len $inst $v
+            }
+            role {
+                if {$v ni {ptat ctat_a ctat_b}} { fail "$path: role '$v' of $inst is not ptat, ctat_a or ctat_b" }
+                dict set role $inst $v
+            }
         }
     }
-    if {[dict size $ls] == 0} { fail "$path lists no res_xhigh_po segment length" }
-    set out {}
-    foreach k [lsort -dictionary [dict keys $ls]] { lappend out [dict get $ls $k] }
+    if {[dict size $len] == 0} { fail "$path lists no res_xhigh_po segment length" }
+    set out [dict create lsegs {} csega {} csegb {}]
+    foreach inst [lsort -dictionary [dict keys $len]] {
+        if {![dict exists $role $inst]} { fail "$path: resistor $inst has no role line (ptat, ctat_a or ctat_b)" }
+        dict lappend out [dict get {ptat lsegs ctat_a csega ctat_b csegb} [dict get $role $inst]] [dict get $len $inst]
+    }
+    foreach inst [dict keys $role] {
+        if {![dict exists $len $inst]} { fail "$path: resistor $inst has a role and no length" }
+    }
+    if {![llength [dict get $out lsegs]]} { fail "$path lists no PTAT resistor segment (role ptat)" }
     return $out
+}
+
+# the chains from -sizes, or from -lseg L -nseg N1 -nc NC (NC segments of L in each CTAT chain)
+proc ::nabra::design_chains {sizes lseg nseg nc} {
+    if {$lseg eq ""} { return [sizes_chains $sizes] }
+    foreach {n v} [list -lseg $lseg -nseg $nseg -nc $nc] {
+        if {![string is double -strict $v]} { fail "option $n needs a number, got '$v'" }
+    }
+    return [dict create lsegs [lrepeat $nseg $lseg] csega [lrepeat $nc $lseg] csegb [lrepeat $nc $lseg]]
 }
 
 proc ::nabra::model_main {argv} {
     set root [file normalize [file join [file dirname [info script]] ..]]
-    set opt [dict create -kit sky130A -pdk_root "" -corner tt -lseg "" -nseg 4 \
+    set opt [dict create -kit sky130A -pdk_root "" -corner tt -lseg "" -nseg 6 -nc 28 \
         -sizes [file join $root build sizing sizes.tsv]]
-    if {[llength $argv] % 2} { fail "usage: model.tcl ?-kit K? ?-pdk_root DIR? ?-corner C? ?-sizes FILE? ?-lseg L -nseg N?" }
+    if {[llength $argv] % 2} { fail "usage: model.tcl ?-kit K? ?-pdk_root DIR? ?-corner C? ?-sizes FILE? ?-lseg L -nseg N1 -nc NC?" }
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { fail "unknown option $k" }
         dict set opt $k $v
     }
-    if {[dict get $opt -lseg] ne ""} {
-        set lsegs [lrepeat [dict get $opt -nseg] [dict get $opt -lseg]]
-    } else {
-        set lsegs [sizes_lsegs [dict get $opt -sizes]]
-    }
+    set ch [design_chains [dict get $opt -sizes] [dict get $opt -lseg] [dict get $opt -nseg] [dict get $opt -nc]]
     kit_open -kit [dict get $opt -kit] -pdk_root [dict get $opt -pdk_root] -corner [dict get $opt -corner]
-    set_design lsegs $lsegs
-    puts "I_master of nabra_ptat, corner [dict get $opt -corner], R_ptat segments [join $lsegs { + }] um"
-    puts [format "%6s %12s %12s %10s %10s" T_C kit_nA tc_nA dVBE_mV dVBE/ideal]
+    set_design {*}$ch
+    puts [format "I_master of nabra_ptat, corner %s: R_ptat %d segments, CTAT %d + %d segments (lengths %s um)" \
+        [dict get $opt -corner] [llength [dict get $ch lsegs]] [llength [dict get $ch csega]] \
+        [llength [dict get $ch csegb]] [lsort -unique [concat {*}[dict values $ch]]]]
+    puts [format "%6s %10s %10s %9s %9s %9s %8s %8s" T_C kit_nA tc_nA VA_mV Vos_mV dVBE_mV Iptat_nA Ictat_nA]
     foreach T {-40 -20 0 27 50 85 125} {
         set k [solve $T kit]; set t [solve $T tc]
-        puts [format "%6g %12.3f %12.3f %10.3f %10.4f" $T [expr {[dict get $k imaster]*1e9}] \
-            [expr {[dict get $t imaster]*1e9}] [expr {[dict get $k dvbe]*1e3}] \
-            [expr {[dict get $k dvbe]/[dict get $k dvbe_ideal]}]]
+        puts [format "%6g %10.3f %10.3f %9.2f %9.3f %9.3f %8.3f %8.3f" $T [expr {[dict get $k imaster]*1e9}] \
+            [expr {[dict get $t imaster]*1e9}] [expr {[dict get $k va]*1e3}] [expr {[dict get $k vos]*1e3}] \
+            [expr {[dict get $k dvbe]*1e3}] [expr {[dict get $k iptat]*1e9}] [expr {[dict get $k ictat]*1e9}]]
     }
+    puts "(Vos, dVBE, I_ptat = I(Q2), I_ctat = V(A)/R_CA: kit resistor model)"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -1,22 +1,36 @@
-# sizing/size.tcl -- sizing of the nabra_ptat cell from the kit's own model parameters.
+# sizing/size.tcl -- sizing of the nabra_ptat cell (Banba core) from the kit's own model parameters.
 #
 #   tclsh sizing/size.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-out FILE?
 #                         ?-spec spec/specification.tsv? ?-corners spec/corners.tsv?
-#                         ?-imin A? ?-imax A? ?-tmin C? ?-tmax C? ?-lstep 0.05? ?-nseg 4? ?-ical 1.0?
+#                         ?-target A? ?-nseg 6? ?-ncmin 12? ?-ncmax 48? ?-tmin C? ?-tmax C?
+#                         ?-tstep 5? ?-lstep 0.05? ?-ical 1.0?
 #
-# Reads res_xhigh_po and pnp_05v5_W3p40L3p40 parameters from the kit (sizing/model.tcl),
-# centres the master current in the specification's window (row master_current of
-# spec/specification.tsv, 65..135 nA, over the temperatures of spec/corners.tsv, -20..85 C)
-# for both resistor models (`kit`: as ngspice runs the kit, `tc`: the kit's declared tc1/tc2),
-# derives R_ptat and the length of its 4 segments, and prints every device of the cell with a
-# reason. Writes `instance model param value` lines (tab-separated) to FILE
-# (default build/sizing/sizes.tsv under the repository). Exit status 1 on any error.
+# Reads res_xhigh_po and pnp_05v5_W3p40L3p40 parameters from the kit (sizing/model.tcl) and
+# derives the two free sizes of the core:
+#   - nc, the number of segments of each CTAT resistor (A to VSS and B to VSS, equal), which sets
+#     the CTAT-to-PTAT ratio: for every nc from -ncmin to -ncmax the segment length is re-centred
+#     and the master current's spread, (max - min) / I(27 C), is taken over the temperature sweep
+#     (-tmin..-tmax in -tstep, by default the range of spec/corners.tsv in 5 C steps) and the
+#     process corners of spec/corners.tsv, for each resistor model (`kit`: as ngspice runs the
+#     kit, `tc`: the kit's declared tc1/tc2); the nc whose worse model has the least spread wins;
+#   - Lseg, the one segment length of every resistor (the PTAT resistor is -nseg segments, the CTAT
+#     resistors nc each: one length, so that a later layout can interdigitate them), that puts the
+#     master current at -target (default: the typical of the row master_current of
+#     spec/specification.tsv, 100 nA) at the given corner, 27 C, as the geometric mean of the two
+#     resistor models (they differ by about 0.5 % at 27 C), rounded to -lstep um.
+# It prints every device of the cell with a reason, the OTA's designed offset, a first-order
+# mismatch budget and headroom estimates, and writes `instance model param value` lines
+# (tab-separated) to FILE (default build/sizing/sizes.tsv under the repository): for every
+# instance of the schematic its W, L, nf and m as the netlist names them, and for each resistor
+# segment a `role` line (ptat, ctat_a, ctat_b) that tells the model which chain it belongs to.
+# Exit status 1 on any error.
 # -ical scales the model's current before centring (e.g. the ngspice/model ratio of
 # build/sizing/compare.tsv, for effects the model leaves out); default 1 (pure model).
 #
 # MOS figures (VGS, gm/Id, mismatch coefficients) are the measured ones in the team's notes
-# (sky130-device-facts.md), not read from the kit: they are first-order estimates for the
-# headroom and matching lines, which report and do not change the fixed MOS sizes.
+# (sky130-device-facts.md), not read from the kit, and the OTA pair's slope factor is the one of
+# sizing/model.tcl (design value nota, measured in ngspice, see there): the headroom and matching
+# lines are first-order estimates, which report and do not change the fixed MOS sizes.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here model.tcl]
@@ -24,12 +38,18 @@ source [file join $here model.tcl]
 namespace eval ::size {
     variable ical 1.0
     variable root [file normalize [file join $::here ..]]
-    # device facts (tt, W=2 L=4, |VDS| = 1 V, 20 nA): |VGS| and gm/Id at -20 / 27 / 85 C
+    # device facts (tt, W=2 L=4, |VDS| = 1 V, 20 nA): |VGS| and gm/Id at -20 / 27 / 85 C; ss/ff
+    # threshold shifts; mismatch of a 1:1 mirror (sigma of Iout/Iin, %*um/sqrt(W*L))
     variable facts {
         pfet {vgs {-20 1.049 27 0.966 85 0.862} gmid {-20 20.9 27 18.3 85 15.8} ss 0.039 ff -0.039 amm 31.5}
         nfet {vgs {-20 0.799 27 0.723 85 0.628} gmid {-20 21.5 27 18.1 85 15.2} ss 0.024 ff -0.024 amm 21.5}
     }
+    # res_xhigh_po body mismatch (%*um/sqrt(W*L)) and sigma(dVBE) of a 1:8 pair of 0p68 units at
+    # 25 nA (mV), from the same notes
+    variable res_amm 4.64
+    variable pnp_sigma_0p68 0.46
     variable mim_ff_per_um2 2.0
+    variable snap    ;# corner -> {res bjt}: the kit's parameters of each corner
 }
 
 proc ::size::fact {dev what T} {
@@ -44,11 +64,6 @@ proc ::size::vgs {dev W L I T corner} {
     set shift 0.0
     if {$corner in {ss ff}} { set shift [dict get $::size::facts $dev $corner] }
     return [expr {$v + $shift + log(($I/20e-9)*(2.0/4.0)/(double($W)/$L))/$g}]
-}
-
-# sigma (%) of the current ratio of a 1:1 pair of W x L devices (notes' coefficient)
-proc ::size::sigma_pair {dev W L} {
-    return [expr {[dict get $::size::facts $dev amm]/sqrt($W*$L)}]
 }
 
 # a tab-separated table with a header line -> list of dicts
@@ -78,62 +93,120 @@ proc ::size::spec_value {rows keycol key col path} {
 }
 
 proc ::size::usage {} {
-    return "usage: tclsh sizing/size.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-out FILE? ?-spec FILE? ?-corners FILE? ?-imin A? ?-imax A? ?-tmin C? ?-tmax C? ?-lstep um? ?-nseg N? ?-ical factor?"
+    return "usage: tclsh sizing/size.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-out FILE? ?-spec FILE? ?-corners FILE? ?-target A? ?-nseg 6? ?-ncmin 12? ?-ncmax 48? ?-tmin C? ?-tmax C? ?-tstep 5? ?-lstep um? ?-ical factor?"
 }
 
-# window check of both resistor models over tmin..tmax for the current design:
-# returns {low_ratio high_ratio detail} with low_ratio = min(I)/imin, high_ratio = imax/max(I)
-proc ::size::window {imin imax tmin tmax} {
-    set lo Inf; set hi -Inf; set detail {}
-    set temps {}
-    for {set T $tmin} {$T < $tmax} {set T [expr {$T+5}]} { lappend temps $T }
-    lappend temps $tmax
-    foreach rm {kit tc} {
-        foreach T $temps {
-            set i [expr {[imaster $T $rm]*$::size::ical}]
-            if {$i < $lo} { set lo $i; dict set detail low [list $rm $T $i] }
-            if {$i > $hi} { set hi $i; dict set detail high [list $rm $T $i] }
-        }
+# the kit's parameters of one corner, read once
+proc ::size::use_corner {c} {
+    variable snap
+    if {![info exists snap($c)]} {
+        ::nabra::kit_open -kit $::size::kit -pdk_root $::size::pdk_root -corner $c
+        set snap($c) [list $::nabra::res $::nabra::bjt]
     }
-    return [list [expr {$lo/$imin}] [expr {$imax/$hi}] $detail]
+    lassign $snap($c) ::nabra::res ::nabra::bjt
+}
+
+proc ::size::design {lseg nseg nc} {
+    ::nabra::set_design lsegs [lrepeat $nseg $lseg] csega [lrepeat $nc $lseg] csegb [lrepeat $nc $lseg]
+}
+
+# the master current at 27 C that is centred: geometric mean of the two resistor models
+proc ::size::i27 {} {
+    return [expr {sqrt([imaster 27 kit]*[imaster 27 tc])*$::size::ical}]
+}
+
+# the segment length that puts i27 at target (the current goes nearly as 1/length)
+proc ::size::centre {nseg nc target corner} {
+    use_corner $corner
+    # start from the length of the last call scaled to this nc (the CTAT resistor carries most)
+    variable lastlen
+    set L 80.0
+    if {[info exists lastlen]} { lassign $lastlen L0 nc0; set L [expr {$L0*$nc0/double($nc)}] }
+    for {set it 0} {$it < 30} {incr it} {
+        design $L $nseg $nc
+        set new [expr {$L*[i27]/$target}]
+        if {abs($new-$L) < 1e-7*$L} { set lastlen [list $new $nc]; return $new }
+        set L $new
+    }
+    ::nabra::fail "segment length for nc = $nc did not converge"
+}
+
+# spread of each resistor model over the corners and temperatures for the current design:
+# dict kit/tc -> {spread lo hi i27 lo_at hi_at}; spread = (hi - lo) / I(27 C, first corner)
+proc ::size::spreads {corners temps} {
+    set out {}
+    foreach rm {kit tc} {
+        set lo Inf; set hi -Inf; set ref ""; set loat ""; set hiat ""
+        foreach c $corners {
+            use_corner $c
+            foreach T $temps {
+                set i [expr {[imaster $T $rm]*$::size::ical}]
+                if {$i < $lo} { set lo $i; set loat "$c $T C" }
+                if {$i > $hi} { set hi $i; set hiat "$c $T C" }
+            }
+            if {$ref eq ""} { set ref [expr {[imaster 27 $rm]*$::size::ical}] }
+        }
+        dict set out $rm [list [expr {($hi-$lo)/$ref}] $lo $hi $ref $loat $hiat]
+    }
+    use_corner [lindex $corners 0]
+    return $out
 }
 
 proc ::size::main {argv} {
     variable root
     set opt [dict create -kit sky130A -pdk_root "" -corner tt -out [file join $root build sizing sizes.tsv] \
         -spec [file join $root spec specification.tsv] -corners [file join $root spec corners.tsv] \
-        -imin "" -imax "" -tmin "" -tmax "" -lstep 0.05 -nseg 4 -ical 1.0]
+        -target "" -nseg 6 -ncmin 12 -ncmax 48 -tmin "" -tmax "" -tstep 5 -lstep 0.05 -ical 1.0]
     if {[llength $argv] % 2} { ::nabra::fail [usage] }
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { ::nabra::fail "unknown option '$k'; [usage]" }
         dict set opt $k $v
     }
     dict with opt {}
-    # the window and the temperatures from the project's specification, unless given
+    set ::size::kit ${-kit}
+    set ::size::pdk_root ${-pdk_root}
+    # the window, the target, the corners and the temperatures from the project's specification
     set spec [read_tsv ${-spec}]
     set corn [read_tsv ${-corners}]
     set unit [spec_value $spec id master_current unit ${-spec}]
+    if {![dict exists {nA 1e-9 uA 1e-6 pA 1e-12 A 1.0} $unit]} { ::nabra::fail "${-spec}: unit '$unit' of master_current is not nA, uA, pA or A" }
     set scale [dict get {nA 1e-9 uA 1e-6 pA 1e-12 A 1.0} $unit]
-    if {${-imin} eq ""} { set -imin [expr {[spec_value $spec id master_current min ${-spec}]*$scale}] }
-    if {${-imax} eq ""} { set -imax [expr {[spec_value $spec id master_current max ${-spec}]*$scale}] }
+    set win {}
+    foreach {row col} {master_current min master_current max master_current typ stretch_spread min stretch_spread max} {
+        set v [spec_value $spec id $row $col ${-spec}]
+        if {![string is double -strict $v]} { ::nabra::fail "${-spec}: $row $col is not a number: '$v'" }
+        dict set win $row.$col [expr {$v*$scale}]
+    }
+    if {${-target} eq ""} { set -target [dict get $win master_current.typ] }
     set temps [spec_value $corn item temperature values ${-corners}]
+    set corners [spec_value $corn item process values ${-corners}]
     if {${-tmin} eq ""} { set -tmin [tcl::mathfunc::min {*}$temps] }
     if {${-tmax} eq ""} { set -tmax [tcl::mathfunc::max {*}$temps] }
     set vdd [spec_value $corn item supply_min values ${-corners}]
-    set i_mm [expr {[spec_value $corn item mismatch_current values ${-corners}]*1e-9}]
-    set mm_max [spec_value $spec id mismatch_20n max ${-spec}]
-    foreach {n v} [list supply_min $vdd mismatch_20n $mm_max] {
+    set i_mm [spec_value $corn item mismatch_current values ${-corners}]
+    foreach {n v} [list supply_min $vdd mismatch_current $i_mm] {
         if {![string is double -strict $v]} { ::nabra::fail "specification value $n is not a number: '$v'" }
     }
-    foreach {n v} [list -imin ${-imin} -imax ${-imax} -tmin ${-tmin} -tmax ${-tmax} -lstep ${-lstep} -nseg ${-nseg}] {
+    foreach {n v} [list -target ${-target} -tmin ${-tmin} -tmax ${-tmax} -tstep ${-tstep} -lstep ${-lstep} \
+                       -nseg ${-nseg} -ncmin ${-ncmin} -ncmax ${-ncmax}] {
         if {![string is double -strict $v]} { ::nabra::fail "option $n needs a number, got '$v'" }
     }
-    if {${-imin} <= 0 || ${-imax} <= ${-imin}} { ::nabra::fail "need 0 < imin < imax" }
-    set nseg [expr {int(${-nseg})}]
+    foreach {n v} [list -nseg ${-nseg} -ncmin ${-ncmin} -ncmax ${-ncmax}] {
+        if {![string is integer -strict $v] || $v < 1} { ::nabra::fail "option $n needs a whole number of segments, got '$v'" }
+    }
+    if {${-ncmax} < ${-ncmin}} { ::nabra::fail "need -ncmin <= -ncmax" }
+    if {${-target} <= 0 || ${-tstep} <= 0 || ${-tmax} <= ${-tmin} || ${-lstep} <= 0} { ::nabra::fail "need target > 0, tstep > 0, tmin < tmax, lstep > 0" }
+    if {27 < ${-tmin} || 27 > ${-tmax}} { ::nabra::fail "27 C is outside the sweep ${-tmin}..${-tmax} C" }
     if {![string is double -strict ${-ical}] || ${-ical} <= 0.5 || ${-ical} >= 2} { ::nabra::fail "-ical needs a factor between 0.5 and 2, got '${-ical}'" }
     set ::size::ical ${-ical}
+    set nseg ${-nseg}
+    set sweep {}
+    for {set k 0} {${-tmin}+$k*${-tstep} < ${-tmax}-1e-9} {incr k} { lappend sweep [expr {${-tmin}+$k*${-tstep}}] }
+    lappend sweep ${-tmax}
+    # the requested corner first (its 27 C value is the reference of the spread)
+    set corners [concat [list ${-corner}] [lsearch -all -inline -not -exact $corners ${-corner}]]
 
-    # ---- the requested corner
+    # ---- the kit
     set info [::nabra::kit_open -kit ${-kit} -pdk_root ${-pdk_root} -corner ${-corner}]
     set r $::nabra::res
     set b $::nabra::bjt
@@ -145,182 +218,274 @@ proc ::size::main {argv} {
         [dict get $r rbody_per_um] [dict get $r dl] [dict get $r rhead] [dict get $r tc1] [dict get $r tc2] [dict get $r tnom] [dict get $r htc1] [dict get $r htc2]]
     puts [format "  pnp_05v5_W3p40L3p40 (%s): IS = %.4e A, NF = %.4f, BF = %.3f, ISE = %.4e A, NE = %.3f, VAR = %.3g V, IKF = %.3e A, XTI = %g, XTB = %g, EG = %g, tnom %g C" \
         [dict get $b model] [dict get $b is] [dict get $b nf] [dict get $b bf] [dict get $b ise] [dict get $b ne] [dict get $b var] [dict get $b ikf] [dict get $b xti] [dict get $b xtb] [dict get $b eg] [dict get $b tnom]]
-
-    # ---- centre: equal relative margin at both ends under the worse model
-    # low_ratio falls and high_ratio rises with the segment length: bisection on L
-    set lo 20.0; set hi 400.0
-    for {set it 0} {$it < 60} {incr it} {
-        set L [expr {($lo+$hi)/2}]
-        ::nabra::set_design lsegs [lrepeat $nseg $L]
-        lassign [window ${-imin} ${-imax} ${-tmin} ${-tmax}] lr hr
-        if {$lr > $hr} { set lo $L } else { set hi $L }
-        if {$hi-$lo < 1e-6} break
+    # every corner's parameters read now (a missing or garbled file fails here, before the
+    # derivation); the resistor corners ll and hh are reported, and may be absent from a kit
+    foreach c $corners { use_corner $c }
+    set rescorners {}
+    foreach c {ll hh} {
+        if {[catch {use_corner $c} err]} {
+            if {![string match "*is not a section*" $err]} { ::nabra::fail $err }
+            lappend rescorners $c $err
+        } else {
+            lappend rescorners $c ""
+        }
     }
-    set Lexact [expr {($lo+$hi)/2}]
-    ::nabra::set_design lsegs [lrepeat $nseg $Lexact]
-    lassign [window ${-imin} ${-imax} ${-tmin} ${-tmax}] lr hr
-    set s27 [::nabra::solve 27 kit]
-    set t27 [::nabra::solve 27 tc]
-    set target [expr {[dict get $s27 imaster]*${-ical}}]
-    set rptat27 [dict get $s27 r]
+    use_corner ${-corner}
+    set same {}
+    foreach c [lrange $corners 1 end] {
+        use_corner $c
+        if {$::size::snap($c) eq $::size::snap(${-corner})} { lappend same $c }
+    }
+    if {[llength $same]} {
+        puts "  corners [join $same {, }]: the same resistor and pnp parameters as ${-corner} in this kit (they move the MOS only), so the same model currents"
+        set corners [concat [list ${-corner}] [lsearch -all -inline -not -regexp [lrange $corners 1 end] "^([join $same |])\$"]]
+    }
+    use_corner ${-corner}
+
+    # ---- the OTA's designed offset
+    ::nabra::set_design
+    set d0 $::nabra::design
+    set nota [dict get $d0 nota]; set orat [dict get $d0 ota_ratio]
+    set vos_line ""
+    foreach T [list ${-tmin} 27 ${-tmax}] {
+        append vos_line [format "  %g C %.2f mV" $T [expr {$nota*$::nabra::K_BOLTZ*($T+$::nabra::T0)/$::nabra::Q_E*log($orat)*1e3}]]
+    }
+    puts "OTA offset (designed): loads MC m=5 / MD m=4 split the pair's tail 5:4, so at balance V(B) - V(A) = n kT/q ln(5/4), n = $nota (the pair's slope factor, sizing/model.tcl):$vos_line"
+    puts "  it adds to dVBE in the PTAT resistor: I_ptat = (dVBE + Vos)/R_ptat, and lifts E wherever V(A) = V(B) with the pnps off (no intermediate state)"
+
+    # ---- nc: the CTAT-to-PTAT ratio of least spread
+    puts [format "Derivation of nc (segments of each CTAT resistor) and Lseg; PTAT resistor %d segments; spread = (max - min)/I(27 C) over %g..%g C in %g C steps and the corners %s:" \
+        $nseg ${-tmin} ${-tmax} ${-tstep} [join $corners {, }]]
+    puts [format "  %4s %9s %11s %24s %24s %8s" nc Lseg_um CTAT:PTAT "kit min..max (spread)" "tc min..max (spread)" worse]
+    # every second nc over the range, then the neighbours of the least (the worse spread falls
+    # and then rises with nc: the kit model's spread falls, the tc model's rises)
+    set best ""; set rows {}
+    set todo {}
+    for {set nc ${-ncmin}} {$nc <= ${-ncmax}} {incr nc 2} { lappend todo $nc }
+    if {[lindex $todo end] != ${-ncmax}} { lappend todo ${-ncmax} }
+    for {set pass 0} {$pass < 2} {incr pass} {
+        foreach nc $todo {
+            if {[dict exists $rows $nc]} continue
+            set L [centre $nseg $nc ${-target} ${-corner}]
+            set sp [spreads $corners $sweep]
+            set s27 [::nabra::solve 27 kit]
+            set ratio [expr {[dict get $s27 ictat]/[dict get $s27 iptat]}]
+            set worse [expr {max([lindex [dict get $sp kit] 0],[lindex [dict get $sp tc] 0])}]
+            dict set rows $nc [list $L $ratio $sp $worse]
+            if {$best eq "" || $worse < [lindex [dict get $rows $best] 3]} { set best $nc }
+        }
+        set todo {}
+        foreach nc [list [expr {$best-1}] [expr {$best+1}]] {
+            if {$nc >= ${-ncmin} && $nc <= ${-ncmax}} { lappend todo $nc }
+        }
+    }
+    set rows [lsort -integer -stride 2 -index 0 $rows]
+    set fmtrow {apply {{nc row} {
+        lassign $row L ratio sp worse
+        set out [format "  %4d %9.3f %11.3f" $nc $L $ratio]
+        foreach rm {kit tc} {
+            lassign [dict get $sp $rm] s lo hi
+            append out [format " %24s" [format "%.2f..%.2f nA (%.2f %%)" [expr {$lo*1e9}] [expr {$hi*1e9}] [expr {$s*100}]]]
+        }
+        return "$out[format { %7.2f %%} [expr {$worse*100}]]"
+    }}}
+    dict for {nc row} $rows {
+        puts "[{*}$fmtrow $nc $row][expr {$nc == $best ? "  <- least" : ""}]"
+    }
+    if {$best == ${-ncmin} || $best == ${-ncmax}} {
+        ::nabra::fail "the least spread is at the end of the range -ncmin ${-ncmin} .. -ncmax ${-ncmax}: widen it"
+    }
+    lassign [dict get $rows $best] Lexact ratio sp worse
+    set nc $best
+    puts [format "  chosen: nc = %d, CTAT:PTAT = %.3f at 27 C (I_ctat = V(A)/R_CA over I_ptat = I(Q2)); worse spread %.2f %% (kit %.2f %%, tc %.2f %%)" \
+        $nc $ratio [expr {$worse*100}] [expr {[lindex [dict get $sp kit] 0]*100}] [expr {[lindex [dict get $sp tc] 0]*100}]]
+    puts "  (fewer CTAT segments tilt the kit model down with temperature, more tilt the tc model up: the least worse spread is where the two meet)"
+
+    # ---- Lseg, rounded
     set step ${-lstep}
-    set Lseg [expr {round($Lexact/$step)*$step}]
-    set Lseg [format %.3f $Lseg]; set Lseg [expr {$Lseg+0.0}]
-
-    puts "Derivation:"
-    puts [format "  ideal dVBE(27 C) = NF*kT/q*ln 8 = %.3f mV; with the kit's Gummel-Poon terms (reverse Early VAR, base current) %.3f mV (x%.4f)" \
-        [expr {[dict get $s27 dvbe_ideal]*1e3}] [expr {[dict get $s27 dvbe]*1e3}] [expr {[dict get $s27 dvbe]/[dict get $s27 dvbe_ideal]}]]
-    puts [format "  window %.0f..%.0f nA over %g..%g C, both resistor models: centred for equal ratio margin min(I)/%.0f nA = %.0f nA/max(I)" \
-        [expr {${-imin}*1e9}] [expr {${-imax}*1e9}] ${-tmin} ${-tmax} [expr {${-imin}*1e9}] [expr {${-imax}*1e9}]]
-    puts [format "  target master current at %s, 27 C: %.2f nA (kit model; tc model %.2f nA), ratio margin %.2f %% at both ends" \
-        ${-corner} [expr {$target*1e9}] [expr {[dict get $t27 imaster]*${-ical}*1e9}] [expr {($lr-1)*100}]]
-    puts [format "  unit current I_u = %.3f nA -> R_ptat = dVBE/I_u = %.4f Mohm (27 C) in %d segments of %.3f um (exact)" \
-        [expr {[dict get $s27 iu]*1e9}] [expr {$rptat27/1e6}] $nseg $Lexact]
-
-    # ---- final design with the rounded length
-    ::nabra::set_design lsegs [lrepeat $nseg $Lseg]
-    lassign [window ${-imin} ${-imax} ${-tmin} ${-tmax}] lr hr det
+    set Lseg [format %.3f [expr {round($Lexact/$step)*$step}]]; set Lseg [expr {$Lseg+0.0}]
+    use_corner ${-corner}
+    design $Lseg $nseg $nc
     set f27 [::nabra::solve 27 kit]
-    puts [format "  segment length rounded to %g um: L = %s um, R_ptat(27 C) = %.4f Mohm, I_master(27 C) = %.2f nA" \
-        $step $Lseg [expr {[dict get $f27 r]/1e6}] [expr {[dict get $f27 imaster]*${-ical}*1e9}]]
+    set t27 [::nabra::solve 27 tc]
+    puts [format "  Lseg for %.1f nA at %s, 27 C (geometric mean of the two resistor models): %.3f um, rounded to %g um: Lseg = %s um" \
+        [expr {${-target}*1e9}] ${-corner} $Lexact $step $Lseg]
+    puts [format "  R_ptat(27 C) = %.4f Mohm (%d segments), R_CA = R_CB = %.4f Mohm (%d segments each); I_master(27 C) = %.2f nA (kit), %.2f nA (tc)" \
+        [expr {[dict get $f27 r]/1e6}] $nseg [expr {[dict get $f27 rca]/1e6}] $nc \
+        [expr {[dict get $f27 imaster]*${-ical}*1e9}] [expr {[dict get $t27 imaster]*${-ical}*1e9}]]
+    puts [format "  at 27 C (kit): V(A) = %.1f mV, dVBE = %.2f mV (ideal NF kT/q ln 8 = %.2f mV at equal currents; Q1 carries %.2f nA, Q2 %.2f nA), Vos = %.2f mV; leg = I_ptat %.2f nA + I_ctat %.2f nA = %.2f nA; I_master = 2 legs (MO m=4 over M1 m=2)" \
+        [expr {[dict get $f27 va]*1e3}] [expr {[dict get $f27 dvbe]*1e3}] [expr {[dict get $f27 dvbe_ideal]*1e3}] \
+        [expr {[dict get $f27 i1]*1e9}] [expr {[dict get $f27 i2]*1e9}] [expr {[dict get $f27 vos]*1e3}] \
+        [expr {[dict get $f27 iptat]*1e9}] [expr {[dict get $f27 ictat]*1e9}] [expr {[dict get $f27 ileg]*1e9}]]
+    set spf [spreads $corners $sweep]
+    design $Lseg $nseg $nc
     foreach rm {kit tc} {
         set line "  model $rm:"
         foreach T [list ${-tmin} 27 ${-tmax}] {
             append line [format "  %g C %.2f nA" $T [expr {[imaster $T $rm]*${-ical}*1e9}]]
         }
+        lassign [dict get $spf $rm] s lo hi ref loat hiat
+        append line [format ";  over the sweep and corners %.2f (%s) .. %.2f nA (%s), spread %.2f %%" \
+            [expr {$lo*1e9}] $loat [expr {$hi*1e9}] $hiat [expr {$s*100}]]
         puts $line
     }
-    lassign [dict get $det low] lrm lT li
-    lassign [dict get $det high] hrm hT hi_
-    puts [format "  window: lowest %.2f nA (%s, %g C): %.2f nA/%.0f nA = %.4f; highest %.2f nA (%s, %g C): %.0f nA/%.2f nA = %.4f" \
-        [expr {$li*1e9}] $lrm $lT [expr {$li*1e9}] [expr {${-imin}*1e9}] [expr {$li/${-imin}}] \
-        [expr {$hi_*1e9}] $hrm $hT [expr {${-imax}*1e9}] [expr {$hi_*1e9}] [expr {${-imax}/$hi_}]]
-    if {$lr < 1 || $hr < 1} { puts "  WARNING: the window is not met at corner ${-corner}" }
-    # resistor process corners: outside the specification's corners (tt ff ss keep the
-    # resistor nominal), reported for information
-    foreach c {ll hh} {
-        if {[catch {::nabra::kit_open -kit ${-kit} -pdk_root ${-pdk_root} -corner $c} err]} {
-            if {![string match "*is not a section*" $err]} { ::nabra::fail $err }
+    set glo [expr {min([lindex [dict get $spf kit] 1],[lindex [dict get $spf tc] 1])}]
+    set ghi [expr {max([lindex [dict get $spf kit] 2],[lindex [dict get $spf tc] 2])}]
+    foreach {row what} {master_current "the master current row" stretch_spread "the stretch row"} {
+        set mn [dict get $win $row.min]; set mx [dict get $win $row.max]
+        puts [format "  %s %.0f..%.0f nA: model %.2f..%.2f nA -> %s (the model leaves out mismatch, supply and mirror errors)" \
+            $what [expr {$mn*1e9}] [expr {$mx*1e9}] [expr {$glo*1e9}] [expr {$ghi*1e9}] \
+            [expr {$glo >= $mn && $ghi <= $mx ? "inside" : "OUTSIDE"}]]
+    }
+    # resistor process corners: outside the specification's corners, reported for information
+    foreach {c err} $rescorners {
+        if {$err ne ""} {
             puts "  resistor corner $c: not in this kit ($err)"
             continue
         }
-        ::nabra::set_design lsegs [lrepeat $nseg $Lseg]
-        lassign [window ${-imin} ${-imax} ${-tmin} ${-tmax}] clr chr cdet
-        puts [format "  resistor corner %s (rs %g ohm/sq; not a corner of the specification): I_master %.2f..%.2f nA over %g..%g C -> %s" \
-            $c [dict get $::nabra::res rs] [expr {[lindex [dict get $cdet low] 2]*$::size::ical*1e9}] \
-            [expr {[lindex [dict get $cdet high] 2]*$::size::ical*1e9}] ${-tmin} ${-tmax} \
-            [expr {$clr >= 1 && $chr >= 1 ? "inside the window" : "OUTSIDE the window"}]]
+        use_corner $c
+        design $Lseg $nseg $nc
+        set cs [spreads [list $c] $sweep]
+        puts [format "  resistor corner %s (rs %g ohm/sq; not a corner of the specification): kit %.2f..%.2f nA, tc %.2f..%.2f nA over %g..%g C" \
+            $c [dict get $::nabra::res rs] [expr {[lindex [dict get $cs kit] 1]*1e9}] [expr {[lindex [dict get $cs kit] 2]*1e9}] \
+            [expr {[lindex [dict get $cs tc] 1]*1e9}] [expr {[lindex [dict get $cs tc] 2]*1e9}] ${-tmin} ${-tmax}]
     }
-    # headroom figures: ss corner (VBE at the low supply and the low temperature)
-    ::nabra::kit_open -kit ${-kit} -pdk_root ${-pdk_root} -corner ss
-    ::nabra::set_design lsegs [lrepeat $nseg $Lseg]
-    set hss [dict create]
-    foreach rm {kit tc} { dict set hss $rm [::nabra::solve ${-tmin} $rm] }
-    ::nabra::kit_open -kit ${-kit} -pdk_root ${-pdk_root} -corner ${-corner}
-    ::nabra::set_design lsegs [lrepeat $nseg $Lseg]
+    use_corner ${-corner}
+    design $Lseg $nseg $nc
     if {${-ical} != 1.0} {
         puts [format "  currents above are the model's times -ical %g (a measured ngspice/model ratio)" ${-ical}]
     } else {
-        puts "  not modelled: MOS mirror errors and the OTA's systematic offset (the provisional circuit in ngspice came out about 0.7 % below this model; -ical 0.993 centres on that)"
+        puts "  not modelled: MOS mirror errors (the output at 0.9 V against the legs at V(A), V(B)) and leakage"
     }
 
-    # ---- headroom and matching figures
-    set Iu [dict get $f27 iu]
+    # ---- headroom (ss, the low supply, the low temperature)
+    use_corner ss
+    design $Lseg $nseg $nc
     set Tl ${-tmin}
-    set iu_l [expr {max([dict get $hss kit iu],[dict get $hss tc iu])}]
-    set vbe_l [expr {max([dict get $hss kit vbe1],[dict get $hss tc vbe1])}]
-    # composite self-cascode (W=4, L=10+1) at the unit current
-    set vsg_leg [vgs pfet 4 11 $iu_l $Tl ss]
-    set vsg_in  [vgs pfet 20 1 [expr {$iu_l/2}] $Tl ss]
-    set vgs_ld  [vgs nfet 4 4 [expr {$iu_l/2}] $Tl ss]
-    set vgs_me  [vgs nfet 4 4 $iu_l $Tl ss]
-    set vt_l [expr {$::nabra::K_BOLTZ*($Tl+$::nabra::T0)/$::nabra::Q_E}]
-    set vsat [expr {4*$vt_l}]
-    set v_t [expr {$vbe_l+$vsg_in}]
-    set hd_leg [expr {$vdd-$vbe_l}]
-    set hd_tail [expr {$vdd-$v_t}]
-    set hd_in [expr {$v_t-$vgs_ld}]
-    set v_o [expr {$vdd-$vsg_leg}]
-    puts [format "Headroom at %.1f V, %g C, ss (estimates from the notes' VGS and gm/Id in weak inversion): VBE(Q1) = %.3f V at I_u = %.2f nA; VDS,sat ~ 4kT/q = %.0f mV" \
-        $vdd $Tl $vbe_l [expr {$iu_l*1e9}] [expr {$vsat*1e3}]]
-    puts [format "  legs: VSD = VDD - VBE = %.3f V; OTA: V(T) = VBE + VSG(input W=20 L=1) = %.3f + %.3f = %.3f V -> tail VSD = %.3f V; input VSD = %.3f V; V(O) = VDD - VSG(leg) = %.3f V" \
-        $hd_leg $vbe_l $vsg_in $v_t $hd_tail $hd_in $v_o]
-    puts "  NOTE: the scaling from the notes' L=4 data is optimistic for the L=1 input pair (short channel): a development ngspice run of the provisional cell at ss, -20 C, 1.8 V gave V(T) = 1.63 V, tail VSD 0.17 V, V(O) = 0.67 V; the OTA tail is the tightest node of the cell"
-    if {$hd_tail < 2*$vsat} {
-        puts [format "  NOTE: the OTA tail has only %.0f mV (< 2 x %.0f mV) at %g V, %g C, ss: the tightest point of the cell" [expr {$hd_tail*1e3}] [expr {$vsat*1e3}] $vdd $Tl]
-    }
+    set hs [::nabra::solve $Tl kit]
+    use_corner ${-corner}
+    design $Lseg $nseg $nc
+    set ileg_l [dict get $hs ileg]
+    set vb_l [dict get $hs vb]
+    set vsg_unit [vgs pfet 10 20 [expr {$ileg_l/2}] $Tl ss]
+    set vsg_in [vgs pfet 60 3 [expr {$ileg_l/2*4.0/9}] $Tl ss]
+    set v_t [expr {$vb_l+$vsg_in}]
+    puts [format "Headroom at %.1f V, %g C, ss (estimates from the notes' VGS and gm/Id in weak inversion): leg %.2f nA, V(B) = %.3f V" \
+        $vdd $Tl [expr {$ileg_l*1e9}] $vb_l]
+    puts [format "  legs: VSD = VDD - V(B) = %.3f V over the self-cascode; OTA: V(T) = V(B) + VSG(MB, W=60 L=3 at %.1f nA) = %.3f + %.3f = %.3f V -> tail VSD = %.3f V; V(O) = VDD - VSG(leg unit W=10 L=20) = %.3f V" \
+        [expr {$vdd-$vb_l}] [expr {$ileg_l/2*4.0/9*1e9}] $vb_l $vsg_in $v_t [expr {$vdd-$v_t}] [expr {$vdd-$vsg_unit}]]
+    puts "  the OTA tail is the tightest node of the cell (an operating point of the schematic of commit 15bfa61 at tt, -20 C, 1.8 V gave VDD - V(T) = 0.214 V)"
 
-    # matching (sigma at 20 nA, 27 C, tt, from the notes' coefficients; about 20 % worse at -20 C)
-    set dv [dict get $f27 dvbe]
-    set gmid_p [fact pfet gmid 27]
-    set s_leg [sigma_pair pfet 4 11]
-    set s_top [sigma_pair pfet 4 10]
-    set s_out [expr {$s_leg*sqrt((1.0+1.0/4)/2)}]
-    set s_in [sigma_pair pfet 20 1]
-    set s_ld [sigma_pair nfet 4 4]
-    set vos_in [expr {$s_in/100/$gmid_p}]
-    set vos_ld [expr {$s_ld/100/$gmid_p}]
-    set lnN [expr {[dict get $s27 nf]*log(8)}]
-    set e_leg [expr {$s_leg/$lnN}]
-    set e_os [expr {hypot($vos_in,$vos_ld)/$dv*100}]
-    # pnp: the notes' 0p68 pair gave sigma(dVBE) 0.8 %; the 3p40 unit has 25x the area -> /5
-    set e_q 0.16
-    set meets [list apply {{s lim} { expr {$s <= $lim ? [format "meets %g %%" $lim] : [format "does NOT meet %g %%" $lim]} }}]
-    set e_tot [expr {sqrt($e_leg**2+$s_out**2+$e_os**2+$e_q**2)}]
-    set wl_need [expr {([dict get $::size::facts pfet amm]/$mm_max)**2}]
-    puts [format "Matching (1 sigma at %g nA, 27 C; pfet %g %%*um/sqrt(WL), nfet %g %%*um/sqrt(WL) from the notes, about 20 %% worse at -20 C; specification %g %%):" \
-        [expr {$i_mm*1e9}] [dict get $::size::facts pfet amm] [dict get $::size::facts nfet amm] $mm_max]
-    puts [format "  leg pair XM1/XM2 (self-cascode W=4, L=10+1): sigma(I_A/I_B) = %.2f %% (top device alone %.2f %%) -> %s (needs W*L >= %.0f um2, now 44); shifts dVBE by kT/q*ratio: %.2f %% of I_master" \
-        $s_leg $s_top [{*}$meets $s_leg $mm_max] $wl_need $e_leg]
-    puts [format "  output copy XMO (4 units) against a unit leg: sigma = %.2f %% -> %s (needs unit W*L >= %.0f um2, now 44)" \
-        $s_out [{*}$meets $s_out $mm_max] [expr {$wl_need*(1.25/2)}]]
-    puts [format "  OTA input pair XMA/XMB W=20 L=1: sigma(I) = %.2f %% -> offset %.2f mV; load XMC/XMD W=4 L=4: %.2f %% -> %.2f mV at the input; together %.1f %% of dVBE = of I_master" \
-        $s_in [expr {$vos_in*1e3}] $s_ld [expr {$vos_ld*1e3}] $e_os]
-    puts [format "  estimated 1 sigma of I_master from mismatch: %.1f %% (legs %.1f, output copy %.1f, OTA offset %.1f, pnp ~%.2f); not a specification row (the %g %% row is output-to-output), but compare it with the window margin of %.1f %%" \
-        $e_tot $e_leg $s_out $e_os $e_q $mm_max [expr {($lr-1)*100}]]
-    puts "  (the OTA figures extrapolate the notes' coefficient, measured at L = 4 to 20 um, to L = 1 um)"
+    # ---- matching: first-order estimates, sensitivities from the model at the corner, 27 C, kit
+    set base [dict get $f27 imaster]
+    set sens {apply {{key v0 dv} {
+        ::nabra::set_design $key [expr {$v0+$dv}]
+        set ip [imaster 27 kit]
+        ::nabra::set_design $key [expr {$v0-$dv}]
+        set im [imaster 27 kit]
+        ::nabra::set_design $key $v0
+        return [expr {log($ip/$im)/(2*$dv)}]
+    }}}
+    set S_leg [{*}$sens dleg 0.0 0.01]
+    set S_os [{*}$sens dvos 0.0 1e-4]
+    set S_r {}
+    foreach ch {ptat ca cb} {
+        set rf [dict get $::nabra::design rfac]
+        dict set rf $ch 1.01; ::nabra::set_design rfac $rf; set ip [imaster 27 kit]
+        dict set rf $ch 0.99; ::nabra::set_design rfac $rf; set im [imaster 27 kit]
+        dict set rf $ch 1.0; ::nabra::set_design rfac $rf
+        dict set S_r $ch [expr {log($ip/$im)/0.02}]
+    }
+    set amp [dict get $::size::facts pfet amm]
+    set amn [dict get $::size::facts nfet amm]
+    # per-device sigma of the current (%) of an area A (um2): a 1:1 pair of area A has amm/sqrt(A)
+    set dev_s {apply {{a A} { expr {$a/sqrt(2.0*$A)} }}}
+    set s1 [{*}$dev_s $amp [expr {2*10*20}]]
+    set sO [{*}$dev_s $amp [expr {4*10*20}]]
+    set s_delta [expr {sqrt(2)*$s1}]
+    set s_out [expr {hypot($sO,$s1)}]
+    set e_leg [expr {abs($S_leg)*$s_delta}]
+    set var_mos [expr {($S_leg*$s1)**2+(($S_leg+1)*$s1)**2+$sO**2}]
+    set gmid_pair [expr {1.0/([dict get $f27 vt]*$nota)}]
+    set avt [expr {$amp/100.0/[fact pfet gmid 27]}]
+    set svos_pair [expr {$avt/sqrt(60*3)}]
+    set s_ld [expr {$amn*sqrt((1.0/(5*6*20)+1.0/(4*6*20))/2)}]
+    set svos_ld [expr {$s_ld/100/$gmid_pair}]
+    set svos [expr {hypot($svos_pair,$svos_ld)}]
+    set e_os [expr {abs($S_os)*$svos*100}]
+    set spnp [expr {$::size::pnp_sigma_0p68/5*1e-3}]
+    set e_q [expr {abs($S_os)*$spnp*100}]
+    set seg_area [expr {[dict get $r w]*$Lseg}]
+    set e_r 0.0; set rparts {}
+    foreach {ch n} [list ptat $nseg ca $nc cb $nc] {
+        set sr [expr {$::size::res_amm/sqrt($seg_area)/sqrt($n)}]
+        set e [expr {abs([dict get $S_r $ch])*$sr}]
+        set e_r [expr {hypot($e_r,$e)}]
+        lappend rparts [format "%s %.2f %% x %.2f" $ch $sr [dict get $S_r $ch]]
+    }
+    set e_tot [expr {sqrt($var_mos+$e_os**2+$e_q**2+$e_r**2)}]
+    puts [format "Mismatch of the master current, 1 sigma at %s, 27 C (first-order estimates: the notes' Pelgrom figures, pfet %g %%*um and nfet %g %%*um for a 1:1 mirror, about 20 %% worse at -20 C; sensitivities from the model):" \
+        ${-corner} $amp $amn]
+    puts [format "  legs M1/M2 (top W=10 L=20, m=2 each, 400 um2): sigma(I_M2/I_M1) = %.2f %%, d ln I_master / d(ratio) = %+.3f -> %.2f %%" \
+        $s_delta $S_leg $e_leg]
+    puts [format "  output MO (m=4, 800 um2) against leg M1: sigma(I_MO/I_M1) = %.2f %% -> %.2f %% (1:1 into I_master)" $s_out $s_out]
+    puts [format "  OTA offset: pair MA/MB W=60 L=3 %.2f mV (A_VT = %.1f mV*um from the pfet figure at gm/Id %.1f /V), loads MC/MD (m=5/m=4 of W=6 L=20) %.2f %% -> %.2f mV at the input (gm/Id of the pair %.1f /V); together %.2f mV, d ln I_master / dVos = %+.1f /V -> %.2f %%" \
+        [expr {$svos_pair*1e3}] [expr {$avt*1e3}] [fact pfet gmid 27] $s_ld [expr {$svos_ld*1e3}] $gmid_pair [expr {$svos*1e3}] $S_os $e_os]
+    puts [format "  pnp pair: sigma(dVBE) about %.2f mV (the notes' 0p68 pair, %.2f mV, over 5 for 25x the area) -> %.2f %%; resistor chains (body %g %%*um, one segment %.1f um2): %s -> %.2f %%" \
+        [expr {$spnp*1e3}] $::size::pnp_sigma_0p68 $e_q $::size::res_amm $seg_area [join $rparts {, }] $e_r]
+    puts [format "  total %.2f %% (M1 enters both the leg ratio and the output copy: counted once, with its sign) against the 3 %% design target of the master current's 1 sigma from mismatch -> %s" \
+        $e_tot [expr {$e_tot <= 3.0 ? "meets it (estimate; the Monte Carlo bench decides)" : "does NOT meet it (estimate)"}]]
 
     # ---- every device of the cell
-    set Lf [format %g $Lseg]
     set devs {}
     set pf sky130_fd_pr__pfet_g5v0d10v5
     set nf sky130_fd_pr__nfet_g5v0d10v5
     set pnp sky130_fd_pr__pnp_05v5_W3p40L3p40
     set rx [dict get $r fixed]
     set mim sky130_fd_pr__cap_mim_m3_1
-    lappend devs [list XQ1 $pnp {m 1} "unit emitter of the 1:8 pair; 3p40 layout: larger area, about 5x less VBE mismatch than 0p68"]
-    lappend devs [list XQ2 $pnp {m 8} [format "8 units (m=8): dVBE = NF*kT/q*ln 8 = %.2f mV at 27 C (kit model %.2f mV)" [expr {[dict get $f27 dvbe_ideal]*1e3}] [expr {[dict get $f27 dvbe]*1e3}]]]
+    set ileg [dict get $f27 ileg]
+    set Lf [format %g $Lseg]
+    lappend devs [list XM1T $pf {W 10 L 20 nf 1 m 2} [format "leg A (to Q1 and R_CA): 2 units of W/L 10/20 in weak inversion at %.1f nA each; 400 um2 for the leg ratio (%.2f %% of I_master)" [expr {$ileg/2*1e9}] $e_leg]]
+    lappend devs [list XM1C $pf {W 4 L 1 nf 1 m 2} "leg A cascode (self-cascode under the L=20 top): output conductance; L=1, not in \[2, 4) um (the ss pfet model's substrate-current artefact)"]
+    lappend devs [list XM2T $pf {W 10 L 20 nf 1 m 2} "leg B (to R_ptat, Q2 and R_CB): matched to leg A"]
+    lappend devs [list XM2C $pf {W 4 L 1 nf 1 m 2} "leg B cascode, as leg A's"]
+    lappend devs [list XMTT $pf {W 10 L 20 nf 1 m 1} [format "OTA tail: one unit, half a leg (%.1f nA at 27 C)" [expr {$ileg/2*1e9}]]]
+    lappend devs [list XMTC $pf {W 4 L 1 nf 1 m 1} "OTA tail cascode"]
+    lappend devs [list XMDT $pf {W 10 L 20 nf 1 m 2} "diode leg that sets the gate line O (the current of ME): 2 units, one leg"]
+    lappend devs [list XMDC $pf {W 4 L 1 nf 1 m 2} "diode leg cascode, diode-connected with the top on O"]
+    lappend devs [list XMOT $pf {W 10 L 20 nf 1 m 4} [format "master output: 4 units = 2 legs, I_master = %.2f nA at 27 C; sigma against leg A %.2f %%" [expr {[dict get $f27 imaster]*${-ical}*1e9}] $s_out]]
+    lappend devs [list XMOC $pf {W 4 L 1 nf 1 m 4} "output cascode, 4 units; IOUT held at 0.9 V by the bench"]
+    lappend devs [list XQ1 $pnp {m 1} [format "unit emitter of the 1:8 pair on A; 3p40 layout: about 5x less VBE mismatch than 0p68; V(A) = %.1f mV at 27 C is the CTAT voltage" [expr {[dict get $f27 va]*1e3}]]]
+    lappend devs [list XQ2 $pnp {m 8} [format "8 units on C: dVBE = %.2f mV at 27 C (the kit's Gummel-Poon model, Q1 and Q2 at their own currents)" [expr {[dict get $f27 dvbe]*1e3}]]]
     for {set k 1} {$k <= $nseg} {incr k} {
-        lappend devs [list XR$k $rx [list W [dict get $r w] L $Lf m 1] \
-            [format "segment %d of %d of R_ptat = %.4f Mohm: window-centred I_master %.2f nA at 27 C" $k $nseg [expr {[dict get $f27 r]/1e6}] [expr {[dict get $f27 imaster]*${-ical}*1e9}]]]
+        lappend devs [list XR$k $rx [list L $Lf m 1 role ptat] \
+            [format "segment %d of %d of R_ptat (B to C) = %.4f Mohm: I_ptat = (dVBE + Vos)/R_ptat = %.2f nA at 27 C" $k $nseg [expr {[dict get $f27 r]/1e6}] [expr {[dict get $f27 iptat]*1e9}]]]
     }
-    set legreason [format "self-cascode unit, top W*L = 40 um2, with the cascode 44 um2: sigma %.1f %% at %g nA (%s); weak inversion at %.1f nA, VSG %.2f V at %g C ss" $s_leg [expr {$i_mm*1e9}] [{*}$meets $s_leg $mm_max] [expr {$Iu*1e9}] $vsg_leg $Tl]
-    set casreason [format "self-cascode unit, cascode L=1 under the L=10 top: output conductance (line about 1 %%/V); leg VSD %.2f V at %g V %g C ss" $hd_leg $vdd $Tl]
-    foreach {t c what} {XM1T XM1C "leg A (Q1)" XM2T XM2C "leg B (R_ptat, Q2)" XMTT XMTC "OTA tail (1 unit)" XMDT XMDC "diode leg sets V(O)"} {
-        lappend devs [list $t $pf {W 4 L 10 nf 1 m 1} "$what, $legreason"]
-        lappend devs [list $c $pf {W 4 L 1 nf 1 m 1} "$what, $casreason"]
+    foreach {chain side node} {A ctat_a A B ctat_b B} {
+        for {set k 1} {$k <= $nc} {incr k} {
+            lappend devs [list XR$chain$k $rx [list L $Lf m 1 role $side] \
+                [format "segment %d of %d of R_C%s (%s to VSS) = %.4f Mohm: CTAT:PTAT %.3f, the least worse spread" $k $nc $chain $node [expr {[dict get $f27 rca]/1e6}] $ratio]]
+        }
     }
-    lappend devs [list XMOT $pf {W 4 L 10 nf 1 m 4} [format "output, 4 units: I_master = 4 I_u; sigma against a unit leg %.1f %% (%s)" $s_out [{*}$meets $s_out $mm_max]]]
-    lappend devs [list XMOC $pf {W 4 L 1 nf 1 m 4} "output cascode, 4 units; IOUT held at 0.9 V leaves VSD 0.9 V"]
-    lappend devs [list XMA $pf {W 20 L 1 nf 1 m 1} [format "OTA input (A): wide for low VSG (%.2f V at %g C ss, tail VSD %.2f V) and gm; offset sigma %.1f mV = %.1f %% of dVBE" $vsg_in $Tl $hd_tail [expr {$vos_in*1e3}] [expr {$vos_in/$dv*100}]]]
-    lappend devs [list XMB $pf {W 20 L 1 nf 1 m 1} "OTA input (B): matched to XMA, body on T (own n-well): no body effect"]
-    lappend devs [list XMC $nf {W 4 L 4 nf 1 m 1} [format "OTA load diode: VGS %.2f V at %g C ss leaves the input VSD %.2f V; offset %.1f mV" $vgs_ld $Tl $hd_in [expr {$vos_ld*1e3}]]]
-    lappend devs [list XMD $nf {W 4 L 4 nf 1 m 1} "OTA load mirror: matched to XMC"]
-    lappend devs [list XME $nf {W 4 L 4 nf 1 m 1} [format "gain stage into the diode leg (I_u): same W/L as the load, VGS %.2f V at %g C ss" $vgs_me $Tl]]
-    set ccf [expr {20*20*$::size::mim_ff_per_um2}]
-    set cxf [expr {10*10*$::size::mim_ff_per_um2}]
-    lappend devs [list XCC $mim {W 20 L 20 m 1} [format "Miller compensation E-O, about %.0f fF" $ccf]]
-    set ims2 [expr {$Iu*(0.42/20)/(4.0/11)}]
-    lappend devs [list XMS1 $pf {W 0.42 L 20 nf 1 m 1} "start-up injector into E while X is low: minimum W, longest L, weak against the loop"]
-    lappend devs [list XMS2 $pf {W 0.42 L 20 nf 1 m 1} [format "charges CX once O is low: about %.1f nA (W/L 1/17 of a unit) -> start-up switches off after ~%.0f us" [expr {$ims2*1e9}] [expr {$cxf*1e-15*1.0/$ims2*1e6}]]]
-    lappend devs [list XCX $mim {W 10 L 10 m 1} [format "start-up timing capacitor, about %.0f fF" $cxf]]
+    lappend devs [list XMA $pf {W 60 L 3 nf 1 m 1} [format "OTA input on A: 180 um2 for %.2f mV offset (Vth); weak inversion (gm/Id %.1f /V); body on T (own n-well), VSD about 0.7 V, clear of the L in \[2, 4) artefact seen at 2.3 V and more" [expr {$svos_pair*1e3}] $gmid_pair]]
+    lappend devs [list XMB $pf {W 60 L 3 nf 1 m 1} "OTA input on B: matched to MA"]
+    lappend devs [list XMC $nf {W 6 L 20 nf 1 m 5} [format "OTA load diode, 5 units: with MD's 4 the designed offset Vos = n kT/q ln(5/4) = %.2f mV at 27 C" [expr {[dict get $f27 vos]*1e3}]]]
+    lappend devs [list XMD $nf {W 6 L 20 nf 1 m 4} [format "OTA load mirror, 4 units (5:4); 600/480 um2: %.2f %% -> %.2f mV at the input" $s_ld [expr {$svos_ld*1e3}]]]
+    lappend devs [list XME $nf {W 10 L 1 nf 1 m 1} "gain stage from E into the diode leg (one leg of current); drives the gate line O through MDT/MDC"]
+    set cef [expr {7*30*30*$::size::mim_ff_per_um2/1000.0}]
+    lappend devs [list XCE $mim {W 30 L 30 m 7} [format "compensation: 7 x 30x30 MiM, about %.1f pF from E to VSS, the dominant pole (O has no capacitor to ground, so the gate line follows the rail)" $cef]]
+    set ims2 [expr {$ileg/2*(2.0/20)/(10.0/20)}]
+    set cxf [expr {20*20*$::size::mim_ff_per_um2}]
+    lappend devs [list XMS2 $pf {W 2 L 20 nf 1 m 1} [format "start-up: a copy of the core current (W/L 1/5 of a leg unit, about %.1f nA) charges CX, about %.0f us per volt, which turns MS1 off; in a dip of the rail the junction of its drain in the VDD n-well pulls X down (re-arms)" [expr {$ims2*1e9}] [expr {$cxf*1e-15/$ims2*1e6}]]]
+    lappend devs [list XMS1 $pf {W 0.42 L 20 nf 1 m 1} "start-up injector into E while X is low: minimum W, L=20, weak against the loop; no static current once CX is charged"]
+    lappend devs [list XCX $mim {W 20 L 20 m 1} [format "start-up timing capacitor, about %.0f fF" $cxf]]
 
-    puts "Device sizes (every instance of nabra_ptat):"
+    puts "Device sizes (every instance of nabra_ptat; MOS, MiM and pnp sizes are fixed design choices with their reasons, the resistor length and count are derived above):"
     foreach d $devs {
         lassign $d inst model params why
         set ps {}
-        foreach {p v} $params { lappend ps "$p=$v" }
-        puts [format "  %-5s %-34s %-26s %s" $inst $model [join $ps " "] $why]
+        foreach {p v} $params { if {$p ne "role"} { lappend ps "$p=$v" } }
+        puts [format "  %-5s %-34s %-22s %s" $inst $model [join $ps " "] $why]
     }
 
     # ---- sizes file
@@ -328,7 +493,7 @@ proc ::size::main {argv} {
     file mkdir [file dirname $out]
     set tmp $out.tmp
     set fh [open $tmp w]
-    puts $fh "# nabra_ptat sizes from sizing/size.tcl (kit [dict get $info kit], corner ${-corner}); instance model param value"
+    puts $fh "# nabra_ptat sizes from sizing/size.tcl (kit [dict get $info kit], corner ${-corner}); instance model param value; role: the resistor chain of a segment"
     foreach d $devs {
         lassign $d inst model params
         foreach {p v} $params { puts $fh [join [list $inst $model $p $v] \t] }
