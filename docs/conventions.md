@@ -37,6 +37,11 @@ fragment per area, included by the top Makefile. Everything generated goes under
   less the output at the end of the run) and `istartup` (the start-up devices' own current at
   the end of the run). Each run folder also keeps `deck.spice`, `ngspice.log` (standard output,
   where the RESULT lines are read) and `ngspice.err`.
+- Sizing: `build/sizing/sizes.tsv` (sizing/size.tcl), tab-separated `instance model param
+  value`, every instance of the schematic with its W, L, nf and m as the netlist names them; each
+  resistor segment also has a `role` line (`ptat`: B to C, `ctat_a`: A to VSS, `ctat_b`: B to
+  VSS), which tells the Tcl model which resistor it belongs to. `build/sizing/compare.tsv`
+  (sizing/compare.tcl): `resmodel quantity temp model ngspice rel_err tol status bench`.
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
   `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
   `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`,

@@ -128,3 +128,56 @@ make -j4, 311 test cases passed, 0 failed):
 - **The benches refuse a DUT that lacks a node they name** (the nodesets), and fail when ngspice
   says it ignored a nodeset: the review's fault "label T removed" had passed every figure with the
   nodeset on T silently dropped.
+
+## 2026-12-17: the CTAT-to-PTAT ratio of the Banba core (sizing)
+
+Figures from `make sizing` (sizing/size.tcl) on commit da2c6b2, unless a line names another run.
+- **The ratio is chosen by the worse resistor model.** Both CTAT resistors (A to VSS, B to VSS)
+  are nc segments of the PTAT resistor's segment (6 segments from B to C), so one integer sets the
+  ratio. For each nc from 12 to 48 the script re-centres the segment length and takes the spread
+  of the master current, (max - min) / I(27 C), over -20..85 C in 5 C steps and the corners tt,
+  ff and ss, for each resistor model. More CTAT current tilts the `kit` model (resistor constant
+  in temperature) down with temperature, less tilts the `tc` model (the kit's declared tc1 =
+  -2.47e-3/K restored) up, so the worse of the two is least where they meet:
+
+  | nc | CTAT:PTAT at 27 C | spread `kit` | spread `tc` |
+  |---|---|---|---|
+  | 24 | 2.145 | 16.07 % | 10.70 % |
+  | 26 | 1.987 | 14.73 % | 12.06 % |
+  | 27 | 1.917 | 14.09 % | 12.72 % |
+  | **28** | **1.851** | **13.47 %** | **13.35 %** |
+  | 29 | 1.790 | 12.86 % | 13.97 % |
+  | 30 | 1.733 | 12.27 % | 14.56 % |
+  | 34 | 1.537 | 10.06 % | 16.81 % |
+
+  nc = 28 (the schematic's), CTAT:PTAT = 1.851 at 27 C (I_ctat = V(A)/R_CA against I_ptat, the
+  current of Q2 and the PTAT resistor). With the rounded segment length the Tcl model gives
+  92.16..107.64 nA over both models, tt/ff/ss and -20..85 C, inside the specification's master
+  current row and its stretch row (it leaves out mismatch, the supply and the mirrors' VDS).
+  With this resistor, whose temperature coefficient the kit declares and ngspice drops, about
+  13.4 % is the least spread that the ratio can give under both models at once.
+- **Segment length**: 86.911 um puts the geometric mean of the two models at 100 nA at tt, 27 C
+  (they differ by about 0.5 % at 27 C), rounded to 86.9 um (kit 99.76 nA, tc 100.27 nA in the
+  model). The schematic has 87.2 um, where `make -j2 sim-sch` on commit 15bfa61 gave 99.32 nA
+  (`kit`) and 99.83 nA (`tc`) at tt, 27 C, 1.8 V. The schematic is not changed by the sizing:
+  the tests that hold it to build/sizing/sizes.tsv fail until one of the two is changed.
+- **The OTA's designed offset is part of the model**: V(B) - V(A) = n kT/q ln(5/4) with the
+  loads MC (5 units) and MD (4 units); n = 1.83 is the input pair's slope factor as ngspice gives
+  it (operating points of the schematic of commit 15bfa61, tt, 1.8 V, output at 0.9 V: the DC
+  bench's build/sim/sch/tt_kit_dc/deck.spice with its .control block replaced by `op` and a print
+  at -20, 27 and 85 C gave 9.01, 10.56 and 12.55 mV with the loads at 13.77 and 11.01 nA, n =
+  1.85 / 1.83 / 1.82). The same operating points (tests/cases/sizing/core_op_ngspice.tsv, `kit`
+  and `tc`) agree with the model within 0.13 mV on V(A), 0.6 % on the pnp currents and 0.11 % on
+  the master current; `tclsh sizing/compare.tcl -lseg 87.2` on the results of that
+  `make -j2 sim-sch` agreed within 0.13 % on each point and within 0.11 % on the ratio
+  I(85 C)/I(-20 C), so the comparison's tolerances are 2 % on each point and on each ratio. The
+  DC bench (tt, 1.8 V, -20 / 27 / 85 C, run by tests/test_sizing.tcl on commit da2c6b2) on the
+  schematic with the CTAT resistors cut off (tests/faults/ctat_removed.patch) gave 28.7 / 33.9 /
+  40.4 nA (`kit`) against the model's 105.5 / 99.8 / 92.2 nA, and with each CTAT resistor at 14
+  segments (tests/faults/ctat_doubled.patch) 181.9 / 165.0 / 143.5 nA: both fail the comparison;
+  the model given the cut-off circuit (nc = 0) follows it within 0.31 %.
+- **Mismatch budget (first-order estimate, not a measurement)**: from the notes' Pelgrom
+  figures and the model's sensitivities at tt, 27 C: leg ratio M2/M1 1.58 % (sensitivity -1.49),
+  output MO against M1 1.36 %, OTA offset 1.36 mV (7.2 /V: 0.98 %), pnp and resistors under
+  0.25 %; together 2.16 % of the master current, M1 counted once in both copies. The Monte Carlo
+  bench decides the design target of 3 %.
