@@ -179,16 +179,19 @@ test nokit_fails_in_compare_too {
         -out [file join $work cmp_nokit.tsv]] st out
     assert {$st != 0} "compare.tcl accepted -kit nokit"
     assert {[string match "*kit 'nokit' not found*" $out]} "unclear message: $out"
+    say [errors $out]
 }
 
 test missing_pdk_root_fails {
     lassign [size_run -pdk_root [file join $work no_such_root]] st out
     assert {$st != 0 && [string match "*not a directory*" $out]} "status $st: $out"
+    say [errors $out]
 }
 
 test unknown_corner_fails {
     lassign [size_run -corner xx] st out
     assert {$st != 0 && [string match "*corner 'xx' is not a section*" $out]} "status $st: $out"
+    say [errors $out]
 }
 
 # ------------------------------------------------------------------ fake PDK root
@@ -258,12 +261,14 @@ test garbled_unbalanced_brace {
         "sw_sky130_fd_pr__res_xhigh_po_rs = \{2000.0+corner_factor*0.0\}" "sw_sky130_fd_pr__res_xhigh_po_rs = \{2000.0+corner_factor*0.0"] st out
     assert {$st != 0} "size.tcl passed with an unbalanced brace"
     assert {[string match "*unbalanced*" $out]} "unclear message: $out"
+    say [errors $out]
 }
 
 test garbled_pnp_nf {
     lassign [garbled_run continuous/models_bjt.spice "+ nf = '1.000*dknfpp5x'" "+ nf = '1.000*dknfpp5x"] st out
     assert {$st != 0} "size.tcl passed with a garbled NF"
     assert {[string match "*unbalanced*" $out] || [string match "*cannot*" $out]} "unclear message: $out"
+    say [errors $out]
 }
 
 test missing_parameter_tc1 {
@@ -271,6 +276,7 @@ test missing_parameter_tc1 {
         ".model resbody r tc1 = \{-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2" ".model resbody r tc2"] st out
     assert {$st != 0} "size.tcl passed without the body tc1"
     assert {[string match "*tc1*not found*" $out]} "unclear message: $out"
+    say [errors $out]
 }
 
 # ------------------------------------------------------------------ sizes against the schematic
@@ -595,6 +601,7 @@ test compare_reads_temperature_sweep_rows_too {
 test compare_rejects_missing_sizes {
     lassign [compare_run [file join $cases results_good.tsv] -sizes [file join $work no_sizes.tsv]] st out
     assert {$st == 2 && [string match "*sizes file missing*" $out]} "status $st: $out"
+    say [errors $out]
 }
 
 # ------------------------------------------------------------------ planted CTAT faults, simulated
