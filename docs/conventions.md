@@ -126,6 +126,11 @@ fragment per area, included by the top Makefile. Everything generated goes under
   the OTA inputs A and B more than 5 mV apart, or the master current outside 10 nA..1 uA) is
   solved again by the settled staircase of the DC bench, and written `nan` if it is still not
   physical (`bench/tsweep.control`).
+- Sizing: `build/sizing/sizes.tsv` (sizing/size.tcl), tab-separated `instance model param
+  value`, every instance of the schematic with its W, L, nf and m as the netlist names them; each
+  resistor segment also has a `role` line (`ptat`: B to C, `ctat_a`: A to VSS, `ctat_b`: B to
+  VSS), which tells the Tcl model which resistor it belongs to. `build/sizing/compare.tsv`
+  (sizing/compare.tcl): `resmodel quantity temp model ngspice rel_err tol status bench`.
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
   `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
   `drc_klayout_errors`, `lvs_errors`, `lvs_port_order_errors`, `lef_pin_errors`, `area_mm2`,
