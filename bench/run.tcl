@@ -62,7 +62,10 @@ if {[catch {
             set npts [expr {int(round(($vmax - $vmin) / $vstep)) + 1}]
             if {abs($vmin + ($npts - 1) * $vstep - $vmax) > 1e-9} { error "supply step $vstep V does not divide $vmin..$vmax V" }
             # the staircase: step k holds vmin + k*vstep from k*tdwell (+10 us edge) to (k+1)*tdwell
-            set pwl [list 0 $vmin]
+            # from 0 V: the block starts up on a 1 us ramp to the first step (the settling row
+            # holds that start within 200 us, a fraction of the dwell), never from an operating
+            # point that the simulator may find in the zero-current state
+            set pwl [list 0 0 1e-6 $vmin]
             for {set k 1} {$k < $npts} {incr k} {
                 lappend pwl [format %.6g [expr {$k * $tdwell}]] [format %.6g [expr {$vmin + ($k - 1) * $vstep}]]
                 lappend pwl [format %.6g [expr {$k * $tdwell + 1e-5}]] [format %.6g [expr {$vmin + $k * $vstep}]]

@@ -19,4 +19,4 @@ C {gnd.sym} 400 30 0 0 {name=l7 lab=GND}
 C {code_shown.sym} -200 120 0 0 {name=NODESETS only_toplevel=false value="* The core has a zero-current DC solution besides the running one (the start-up acts only on
 * a supply ramp): start the DC solver near the running state on the loop nodes, which sit at
 * about the same voltage at every supply (the gate line O and the start-up node X do not).
-.nodeset v(x1.E)=0.7 v(x1.D1)=0.7 v(x1.A)=0.58 v(x1.B)=0.58 v(x1.T)=1.4"}
+.nodeset v(x1.E)=0.62 v(x1.D1)=0.66 v(x1.A)=0.62 v(x1.B)=0.63 v(x1.T)=1.45"}
