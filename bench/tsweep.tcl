@@ -4,7 +4,7 @@
 # solved and validated).
 #   tclsh bench/tsweep.tcl -view sch|pex -corner C -resmodel kit|tc -out DIR -tb TBNETLIST
 #         -dut DUTNETLIST ?-temps {...}? ?-xtemps {...}? ?-vstep 0.05? ?-tdwell 5e-4?
-#         ?-vload 0.9? ?-vmarg 0.1? ?-dab 0.005? ?-iband {1e-8 1e-6}? ?-timeout S? ?-kit sky130A?
+#         ?-vload 0.9? ?-vmarg 0.1? ?-dab 0.03? ?-iband {1e-8 1e-6}? ?-timeout S? ?-kit sky130A?
 # -corner is a process corner of spec/corners.tsv (tt ff ss: judged) or one of its reported
 # corners (process_reported: the kit's resistor corners hh and ll, tt MOS; printed, not judged).
 # -temps defaults to the sweep of spec/corners.tsv (temperature_sweep), -xtemps to its reported
@@ -15,7 +15,8 @@
 # -xtemps, and every temperature of a reported corner (a reported corner writes no results.tsv).
 # Also DIR/deck.spice, DIR/ngspice.log (the RESULT lines) and DIR/ngspice.err.
 # A point that is not physical in the 'dc' sweep (a node outside the rails by more than -vmarg,
-# |V(A) - V(B)| above -dab, the master current outside -iband) is solved again by the settled
+# |V(A) - V(B)| above -dab (30 mV: the OTA holds B above A by its designed offset, about 9 to 13 mV over
+# -20..85 C, so a larger difference means the loop is not regulating), the master current outside -iband) is solved again by the settled
 # staircase; if it is still not physical it is written nan (which fails the check). The runner
 # prints how many points were solved again, and the CPU time of the ngspice run.
 # Exit non-zero if ngspice fails or times out, a result is missing or unparsed, a node the bench
@@ -24,7 +25,7 @@ source [file join [file dirname [info script]] .. lib nabra.tcl]
 source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -temps "" -xtemps ""
-               -vstep 0.05 -tdwell 5e-4 -vload 0.9 -vmarg 0.1 -dab 0.005 -iband {1e-8 1e-6}
+               -vstep 0.05 -tdwell 5e-4 -vload 0.9 -vmarg 0.1 -dab 0.03 -iband {1e-8 1e-6}
                -timeout 900 -kit sky130A}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
@@ -67,7 +68,8 @@ if {[catch {
     set npts [expr {int(round(($vmax - $vmin) / $vstep)) + 1}]
     if {abs($vmin + ($npts - 1) * $vstep - $vmax) > 1e-9} { error "supply step $vstep V does not divide $vmin..$vmax V" }
     # the staircase of bench/dc.control: step k holds vmin + k*vstep from k*tdwell (+10 us edge)
-    set pwl [list 0 $vmin]
+    # from 0 V: the block starts up on a 1 us ramp to the first step, never from an operating point
+    set pwl [list 0 0 1e-6 $vmin]
     for {set k 1} {$k < $npts} {incr k} {
         lappend pwl [format %.6g [expr {$k * $tdwell}]] [format %.6g [expr {$vmin + ($k - 1) * $vstep}]]
         lappend pwl [format %.6g [expr {$k * $tdwell + 1e-5}]] [format %.6g [expr {$vmin + $k * $vstep}]]
