@@ -65,9 +65,12 @@ if {[catch {
             set iref($t,$v) $found
         }
     }
-    # nodesets at the supply of each point (bench/loopgain.control): the start-up node X at the
-    # rail, the gate line O a PMOS gate-source voltage (about 1 V) below it
-    dict set p tbrest "[dict get $p tbrest]\n.param lgvx=[lindex $opt(-vdds) 0]\n.nodeset v($inst.x)=\{lgvx\} v($inst.o)=\{lgvx-1.0\}\n"
+    # nodesets of the operating point, set per point from a settled transient (bench/loopgain.control)
+    set ns ".param"
+    foreach nd {e d1 a b t c o x} { append ns " lgv$nd=0.5" }
+    append ns "\n.nodeset"
+    foreach nd {e d1 a b t c o x} { append ns " v($inst.$nd)=\{lgv$nd\}" }
+    dict set p tbrest "[dict get $p tbrest]\n$ns\n"
     set ctl [bench::loopgain_control $inst $br]
     set pre "set temps = ( $opt(-temps) )\nset vdds = ( $opt(-vdds) )\nset npd = $opt(-npd)\nset fstart = $opt(-fstart)\nset fstop = $opt(-fstop)\n"
     foreach f [glob -nocomplain -directory $opt(-out) lg_*] { file delete $f }
