@@ -583,3 +583,19 @@ Figures from `make sizing` (sizing/size.tcl) on commit da2c6b2, unless a line na
   output MO against M1 1.36 %, OTA offset 1.36 mV (7.2 /V: 0.98 %), pnp and resistors under
   0.25 %; together 2.16 % of the master current, M1 counted once in both copies. The Monte Carlo
   bench decides the design target of 3 %.
+
+## 2026-12-17, issue 6 in progress (branch issue6-wip, not landed)
+- The core is redrawn as a Banba reference: CTAT resistors from A and from B to VSS (28
+  segments each, the PTAT resistor 6, all 86.9 um, sizing/size.tcl). The OTA's NMOS loads are
+  in a 5:4 ratio, a designed offset of about 9-13 mV that pushes E up wherever V(A) = V(B) with
+  the pnps off, so that no intermediate state holds. The dominant pole is on E, seven 30x30 um
+  MiM to VSS. The gate line O has no capacitor to ground, so it follows the rail (rail-step
+  rejection). Units are W10/L20 with a W4/L1 cascode, and m equals mult so that mismatch
+  scales.
+- Scratch figures of this sizing come from decks outside the project, not from the benches
+  here: master current 92.2-107.7 nA over every corner, temperature, supply and resistor model;
+  Monte Carlo 2.19 % (27 C) and 2.62 % (-20 C) 1 sigma over 80 samples; phase margin
+  56.5-77 deg; about 2 % deviation on a 100 mV rail step; every brown-out case back within
+  100 us.
+- Open: the temperature sweep's staircase at tt/tc/25 C lands on a non-physical solution
+  (14 uA). `make all`, `make test` and `.ci/run` have not completed on this branch.
