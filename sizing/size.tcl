@@ -473,7 +473,9 @@ proc ::size::main {argv} {
     lappend devs [list XMD $nf {W 6 L 20 nf 1 m 4} [format "OTA load mirror, 4 units (5:4); 600/480 um2: %.2f %% -> %.2f mV at the input" $s_ld [expr {$svos_ld*1e3}]]]
     lappend devs [list XME $nf {W 10 L 1 nf 1 m 1} "gain stage from E into the diode leg (one leg of current); drives the gate line O through MDT/MDC"]
     set cef [expr {7*30*30*$::size::mim_ff_per_um2/1000.0}]
-    lappend devs [list XCE $mim {W 30 L 30 m 7} [format "compensation: 7 x 30x30 MiM, about %.1f pF from E to VSS, the dominant pole (O has no capacitor to ground, so the gate line follows the rail)" $cef]]
+    for {set k 1} {$k <= 7} {incr k} {
+        lappend devs [list XCE$k $mim {W 30 L 30 m 1} [format "compensation, unit %d of 7 (30x30 MiM, at most the kit's 30 um a side; the layout draws one per card): together about %.1f pF from E to VSS, the dominant pole (O has no capacitor to ground, so the gate line follows the rail)" $k $cef]]
+    }
     set ims2 [expr {$ileg/2*(2.0/20)/(10.0/20)}]
     set cxf [expr {20*20*$::size::mim_ff_per_um2}]
     lappend devs [list XMS2 $pf {W 2 L 20 nf 1 m 1} [format "start-up: a copy of the core current (W/L 1/5 of a leg unit, about %.1f nA) charges CX, about %.0f us per volt, which turns MS1 off; in a dip of the rail the junction of its drain in the VDD n-well pulls X down (re-arms)" [expr {$ims2*1e9}] [expr {$cxf*1e-15/$ims2*1e6}]]]

@@ -286,7 +286,8 @@ proc standin {name {root ""}} {
     set out [file join $::W run $name]
     lassign [run_cmd tclsh [file join $root bench brownout.tcl] -view sch -corner tt -resmodel kit -out $out \
         -tb $::TB -dut [file join $::C standin_[lindex [split $name _] 0].spice] -iref [file join $::C dc_ref.tsv] \
-        -rearm [file join $::C rearm_short.tsv] -lead 1e-4 -tail 3e-4] st msg
+        -rearm [file join $::C rearm_short.tsv] -lead 1e-4 -tail 3e-4 \
+        -lib [file join $::R build models tt.lib.spice]] st msg
     if {$st} { error "bench failed: $msg" }
     set d {}
     foreach l [split [string trim [slurp [file join $out results.tsv]]] \n] {

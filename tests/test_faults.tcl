@@ -89,12 +89,23 @@ test pnp_1to1_fails_master_current_row {
     assert {$st == 1} "the check did not fail on the 1:1 pnp pair (exit $st): $out"
     assert {[table_status [file join $c check] master_current sch] eq "FAIL"} "master current row not FAIL"
     foreach l [split $out \n] { if {[string match "master_current *sch *all *" $l]} { say "check exit $st: [regsub -all { +} $l { }]" } }
-    # and for the right reason: the current collapses without the delta-VBE
+    # and for the right reason: without the delta-VBE the PTAT third of the current is gone (the
+    # CTAT branch, V(A) over the CTAT resistor, remains): at 27 C, 1.8 V the current falls below
+    # three quarters of the real design's, and the least of the run is below the row
+    set least Inf
     foreach l [split [nabra::slurp [file join $c run results.tsv]] \n] {
         set f [split $l \t]
-        if {[lindex $f 4] eq "imaster" && [lindex $f 5] == 27 && [lindex $f 6] == 1.8} { set i27 [lindex $f 7] }
+        if {[lindex $f 4] ne "imaster"} { continue }
+        set least [expr {min($least, [lindex $f 7])}]
+        if {[lindex $f 5] == 27 && [lindex $f 6] == 1.8} { set i27 [lindex $f 7] }
     }
-    assert {[info exists i27] && $i27 < 65e-9} "1:1 pair master current at 27 C not below the row: [expr {[info exists i27] ? $i27 : {none}}]"
+    foreach l [split [nabra::slurp [file join $R build sim sch tt_kit_dc results.tsv]] \n] {
+        set f [split $l \t]
+        if {[lindex $f 4] eq "imaster" && [lindex $f 5] == 27 && [lindex $f 6] == 1.8} { set r27 [lindex $f 7] }
+    }
+    assert {[info exists i27] && [info exists r27] && $i27 < 0.75 * $r27} "1:1 pair master current at 27 C not below 3/4 of the design's: [expr {[info exists i27] ? $i27 : {none}}] against [expr {[info exists r27] ? $r27 : {none}}]"
+    assert {$least < 65e-9} "1:1 pair: least master current [format %.4g $least] A not below the row"
+    say "1:1 pair: [format %.4g [expr {$i27*1e9}]] nA at 27 C, 1.8 V against [format %.4g [expr {$r27*1e9}]] nA; least [format %.4g [expr {$least*1e9}]] nA"
 }
 
 test fault_patch_refuses_to_apply_twice {

@@ -324,7 +324,7 @@ set tb [file join $R build xschem tb_nabra_ptat_dc.spice]
 set iref [file join $R build sim sch tt_kit_dc results.tsv]
 proc runmc {runner out args} {
     return [run_cmd tclsh $runner -view sch -corner tt -resmodel kit -out $out -tb $::tb -dut $::tb \
-        -iref $::iref -temps 27 -vdds {1.8 3.6} {*}$args]
+        -iref $::iref -temps 27 -vdds {1.8 3.6} -lib [file join $::R build models tt_mm.lib.spice] {*}$args]
 }
 # A copy of the bench (bench lib spec signoff) under build/tests/mc/NAME with one patch of
 # tests/faults applied; returns its runner.

@@ -651,7 +651,8 @@ proc planted_results {name patch} {
     set chans {}
     foreach rm {kit tc} {
         lappend chans $rm [open |[list tclsh [file join $c bench run.tcl] -view sch -corner tt -resmodel $rm -bench dc \
-            -out [file join $c run_$rm] -tb $tb -dut $tb -temps "-20 27 85" -vstep 1.8 -vcomp "" 2>@1] r]
+            -out [file join $c run_$rm] -tb $tb -dut $tb -temps "-20 27 85" -vstep 1.8 -vcomp "" \
+            -lib [file join $::root build models tt.lib.spice] 2>@1] r]
     }
     set err {}
     foreach {rm ch} $chans {
