@@ -21,7 +21,7 @@ sky130A kit under `$PDK_ROOT` come with the machine (kind `chip`) and are not in
 Debian at these versions; a missing one fails with its name. CI: `bash .ci/run` on a clean
 clone with an empty HOME; it closes with `N passed, N failed`.
 
-## What is built (this stage: the PTAT core, `nabra_ptat`)
+## What is built (this stage: the master reference, `nabra_ptat`)
 
 | folder | what |
 |---|---|
@@ -38,25 +38,26 @@ clone with an empty HOME; it closes with `N passed, N failed`.
 | `tests/` | one `test_*.tcl` per area; `cases/` planted inputs the project writes, `faults/` planted-fault patches, `fixtures/` files taken from elsewhere |
 | `docs/` | `conventions.md` (names, formats), `decisions.md` (dated design log) |
 
-The circuit: a 1:8 pnp_05v5 pair with the PTAT resistor (four res_xhigh_po_0p35 segments); a
-PMOS-input OTA (its own n-well) with an NMOS gain stage and a diode-connected PMOS leg sets the
-gate line of the self-cascoded PMOS legs; a start-up that injects while a capacitor is low and
-is switched off by a copy of the core current (no static current once settled); one 4-unit
-PMOS output. Why each choice: `docs/decisions.md`.
+The circuit (a Banba reference): a 1:8 pnp_05v5 pair with the PTAT resistor (six
+res_xhigh_po_0p35 segments) and two equal CTAT resistors (28 segments each, from A and from B to
+VSS), summed into a 100 nA master at tt, 27 C; a PMOS-input OTA (its own n-well) with a designed
+offset (NMOS loads 5:4, so that no intermediate state holds) and an NMOS gain stage into a
+diode-connected PMOS leg sets the gate line of the self-cascoded PMOS legs; the dominant pole is
+on the OTA output (seven MiM to VSS), so the gate line follows the rail; a start-up that injects
+while a capacitor is low, is switched off by a copy of the core current (no static current once
+settled) and re-arms after a dip of the rail; one 4-unit PMOS output. Why each choice:
+`docs/decisions.md`.
 
 ## Jobs
 
-`make sizing`, `make netlist`, `make slices`, `make sim-sch`, `make layout`, `make drc`, `make lvs`,
-`make pex`, `make lef`, `make ideal`, `make signoff`, `make sim-pex`, `make check`, `make unmet`,
-`make report` (check, then the unmet list), `make model-compare`, `make test`, `make mc-full`
-(the long Monte Carlo form: 500 samples at every corner and temperature, on both views; not part
-of `make all`), `make loopgain`, `make railstep`.
-`make report` (check, then the unmet list), `make model-compare`, `make brownout` (the re-arm
-bench, part of `make all`), `make brownout-halfstep` (its runs again at half the step limits,
-compared with the flow's; not in CI), `make test`.
-`make report` (check, then the unmet list), `make model-compare`, `make tsweep` (the temperature
-sweep, CI form), `make tsweep-full` (its long form, 50 mV supply steps, and the check on it),
-`make test`.
+`make sizing`, `make netlist`, `make slices`, `make sim-sch`, `make layout`, `make drc`,
+`make lvs`, `make pex`, `make lef`, `make ideal`, `make signoff`, `make sim-pex`, `make tsweep`
+(the temperature sweep, CI form), `make loopgain`, `make railstep`, `make brownout` (the re-arm
+bench), `make check`, `make unmet`, `make report` (check, then the unmet list),
+`make model-compare`, `make test`. Long forms, not part of `make all`: `make mc-full` (500
+Monte Carlo samples at every corner and temperature, both views), `make tsweep-full` (the sweep
+in 50 mV supply steps, and the check on it), `make brownout-halfstep` (the re-arm runs again at
+half the step limits, compared with the flow's).
 Corners, temperatures, supplies, ramps and the compliance window are read from
 `spec/corners.tsv`; every temperature result is simulated with both resistor models (`kit`:
 ngspice drops the body's tc1/tc2; `tc`: the kit's declared coefficients restored) and the
@@ -66,7 +67,9 @@ check takes the worse.
 
 Everything the statement of work asks that is not built, and every figure not met, is printed
 by CI as THE UNMET LIST (`make unmet`, from `spec/scope.tsv` and the check's table). In short:
-the CTAT branch, the distribution tree, the ripple and noise benches, the output-to-output
-Monte Carlo bench (so the mismatch rows are not measured; the master current's Monte Carlo bench
-is built and judged as a design target of the project), the common-centroid and dummy layout with its check, the
-Verilog-A model, the datasheet, the start-up-drain and mirror-width faults, trim and the LDO.
+the distribution tree, the noise bench, the output-to-output Monte Carlo (so the mismatch rows
+are not measured; the master current's Monte Carlo bench is built and judged as a design target
+of the project), the common-centroid and dummy layout with its check (the layout is a one-row
+strip, so the stretch area row fails), the Verilog-A model, the datasheet, the start-up-drain and
+mirror-width faults, trim and the LDO; the design target railstep_deviation on the extracted
+netlist.
