@@ -70,6 +70,32 @@ proc plant {text cell lines} {
     return [join $out \n]
 }
 proc real {k} { return [read_text [file join $::root [dict get $::REAL $k]]] }
+# the line number of the one line of FILE that is exactly LINE
+proc line_of {file line} {
+    set i [lsearch -all -exact [split [read_text $file] \n] $line]
+    if {[llength $i] != 1} { error "'$line' is [llength $i] times in $file, want once" }
+    return [expr {[lindex $i 0] + 1}]
+}
+# the subcircuits that TEXT defines and that '.subckt CELL' calls (its X cards): {name ports} each
+proc called_subckts {text cell} {
+    set defs {}; set calls {}; set in ""
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> name rest]} {
+            set in $name
+            dict set defs $name [lsearch -all -inline -not -glob $rest *=*]
+        } elseif {[regexp -nocase {^\.ends} $l]} {
+            set in ""
+        } elseif {$in eq $cell && [string match -nocase x* $l]} {
+            set w [lsearch -all -inline -not -glob [lrange $l 1 end] *=*]
+            lappend calls [lindex $w end]
+        }
+    }
+    set out {}
+    foreach name [lsort -unique $calls] {
+        if {[dict exists $defs $name]} { lappend out [list $name [dict get $defs $name]] }
+    }
+    return $out
+}
 
 # --- the real netlists --------------------------------------------------------------------------
 test real_netlists_have_no_ideal_element {
@@ -117,8 +143,9 @@ foreach {letter card} $cards {
     set kind [expr {[string is upper $letter] ? "" : "_lower_case"}]
     test "planted_${letter}${kind}_card_in_block_fails" [string map [list @C@ $card @L@ $letter] {
         set f [write $T/cards/@L@.spice [plant [real -sch] nabra_ptat [list {@C@}]]]
+        set n [line_of $f {@C@}]
         set out [must_fail $T/cards/@L@.tsv [gate $T/cards/@L@.tsv -sch $f] 1]
-        assert {[regexp -nocase {@L@.spice:29: [a-z]plant in nabra_ptat: [a-z -]+ \(@L@ element\)} $out]} "finding not reported with its file and line"
+        assert {[regexp -nocase "@L@.spice:$n: \[a-z\]plant in nabra_ptat: \[a-z -\]+ \\(@L@ element\\)" $out]} "finding not reported with its file and line $n"
     }]
 }
 test planted_ideal_model_x_instance_fails {
@@ -134,11 +161,18 @@ test planted_ideal_model_on_continuation_line_fails {
     must_fail $T/model/cont.tsv [gate $T/model/cont.tsv -sch $f] 1
 }
 test planted_source_in_called_subcircuit_fails {
-    # the layout LVS netlist calls the kit-device cells it defines; one of them gets a source
-    set t [plant [real -lvs] sky130_fd_pr__res_xhigh_po_0p35_EBL95W {{V1 a_n35_8124# a_n35_n8556# 0}}]
-    set f [write $T/sub/lvs.spice $t]
+    # the layout LVS netlist calls the kit-device cells it defines (their names are made by the
+    # layout generator); the resistor segment's cell, found by reading the netlist, gets a source
+    # across its two ends
+    set t [real -lvs]
+    set sub [lsearch -inline -glob [called_subckts $t nabra_ptat] {sky130_fd_pr__res_xhigh_po_0p35*}]
+    assert {$sub ne ""} "nabra_ptat calls no resistor cell that the LVS netlist defines"
+    lassign $sub cell ports
+    assert {[llength $ports] >= 2} "the resistor cell $cell has fewer than two ports: $ports"
+    say "planted in the called subcircuit $cell, across its ports [lrange $ports 0 1]"
+    set f [write $T/sub/lvs.spice [plant $t $cell [list "V1 [lindex $ports 0] [lindex $ports 1] 0"]]]
     set out [must_fail $T/sub/lvs.tsv [gate $T/sub/lvs.tsv -lvs $f] 1]
-    assert {[string match "*lvs.spice:*: V1 in nabra_ptat/*sky130_fd_pr__res_xhigh_po_0p35_EBL95W*(V element)*" $out]} "the finding does not name the called subcircuit"
+    assert {[string match "*lvs.spice:*: V1 in nabra_ptat/*$cell*(V element)*" $out]} "the finding does not name the called subcircuit $cell"
 }
 test planted_ideal_model_two_levels_down_fails {
     set t [plant [real -lvs] nabra_ptat {{XW1 VDD VSS wrap1}}]

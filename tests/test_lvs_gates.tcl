@@ -2,10 +2,12 @@
 # Cases of the LVS, extraction and LEF gates (signoff/lvs.tcl, extract.tcl, lef.tcl) just past
 # their limits, on both sides, and with their inputs removed or garbled. Everything runs on
 # copies under build/tests/lvs_gates/:
-#   - LVS sizes: MOS W and L, MiM W and L, one resistor segment's L, at x1.0125 and x0.9875
-#     (must fail) and x1.005 and x0.995 (must pass), the kit's Netgen setup allowing 1 %; the
-#     pnp multiplicity 8 changed to 7 and 9; the per-segment resistor check where Netgen alone
-#     passes;
+#   - LVS sizes: MOS W and L (the OTA input on A), MiM W and L (the start-up capacitor on X),
+#     the L of one segment inside the PTAT resistor chain and of the whole chain, at x1.0125 and
+#     x0.9875 (must fail) and x1.005 and x0.995 (must pass), the kit's Netgen setup allowing
+#     1 %; the pnp multiplicity 8 changed to 7 and 9; the per-segment resistor check where
+#     Netgen alone passes. The devices and the chain are found by connection in the schematic
+#     netlist, not by instance name;
 #   - port order: a swap made in both netlists, a declared order that differs, and Netgen's
 #     final verdict line judged rather than a 'match uniquely' anywhere in its report;
 #   - extraction: the device count per model (a device removed, one duplicated, the schematic's
@@ -69,6 +71,85 @@ test real_cell_passes_lvs_pex_lef {
 set SCHTEXT [read_text $SCH]
 set LAYTEXT [read_text $LAYNET]
 
+# --- the devices the cases change, found by connection in the schematic netlist ------------------
+# Instance names may change with the design; nodes A, B, E, O, X, T keep their names.
+set NET [so::read_subckt $SCH nabra_ptat]
+# the one instance of a model matching MODEL whose node at position POS (any position when POS is
+# "") is NODE
+proc inst_at {model pos node} {
+    set hit {}
+    foreach n [dict get $::NET order] {
+        set d [dict get $::NET insts $n]
+        if {![string match $model [dict get $d model]]} continue
+        set nodes [dict get $d nodes]
+        if {($pos eq "" && $node in $nodes) || ($pos ne "" && [lindex $nodes $pos] eq $node)} { lappend hit $n }
+    }
+    if {[llength $hit] != 1} { error "[llength $hit] instances of $model on node $node ($hit), want one" }
+    return [lindex $hit 0]
+}
+# The series chains of resistor segments (model MODEL): two segments are in series through a
+# node that only their two ends touch. Returns {from to {segments in order from FROM}} each.
+proc res_chains {model} {
+    set uses {}
+    foreach n [dict get $::NET order] {
+        set d [dict get $::NET insts $n]
+        set nodes [dict get $d nodes]
+        set res [expr {[dict get $d model] eq $model}]
+        foreach x $nodes i [lsearch -all $nodes *] {
+            dict lappend uses $x [expr {$res && $i < 2 ? $n : ""}]
+        }
+    }
+    # a node inside a chain: two uses, both the end of a segment
+    set inner {apply {{uses x} {
+        set u [dict get $uses $x]
+        expr {[llength $u] == 2 && [lsearch -exact $u ""] < 0}
+    }}}
+    set chains {}; set seen {}
+    foreach n [dict get $::NET order] {
+        set d [dict get $::NET insts $n]
+        if {[dict get $d model] ne $model || $n in $seen} continue
+        foreach from [lrange [dict get $d nodes] 0 1] {
+            if {[{*}$inner $uses $from]} continue
+            set segs {}; set cur $n; set at $from
+            while 1 {
+                lappend segs $cur
+                set e [lrange [dict get $::NET insts $cur nodes] 0 1]
+                set at [lindex $e [expr {[lindex $e 0] eq $at}]]
+                if {![{*}$inner $uses $at]} break
+                set cur [lsearch -inline -exact -not [dict get $uses $at] $cur]
+            }
+            lappend chains [list $from $at $segs]
+            lappend seen {*}$segs
+            break
+        }
+    }
+    if {[llength $seen] != [llength [lsort -unique $seen]]} { error "a segment in two chains: $chains" }
+    return $chains
+}
+set RMODEL sky130_fd_pr__res_xhigh_po_0p35
+set CHAINS [res_chains $RMODEL]
+# the PTAT resistor: the chain with one end at B and the other not at VSS (the CTAT chains run
+# from A and from B to VSS)
+set PTAT {}
+foreach c $CHAINS {
+    lassign $c from to segs
+    if {$to eq "B"} { lassign [list $to $from [lreverse $segs]] from to segs }
+    if {$from eq "B" && $to ne "VSS"} { lappend PTAT $segs }
+}
+if {[llength $PTAT] != 1} {
+    puts "FAIL ptat_chain_found: [llength $PTAT] chains from B to a node other than VSS in $SCH: $CHAINS"
+    exit 1
+}
+set PTAT [lindex $PTAT 0]
+# the segment the one-segment cases change: one inside the chain (neither end)
+set RSEGI [lindex $PTAT [expr {([llength $PTAT] - 1) / 2}]]
+# MOS: the OTA input on A (its gate), one unit; MiM: the start-up capacitor on X (W 20 L 20), a
+# single capacitor (the seven on E are in parallel, where Netgen would compare their sum)
+set MOSI [inst_at *fet* 1 A]
+set MIMI [inst_at *cap_mim* "" X]
+puts "# devices changed: MOS $MOSI (gate on A), MiM $MIMI (on X), resistor segment $RSEGI of\
+      the PTAT chain $PTAT; chains: [join [lmap c $CHAINS {format "%s..%s %d" {*}[lrange $c 0 1] [llength [lindex $c 2]]}] {, }]"
+
 # --- LVS: device sizes just past the setup's 1 %, both sides ------------------------------------
 # runs LVS of the real layout netlist against schematic text TEXT; returns {status output}
 set nlvs 0
@@ -79,8 +160,8 @@ proc lvs_with_sch {text {lay ""}} {
     set r [gate lvs.tcl -lay $lay -sch $f -pins $::PINS -tsv $d/lvs.tsv -work $d/work]
     return [list {*}$r $d/lvs.tsv]
 }
-# MOS: XMA (one unit, W 20 L 1); MiM: XCC (W 20 L 20); both judged by Netgen itself
-foreach {inst kind} {XMA mos XCC mim} {
+# MOS: the OTA input on A; MiM: the start-up capacitor on X; both judged by Netgen itself
+foreach {inst kind} [list $MOSI mos $MIMI mim] {
     foreach key {W L} {
         foreach {f tag} {1.0125 plus_1p25pct 0.9875 minus_1p25pct} {
             test lvs_${kind}_[string tolower $key]_${tag}_fails [list apply {{inst key f} {
@@ -98,12 +179,12 @@ foreach {inst kind} {XMA mos XCC mim} {
         }
     }
 }
-# Resistor: one segment of the four (XR3) drawn with its L changed. Netgen merges the series
-# chain and compares the sum, where 1.25 % of one segment is 0.3 %: it passes; the per-segment
-# check is what fails it. Both verdicts are printed.
+# Resistor: one segment inside the PTAT chain drawn with its L changed. Netgen merges the series
+# chain and compares the sum, where 1.25 % of one segment of six is 0.2 %: it passes; the
+# per-segment check is what fails it. Both verdicts are printed.
 foreach {f tag} {1.0125 plus_1p25pct 0.9875 minus_1p25pct} {
     test lvs_res_segment_l_${tag}_fails_segment_check [list apply {{f} {
-        lassign [lvs_with_sch [scale_param $::SCHTEXT XR3 L $f]] st out t
+        lassign [lvs_with_sch [scale_param $::SCHTEXT $::RSEGI L $f]] st out t
         must_fail [list $st $out] $t lvs_errors
         lassign [lvs_parts $out] ng seg
         say "Netgen alone: $ng errors; per-segment check: $seg unpaired segments"
@@ -114,26 +195,35 @@ foreach {f tag} {1.0125 plus_1p25pct 0.9875 minus_1p25pct} {
 }
 foreach {f tag} {1.005 plus_0p5pct 0.995 minus_0p5pct} {
     test lvs_res_segment_l_${tag}_passes [list apply {{f} {
-        lassign [lvs_with_sch [scale_param $::SCHTEXT XR3 L $f]] st out t
+        lassign [lvs_with_sch [scale_param $::SCHTEXT $::RSEGI L $f]] st out t
         must_pass [list $st $out]
         assert {[lvs_parts $out] eq {0 0}}
     }} $f]
 }
 test lvs_res_all_segments_l_plus_1p25pct_fails_netgen_too {
     set t $SCHTEXT
-    foreach r {XR1 XR2 XR3 XR4} { set t [scale_param $t $r L 1.0125] }
+    foreach r $PTAT { set t [scale_param $t $r L 1.0125] }
     lassign [lvs_with_sch $t] st out f
     must_fail [list $st $out] $f lvs_errors
     lassign [lvs_parts $out] ng seg
     say "Netgen alone: $ng errors; per-segment check: $seg unpaired segments"
-    assert {$ng > 0 && $seg == 8}
+    # every segment of the chain unpaired on both sides
+    set want [expr {2 * [llength $PTAT]}]
+    assert {$ng > 0 && $seg == $want} "want Netgen above 0 and $want unpaired segments"
 }
 # The segment's width is its model (res_xhigh_po_0p35): the layout netlist carries no W, and a W
 # written on the schematic's card fails whatever its value, even the model's own 0.35 um. So
 # the resistor's W cannot be moved just past the tolerance; this case shows why.
 test lvs_res_w_on_card_fails_at_any_value {
-    lassign [lvs_with_sch [string map {"L=81.4 mult=1 m=1\nXR4" "L=81.4 W=0.35 mult=1 m=1\nXR4"} $SCHTEXT]] st out t
-    assert {[string match "*W=0.35 mult*" [read_text [file join [file dirname $t] sch.spice]]]} "W not placed on XR3"
+    set lines {}
+    foreach l [split $SCHTEXT \n] {
+        if {[lindex $l 0] eq $RSEGI} { regsub {(\sL=\S+)} $l {\1 W=0.35} l }
+        lappend lines $l
+    }
+    lassign [lvs_with_sch [join $lines \n]] st out t
+    set card [lsearch -inline -glob [split [read_text [file join [file dirname $t] sch.spice]] \n] "$RSEGI *"]
+    assert {[string match "* L=* W=0.35 *" $card]} "W not placed on $RSEGI: $card"
+    say "card: $card"
     must_fail [list $st $out] $t lvs_errors
 }
 # pnp: multiplicity exact; XQ2 is drawn m=8 (eight units in the layout)
@@ -403,7 +493,8 @@ test view_change_named_on_pnp_taps_removed {
 }
 test view_change_summary_names_each_kind {
     set t [lef_pin_replaced IOUT "$IOUTB\n[string map {IOUT IBIAS} $IOUTB]"]
-    set t [string map {"SIZE 190.640 BY 52.040" "SIZE 190.640 BY 52.100"} $t]
+    assert {[regexp {SIZE (\S+) BY (\S+) ;} $t all w h]} "no SIZE in the LEF"
+    set t [string map [list $all "SIZE $w BY [format %.3f [expr {$h + 0.06}]] ;"] $t]
     regsub {(LAYER met1 ;\n\s+RECT )\S+} $t {\10.500} t
     set c [so::lef_diff_summary $LEFTEXT $t nabra_ptat]
     foreach l $c { say $l }
