@@ -28,51 +28,126 @@ proc close_to {a b tol what} {
 }
 
 # === the break, found by connection ================================================================
+# This test's own reading of a DUT block (not bench::loop_break): the gain-stage NMOS (a kit nfet
+# with gate E and a diffusion terminal on O) and every capacitor between E and O (a C card, or a
+# kit capacitor), each as a list of instance names.
+proc gain_devices {block} {
+    set out {}
+    foreach l [split [bench::join_cards $block] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string match -nocase x* [lindex $w 0]] && [llength $w] >= 6 && [string match -nocase sky130_fd_pr__nfet_* [lindex $w 5]]
+            && [string equal -nocase [lindex $w 2] E] && ([string equal -nocase [lindex $w 1] O] || [string equal -nocase [lindex $w 3] O])} {
+            lappend out [lindex $w 0]
+        }
+    }
+    return $out
+}
+proc eo_caps {block} {
+    set out {}
+    foreach l [split [bench::join_cards $block] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {!([string match -nocase c* [lindex $w 0]] || ([string match -nocase x* [lindex $w 0]] && [string match -nocase sky130_fd_pr__cap_* [lindex $w 3]]))} { continue }
+        if {[lsort [string toupper [lrange $w 1 2]]] eq {E O}} { lappend out [lindex $w 0] }
+    }
+    return $out
+}
+# the block with CARDS added before its .ends (a planted copy; the flow's netlists are not touched)
+proc with_cards {block cards} {
+    set lines [split [bench::join_cards $block] \n]
+    set end [lsearch -regexp $lines {^\.[eE][nN][dD][sS]}]
+    return [join [linsert $lines $end {*}$cards] \n]
+}
+# the number of cards of a block with NODE on them
+proc cards_on {block node} {
+    set n 0
+    foreach l [split $block \n] { if {[lsearch -exact $l $node] >= 0} { incr n } }
+    return $n
+}
+# The core has no Miller capacitor between E and O (its compensation is the MiM capacitors from E
+# to VSS): on the real schematic the break moves no capacitor and leaves those on E. That a
+# capacitor between E and O moves with the break is proved on a copy of the schematic's block with
+# a MiM capacitor between E and O planted in it (XCEO_PLANT, 10 x 10 um), written to
+# build/tests/loopgain/planted_mim_sch.spice.
+set PLANT_MIM "XCEO_PLANT E O sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1"
 test break_schematic_at_the_gain_stage_output {
     set block [lindex [bench::split_subckt [read_text $::TB] nabra_ptat] 0]
+    set g [gain_devices $block]
+    assert {[llength $g] == 1} "gain devices by connection: {$g}"
     set br [bench::loop_break $block O]
     set b [dict get $br block]
-    assert {[string equal -nocase [dict get $br gain] XME]} "gain device [dict get $br gain]"
-    assert {[dict get $br caps] eq {XCC}} "capacitors moved: [dict get $br caps]"
-    set me [card $b XME]; set cc [card $b XCC]
-    assert {[lrange $me 1 4] eq {LGBREAK E VSS VSS}} "gain device card: $me"
-    assert {[lrange $cc 1 2] eq {E LGBREAK}} "Miller capacitor card: $cc"
+    assert {[string equal -nocase [dict get $br gain] $g]} "gain device [dict get $br gain], by connection $g"
+    assert {[dict get $br caps] eq [eo_caps $block]} "capacitors moved: {[dict get $br caps]}, between E and O: {[eo_caps $block]}"
+    assert {[lrange [card $b $g] 1 4] eq {LGBREAK E VSS VSS}} "gain device card: [card $b $g]"
     assert {[lrange [card $b Vlginj] 1 2] eq {O LGBREAK} && [lrange [card $b Ilginj] 1 2] eq {0 O}} "injection sources"
     assert {[dict get $br x] eq "LGBREAK" && [dict get $br y] eq "O"} "sides [dict get $br x] [dict get $br y]"
-    # every other card unchanged: the same devices, and LGBREAK on nothing else
-    set n 0
-    foreach l [split $b \n] { if {[lsearch -exact $l LGBREAK] >= 0} { incr n } }
-    assert {$n == 3} "LGBREAK on $n cards"
+    # every other card unchanged (the capacitors from E to VSS among them), LGBREAK on nothing else
+    set n [cards_on $b LGBREAK]
+    assert {$n == 2 + [llength [dict get $br caps]]} "LGBREAK on $n cards"
     assert {[llength [split $b \n]] == [llength [split [bench::join_cards $block] \n]] + 2} "card count"
+    set ne [cards_on [bench::join_cards $block] E]
+    assert {[cards_on $b E] == $ne} "cards on E: [cards_on $b E], $ne before the break"
+    say "schematic: gain device $g, capacitors between E and O moved: [expr {[llength [dict get $br caps]] ? [join [dict get $br caps] {, }] : "none"}]"
+    # the planted copy: the MiM between E and O moves to LGBREAK with the gain device's drain
+    set pb [with_cards $block [list $::PLANT_MIM]]
+    write [file join $::W planted_mim_sch.spice] "$pb\n"
+    set br [bench::loop_break $pb O]
+    set b [dict get $br block]
+    assert {[dict get $br caps] eq {XCEO_PLANT}} "planted: capacitors moved: {[dict get $br caps]}"
+    assert {[lrange [card $b XCEO_PLANT] 1 2] eq {E LGBREAK}} "planted Miller capacitor card: [card $b XCEO_PLANT]"
+    assert {[cards_on $b LGBREAK] == 3} "planted: LGBREAK on [cards_on $b LGBREAK] cards"
+    say "planted copy: moved [join [dict get $br caps] {, }]: [card $b XCEO_PLANT]"
 }
+# The extracted netlist: the gain device's drain may be named its source, and a parasitic
+# capacitance between E and O (a C card) must move with the break, as every capacitor between E
+# and O does. On the real extracted netlist the capacitors moved must be exactly those this test
+# finds between E and O (no MiM: the layout has none there). A copy with a MiM capacitor and a
+# parasitic capacitance planted between O and E (terminals in that order) proves both kinds move
+# whichever terminal comes first.
 test break_extracted_netlist_drain_named_source_and_parasitic_capacitor {
     nabra::need_file $::PEX "extracted netlist"
     set block [lindex [bench::split_subckt [read_text $::PEX] nabra_ptat] 0]
+    set g [gain_devices $block]
+    assert {[llength $g] == 1} "gain devices by connection: {$g}"
     set br [bench::loop_break $block O]
-    set g [card [dict get $br block] [dict get $br gain]]
-    assert {[string equal -nocase [lindex $g 2] E] && "LGBREAK" in [lrange $g 1 3] && "O" ni [lrange $g 1 3]} "gain device: $g"
+    set c [card [dict get $br block] [dict get $br gain]]
+    assert {[string equal -nocase [dict get $br gain] $g]} "gain device [dict get $br gain], by connection $g"
+    assert {[string equal -nocase [lindex $c 2] E] && "LGBREAK" in [lrange $c 1 3] && "O" ni [lrange $c 1 3]} "gain device: $c"
+    set want [eo_caps $block]
+    assert {[dict get $br caps] eq $want} "capacitors moved: {[dict get $br caps]}, between E and O: {$want}"
+    foreach x $want { assert {"LGBREAK" in [lrange [card [dict get $br block] $x] 1 2]} "$x not moved" }
+    say "extracted: gain device [dict get $br gain], moved [expr {[llength $want] ? [join [lmap x $want {card [dict get $br block] $x}] {; }] : "none"}]"
+    set pb [with_cards $block {"XCEO_PLANT O E sky130_fd_pr__cap_mim_m3_1 l=10 w=10" "CEO_PLANT O E 0.5f"}]
+    set br [bench::loop_break $pb O]
     set kinds {}
-    foreach c [dict get $br caps] { lappend kinds [string toupper [string index $c 0]] }
-    assert {"X" in $kinds && "C" in $kinds} "the MiM capacitor and the parasitic E-O capacitance must both move: [dict get $br caps]"
-    say "extracted: gain device [dict get $br gain], moved [join [dict get $br caps] {, }]"
+    foreach x [dict get $br caps] { lappend kinds [string toupper [string index $x 0]] }
+    assert {"X" in $kinds && "C" in $kinds && [dict get $br caps] eq [eo_caps $pb]} "the MiM capacitor and the parasitic E-O capacitance must both move: [dict get $br caps]"
+    foreach x {XCEO_PLANT CEO_PLANT} { assert {[lrange [card [dict get $br block] $x] 1 2] eq {LGBREAK E}} "planted: [card [dict get $br block] $x]" }
+    say "planted copy: moved [join [dict get $br caps] {, }]"
 }
 test break_at_e_moves_the_gain_stage_input {
-    set block [lindex [bench::split_subckt [read_text $::TB] nabra_ptat] 0]
+    # on the planted copy of the schematic (a MiM between E and O, see above): the gain device's
+    # gate and the capacitor's E terminal move; the capacitors from E to VSS stay on E (the OTA's side)
+    set block [with_cards [lindex [bench::split_subckt [read_text $::TB] nabra_ptat] 0] [list $::PLANT_MIM]]
+    set g [gain_devices $block]
     set br [bench::loop_break $block E]
     set b [dict get $br block]
-    assert {[lrange [card $b XME] 1 2] eq {O LGBREAK} && [lrange [card $b XCC] 1 2] eq {LGBREAK O}} "cards"
+    assert {[lrange [card $b $g] 1 2] eq {O LGBREAK} && [lrange [card $b XCEO_PLANT] 1 2] eq {LGBREAK O}} "cards"
     assert {[lrange [card $b Vlginj] 1 2] eq {LGBREAK E} && [lrange [card $b Ilginj] 1 2] eq {0 LGBREAK}} "sources"
+    assert {[cards_on $b LGBREAK] == 4} "LGBREAK on [cards_on $b LGBREAK] cards"
+    assert {[cards_on $b E] == [cards_on $block E] - 2 + 1} "cards on E: [cards_on $b E]"
 }
 # the runner on a DUT copy without the gain device, and with it twice: it must fail, by name
 set dutblock [lindex [bench::split_subckt [read_text $TB] nabra_ptat] 0]
 set joined [bench::join_cards $dutblock]
+set GAIN [lindex [gain_devices $dutblock] 0]
 # a DC reference for these runs, which stop before ngspice
 set FAKEDC [write [file join $W fake_dc.tsv] "pex\ttt\tkit\tdc\timaster\t27\t1.8\t9e-08\n"]
 foreach {case edit} {
-    removed {regsub -line -nocase {^XME .*\n} $text {} text}
-    twice   {regsub -line -nocase {^XME (.*)$} $text "&\nXME2 \\1" text}
+    removed {regsub -line -nocase "^$::GAIN .*\n" $text {} text}
+    twice   {regsub -line -nocase "^$::GAIN (.*)\$" $text "&\n${::GAIN}2 \\1" text}
 } {
     test "runner_fails_gain_device_$case" {
+        assert {$::GAIN ne ""} "no gain device by connection in the schematic"
         set text [string map [list $::dutblock $::joined] [read_text $::TB]]
         eval $edit
         set f [write [file join $::W dut_$case.spice] $text]
@@ -80,7 +155,7 @@ foreach {case edit} {
                      -iref $::FAKEDC -temps 27 -vdds 1.8] st out
         if {$st == 0} { error "the runner passed" }
         say "runner exit $st: [lastline $out]"
-        set want [expr {"$case" eq "removed" ? "*found 0 times*" : "*found 2 times*XME2*"}]
+        set want [expr {"$case" eq "removed" ? "*found 0 times*" : "*found 2 times*${::GAIN}2*"}]
         assert {[string match -nocase $want $out]} "wrong reason"
         assert {![file exists [file join $::W run_$case results.tsv]]} "results left behind"
     }
@@ -446,6 +521,8 @@ proc rec {view c rm b q t v val} { return [list $view $c $rm $b $q [expr {double
 test check_least_and_greatest_in_both_orders {
     set targets [check::read_spec [file join $::R spec targets.tsv] {target}]
     set cond [check::conditions [check::read_corners [file join $::R spec corners.tsv]]]
+    # the re-arm cases of the design target rearm_time, as signoff/check.tcl gives them
+    dict set cond rearm [check::read_rearm [file join $::R spec rearm.tsv]]
     foreach {q row a b want at} {
         phase_margin phase_margin {tt 27 1.8 60} {ff 85 3.6 47} 47 ff/85C/3.6V
         gain_margin  gain_margin  {tt 27 1.8 20} {ss -20 1.8 11} 11 ss/-20C/1.8V
