@@ -14,11 +14,13 @@
 # a process corner; DIR/reported.tsv, same columns, holds what is printed and not judged: the
 # -xtemps, and every temperature of a reported corner (a reported corner writes no results.tsv).
 # Also DIR/deck.spice, DIR/ngspice.log (the RESULT lines) and DIR/ngspice.err.
-# A point that is not physical in the 'dc' sweep (a node outside the rails by more than -vmarg,
-# |V(A) - V(B)| above -dab (30 mV: the OTA holds B above A by its designed offset, about 9 to 13 mV over
-# -20..85 C, so a larger difference means the loop is not regulating), the master current outside -iband) is solved again by the settled
-# staircase; if it is still not physical it is written nan (which fails the check). The runner
-# prints how many points were solved again, and the CPU time of the ngspice run.
+# Every point is the end of a step of a settled supply staircase started by a power-up from 0 V
+# (bench/tsweep.control says why not a 'dc' sweep), validated: a point with a node outside the
+# rails by more than -vmarg, |V(A) - V(B)| above -dab (30 mV: the OTA holds B above A by its
+# designed offset, about 9 to 13 mV over -20..85 C, so a larger difference means the loop is not
+# regulating) or the master current outside -iband is not physical and is written nan (which
+# fails the check). The runner prints how many points are nan, and the CPU time of the ngspice
+# run.
 # Exit non-zero if ngspice fails or times out, a result is missing or unparsed, a node the bench
 # names is missing from the DUT, or ngspice dropped a nodeset.
 source [file join [file dirname [info script]] .. lib nabra.tcl]
@@ -127,15 +129,9 @@ if {[catch {
     set lines {}
     foreach r $reported { lappend lines [join [concat [list $opt(-view) $opt(-corner) $opt(-resmodel)] $r] \t] }
     nabra::spit [file join $opt(-out) reported.tsv] [expr {[llength $lines] ? "[join $lines \n]\n" : ""}]
-    # points the 'dc' sweep did not solve physically
-    set resolved {}
-    foreach l [split [nabra::slurp [file join $opt(-out) ngspice.log]] \n] {
-        if {[regexp {^RESOLVED\s+(\S+)\s+(\S+)} $l -> t n]} { lappend resolved "[format %g $t] C ([format %g $n] points)" }
-    }
     set nnan 0
     foreach r [concat $judged $reported] { if {[lindex $r 4] eq "nan"} { incr nnan } }
 } err]} { nabra::die "tsweep $opt(-view) $opt(-corner) $opt(-resmodel): $err" }
 puts [format "tsweep %s %s %s: %d results (%d judged, %d reported only) at %d temperatures, CPU %.1f s, in %s" \
     $opt(-view) $opt(-corner) $opt(-resmodel) [llength $rows] [llength $judged] [llength $reported] [llength $alltemps] $cpu $opt(-out)]
-if {[llength $resolved]} { puts "tsweep $opt(-view) $opt(-corner) $opt(-resmodel): 'dc' sweep not physical, solved again by the staircase at [join $resolved {, }]" }
 if {$nnan} { puts "tsweep $opt(-view) $opt(-corner) $opt(-resmodel): $nnan points unmeasured or not physical (nan)" }

@@ -7,9 +7,10 @@
 #    printed only (-40 and 125 C, the resistor corners hh and ll) out of the window; the least
 #    and greatest in both orders; garbled, missing or misplaced lines;
 #  - the bench on the real schematic: one point of the sweep re-simulated in a deck written here
-#    (not bench/*.control) within 1 %; a point the 'dc' sweep lost (planted in a copy of the
-#    bench) caught and solved again; a point no method solves physically written nan and failed
-#    by the check; the OTA-input limit of the validation.
+#    (not bench/*.control) within 1 %; a step of the staircase read before the block is back at
+#    its running state (a brown-out planted in a copy of the bench) caught by the validation and
+#    written nan, the other steps unchanged; a non-physical current (planted) written nan and
+#    failed by the check; the OTA-input limit of the validation.
 # Runs on copies under build/tests/tsweep/; reads the flow's build/xschem and build/sim.
 set here [file dirname [file normalize [info script]]]
 source [file join $here harness.tcl]
@@ -238,8 +239,18 @@ test "bench: ss, tc, schematic at 45 C (and 125 C reported): every supply step w
 }
 
 # The test's own deck: the DUT of the flow's bench netlist (its nodesets with it), an op at the
-# point, and a transient route to it (from the low supply end, ramped over 1 ms, held 1 ms) used
-# when the op is not physical. Returns the master current (A) and how it was found.
+# point, and a transient route to it used when the op is not physical: a power-up from 0 V (uic:
+# every node and the supply at 0 V, as the benches start), 1 us to the low supply end, held
+# 100 us, ramped to the point over 1 ms and held 1 ms. A solution is physical when the master
+# current is above 10 nA and V(B) - V(A) is between 0 and 30 mV: the OTA holds B above A by its
+# designed offset (its loads in a 5:4 ratio; about 9 to 13 mV over -20..85 C), and 30 mV is the
+# limit of the bench's own validation (bench/tsweep.tcl -dab); a larger difference, or A above
+# B, means the loop is not regulating. Returns the master current (A) and how it was found.
+# the own deck's validation (see own_deck): a number, above 10 nA, 0 < V(B) - V(A) < 30 mV
+proc own_physical {i va vb} {
+    foreach x [list $i $va $vb] { if {![string is double -strict $x] || [string match -nocase *nan* $x]} { return 0 } }
+    return [expr {$i > 1e-8 && $vb - $va > 0 && $vb - $va < 0.03}]
+}
 proc own_deck {dir corner rm temp vdd} {
     file mkdir $dir
     set tb [nabra::slurp [nabra::need_file $::TB "bench netlist"]]
@@ -254,10 +265,10 @@ proc own_deck {dir corner rm temp vdd} {
     }
     set vmin [nabra::corners supply_min]
     set d "* own deck of tests/test_tsweep.tcl\n.lib [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice] $corner\n$inc$dut\n"
-    append d "xdut s 0 o nabra_ptat\nvsup s 0 dc $vdd pwl(0 $vmin 1e-4 $vmin 1.1e-3 $vdd)\nvload o 0 dc 0.9\n"
+    append d "xdut s 0 o nabra_ptat\nvsup s 0 dc $vdd pwl(0 0 1e-6 $vmin 1e-4 $vmin 1.1e-3 $vdd)\nvload o 0 dc 0.9\n"
     append d "[string map {x1. xdut.} [join $ns \n]]\n"
     append d ".control\noption temp=$temp\nop\nlet iop = i(vload)\nlet va = v(xdut.a)\nlet vb = v(xdut.b)\necho OPPOINT \$&iop \$&va \$&vb\n"
-    append d "alter vsup dc=$vmin\noption method=gear\ntran 10u 2.1m 0 10u\nlet n = length(time) - 1\nlet ie = i(vload)\[n\]\nlet va = v(xdut.a)\[n\]\nlet vb = v(xdut.b)\[n\]\necho ROUTE \$&ie \$&va \$&vb\nquit\n.endc\n.end\n"
+    append d "alter vsup dc=0\noption method=gear\ntran 10u 2.1m 0 10u uic\nlet n = length(time) - 1\nlet ie = i(vload)\[n\]\nlet va = v(xdut.a)\[n\]\nlet vb = v(xdut.b)\[n\]\necho ROUTE \$&ie \$&va \$&vb\nquit\n.endc\n.end\n"
     nabra::spit [file join $dir deck.spice] $d
     nabra::spit [file join $dir .spiceinit] "[nabra::slurp [file join [nabra::kit_dir] libs.tech combined spinit]]\nset num_threads=1\n"
     set ::env(OMP_NUM_THREADS) 1
@@ -267,10 +278,23 @@ proc own_deck {dir corner rm temp vdd} {
     if {$st} { error "own deck failed: $msg" }
     set log [nabra::slurp [file join $dir log.txt]]
     if {![regexp -line {^OPPOINT (\S+) (\S+) (\S+)} $log -> iop va vb]} { error "no op result in [file join $dir log.txt]" }
-    if {[string is double -strict $iop] && $iop > 1e-8 && abs($va - $vb) < 0.005} { return [list $iop "op (|V(A) - V(B)| [format %.2g [expr {abs($va - $vb)}]] V)"] }
+    if {[own_physical $iop $va $vb]} { return [list $iop "op (V(B) - V(A) [format %.3g [expr {$vb - $va}]] V)"] }
     if {![regexp -line {^ROUTE (\S+) (\S+) (\S+)} $log -> ie va vb]} { error "no transient route result in [file join $dir log.txt]" }
-    if {!($ie > 1e-8 && abs($va - $vb) < 0.005)} { error "neither the op nor the transient route is physical: $ie A, V(A) - V(B) = [expr {$va - $vb}] V" }
-    return [list $ie "transient route (the op was not physical)"]
+    if {![own_physical $ie $va $vb]} { error "neither the op ($iop A) nor the transient route is physical: $ie A, V(B) - V(A) = [expr {$vb - $va}] V" }
+    return [list $ie "transient route (the op was not physical: $iop A, V(B) - V(A) = [format %.3g [expr {$vb - $va}]] V)"]
+}
+
+test "the own deck's validation: just past 0 and 30 mV of V(B) - V(A) and 10 nA rejected, just inside accepted, nan rejected" {
+    foreach {i va vb want} {
+        1e-7 0.6 0.6299 1   1e-7 0.6 0.6301 0
+        1e-7 0.6 0.6001 1   1e-7 0.6 0.5999 0
+        1.001e-8 0.6 0.611 1   0.999e-8 0.6 0.611 0
+        nan 0.6 0.611 0
+    } {
+        set got [own_physical $i $va $vb]
+        assert {$got == $want} "own_physical $i A, V(B) - V(A) = [expr {$vb - $va}] V: $got"
+        if {!$got} { say "rejected: $i A, V(B) - V(A) = [format %.4g [expr {$vb - $va}]] V" }
+    }
 }
 
 test "independent: one point of the sweep (ss, 45 C, tc) re-simulated in the test's own deck, within 1 % of the bench and of the flow's results" {
@@ -295,24 +319,27 @@ test "independent: one point of the sweep (ss, 45 C, tc) re-simulated in the tes
     say "ss/45C/${vdd}V tc: own deck [format %.5g [expr {$iown*1e9}]] nA ($how), bench [format %.5g [expr {$ibench*1e9}]] nA, flow [format %.5g [expr {$iflow*1e9}]] nA"
 }
 
-test "a point the 'dc' sweep lost (0.018 nA at 2.4 V, planted in a copy of the bench) is caught and solved again by the staircase" {
+test "a step read before the block is back at its running state (a brown-out at 2.4 V, planted in a copy of the bench) is caught and written nan, every other step unchanged" {
     assert {[dict size $::REF]} "no reference run"
-    set c [patched_copy lost tsweep_dc_point_lost.patch]
+    set c [patched_copy unsettled tsweep_staircase_point_unsettled.patch]
     lassign [sweep_run [file join $c bench tsweep.tcl] [file join $c out] -temps 45 -xtemps none] st out
     assert {$st == 0} "the patched bench failed: $out"
     set log [nabra::slurp [file join $c out ngspice.log]]
-    assert {[regexp -line {^NOTPHYSICAL dc 45 2\.4\S* (\S+) (\S+)} $log -> i nb]} "the lost point was not caught: [string range $log 0 400]"
-    assert {[string match "*solved again by the staircase at 45 C*" $out]} "the runner did not say so: $out"
+    assert {[regexp -line {^NOTPHYSICAL tran 45 2\.4\S* (\S+) (\S+)} $log -> i nb]} "the unsettled step was not caught: [string range $log 0 400]"
+    assert {[string match "*1 points unmeasured or not physical (nan)*" $out]} "the runner did not say so: $out"
     set got [rows_of [file join $c out results.tsv]]
     assert {[dict size $got] == [dict size $::REF]} "[dict size $got] rows"
     dict for {k v} $::REF {
         set g [dict get $got $k]
+        if {$k eq [list ss tc 45 2.4]} { assert {$g eq "nan"} "the unsettled step written $g"; continue }
         assert {[string is double -strict $g] && abs($g / $v - 1) < 5e-4} "$k: $g against $v without the fault"
     }
-    say "caught: NOTPHYSICAL dc 45 C 2.4 V, $i A, $nb limits broken; staircase values within 0.05 % of the bench without the fault"
+    say "caught: NOTPHYSICAL tran 45 C 2.4 V, $i A, $nb limits broken"
+    say "bench: [lindex [split [string trim $out] \n] end]"
+    say "every other step within 0.05 % of the bench without the fault"
 }
 
-test "a point no method solves physically (planted in a copy of the bench) is written nan, and the check fails on it" {
+test "a point the validation finds not physical (0.018 nA at 2.4 V, planted in a copy of the bench) is written nan, and the check fails on it" {
     set c [patched_copy notphys tsweep_point_not_physical.patch]
     lassign [sweep_run [file join $c bench tsweep.tcl] [file join $c out] -temps 45 -xtemps none] st out
     assert {$st == 0} "the patched bench failed: $out"

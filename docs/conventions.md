@@ -122,10 +122,12 @@ fragment per area, included by the top Makefile. Everything generated goes under
   each of those temperatures, corners and resistor models) and measured (a nan is a hard
   failure), and prints it in its own section, "Reported, not judged"; a value of a process
   corner at the specified conditions in it is an error (it belongs in results.tsv).
-- A point of the sweep bench that is not physical (a DUT node more than 0.1 V outside the rails,
-  the OTA inputs A and B more than 5 mV apart, or the master current outside 10 nA..1 uA) is
-  solved again by the settled staircase of the DC bench, and written `nan` if it is still not
-  physical (`bench/tsweep.control`).
+- Every point of the sweep bench is the end of a step of a settled supply staircase started by a
+  power-up from 0 V (no 'dc' sweep: it landed on the core's intermediate state), validated: a
+  point that is not physical (a DUT node more than 0.1 V outside the rails, the OTA inputs A and
+  B more than 30 mV apart, which clears the OTA's designed offset of about 9 to 13 mV, or the
+  master current outside 10 nA..1 uA) is written `nan` and printed as a `NOTPHYSICAL` line of
+  the run's `ngspice.log` (`bench/tsweep.control`).
 - Sizing: `build/sizing/sizes.tsv` (sizing/size.tcl), tab-separated `instance model param
   value`, every instance of the schematic with its W, L, nf and m as the netlist names them; each
   resistor segment also has a `role` line (`ptat`: B to C, `ctat_a`: A to VSS, `ctat_b`: B to
