@@ -8,16 +8,19 @@
 # wrdata), computes the figures in Tcl and holds the table's figures against them in one proc,
 # compare. Shared with the bench: the DUT netlists, the kit's library (its slice per corner,
 # bench/slice.tcl, which tests/test_slice.tcl holds equal to the full library), the loop-node
-# nodeset values and the tc resistor model of bench/tcmodel.tcl (which its own test holds
-# against the kit's declared polynomial). One ngspice run per view, corner and resistor model
-# needed, one thread each; an op is used only when its solution is physical (unphysical), else
-# the point is reached by a transient route in a second run.
+# nodeset values (read from the bench netlist) and the tc resistor model of bench/tcmodel.tcl
+# (which its own test holds against the kit's declared polynomial). One ngspice run per view,
+# corner and resistor model needed, one thread each; an op is used only when its solution is
+# physical (unphysical), else the point is reached by a transient route in a second run, a
+# power-up from 0 V as the benches start.
 # Tolerances catch a factor of 2, a swapped edge (another corner or supply end named) and min
 # for max (see compare). Planted copies of the table under build/tests/independent/planted/
 # must be rejected by the same proc, without new simulations. The check's least and greatest
 # are also held against a scan of build/sim/<view>/results.tsv written here (scan_results).
 # The design target startup_current is held the same way at the end of the file. Not compared
-# here: the mismatch rows (no Monte Carlo bench yet).
+# here: the mismatch rows of the specification (output-to-output, judged with the distribution
+# tree, not built) and the design target master_mismatch (the master current's Monte Carlo
+# bench; its own tests are tests/test_mc.tcl).
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
 source [file join $harness::root signoff check_lib.tcl]
@@ -239,9 +242,26 @@ proc model_lib {corner} {
     return [file normalize [nabra::need_file [file join $::R build models $corner.lib.spice] "model slice of $corner (make slices)"]]
 }
 set SPINIT [file join [nabra::kit_dir] libs.tech combined spinit]
-# The loop nodes the DC solver starts from (the values the bench's .nodeset gives: the core has
-# a zero-current DC solution besides the running one).
-set NODESET {E 0.7 D1 0.7 A 0.58 B 0.58 T 1.4}
+# The loop nodes the DC solver starts from: the values of the DC bench's .nodeset (the core has a
+# zero-current and an intermediate DC solution besides the running one), read from the bench
+# netlist (build/xschem/tb_nabra_ptat_dc.spice) as node -> value, so that they follow the core
+# (B above A by the OTA's designed offset). An error when the netlist or its .nodeset is missing.
+proc nodeset {} {
+    if {[info exists ::NODESET]} { return $::NODESET }
+    set tb [nabra::slurp [nabra::need_file [file join $::R build xschem tb_nabra_ptat_dc.spice] "bench netlist"]]
+    set out {}
+    foreach l [lsearch -all -inline -regexp [split $tb \n] {^\.nodeset\s}] {
+        foreach w [lrange [regexp -all -inline {\S+} $l] 1 end] {
+            if {![regexp -nocase {^v\(x1\.([a-z0-9_]+)\)=([-+0-9.eE]+)$} $w -> n v] || ![string is double -strict $v]} {
+                error "bench netlist: cannot read the nodeset '$w'"
+            }
+            lappend out [string toupper $n] $v
+        }
+    }
+    if {[llength $out] < 6} { error "bench netlist: [expr {[llength $out] / 2}] nodesets, want the loop nodes" }
+    set ::NODESET $out
+    return $out
+}
 
 # The DUT of a view as a file of its own, with the tc resistor model when asked (the kit's
 # declared tc1/tc2 restored by bench/tcmodel.tcl, renamed in this copy of the DUT).
@@ -302,8 +322,11 @@ proc raw_point {raw k} {
     return $d
 }
 
-# Is a solution physical? Every DUT node within -0.5 V .. supply + 0.5 V and a positive output
-# current. Returns "" when it is, else why not.
+# Is a solution physical? Every DUT node within -0.5 V .. supply + 0.5 V, a positive output
+# current, and V(B) - V(A) between 0 and 30 mV: the OTA holds B above A by its designed offset
+# (its loads in a 5:4 ratio; about 9 to 13 mV over -20..85 C), and 30 mV is the limit of the
+# temperature sweep bench's own validation; a larger difference, or A above B, means the loop is
+# not regulating. Returns "" when it is, else why not.
 proc unphysical {pt} {
     foreach n {v(s) i(vload) i(vsup)} { if {![dict exists $pt $n]} { return "no $n in the solution" } }
     set vdd [dict get $pt v(s)]
@@ -315,13 +338,16 @@ proc unphysical {pt} {
     }
     if {$nn < 5} { return "only $nn DUT nodes in the solution" }
     if {!([dict get $pt i(vload)] > 0)} { return "output current [dict get $pt i(vload)] A is not positive" }
+    foreach n {v(xdut.a) v(xdut.b)} { if {![dict exists $pt $n]} { return "no $n in the solution" } }
+    set dab [expr {[dict get $pt v(xdut.b)] - [dict get $pt v(xdut.a)]}]
+    if {!($dab > 0 && $dab < 0.03)} { return "V(B) - V(A) = [format %.4g $dab] V, not within 0..30 mV (the OTA's designed offset)" }
     return ""
 }
 
 # The nodes the nodeset names must be nodes of the solution (an extracted netlist that renamed a
 # net would lose its start-up help silently).
 proc nodesets_present {pt} {
-    foreach {n v} $::NODESET {
+    foreach {n v} [nodeset] {
         if {![dict exists $pt "v(xdut.[string tolower $n])"]} { error "node $n of the nodeset is not a node of the DUT" }
     }
 }
@@ -330,21 +356,34 @@ proc nodesets_present {pt} {
 #   {op T V}       operating point at T C, supply V (load at 0.9 V)
 #   {comp T V}     the load swept over the compliance window at supply V (dc sweep, 50 mV steps)
 #   {ramp B T V}   the supply ramped from 0 to V in bench B's ramp time, run 400 us past it
-#   {route T V}    the transient route to a DC point: from an op at the low supply end (with
-#                  the nodeset), held 100 us, the supply ramped to V in 1 ms and held 1 ms. (A
-#                  step of the whole range in 10 us was tried first, while this test was written:
-#                  at ff, -20 C, tc it threw the core into its zero-current state, 58 pA at
-#                  3.45 V, on both views; the start-up does not re-arm.)
+#                  (uic: every node at 0 V, as the ramp bench starts)
+#   {route T V}    the transient route to a DC point: a power-up from 0 V (uic: every node and
+#                  the supply at 0 V; an op at the low supply end, the route's start before, can
+#                  land on another DC state of the core), 1 us to the low supply end, held 500 us
+#                  (the settling after a 1 us ramp reaches 127 us at ss, -20 C), the supply
+#                  ramped to V in 1 ms and held 1 ms.
+#                  (A step of the whole range in 10 us was tried first, on the earlier core: at
+#                  ff, -20 C, tc it threw the core into its zero-current state, 58 pA at 3.45 V,
+#                  on both views.)
 # Output files per job in the run folder: op_N.raw, comp_N.raw, ramp_N.dat (wrdata), route_N.raw.
+# A deck holds either DC jobs (op, comp: with the bench's nodesets) or transients (ramp, route:
+# without them, since under uic a node with a nodeset starts at it, not at 0 V), never both.
 proc run_deck {dir view corner rm jobs} {
-    global SPINIT NODESET RAMPS CLOW CMARGIN VMIN
+    global SPINIT RAMPS CLOW CMARGIN VMIN
     file mkdir $dir
-    set ns {}
-    foreach {n v} $NODESET { lappend ns "v(xdut.$n)=$v" }
+    # the nodesets only in a deck of DC jobs: under uic ngspice starts a node that has a nodeset at
+    # its nodeset value, so a deck of transients from 0 V has none
+    set kinds [lsort -unique [lmap j $jobs {expr {[lindex $j 0] in {op comp} ? "dc" : "tran"}}]]
+    if {[llength $kinds] > 1} { error "run_deck: DC jobs (op, comp) and transients from 0 V (ramp, route) in one deck" }
     set d "* independent deck (tests/test_independent.tcl): view $view, corner $corner, resistor model $rm\n"
     append d ".lib [model_lib $corner] $corner\n.include [dut_file $view $rm]\n"
     append d "Vsup s 0 dc $VMIN pwl(0 $VMIN 1 $VMIN)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n"
-    append d ".nodeset [join $ns { }]\n"
+    if {$kinds eq "dc"} {
+        set ns {}
+        foreach {n v} [nodeset] { lappend ns "v(xdut.[string tolower $n])=$v" }
+        append d ".nodeset [join $ns { }]\n"
+    }
+
     append d ".control\nset filetype=ascii\noption method=gear\n"
     set k 0
     foreach j $jobs {
@@ -362,12 +401,12 @@ proc run_deck {dir view corner rm jobs} {
                 lassign $j - b t v
                 set tr [dict get $RAMPS $b]
                 append d "option temp=$t\nalter Vsup dc=0\nalter @Vsup\[pwl\] = \[ 0 0 $tr $v \]\n"
-                append d "tran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u\nwrdata ramp_$k.dat i(vload) i(vsup)\ndestroy all\n"
+                append d "tran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u uic\nwrdata ramp_$k.dat i(vload) i(vsup)\ndestroy all\n"
             }
             route {
                 lassign $j - t v
-                append d "option temp=$t\nalter Vsup dc=$VMIN\nalter @Vsup\[pwl\] = \[ 0 $VMIN 1e-4 $VMIN 1.1e-3 $v \]\n"
-                append d "tran 10u 2.1m 0 10u\nwrite route_$k.raw\ndestroy all\n"
+                append d "option temp=$t\nalter Vsup dc=0\nalter @Vsup\[pwl\] = \[ 0 0 1e-6 $VMIN 5e-4 $VMIN 1.5e-3 $v \]\n"
+                append d "tran 10u 2.5m 0 10u uic\nwrite route_$k.raw\ndestroy all\n"
             }
             default { error "run_deck: unknown job $j" }
         }
@@ -450,13 +489,17 @@ proc plan {items} {
 }
 
 # Runs the plan of one view; fills ::OP, ::ROUTE (dicts of the solution's imaster iq why),
-# ::COMP (figure), ::RAMP (waveform) keyed by "view corner rm ...". Points whose op is not
-# physical get the transient route in a second run, as do the points of AGAIN (a dict
-# "corner rm" -> route jobs: the route is run there whatever op gives).
+# ::COMP (figure), ::RAMP (waveform) keyed by "view corner rm ...". The DC jobs (op, comp) of a
+# corner and resistor model run in one deck; its transients (ramp jobs, the transient route of
+# every point whose op is not physical, and the routes of AGAIN, a dict "corner rm" -> route
+# jobs run whatever op gives) in a second run, without the nodesets (run_deck).
 proc simulate {view jobs again} {
     global W
     dict for {key js} $jobs {
         lassign $key corner rm
+        foreach j $js { if {[lindex $j 0] eq "ramp"} { dict lappend again $key $j } }
+        set js [lsearch -all -inline -not -index 0 $js ramp]
+        if {![llength $js]} { continue }
         set dir [file join $W $view ${corner}_$rm]
         run_deck $dir $view $corner $rm $js
         set k 0
@@ -503,19 +546,29 @@ proc simulate {view jobs again} {
         run_deck $dir $view $corner $rm $js
         set k 0
         foreach j $js {
-            set ::ROUTE([list $view $corner $rm {*}[lrange $j 1 2]]) [route_result [file join $dir route_$k.raw]]
+            if {[lindex $j 0] eq "ramp"} {
+                lassign $j - b t v
+                set ::RAMP([list $view $corner $rm $b $t $v]) [read_wrdata [file join $dir ramp_$k.dat]]
+            } else {
+                set ::ROUTE([list $view $corner $rm {*}[lrange $j 1 2]]) [route_result [file join $dir route_$k.raw]]
+            }
             incr k
         }
     }
 }
 
-# The transient route's result: physical at every time point, read at the end.
+# The transient route's result: physical (unphysical) at every time point from the end of its
+# 500 us at the low supply end on, read at the end. Before that the block powers up from uic's
+# state (every node at 0 V), which is not a solution: in its first steps a node inside a device
+# model may sit outside the rails (ff, -20 C, tc: the body node of an OTA input device at 0.98 V
+# with the supply at 18 mV, 10 ns in), and the output current starts at 0.
 proc route_result {f} {
     set raw [read_raw $f]
     set n [llength [dict get $raw points]]
     set why ""
     for {set q 0} {$q < $n && $why eq ""} {incr q} {
         set pt [raw_point $raw $q]
+        if {[dict get $pt time] < 5e-4} { continue }
         set why [unphysical $pt]
         if {$why ne ""} { set why "at t = [dict get $pt time] s: $why" }
     }
@@ -861,8 +914,21 @@ test physical_check_rejects_a_reversed_output_current {
     assert {[string match "output current*" $why]} "a negative output current passed"
 }
 test physical_check_passes_a_running_solution {
-    set pt [dict create v(s) 1.8 i(vload) 6.9e-8 i(vsup) -1.4e-7 v(xdut.a) 0.6 v(xdut.b) 0.6 v(xdut.c) 0.5 v(xdut.e) 0.7 v(xdut.t) 1.4]
+    set pt [dict create v(s) 1.8 i(vload) 6.9e-8 i(vsup) -1.4e-7 v(xdut.a) 0.6 v(xdut.b) 0.611 v(xdut.c) 0.5 v(xdut.e) 0.7 v(xdut.t) 1.4]
     assert {[unphysical $pt] eq ""} "a running solution was rejected: [unphysical $pt]"
+}
+test physical_check_holds_the_otas_designed_offset_each_side {
+    # V(B) - V(A) just inside and just past 0 and 30 mV
+    foreach {vb want} {0.6299 pass 0.6301 reject 0.6001 pass 0.5999 reject} {
+        set pt [dict create v(s) 1.8 i(vload) 6.9e-8 i(vsup) -1.4e-7 v(xdut.a) 0.6 v(xdut.b) $vb v(xdut.c) 0.5 v(xdut.e) 0.7 v(xdut.t) 1.4]
+        set why [unphysical $pt]
+        if {$want eq "reject"} {
+            say "V(B) = $vb V: $why"
+            assert {[string match "V(B) - V(A)*" $why]} "V(B) - V(A) = [expr {$vb - 0.6}] V passed"
+        } else {
+            assert {$why eq ""} "V(B) - V(A) = [expr {$vb - 0.6}] V rejected: $why"
+        }
+    }
 }
 test run_fails_on_a_garbled_dut {
     # a DUT that calls a subcircuit that does not exist: ngspice cannot run the deck
@@ -951,7 +1017,7 @@ foreach view $VIEWS {
         file mkdir $dir
         set d "* independent start-up current (tests/test_independent.tcl), view @V@\n.lib [model_lib [dict get $p corner]] [dict get $p corner]\n.include $dut\n"
         append d "Vsup s 0 pwl(0 0 $tr $v)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n.control\noption method=gear\noption temp=[dict get $p temp]\n"
-        append d "save all [join $devs { }]\ntran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u\nwrdata st.dat [join $devs { }]\nquit\n.endc\n.end\n"
+        append d "save all [join $devs { }]\ntran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u uic\nwrdata st.dat [join $devs { }]\nquit\n.endc\n.end\n"
         nabra::spit [file join $dir deck.spice] $d
         nabra::spit [file join $dir .spiceinit] "[nabra::slurp $::SPINIT]\nset num_threads=1\n"
         set here [pwd]; cd $dir

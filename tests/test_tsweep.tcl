@@ -239,8 +239,9 @@ test "bench: ss, tc, schematic at 45 C (and 125 C reported): every supply step w
 }
 
 # The test's own deck: the DUT of the flow's bench netlist (its nodesets with it), an op at the
-# point, and a transient route to it used when the op is not physical: a power-up from 0 V (uic:
-# every node and the supply at 0 V, as the benches start), 1 us to the low supply end, held
+# point, and a transient route to it used when the op is not physical, in a deck of its own
+# without the nodesets: a power-up from 0 V (uic: every node and the supply at 0 V; under uic a
+# node with a nodeset would start at it), 1 us to the low supply end, held
 # 100 us, ramped to the point over 1 ms and held 1 ms. A solution is physical when the master
 # current is above 10 nA and V(B) - V(A) is between 0 and 30 mV: the OTA holds B above A by its
 # designed offset (its loads in a 5:4 ratio; about 9 to 13 mV over -20..85 C), and 30 mV is the
@@ -264,22 +265,29 @@ proc own_deck {dir corner rm temp vdd} {
         set inc ".include [file join $dir tc.spice]\n"
     }
     set vmin [nabra::corners supply_min]
-    set d "* own deck of tests/test_tsweep.tcl\n.lib [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice] $corner\n$inc$dut\n"
-    append d "xdut s 0 o nabra_ptat\nvsup s 0 dc $vdd pwl(0 0 1e-6 $vmin 1e-4 $vmin 1.1e-3 $vdd)\nvload o 0 dc 0.9\n"
-    append d "[string map {x1. xdut.} [join $ns \n]]\n"
-    append d ".control\noption temp=$temp\nop\nlet iop = i(vload)\nlet va = v(xdut.a)\nlet vb = v(xdut.b)\necho OPPOINT \$&iop \$&va \$&vb\n"
-    append d "alter vsup dc=0\noption method=gear\ntran 10u 2.1m 0 10u uic\nlet n = length(time) - 1\nlet ie = i(vload)\[n\]\nlet va = v(xdut.a)\[n\]\nlet vb = v(xdut.b)\[n\]\necho ROUTE \$&ie \$&va \$&vb\nquit\n.endc\n.end\n"
-    nabra::spit [file join $dir deck.spice] $d
+    set head ".lib [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice] $corner\n$inc$dut\nxdut s 0 o nabra_ptat\nvload o 0 dc 0.9\n"
+    # the op, from the bench's nodesets
+    set d "* own deck of tests/test_tsweep.tcl: op\n${head}vsup s 0 dc $vdd\n[string map {x1. xdut.} [join $ns \n]]\n"
+    append d ".control\noption temp=$temp\nop\nlet iop = i(vload)\nlet va = v(xdut.a)\nlet vb = v(xdut.b)\necho OPPOINT \$&iop \$&va \$&vb\nquit\n.endc\n.end\n"
+    nabra::spit [file join $dir deck_op.spice] $d
+    # the transient route, in a deck without nodesets: under uic ngspice starts a node that has a
+    # nodeset at its nodeset value, not at 0 V
+    set d "* own deck of tests/test_tsweep.tcl: transient route\n${head}vsup s 0 pwl(0 0 1e-6 $vmin 1e-4 $vmin 1.1e-3 $vdd)\n"
+    append d ".control\noption temp=$temp\noption method=gear\ntran 10u 2.1m 0 10u uic\nlet n = length(time) - 1\nlet ie = i(vload)\[n\]\nlet va = v(xdut.a)\[n\]\nlet vb = v(xdut.b)\[n\]\necho ROUTE \$&ie \$&va \$&vb\nquit\n.endc\n.end\n"
+    nabra::spit [file join $dir deck_route.spice] $d
     nabra::spit [file join $dir .spiceinit] "[nabra::slurp [file join [nabra::kit_dir] libs.tech combined spinit]]\nset num_threads=1\n"
     set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]; cd $dir
-    set st [catch {exec timeout 600 ngspice -b deck.spice > log.txt 2> err.txt} msg]
-    cd $here
-    if {$st} { error "own deck failed: $msg" }
-    set log [nabra::slurp [file join $dir log.txt]]
-    if {![regexp -line {^OPPOINT (\S+) (\S+) (\S+)} $log -> iop va vb]} { error "no op result in [file join $dir log.txt]" }
+    set log ""
+    foreach k {op route} {
+        set here [pwd]; cd $dir
+        set st [catch {exec timeout 600 ngspice -b deck_$k.spice > log_$k.txt 2> err_$k.txt} msg]
+        cd $here
+        if {$st} { error "own deck ($k) failed: $msg" }
+        append log [nabra::slurp [file join $dir log_$k.txt]] \n
+    }
+    if {![regexp -line {^OPPOINT (\S+) (\S+) (\S+)} $log -> iop va vb]} { error "no op result in [file join $dir log_op.txt]" }
     if {[own_physical $iop $va $vb]} { return [list $iop "op (V(B) - V(A) [format %.3g [expr {$vb - $va}]] V)"] }
-    if {![regexp -line {^ROUTE (\S+) (\S+) (\S+)} $log -> ie va vb]} { error "no transient route result in [file join $dir log.txt]" }
+    if {![regexp -line {^ROUTE (\S+) (\S+) (\S+)} $log -> ie va vb]} { error "no transient route result in [file join $dir log_route.txt]" }
     if {![own_physical $ie $va $vb]} { error "neither the op ($iop A) nor the transient route is physical: $ie A, V(B) - V(A) = [expr {$vb - $va}] V" }
     return [list $ie "transient route (the op was not physical: $iop A, V(B) - V(A) = [format %.3g [expr {$vb - $va}]] V)"]
 }
