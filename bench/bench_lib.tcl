@@ -155,6 +155,23 @@ proc bench::slice_covers {slice text} {
     }
 }
 
+# The benches' power-ups are transients with uic, which in ngspice start a node that has a
+# .nodeset at the nodeset's value, not at 0 V. Returns an .ic line holding every node that a
+# .nodeset of TEXT names at 0 V (an .ic overrides the nodeset as the initial condition of a uic
+# transient; an 'op' does not use it), so that every power-up starts with all nodes at 0 V; ""
+# when TEXT has no nodeset.
+proc bench::zero_ics {text} {
+    set nodes {}
+    foreach l [split $text \n] {
+        if {![regexp -nocase {^\.nodeset\s} $l]} { continue }
+        foreach {all n} [regexp -all -inline -nocase {v\(([^)\s]+)\)} $l] { lappend nodes $n }
+    }
+    if {![llength $nodes]} { return "" }
+    set out "* every node a nodeset names starts a uic power-up at 0 V (bench::zero_ics)\n.ic"
+    foreach n [lsort -unique $nodes] { append out " v($n)=0" }
+    return "$out\n"
+}
+
 # Writes OUT/deck.spice (title, the model library line LIBLINE, HEAD: includes and params, the
 # DUT, the bench, and a .control block of PRE and CTL), OUT/.spiceinit (the kit's spinit, one
 # thread), runs ngspice in OUT (standard output to ngspice.log, messages to ngspice.err), fails
@@ -167,6 +184,7 @@ proc bench::run_deck {out title libline head p pre ctl timeout kit} {
     file mkdir $out
     set deck "* $title\n$libline\n[dict get $p tcinc]$head"
     append deck "* ---- DUT\n[dict get $p dutall]\n* ---- bench stimulus (xschem)\n[dict get $p tbrest]\n"
+    append deck [zero_ics [dict get $p tbrest]]
     append deck ".control\n$pre$ctl\nquit\n.endc\n.end\n"
     nabra::spit [file join $out deck.spice] $deck
     nabra::spit [file join $out .spiceinit] "[nabra::slurp $spinit]\nset num_threads=1\n"
