@@ -135,3 +135,9 @@ if {[catch {
 puts [format "tsweep %s %s %s: %d results (%d judged, %d reported only) at %d temperatures, CPU %.1f s, in %s" \
     $opt(-view) $opt(-corner) $opt(-resmodel) [llength $rows] [llength $judged] [llength $reported] [llength $alltemps] $cpu $opt(-out)]
 if {$nnan} { puts "tsweep $opt(-view) $opt(-corner) $opt(-resmodel): $nnan points unmeasured or not physical (nan)" }
+# temperatures whose staircase was run again with the 1 us step limit (RETRY lines of the log)
+set retried {}
+foreach l [split [nabra::slurp [file join $opt(-out) ngspice.log]] \n] {
+    if {[regexp {^RETRY\s+(\S+)\s+(\S+)} $l -> t n]} { lappend retried "[format %g $t] C ([format %g $n] points)" }
+}
+if {[llength $retried]} { puts "tsweep $opt(-view) $opt(-corner) $opt(-resmodel): not physical at the 20 us step limit, run again at 1 us: [join $retried {, }]" }
