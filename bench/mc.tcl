@@ -135,3 +135,9 @@ foreach r $rows {
     if {$q in {sigma_master nbad_master}} { lappend summ "$q $t C $v V = $val" }
 }
 puts "mc $opt(-view) $opt(-corner) $opt(-resmodel): [llength $rows] results in $opt(-out) ([join $summ {, }])"
+# samples run again at the 1 us step limit (RETRY lines of the log: temperature, supply, sample)
+set retried {}
+foreach l [split [nabra::slurp [file join $opt(-out) ngspice.log]] \n] {
+    if {[regexp {^RETRY\s+(\S+)\s+(\S+)\s+(\S+)} $l -> t v k]} { lappend retried "sample [format %g $k] at [format %g $t] C, $v V" }
+}
+if {[llength $retried]} { puts "mc $opt(-view) $opt(-corner) $opt(-resmodel): not in the intended state at the 20 us step limit, run again at 1 us: [join $retried {; }]" }

@@ -55,9 +55,10 @@ foreach key [lsort -dictionary [dict keys $table]] {
     set g [dict get $table $key]
     foreach q {mean_master sigma_master nbad_master} { if {![dict exists $g $q]} { dict set g $q nan } }
     set mean [dict get $g mean_master]
-    set mn [expr {[check::is_finite $mean] ? [format %.3f [expr {$mean * 1e9}]] : $mean}]
+    # (an if, not expr's ?: : expr turns the word nan into a floating-point NaN and stops)
+    if {[check::is_finite $mean]} { set mn [format %.3f [expr {$mean * 1e9}]] } else { set mn $mean }
     set sg [dict get $g sigma_master]
-    set sgs [expr {[check::is_finite $sg] ? [format %.3f $sg] : $sg}]
+    if {[check::is_finite $sg]} { set sgs [format %.3f $sg] } else { set sgs $sg }
     set nb [check::fmt [dict get $g nbad_master]]
     puts [format "%-5s %-4s %-4s %6s %5s %10s %9s %5s" $view $rm $corner [check::fmt $temp] [check::fmt $vdd] $mn $sgs $nb]
     append tsv [join [list $view $rm $corner [check::fmt $temp] [check::fmt $vdd] $mn $sgs $nb] \t]\n
