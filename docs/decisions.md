@@ -584,18 +584,78 @@ Figures from `make sizing` (sizing/size.tcl) on commit da2c6b2, unless a line na
   0.25 %; together 2.16 % of the master current, M1 counted once in both copies. The Monte Carlo
   bench decides the design target of 3 %.
 
-## 2026-12-17, issue 6 in progress (branch issue6-wip, not landed)
-- The core is redrawn as a Banba reference: CTAT resistors from A and from B to VSS (28
-  segments each, the PTAT resistor 6, all 86.9 um, sizing/size.tcl). The OTA's NMOS loads are
-  in a 5:4 ratio, a designed offset of about 9-13 mV that pushes E up wherever V(A) = V(B) with
-  the pnps off, so that no intermediate state holds. The dominant pole is on E, seven 30x30 um
-  MiM to VSS. The gate line O has no capacitor to ground, so it follows the rail (rail-step
-  rejection). Units are W10/L20 with a W4/L1 cascode, and m equals mult so that mismatch
-  scales.
-- Scratch figures of this sizing come from decks outside the project, not from the benches
-  here: master current 92.2-107.7 nA over every corner, temperature, supply and resistor model;
-  Monte Carlo 2.19 % (27 C) and 2.62 % (-20 C) 1 sigma over 80 samples; phase margin
-  56.5-77 deg; about 2 % deviation on a 100 mV rail step; every brown-out case back within
-  100 us.
-- Open: the temperature sweep's staircase at tt/tc/25 C lands on a non-physical solution
-  (14 uA). `make all`, `make test` and `.ci/run` have not completed on this branch.
+## 2026-12-17: the master reference (issue 6): Banba core, designed OTA offset, pole on E, re-arming start-up
+
+Figures below are from `make -j7 all` on commit 1d4dc8c (the check's table), unless a line
+names another run.
+
+### Circuit
+- **Topology.** CTAT current in Banba form: two equal CTAT resistors, from A (emitter of Q1) and
+  from B to VSS, 28 res_xhigh_po_0p35 segments each. The PTAT resistor is 6 segments from B to
+  C. Every segment is 86.9 um long (`sizing/size.tcl`), so that the next issue can interdigitate
+  PTAT and CTAT segments.
+- **Leg current.** The leg current is (dVBE + Vos)/R_ptat + V(A)/R_ctat. The legs run 2 units,
+  the output 4, so IOUT is twice a leg.
+- **Ratio.** CTAT to PTAT is 1.85 at 27 C, the count at which the two resistor models' spreads
+  over -20..85 C are equal: 13.47 % (kit) and 13.35 % (tc) in `size.tcl`'s model. A ngspice
+  sweep of the count gave 13.2 / 13.5 % at 28, 15.6 / 11.0 % at 24 and 10.0 / 16.8 % at 34 (tt,
+  1.8 V; scratch decks outside the project).
+- **Why a designed OTA offset.** With the pnps off, V(A) = V(B) for any leg current, because the
+  CTAT resistors are equal. An OTA without offset then leaves a continuum of low-current states.
+  - In scratch runs the core decayed to about 0.5 nA after the start-up kick.
+  - The NMOS loads are 5:4 (diode to output), so E is pushed up wherever V(A) = V(B). B sits
+    about 9-13 mV above A at balance.
+  - The offset is PTAT (n VT ln 1.25), so it only adds to the PTAT voltage, and the sizing model
+    carries it.
+- **Why the dominant pole is on E.** The spine's Miller capacitor from E to O tied the gate line
+  O to the ground-referenced node E, so O followed only part of a rail edge: +178 % on a 100 mV
+  step.
+  - The dominant pole is now on E: seven 30x30 um MiM, about 12.6 pF, to VSS.
+  - O has no capacitor to ground. Its capacitance is the PMOS gates' own, to VDD, so O follows
+    the rail.
+  - The diode leg MD has 2 units, so that the pole on O stays above the unity-gain frequency.
+- **Start-up.** The spine's injector MS1 charges E through the 12.6 pF. MS2 (W 2, L 20) charges
+  CX (20x20) once the core runs.
+  - In a dip, CX follows the rail down through the junction of MS2's drain in the VDD n-well, so
+    the kick comes again on the rail's return.
+  - With no intermediate state, the core cannot fall back after the kick.
+- **Matching.**
+  - The mirror units are W10/L20 with a W4/L1 cascode; a W10 cascode read worse in Monte Carlo.
+    m = mult on every MOS, so the schematic's mismatch scales like the layout's separate
+    devices.
+  - The OTA pair is W60/L3, the loads W6/L20.
+  - Scratch Monte Carlo (80 samples, tt_mm): 2.19 % at 27 C and 2.62 % at -20 C.
+
+### Figures (check table, commit 1d4dc8c; schematic / extracted)
+- Master current 92.05..107.61 nA over tt/ff/ss, -20..85 C in 5 C steps and 1.8-3.6 V, both
+  resistor models; the stretch spread row (90..110 nA) passes.
+  - kit: 92.05..105.6 nA (-7.6..+6.0 % of 99.67 nA at tt/27 C);
+  - tc: 94.27..107.61 nA (-5.9..+7.4 % of 100.18 nA).
+- Line sensitivity 0.047 %/V; quiescent current 188.2 nA; compliance 0.895 %; start-up current
+  1.55e-6 nA.
+- Settling 126.5 / 136.4 us (ss, -20 C, 1.8 V, 1 us ramp).
+- Phase margin 56.8 / 53.1 deg and gain margin 15.4 / 12.5 dB, both worst at ss, -20 C, 3.6 V.
+- Rail step: deviation 3.08 / 5.12 %, recovery 4.5 / 7.4 us.
+  - The extracted netlist's 5.12 % (tc, ss, -20 C, +100 mV) misses the project's 5 % target. It
+    stays on the unmet list.
+  - Adding 0.2 or 0.45 pF from O to VDD moved the schematic's figure only from 3.08 to 2.96 and
+    2.83 % (scratch runs) and cost about 1.4 deg of phase margin, so it was not kept.
+- Master current's mismatch 1.45 / 2.19 % (40 samples, tt, 27 C); re-arm within 43.4 / 46.3 us in
+  every brown-out case.
+
+### Benches
+- **Power-up transients start with `uic`.** An operating point at 0 V landed on a non-physical
+  solution of the kit resistor (tt, tc, 25 C: -17 uA). Under `uic`, ngspice starts a node that
+  has a nodeset at the nodeset's value, so `bench::run_deck` adds an `.ic` at 0 V for every such
+  node.
+- **The DC bench starts the block on a 1 us ramp from 0 V**, no longer from an operating point.
+  The extracted netlist's operating point at tt/kit/-20 C/1.8 V had been in the zero state.
+- **The temperature sweep solves every temperature by the settled staircase.** The 'dc' sweep
+  landed on the intermediate state (27-31 nA at -20 C, tc) inside every validation limit.
+- **Temperature sweep and Monte Carlo rerun a non-physical run once.** A temperature or sample
+  with a non-physical point is run once more at a 1 us step limit. A transient can reach the kit
+  resistor's non-physical solution: hh, kit, 20 C on the extracted netlist; 3 of 500 Monte Carlo
+  samples at pex/-20 C/1.8 V.
+- **The loop-gain operating point takes its nodesets from a settled transient at the same
+  point** (alterparam + reset). Without them the AC solution of the new core came out on another
+  branch, with the phase at 171 deg at 0.01 Hz.
