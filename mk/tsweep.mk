@@ -12,9 +12,10 @@
 #                      build/tsweep-full/sim/<view>/..., and the check on them (dc, ramp and
 #                      compliance results taken from build/sim)
 TSWEEP_XCORNERS := $(shell tclsh lib/corners.tcl process_reported)
-# Supply step of the CI form (V); the long form uses TSWEEP_VSTEP_FULL. Make does not track a
+# Supply step of the CI form (V): 0.6 V gives 1.8, 2.4, 3.0 and 3.6 V, both ends of the range (the DC
+# bench steps 50 mV at -20, 27 and 85 C; the long form uses TSWEEP_VSTEP_FULL, 50 mV). Make does not track a
 # changed step: remove build/sim/*/*_tsweep before running with another one.
-TSWEEP_VSTEP      ?= 0.3
+TSWEEP_VSTEP      ?= 0.6
 TSWEEP_VSTEP_FULL ?= 0.05
 TSWEEP_SRC := bench/tsweep.tcl bench/tsweep.control bench/bench_lib.tcl bench/tcmodel.tcl lib/nabra.tcl spec/corners.tsv
 

@@ -109,7 +109,7 @@ fragment per area, included by the top Makefile. Everything generated goes under
   (A, the output just before the dip). Each run folder also keeps `deck.spice`, `ngspice.log`
   (standard output, where the RESULT lines are read) and `ngspice.err`.
   the end of the run); bench `tsweep` (the temperature sweep, `bench/tsweep.tcl`): `imaster` at
-  every temperature of `temperature_sweep` and every supply step of the range (0.3 V in the
+  every temperature of `temperature_sweep` and every supply step of the range (0.6 V in the
   flow's CI form, `TSWEEP_VSTEP`; 50 mV in `make tsweep-full`). Each run folder also keeps
   `deck.spice`, `ngspice.log` (standard output, where the RESULT lines are read) and
   `ngspice.err`.
