@@ -215,22 +215,25 @@ proc bench::run_deck {out title libline head p pre ctl timeout kit} {
 
 # The DC bench's master current (dc/imaster) at each of TEMPS and supply VDD, read from FILE
 # (the DC bench's results.tsv of the same view, corner and resistor model): one value per
-# temperature, in order. A missing file, or a value missing, not a number or not positive at one
-# of them, is an error.
-proc bench::dc_refs {file temps vdd} {
+# temperature, in order. WHO, when given as {view corner resmodel}, must be the file's. A missing
+# file, or a value missing, given twice, not a number or not positive at one of them, is an
+# error. Shared by every bench that holds itself to the DC bench (ramps, Monte Carlo, loop gain,
+# re-arm).
+proc bench::dc_refs {file temps vdd {who {}}} {
     set text [nabra::slurp [nabra::need_file $file "DC results for the reference current"]]
     set out {}
     foreach t $temps {
-        set found ""
+        set found {}
         foreach l [split $text \n] {
             lassign [split $l \t] v c r b q tt vv val
+            if {[llength $who] && [list $v $c $r] ne $who} { continue }
             if {$b eq "dc" && $q eq "imaster" && [string is double -strict $tt] && $tt == $t &&
-                [string is double -strict $vv] && abs($vv - $vdd) < 1e-9} { set found $val }
+                [string is double -strict $vv] && abs($vv - $vdd) < 1e-9} { lappend found $val }
         }
-        if {$found eq "" || ![string is double -strict $found] || $found <= 0} {
-            error "no usable DC reference current at $t C, $vdd V in $file"
+        if {[llength $found] != 1 || ![string is double -strict [lindex $found 0]] || [lindex $found 0] <= 0} {
+            error "no usable DC reference current[expr {[llength $who] ? " of $who" : ""}] at $t C, $vdd V in $file ([llength $found] found)"
         }
-        lappend out $found
+        lappend out [lindex $found 0]
     }
     return $out
 }

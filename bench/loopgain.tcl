@@ -52,18 +52,8 @@ if {[catch {
     dict set p dutall "$rest\n[dict get $br block]"
     puts "$what: break at [dict get $br gain] ([expr {$opt(-break) eq "O" ? "its drain" : "its gate"}]), capacitors between E and O moved with it: [expr {[llength [dict get $br caps]] ? [join [dict get $br caps] {, }] : "none"}]"
     # the DC bench's settled master current at every temperature and supply of this run
-    set dcres [nabra::slurp [nabra::need_file $opt(-iref) "DC results for the operating-point check"]]
-    foreach t $opt(-temps) {
-        foreach v $opt(-vdds) {
-            set found ""
-            foreach l [split $dcres \n] {
-                lassign [split $l \t] vw c r b q tt vv val
-                if {$b eq "dc" && $q eq "imaster" && [string is double -strict $tt] && $tt == $t
-                    && [string is double -strict $vv] && abs($vv - $v) < 1e-6} { set found $val }
-            }
-            if {![string is double -strict $found] || $found <= 0} { error "no usable DC master current at $t C, $v V in $opt(-iref)" }
-            set iref($t,$v) $found
-        }
+    foreach v $opt(-vdds) {
+        foreach t $opt(-temps) i [bench::dc_refs $opt(-iref) $opt(-temps) $v] { set iref($t,$v) $i }
     }
     # nodesets of the operating point, set per point from a settled transient (bench/loopgain.control)
     set ns ".param"

@@ -79,19 +79,9 @@ if {[catch {
     set section "$opt(-corner)_mm"
 
     # The DC bench's current at each temperature and supply (the check of the no-mismatch run).
-    set dcres [nabra::slurp [nabra::need_file $opt(-iref) "DC results for the no-mismatch reference"]]
-    foreach t $opt(-temps) {
-        foreach v $opt(-vdds) {
-            set found {}
-            foreach l [split $dcres \n] {
-                lassign [split $l \t] vw c r b q tt vv val
-                if {$vw eq $opt(-view) && $c eq $opt(-corner) && $r eq $opt(-resmodel) && $b eq "dc" && $q eq "imaster" &&
-                    [string is double -strict $tt] && $tt == $t && [string is double -strict $vv] && abs($vv - $v) < 1e-9} { lappend found $val }
-            }
-            if {[llength $found] != 1 || ![string is double -strict [lindex $found 0]] || [lindex $found 0] <= 0} {
-                error "no single usable DC current of $opt(-view) $opt(-corner) $opt(-resmodel) at $t C, $v V in $opt(-iref)"
-            }
-            set idc($t,$v) [lindex $found 0]
+    foreach v $opt(-vdds) {
+        foreach t $opt(-temps) i [bench::dc_refs $opt(-iref) $opt(-temps) $v [list $opt(-view) $opt(-corner) $opt(-resmodel)]] {
+            set idc($t,$v) $i
         }
     }
 

@@ -88,19 +88,7 @@ if {[catch {
             set tstop [expr {$tramp + 4e-4}]
             set ctl [nabra::slurp [file join $nabra::root bench ramp.control]]
             # DC reference currents from this view/corner/resmodel's DC bench at vfin.
-            set irefs {}
-            set dcres [nabra::slurp [nabra::need_file $opt(-iref) "DC results for the ramp reference"]]
-            foreach t $temps {
-                set found ""
-                foreach l [split $dcres \n] {
-                    lassign [split $l \t] v c r b q tt vv val
-                    if {$b eq "dc" && $q eq "imaster" && $tt == $t && $vv == $opt(-vfin)} { set found $val }
-                }
-                if {$found eq "" || ![string is double -strict $found] || $found <= 0} {
-                    error "no usable DC reference current at $t C, $opt(-vfin) V in $opt(-iref)"
-                }
-                lappend irefs $found
-            }
+            set irefs [bench::dc_refs $opt(-iref) $temps $opt(-vfin)]
             set pre "set temps = ( $temps )\nset tramp = $tramp\nset tstop = $tstop\nset vfin = $opt(-vfin)\nset bench = $opt(-bench)\nset band = $band\n"
             set k 0
             foreach i $irefs { append pre "let iref_$k = $i\n"; incr k }
