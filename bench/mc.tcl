@@ -95,6 +95,11 @@ if {[catch {
     append pre "set stol = $stol\nset flo = $flo\nset fhi = $fhi\nset vload = $opt(-vload)\nlet seedv = vector($n)\n"
     set k 0
     foreach s $seeds { append pre "let seedv\[$k\] = $s\n"; incr k }
+    # the DC bench's current of each cell (temperature outer, supply inner), against which the
+    # control judges the no-mismatch run's state (its retry) and this runner holds it below
+    append pre "set nomtol = $nomtol\nlet idcv = vector([expr {[llength $opt(-temps)] * [llength $opt(-vdds)] + 1}])\n"
+    set c 0
+    foreach t $opt(-temps) { foreach v $opt(-vdds) { append pre "let idcv\[$c\] = $idc($t,$v)\n"; incr c } }
     set ctl [nabra::slurp [file join $nabra::root bench mc.control]]
     set title "nabra_ptat bench mc, view $opt(-view), corner $section, resistor model $opt(-resmodel), $n samples"
     lassign [bench::library $opt(-lib) $section $opt(-kit)] libline libfile
@@ -125,9 +130,10 @@ foreach r $rows {
     if {$q in {sigma_master nbad_master}} { lappend summ "$q $t C $v V = $val" }
 }
 puts "mc $opt(-view) $opt(-corner) $opt(-resmodel): [llength $rows] results in $opt(-out) ([join $summ {, }])"
-# samples run again at the 1 us step limit (RETRY lines of the log: temperature, supply, sample)
+# samples run again at the 1 us step limit (RETRY lines of the log: temperature, supply, sample;
+# sample 0 is the no-mismatch run)
 set retried {}
 foreach l [split [nabra::slurp [file join $opt(-out) ngspice.log]] \n] {
-    if {[regexp {^RETRY\s+(\S+)\s+(\S+)\s+(\S+)} $l -> t v k]} { lappend retried "sample [format %g $k] at [format %g $t] C, $v V" }
+    if {[regexp {^RETRY\s+(\S+)\s+(\S+)\s+(\S+)} $l -> t v k]} { lappend retried "[expr {$k == 0 ? {the no-mismatch run} : "sample [format %g $k]"}] at [format %g $t] C, $v V" }
 }
 if {[llength $retried]} { puts "mc $opt(-view) $opt(-corner) $opt(-resmodel): not in the intended state at the 20 us step limit, run again at 1 us: [join $retried {; }]" }
