@@ -274,4 +274,49 @@ test "bench fails when ngspice ignores a nodeset (a nodeset on a node of no devi
     say "bench exit $st: [lindex [lsearch -all -inline -not [split [string trim $out] \n] {child process*}] end]"
 }
 
+# --- power-ups start at 0 V: every node a nodeset names gets an .ic of 0 V (bench::zero_ics) ----
+test "the DC bench's deck holds every node its nodesets name at 0 V for the uic power-up" {
+    set deck [nabra::slurp [file join $::W ok deck.spice]]
+    set nodes {}
+    foreach l [split $deck \n] {
+        if {[regexp -nocase {^\.nodeset\s} $l]} {
+            foreach {a n} [regexp -all -inline -nocase {v\(([^)\s]+)\)} $l] { lappend nodes $n }
+        }
+    }
+    assert {[llength $nodes] > 0} "the deck has no nodeset"
+    assert {[regexp -line {^\.ic (.*)$} $deck -> ics]} "no .ic line in the deck"
+    foreach n $nodes { assert {[string first "v($n)=0" $ics] >= 0} "nodeset node $n has no .ic at 0 V: $ics" }
+    assert {[regexp -all -line {^\s*tran .* uic$} $deck] > 0} "no uic transient in the deck"
+    say "nodesets on [llength $nodes] nodes, .ic [string trim $ics]"
+}
+test "zero_ics: none without a nodeset; one entry a node, case kept, nodes given twice once" {
+    source [file join $::R bench bench_lib.tcl]
+    assert {[bench::zero_ics "R1 a b 1k\n.param x=1"] eq ""} "an .ic without any nodeset"
+    set z [bench::zero_ics ".nodeset v(x1.E)=0.6 v(x1.a)=0.5\n.NODESET v(x1.E)=0.7"]
+    assert {[regexp -line {^\.ic v\(x1.E\)=0 v\(x1.a\)=0$} $z]} "got: $z"
+}
+
+# --- the DC bench's reference current (bench::dc_refs): one value a point, or an error --------
+test "dc_refs: a point missing, given twice, not positive, or of another view -> error" {
+    source [file join $::R bench bench_lib.tcl]
+    set f [file join $::W dcref.tsv]
+    set good "sch\ttt\tkit\tdc\timaster\t27\t1.8\t1e-07\nsch\ttt\tkit\tdc\timaster\t85\t1.8\t9e-08\n"
+    nabra::spit $f $good
+    assert {[bench::dc_refs $f {27 85} 1.8] eq {1e-07 9e-08}} "the good file: [bench::dc_refs $f {27 85} 1.8]"
+    assert {[bench::dc_refs $f {85 27} 1.8 {sch tt kit}] eq {9e-08 1e-07}} "the other order, with its view named"
+    foreach {name text args} [list \
+        missing_temperature $good {{27 -20} 1.8} \
+        missing_supply $good {27 3.6} \
+        given_twice "${good}sch\ttt\tkit\tdc\timaster\t27\t1.8\t1.1e-07\n" {27 1.8} \
+        zero [string map {1e-07 0} $good] {27 1.8} \
+        garbled [string map {1e-07 1e-O7} $good] {27 1.8} \
+        other_view $good {27 1.8 {pex tt kit}}] {
+        nabra::spit $f $text
+        assert {[catch {bench::dc_refs $f {*}$args} msg]} "$name: no error"
+        say "$name: $msg"
+    }
+    file delete $f
+    assert {[catch {bench::dc_refs $f 27 1.8} msg]} "a missing file: no error"
+}
+
 harness_done
