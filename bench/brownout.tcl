@@ -3,7 +3,7 @@
 # ngspice run per view, corner and resistor model.
 #   tclsh bench/brownout.tcl -view sch|pex -corner tt|ff|ss -resmodel kit|tc -out DIR
 #         -tb TBNETLIST -dut DUTNETLIST -iref DCRESULTS ?-rearm spec/rearm.tsv? ?-temps {-20 27}?
-#         ?-lead 2e-3? ?-tail 1e-3? ?-window 2.2e-4? ?-maxstep 5e-7? ?-tmax 5e-5? ?-timeout S?
+#         ?-lead 2e-3? ?-tail 1e-3? ?-window 2.2e-4? ?-maxstep 5e-7? ?-grid S? ?-tmax 5e-5? ?-timeout S?
 # The cases, temperatures, supply, edge and band are read from spec/rearm.tsv (check::read_rearm,
 # which the check uses too); -temps overrides the temperatures. Each case is its own transient
 # from 0 V, so nothing is carried from one case to the next:
@@ -13,8 +13,12 @@
 #                 H us, returns in one edge to the supply and stays there -tail s.
 # tret is the end of the slow ramp or of the return edge; the time to re-arm is measured from it
 # (bench/brownout.control). The run's step limit is -tmax; around each edge (5 us before, 20 us
-# after) and over -window s after tret, 0 V pulse sources put a breakpoint every maxstep, and
-# the measurement fails (nan) if a step in the window after tret is longer than -maxstep.
+# after) and over -window s after tret, 0 V pulse sources put a breakpoint every -grid s (default
+# 1.7 x maxstep), and the measurement fails (nan) if a step in the window after tret is longer
+# than -maxstep. ngspice starts each interval between breakpoints at a tenth of it and grows the
+# step from there; the longest step seen was 0.53 x the spacing (0.48 us at a 0.9 us spacing, tt,
+# kit, 27 C, schematic), so 0.85 us keeps every step under 0.5 us with about a third fewer
+# points than a 0.5 us spacing (the decisions log, "CI time").
 # The DC reference of each temperature is the DC bench's master current at the supply from
 # -iref (build/sim/<view>/<corner>_<resmodel>_dc/results.tsv).
 # Output: DIR/results.tsv (view corner resmodel bench quantity temp vdd value; bench = the case,
@@ -27,7 +31,7 @@ source [file join $nabra::root signoff check_lib.tcl]
 
 array set opt [list -view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -iref "" \
     -rearm [file join $nabra::root spec rearm.tsv] -temps "" -lead 2e-3 -tail 1e-3 -window 2.2e-4 \
-    -maxstep 5e-7 -tmax 5e-5 -timeout 1800 -kit sky130A -lib slice]
+    -maxstep 5e-7 -grid "" -tmax 5e-5 -timeout 1800 -kit sky130A -lib slice]
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
@@ -55,7 +59,8 @@ if {[catch {
     set p [bench::prepare $opt(-view) $opt(-tb) $opt(-dut) $opt(-resmodel) $opt(-out) $opt(-kit)]
 
     # breakpoints every q = maxstep over [a, b]: a 0 V pulse with a corner every q
-    set q $M
+    set q [expr {$opt(-grid) eq "" ? 1.7 * $M : $opt(-grid)}]
+    if {![string is double -strict $q] || $q <= 0} { error "-grid '$opt(-grid)' is not a positive number" }
     proc grid {a b q} {
         set np [expr {int(ceil(($b - $a) / (4.0 * $q)))}]
         return "0 0 [num $a] [num $q] [num $q] [num $q] [num [expr {4.0 * $q}]] $np"

@@ -4,7 +4,8 @@
 # temperature of one view, corner and resistor model.
 #   tclsh bench/railstep.tcl -view sch|pex -corner C -resmodel kit|tc -out DIR -tb TB -dut DUT
 #         -iref DCRESULTS ?-temps {-20 27 85}? ?-vbase 3.3? ?-steps {0.01 -0.01 0.1 -0.1}?
-#         ?-edge 1e-6? ?-hold 2e-4? ?-tpre 6e-4? ?-band 1? ?-timeout S? ?-kit sky130A? ?-lib slice|full|SLICEFILE?
+#         ?-edge 1e-6? ?-hold 2e-4? ?-tpre 6e-4? ?-band 1? ?-tmax 2e-5? ?-maxstep 5e-7? ?-window 6e-5?
+#         ?-grid S? ?-timeout S? ?-kit sky130A? ?-lib slice|full|SLICEFILE?
 # TB is the ramp bench netlist (tb_nabra_ptat_ramp: the supply source VDD and the load at 0.9 V),
 # DUT the netlist of the view. The supply ramps from 0 to -vbase in -edge (the block starts
 # physically) and is held there until -tpre; then each step of -steps (V): from -vbase to
@@ -15,6 +16,13 @@
 # supply (DCRESULTS, interpolated between its 50 mV steps). The output current at the start of
 # every step must be within -band % of the DC bench's current at -vbase, or the run fails (the
 # block not settled, or not in its running state).
+# Steps: the run's step limit is -tmax; over the first 21 us (the power-up) and from 5 us before
+# each step's edge to -window s after it, 0 V pulse sources (tied only to a resistor) put a
+# breakpoint every -grid s (default 1.7 x maxstep), as in bench/brownout.tcl, which keeps every
+# step there under -maxstep. A step longer than -maxstep within the window after a step's edge,
+# or a recovery that ends after the window (where the steps are long), prints that step's
+# results as nan (unmeasured, a failure). The decisions log ("CI time") compares this with the
+# 0.5 us limit over the whole run that the bench used before.
 # Output: DIR/results.tsv (view corner resmodel railstep quantity temp vdd value; vdd is the
 # supply the step goes to) with deviation (%) and trecover (s; inf: not back in the band by the
 # end of the hold), deck.spice, ngspice.log, ngspice.err. Exit non-zero on anything missing.
@@ -23,7 +31,7 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -iref "" -temps {-20 27 85}
                -vbase 3.3 -steps {0.01 -0.01 0.1 -0.1} -edge 1e-6 -hold 2e-4 -tpre 6e-4 -band 1
-               -timeout 1800 -kit sky130A -lib slice}
+               -tmax 2e-5 -maxstep 5e-7 -window 6e-5 -grid "" -timeout 1800 -kit sky130A -lib slice}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
@@ -55,10 +63,12 @@ proc dc_current {dcres t v file} {
 
 if {[catch {
     nabra::need_tool ngspice
-    foreach k {-vbase -edge -hold -tpre -band} {
+    if {$opt(-grid) eq ""} { set opt(-grid) [expr {1.7 * $opt(-maxstep)}] }
+    foreach k {-vbase -edge -hold -tpre -band -tmax -maxstep -window -grid} {
         if {![string is double -strict $opt($k)] || $opt($k) <= 0} { error "$k '$opt($k)' is not a positive number" }
     }
     if {$opt(-tpre) <= $opt(-edge) || $opt(-hold) <= 2 * $opt(-edge)} { error "-tpre and -hold must be longer than the edges" }
+    if {$opt(-window) >= $opt(-hold)} { error "-window $opt(-window) s must be shorter than the hold $opt(-hold) s" }
     set vmin [nabra::corners supply_min]; set vmax [nabra::corners supply_max]
     set vks {}
     foreach s $opt(-steps) {
@@ -90,6 +100,7 @@ if {[catch {
     foreach x $pwl { lappend fmt [format %.9g $x] }
     set pre "set temps = ( $opt(-temps) )\nset vrail = ( $fmt )\nset tstop = [format %.9g $t0]\n"
     append pre "set nsteps = [llength $vks]\nset hold = $h\nset band = [expr {$opt(-band) / 100.0}]\n"
+    append pre "set tmax = [format %.9g $opt(-tmax)]\nset maxstep = [format %.9g $opt(-maxstep)]\nset window = [format %.9g $opt(-window)]\n"
     append pre "let tks = vector([llength $vks])\nlet vks = vector([llength $vks])\nlet irefs = vector([llength $irefs])\n"
     set k 0
     foreach tk $tks v $vks { append pre "let tks\[$k\] = [format %.9g $tk]\nlet vks\[$k\] = $v\n"; incr k }
@@ -98,6 +109,20 @@ if {[catch {
     set ctl [nabra::slurp [file join $nabra::root bench railstep.control]]
     set title "nabra_ptat bench railstep, view $opt(-view), corner $opt(-corner), resistor model $opt(-resmodel)"
     set params ".param tramp=$e vfin=$vb\n"
+    # step control: a 0 V pulse with a corner every q over [a, b], one source a window
+    set q $opt(-grid)
+    set wins [list [list 0 2.1e-5]]
+    foreach tk $tks { lappend wins [list [expr {$tk - 5e-6}] [expr {$tk + $opt(-window)}]] }
+    append params "* step control (bench/railstep.tcl): 0 V pulse sources whose corners are breakpoints;\n"
+    append params "* each drives only its own resistor\n"
+    set n 0
+    foreach w $wins {
+        lassign $w a b
+        set np [expr {int(ceil(($b - $a) / (4.0 * $q)))}]
+        incr n
+        append params "VSTEP$n nstep$n 0 dc 0 pulse(0 0 [format %.9g $a] [format %.9g $q] [format %.9g $q] [format %.9g $q] [format %.9g [expr {4.0 * $q}]] $np)\n"
+        append params "RSTEP$n nstep$n 0 1k\n"
+    }
     set t1 [clock milliseconds]
     lassign [bench::library $opt(-lib) $opt(-corner) $opt(-kit)] libline libfile
     if {$opt(-lib) ne "full"} { bench::slice_covers $libfile "[dict get $p dutall]\n[dict get $p tbrest]" }

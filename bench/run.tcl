@@ -3,7 +3,7 @@
 #   tclsh bench/run.tcl -view sch|pex -corner tt|ff|ss -resmodel kit|tc -bench dc|ramp1m|ramp1u
 #         -vfin V (ramp benches) -out DIR -tb TBNETLIST -dut DUTNETLIST ?-iref DCRESULTS?
 #         ?-temps {-20 27 85}? ?-vcomp {1.8 3.6}? ?-vstep 0.05? ?-tdwell 5e-4? ?-timeout S?
-#         ?-lib slice|full|SLICEFILE?
+#         ?-lib slice|full|SLICEFILE? ?-tmax S? (the ramps' time-step limit; default ramp_tmax below)
 # -lib selects the model library: the slice of the corner's section (default, build/models/,
 # 'make slices', bench/slice.tcl), the kit's full combined library, or a given slice file.
 # The DC bench steps the supply from the low to the high end of spec/corners.tsv in -vstep
@@ -21,11 +21,13 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -bench dc -vfin 1.8 -out "" -tb "" -dut ""
                -iref "" -temps {-20 27 85} -vcomp {1.8 3.6} -vload 0.9 -vstep 0.05 -tdwell 5e-4
-               -timeout 900 -kit sky130A -lib slice}
+               -timeout 900 -kit sky130A -lib slice -tmax ""}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v
 }
+# time-step limits of the ramp benches (s)
+set ramp_tmax [dict create ramp1u 5e-7 ramp1m 2e-6]
 foreach k {-out -tb -dut} { if {$opt($k) eq ""} { nabra::die "option $k is required" } }
 if {$opt(-view) ni {sch pex}} { nabra::die "view must be sch or pex" }
 if {$opt(-resmodel) ni {kit tc}} { nabra::die "resmodel must be kit or tc" }
@@ -89,7 +91,11 @@ if {[catch {
             set ctl [nabra::slurp [file join $nabra::root bench ramp.control]]
             # DC reference currents from this view/corner/resmodel's DC bench at vfin.
             set irefs [bench::dc_refs $opt(-iref) $temps $opt(-vfin)]
-            set pre "set temps = ( $temps )\nset tramp = $tramp\nset tstop = $tstop\nset vfin = $opt(-vfin)\nset bench = $opt(-bench)\nset band = $band\n"
+            # the time-step limit of each ramp (bench/ramp.control says how each was chosen)
+            # unless -tmax is given
+            set tmax [expr {$opt(-tmax) ne "" ? $opt(-tmax) : [dict get $::ramp_tmax $opt(-bench)]}]
+            if {![string is double -strict $tmax] || $tmax <= 0} { error "time-step limit '$tmax' is not a positive number" }
+            set pre "set temps = ( $temps )\nset tramp = $tramp\nset tstop = $tstop\nset vfin = $opt(-vfin)\nset bench = $opt(-bench)\nset band = $band\nset tmax = $tmax\n"
             set k 0
             foreach i $irefs { append pre "let iref_$k = $i\n"; incr k }
             set params ".param tramp=$tramp vfin=$opt(-vfin)\n"

@@ -228,7 +228,7 @@ test "ramp bench: never entering the band (50 nA, a stuck state) -> inf" {
     assert {$ts eq "inf"} "tsettle $ts, want inf"
 }
 test "ramp bench: a truncated waveform (the run cut to 20 us, before the 58 us crossing) -> inf" {
-    set ts [synthetic_ramp truncated "0 0 41u 0 61u 100n" {{tran 0.2u $tstop 0 0.5u} {tran 0.2u 20u 0 0.5u}}]
+    set ts [synthetic_ramp truncated "0 0 41u 0 61u 100n" {{tran 0.2u $tstop 0 $tmax} {tran 0.2u 20u 0 $tmax}}]
     assert {$ts eq "inf"} "tsettle $ts, want inf"
 }
 test "ramp bench: a meas that finds no crossing -> nan (unmeasured), and the check fails it" {
@@ -238,6 +238,22 @@ test "ramp bench: a meas that finds no crossing -> nan (unmeasured), and the che
     source [file join $::R signoff check_lib.tcl]
     assert {[check::is_nan [check::value $ts]]} "the check does not read it as unmeasured"
     say "results.tsv: tsettle nan (the check exits 2 on any nan: tests/test_check.tcl)"
+}
+test "ramp bench: the step limit of each ramp reaches the deck (ramp1u 0.5 us, ramp1m 2 us), a garbled -tmax is refused" {
+    # the stand-in's deck (ramp1u) and the flow's decks of both ramps
+    set deck [nabra::slurp [file join $::W synth rise run deck.spice]]
+    assert {[regexp {\nset tmax = 5e-7\n} $deck] && [regexp {\n\s*tran 0.2u \$tstop 0 \$tmax uic\n} $deck]} "the ramp1u deck's step limit is not 0.5 us"
+    foreach {b want} {ramp1u 5e-7 ramp1m 2e-6} {
+        set f [file join $::R build sim sch tt_kit_${b}_1.8 deck.spice]
+        set got ""
+        regexp {\nset tmax = (\S+)\n} [nabra::slurp [nabra::need_file $f "the flow's $b deck"]] -> got
+        say "$b: tmax $got s in $f"
+        assert {$got ne "" && $got == $want} "$b: tmax '$got', want $want"
+    }
+    lassign [run_cmd tclsh [file join $::R bench run.tcl] -view sch -corner tt -resmodel kit -bench ramp1m -vfin 1.8 -temps 27 \
+                 -out [file join $::W badtmax] -tb [file join $::W synth rise tb.spice] -dut [file join $::W synth rise tb.spice] \
+                 -iref [file join $::W ramp_iref.tsv] -lib $::SLICE -tmax 2us] st out
+    assert {$st != 0 && [string match "*time-step limit '2us' is not a positive number*" $out]} "exit $st: $out"
 }
 test "ramp bench: ifinal, iq and istartup of a known waveform" {
     set d [file join $::W synth rise run results.tsv]

@@ -50,7 +50,8 @@ set OK [file join $W standin]
 set DC [dcref [file join $W dc_100n.tsv] 1e-07]
 test standin_runs {
     nabra::need_file $::TBR "ramp bench netlist"
-    lassign [runner -view pex -corner tt -resmodel kit -out $::OK -tb $::TBR -dut $::STAND -iref $::DC] st out
+    # the fine-step window widened to 150 us: the stand-in's 100 mV recovery ends at 78.7 us
+    lassign [runner -view pex -corner tt -resmodel kit -out $::OK -tb $::TBR -dut $::STAND -iref $::DC -window 1.5e-4] st out
     assert {$st == 0} "the bench failed: [lastline $out]"
     assert {[dict size [results $::OK]] == 24} "[dict size [results $::OK]] results"
 }
@@ -81,18 +82,52 @@ test standin_recovery_past_the_hold_is_inf {
     # held 50 us: the 10 mV step is back in the band by 32.7 us, the 100 mV step only at 78.7 us
     set dir [file join $::W hold50]
     lassign [runner -view pex -corner tt -resmodel kit -out $dir -tb $::TBR -dut $::STAND -iref $::DC \
-                 -temps -20 -steps {0.01 0.1} -hold 5e-5] st out
+                 -temps -20 -steps {0.01 0.1} -hold 5e-5 -window 4e-5] st out
     assert {$st == 0} "the bench failed: [lastline $out]"
     set d [results $dir]
     say "hold 50 us: recovery [dict get $d {trecover -20 3.31}] s (10 mV), [dict get $d {trecover -20 3.4}] (100 mV)"
     assert {[dict get $d {trecover -20 3.4}] eq "inf"} "100 mV: [dict get $d {trecover -20 3.4}]"
     assert {abs([dict get $d {trecover -20 3.31}] - [expected_rec 0.01]) <= 0.3e-6} "10 mV: [dict get $d {trecover -20 3.31}]"
 }
+test standin_recovery_after_the_fine_step_window_is_unmeasured {
+    # the default 60 us window: the 10 mV step is back by 32.7 us (measured), the 100 mV step at
+    # 78.7 us, where the steps are up to -tmax long: nan (unmeasured), which the check fails
+    set dir [file join $::W window60]
+    lassign [runner -view pex -corner tt -resmodel kit -out $dir -tb $::TBR -dut $::STAND -iref $::DC \
+                 -temps -20 -steps {0.01 0.1}] st out
+    assert {$st == 0} "the bench failed: [lastline $out]"
+    set d [results $dir]
+    say "window 60 us: recovery [dict get $d {trecover -20 3.31}] s (10 mV), [dict get $d {trecover -20 3.4}] (100 mV)"
+    assert {[dict get $d {trecover -20 3.4}] eq "nan"} "100 mV: [dict get $d {trecover -20 3.4}]"
+    assert {abs([dict get $d {trecover -20 3.31}] - [expected_rec 0.01]) <= 0.3e-6} "10 mV: [dict get $d {trecover -20 3.31}]"
+    assert {[string match "*LATE railstep -20: recovery at*" [read_text [file join $dir ngspice.log]]]} "no LATE line in the log"
+}
+test standin_with_a_grid_too_coarse_is_unmeasured {
+    # breakpoints every 2 us: steps in the window grow past the 0.5 us limit (BADSTEP), so every
+    # step's deviation and recovery are nan, which the check fails
+    set dir [file join $::W grid2u]
+    lassign [runner -view pex -corner tt -resmodel kit -out $dir -tb $::TBR -dut $::STAND -iref $::DC \
+                 -temps -20 -steps {0.01 0.1} -window 1.5e-4 -grid 2e-6] st out
+    assert {$st == 0} "the bench failed: [lastline $out]"
+    set d [results $dir]
+    foreach k {{deviation -20 3.31} {trecover -20 3.31} {deviation -20 3.4} {trecover -20 3.4}} {
+        assert {[dict get $d $k] eq "nan"} "$k: [dict get $d $k]"
+    }
+    set bad [regexp -all -line {^BADSTEP railstep} [read_text [file join $dir ngspice.log]]]
+    say "$bad BADSTEP lines; every result nan"
+    assert {$bad == 2} "$bad BADSTEP lines, want 2"
+}
+test runner_refuses_a_window_as_long_as_the_hold {
+    lassign [runner -view pex -corner tt -resmodel kit -out [file join $::W longwin] -tb $::TBR -dut $::STAND \
+                 -iref $::DC -temps 27 -hold 5e-5] st out
+    assert {$st != 0 && [string match "*must be shorter than the hold*" $out]} "exit $st: [lastline $out]"
+    say "runner exit $st: [lastline $out]"
+}
 test runner_fails_when_not_settled_before_a_step {
     # the 100 mV step first, held 50 us: its return edge has not died away when the next starts
     set dir [file join $::W unsettled]
     lassign [runner -view pex -corner tt -resmodel kit -out $dir -tb $::TBR -dut $::STAND -iref $::DC \
-                 -temps -20 -steps {0.1 0.01} -hold 5e-5] st out
+                 -temps -20 -steps {0.1 0.01} -hold 5e-5 -window 4e-5] st out
     assert {$st != 0} "the bench passed"
     say "runner exit $st: [lastline $out]"
     assert {[string match "*not settled*" $out]} "wrong reason"
