@@ -254,7 +254,10 @@ proc lay::mos_pads {inst type cx cy} {
 # --- top row: PMOS groups by body net, then the capacitors ----------------------------------
 set x 0.0
 set groups [dict create]
-foreach inst $pmos { dict lappend groups [lindex [dict get $net insts $inst nodes] 3] $inst }
+# a group per body net and width: one painted n-well rectangle per group, and every device of a
+# group as tall as the rest, so that no part of the rectangle lies outside every device's own
+# well (Magic's nwell.4 tap check reads such a part as a well without a tap)
+foreach inst $pmos { dict lappend groups "[lindex [dict get $net insts $inst nodes] 3] [lay::param $inst w]" $inst }
 set topmax $Y0
 dict for {body insts} $groups {
     set gx0 $x; set gtop $Y0
