@@ -3,7 +3,7 @@
 #   tclsh sizing/size.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-out FILE?
 #                         ?-spec spec/specification.tsv? ?-corners spec/corners.tsv?
 #                         ?-target A? ?-nseg 6? ?-ncmin 12? ?-ncmax 48? ?-tmin C? ?-tmax C?
-#                         ?-tstep 5? ?-lstep 0.05? ?-ical 1.0?
+#                         ?-tstep 5? ?-lstep 0.05? ?-ical 1.0? ?-tree_margin 3? ?-wstep 0.5?
 #
 # Reads res_xhigh_po and pnp_05v5_W3p40L3p40 parameters from the kit (sizing/model.tcl) and
 # derives the two free sizes of the core:
@@ -18,19 +18,30 @@
 #     master current at -target (default: the typical of the row master_current of
 #     spec/specification.tsv, 100 nA) at the given corner, 27 C, as the geometric mean of the two
 #     resistor models (they differ by about 0.5 % at 27 C), rounded to -lstep um.
+# and the units of the distribution tree (four 20 nA sources, the 40 nA feed, the NMOS diode, four
+# 20 nA sinks; see ::size::tree_design for the formulas): each unit's gate area for the mismatch
+# row (the row's limit over -tree_margin, by default 3 % / 3 = 1 % for each output's figure) from
+# the Monte Carlo mismatch coefficient of self-cascoded copies, the source unit's W from the
+# current ratio on the gate line O with a measured stack correction k (rounded to -wstep um), the
+# cascode width from the ratio that puts the long devices well into saturation, and the predicted
+# 1 sigma of each output's figure; and what the stretch row's 1 % would take in gate area.
 # It prints every device of the cell with a reason, the OTA's designed offset, a first-order
 # mismatch budget and headroom estimates, and writes `instance model param value` lines
 # (tab-separated) to FILE (default build/sizing/sizes.tsv under the repository): for every
-# instance of the schematic its W, L, nf and m as the netlist names them, and for each resistor
-# segment a `role` line (ptat, ctat_a, ctat_b) that tells the model which chain it belongs to.
+# instance of the schematic its W, L, nf and m as the netlist names them, for each resistor
+# segment a `role` line (ptat, ctat_a, ctat_b) that tells the model which chain it belongs to,
+# and for each tree device a `role` line naming its unit (src1..src4, feed, diode, snk1..snk4).
 # Exit status 1 on any error.
 # -ical scales the model's current before centring (e.g. the ngspice/model ratio of
 # build/sizing/compare.tsv, for effects the model leaves out); default 1 (pure model).
 #
 # MOS figures (VGS, gm/Id, mismatch coefficients) are the measured ones in the team's notes
-# (sky130-device-facts.md), not read from the kit, and the OTA pair's slope factor is the one of
-# sizing/model.tcl (design value nota, measured in ngspice, see there): the headroom and matching
-# lines are first-order estimates, which report and do not change the fixed MOS sizes.
+# (SKY130 device facts for a nanopower reference), not read from the kit, and the OTA pair's slope
+# factor is the one of sizing/model.tcl (design value nota, measured in ngspice, see there): the
+# core's headroom and matching lines are first-order estimates, which report and do not change
+# the core's fixed MOS sizes. The tree's sizes are derived (above); its two measured inputs, the
+# stack correction k and the copies' mismatch coefficients, are measured again in ngspice by
+# tests/test_sizing.tcl, which also holds the predicted figure against the Monte Carlo bench's.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here model.tcl]
@@ -93,7 +104,7 @@ proc ::size::spec_value {rows keycol key col path} {
 }
 
 proc ::size::usage {} {
-    return "usage: tclsh sizing/size.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-out FILE? ?-spec FILE? ?-corners FILE? ?-target A? ?-nseg 6? ?-ncmin 12? ?-ncmax 48? ?-tmin C? ?-tmax C? ?-tstep 5? ?-lstep um? ?-ical factor?"
+    return "usage: tclsh sizing/size.tcl ?-kit sky130A? ?-pdk_root DIR? ?-corner tt? ?-out FILE? ?-spec FILE? ?-corners FILE? ?-target A? ?-nseg 6? ?-ncmin 12? ?-ncmax 48? ?-tmin C? ?-tmax C? ?-tstep 5? ?-lstep um? ?-ical factor? ?-tree_margin 3? ?-wstep um?"
 }
 
 # the kit's parameters of one corner, read once
@@ -152,11 +163,160 @@ proc ::size::spreads {corners temps} {
     return $out
 }
 
+# ---------------------------------------------------------------- the distribution tree
+# Four 20 nA sources (pfet units on the gate line O), a 40 nA feed (2 source units) into the
+# NMOS diode G (2 sink units), four 20 nA sinks (nfet units on G). Every unit is a stack: ns long
+# devices (L 20) in series under one short cascode (L 1), all on the same gate (a self-cascode).
+#
+# Unit sigma. In weak inversion a stack on one gate carries I ~ 1 / sum_i (1/G_i), G_i ~
+# (W/L)_i exp(-VT_i/(n kT/q)) (the series-conductance form of the EKV model), so a device's own
+# relative error reaches the unit's current with the weight w_i = (1/G_i) / sum_j (1/G_j): each
+# of the ns long devices m/((1+m) ns), the cascode 1/(1+m), where m = (Wc/Lc)/(W/(ns L)) is the
+# cascode's W/L over the long devices' together. With a per-device coefficient a (a device of
+# gate area A has sigma a/sqrt(A); a = copy_amm/sqrt(2), the difference of two copies having
+# twice one copy's variance):
+#     sigma_unit^2 = (m/(1+m))^2 a^2/(ns W L) + (1/(1+m))^2 a^2/(Wc Lc)
+#
+# The figure of an output (the mismatch row's measure: its rms deviation, over the samples, from
+# the mean of the eight 20 nA outputs of the same sample). Relative to the common current of a
+# sample (the gate line's own error moves every source and the feed alike and cancels), with p_i
+# the own error of source unit i (sigma sp), n_j that of sink unit j (sigma sn), f the feed's
+# (2 pfet units: sp^2/2) and g the diode's (2 nfet units: sn^2/2); source i is p_i and sink j is
+# f - g + n_j (the diode takes the feed's current and each sink copies half of it); the mean of
+# the eight is (sum p + 4 (f - g) + sum n)/8. Then
+#     source i - mean = 7/8 p_i - 1/8 sum_{k!=i} p_k - 1/2 (f - g) - 1/8 sum n
+#         var = (49 + 3)/64 sp^2 + 1/4 (sp^2 + sn^2)/2 + 4/64 sn^2 = 15/16 sp^2 + 3/16 sn^2
+#     sink j - mean   = 1/2 (f - g) + 7/8 n_j - 1/8 sum_{k!=j} n_k - 1/8 sum p
+#         var = 1/8 (sp^2 + sn^2) + 52/64 sn^2 + 4/64 sp^2 = 3/16 sp^2 + 15/16 sn^2
+# (first order; a systematic difference between the outputs adds to the rms, and is 0.02 % in
+# ngspice without mismatch: left out).
+#
+# Sizing for a target figure s_t (the mismatch row's limit over a margin):
+#   - the unit budget: with sp = sn = s_u both figures are sqrt(18/16) s_u, so s_u = s_t/sqrt(18/16);
+#   - source (pfet) unit: its W/(ns L) is fixed by the current ratio on the gate line O (20 nA
+#     against the 25 nA output unit W 10 / L 20 over W 4 / L 1): W = ns x 0.8 x 10 x k at L 20,
+#     k the correction of the stack (tree_k, measured); its gate area ns W L then grows as ns^2,
+#     and ns is the least count whose area gives s_u; W is rounded to the nearest -wstep (it
+#     sets the current);
+#   - sink (nfet) unit: its W/L is free (20 nA per unit at any W/L in weak inversion; the sinks
+#     copy the diode 1:2); it gets the source unit's sigma (so that no sink is worse than the
+#     sources, which the current ratio fixes, and no more area than that): gate area ns_p W_p L x
+#     (a_n/a_p)^2, at least the budget's, W rounded up to -wstep, and the count ns (1..4) of least
+#     total gate area (long devices and cascode);
+#   - cascode: Wc = the long devices' W/(ns L) x casc_min, rounded up to whole casc_unit (the width
+#     of the core's W 4 / L 1 cascode unit): m >= casc_min = 80 puts the long devices at least
+#     kT/q ln 81 = 4.4 kT/q into saturation in the weak-inversion model (their current within
+#     1/81 = 1.2 % of the saturated value), and a cascode's own error reaches the unit with weight
+#     1/(1+m) <= 1.2 %.
+namespace eval ::size {
+    # Monte Carlo of two self-cascoded copies near 20 nA (tt_mm, 27 C, 200 samples): sigma of
+    # their difference = copy_amm / sqrt(gate area of one copy's long devices), in %*um. The
+    # review's figures in the team's notes (SKY130 device facts for a nanopower reference, section
+    # "Mismatch of self-cascoded copies near 20 nA"): 29.6 thick pfet, 19.3 thick nfet (Pelgrom
+    # slopes -0.52 and -0.51). tests/test_sizing.tcl measures them again on the tree's own units.
+    variable copy_amm {pfet 29.6 nfet 19.3}
+    # k of the source stack (two W / L 20 in series under W 32 / L 1) against the output unit
+    # (W 10 / L 20 under W 4 / L 1), measured in ngspice: tt, 27 C, 1.8 V, the gate line set for
+    # 25.00 nA in one output unit, both drains at 0.9 V: the stack carries 19.931 nA at W 15 and
+    # 21.223 nA at W 16, so 20 nA at W = 15.054 = 2 x 0.8 x 10 x k (the same at ss and ff within
+    # 0.1 %; 0.948 at -20 C and 0.930 at 85 C: the sources move about +/-1 % against the master
+    # output over temperature). tests/test_sizing.tcl measures it again.
+    variable tree_k 0.9409
+    variable casc_min 80
+    variable casc_unit 4.0
+    # the output unit on O (XMOT/XMOC: 4 units carry the master current)
+    variable out_unit {W 10 L 20 Wc 4 Lc 1 units 4}
+    # the long devices' length (the core's long devices: L 20, the kit's bins end at 20.2 um)
+    variable tree_L 20.0
+}
+
+# the figures of a source and of a sink (%) from the unit sigmas sp (source unit) and sn (sink unit)
+proc ::size::tree_figures {sp sn} {
+    return [list [expr {sqrt(15.0/16*$sp*$sp + 3.0/16*$sn*$sn)}] [expr {sqrt(3.0/16*$sp*$sp + 15.0/16*$sn*$sn)}]]
+}
+
+# sigma (%) of a unit: ns long devices W x L under a cascode Wc x Lc, per-device coefficient a
+proc ::size::unit_sigma {a ns W L Wc Lc} {
+    set m [expr {($Wc/double($Lc))/($W/double($ns*$L))}]
+    return [expr {sqrt(($m/(1+$m))**2*$a*$a/($ns*$W*$L) + (1/(1+$m))**2*$a*$a/($Wc*$Lc))}]
+}
+
+# cascode width for long devices W x L, ns in series (rounded up to whole casc_unit)
+proc ::size::cascode_w {ns W L} {
+    variable casc_min; variable casc_unit
+    set need [expr {$casc_min*$W/double($ns*$L)}]
+    return [expr {$casc_unit*ceil($need/$casc_unit - 1e-9)}]
+}
+
+proc ::size::round_to {x step mode} {
+    switch -- $mode {
+        nearest { set v [expr {round($x/$step)*$step}] }
+        up      { set v [expr {ceil($x/$step - 1e-9)*$step}] }
+    }
+    return [expr {double([format %.4f $v])}]
+}
+
+# The tree's units for a target figure st (%): a dict with, per polarity p (pfet) and n (nfet):
+# ns, W, L, Wc, Lc, m, sigma, area (ns W L), and the exact W of the source unit (wexact), the
+# budget su and the figures fsrc, fsnk.
+proc ::size::tree_design {st q wstep} {
+    variable copy_amm; variable tree_k; variable out_unit; variable tree_L
+    set ap [expr {[dict get $copy_amm pfet]/sqrt(2.0)}]
+    set an [expr {[dict get $copy_amm nfet]/sqrt(2.0)}]
+    set su [expr {$st/sqrt(18.0/16)}]
+    set L $tree_L
+    set Lo [dict get $out_unit L]; set Wo [dict get $out_unit W]
+    # pfet: the least count of long devices whose gate area gives the budget
+    set amin_p [expr {($ap/$su)**2}]
+    set rows {}
+    for {set ns 1} {$ns <= 12} {incr ns} {
+        set k [expr {$ns == 1 ? 1.0 : $tree_k}]
+        set wex [expr {$ns*$q*$Wo*$L/$Lo*$k}]
+        lappend rows [list $ns $wex [expr {$ns*$wex*$L}]]
+        if {$ns*$wex*$L >= $amin_p} break
+    }
+    lassign [lindex $rows end] nsp wexp areap
+    if {$areap < $amin_p} { ::nabra::fail "no count of L $L devices up to 12 in series gives the source unit's area [format %.0f $amin_p] um2" }
+    set Wp [round_to $wexp $wstep nearest]
+    set Wcp [cascode_w $nsp $Wp $L]
+    set sp [unit_sigma $ap $nsp $Wp $L $Wcp 1.0]
+    # nfet: the source unit's sigma (a_n/a_p)^2 x its area, at least the budget's; the count of
+    # least total gate area
+    set amin_n [expr {max($nsp*$Wp*$L*($an/$ap)**2, ($an/$su)**2)}]
+    set best ""
+    for {set ns 1} {$ns <= 4} {incr ns} {
+        set W [round_to [expr {$amin_n/($ns*$L)}] $wstep up]
+        set Wc [cascode_w $ns $W $L]
+        set tot [expr {$ns*$W*$L + $Wc*1.0}]
+        lappend nrows [list $ns $W $Wc $tot]
+        if {$best eq "" || $tot < [lindex $best 3] - 1e-9} { set best [list $ns $W $Wc $tot] }
+    }
+    lassign $best nsn Wn Wcn
+    set sn [unit_sigma $an $nsn $Wn $L $Wcn 1.0]
+    lassign [tree_figures $sp $sn] fs fk
+    return [dict create st $st su $su ap $ap an $an amin_p $amin_p amin_n $amin_n prows $rows nrows $nrows wexact $wexp \
+        p [dict create ns $nsp W $Wp L $L Wc $Wcp Lc 1.0 m [expr {$Wcp/($Wp/($nsp*$L))}] sigma $sp area [expr {$nsp*$Wp*$L}]] \
+        n [dict create ns $nsn W $Wn L $L Wc $Wcn Lc 1.0 m [expr {$Wcn/($Wn/($nsn*$L))}] sigma $sn area [expr {$nsn*$Wn*$L}]] \
+        fsrc $fs fsnk $fk]
+}
+
+# gate area (um2) of the tree: 6 pfet units (4 sources, the feed's 2) and 6 nfet units (4 sinks,
+# the diode's 2), long devices and cascodes
+proc ::size::tree_area {d} {
+    set a 0.0
+    foreach p {p n} {
+        set u [dict get $d $p]
+        set a [expr {$a + 6*([dict get $u area] + [dict get $u Wc]*[dict get $u Lc])}]
+    }
+    return $a
+}
+
 proc ::size::main {argv} {
     variable root
     set opt [dict create -kit sky130A -pdk_root "" -corner tt -out [file join $root build sizing sizes.tsv] \
         -spec [file join $root spec specification.tsv] -corners [file join $root spec corners.tsv] \
-        -target "" -nseg 6 -ncmin 12 -ncmax 48 -tmin "" -tmax "" -tstep 5 -lstep 0.05 -ical 1.0]
+        -target "" -nseg 6 -ncmin 12 -ncmax 48 -tmin "" -tmax "" -tstep 5 -lstep 0.05 -ical 1.0 \
+        -tree_margin 3 -wstep 0.5]
     if {[llength $argv] % 2} { ::nabra::fail [usage] }
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { ::nabra::fail "unknown option '$k'; [usage]" }
@@ -176,6 +336,12 @@ proc ::size::main {argv} {
         set v [spec_value $spec id $row $col ${-spec}]
         if {![string is double -strict $v]} { ::nabra::fail "${-spec}: $row $col is not a number: '$v'" }
         dict set win $row.$col [expr {$v*$scale}]
+    }
+    foreach {row col} {mismatch_20n max stretch_mismatch max} {
+        set v [spec_value $spec id $row $col ${-spec}]
+        if {![string is double -strict $v] || $v <= 0} { ::nabra::fail "${-spec}: $row $col is not a positive number: '$v'" }
+        if {[spec_value $spec id $row unit ${-spec}] ne "%"} { ::nabra::fail "${-spec}: the unit of $row is not %" }
+        dict set win $row.$col $v
     }
     if {${-target} eq ""} { set -target [dict get $win master_current.typ] }
     set temps [spec_value $corn item temperature values ${-corners}]
@@ -197,6 +363,9 @@ proc ::size::main {argv} {
     if {${-ncmax} < ${-ncmin}} { ::nabra::fail "need -ncmin <= -ncmax" }
     if {${-target} <= 0 || ${-tstep} <= 0 || ${-tmax} <= ${-tmin} || ${-lstep} <= 0} { ::nabra::fail "need target > 0, tstep > 0, tmin < tmax, lstep > 0" }
     if {27 < ${-tmin} || 27 > ${-tmax}} { ::nabra::fail "27 C is outside the sweep ${-tmin}..${-tmax} C" }
+    foreach {n v} [list -tree_margin ${-tree_margin} -wstep ${-wstep}] {
+        if {![string is double -strict $v] || $v <= 0} { ::nabra::fail "option $n needs a positive number, got '$v'" }
+    }
     if {![string is double -strict ${-ical}] || ${-ical} <= 0.5 || ${-ical} >= 2} { ::nabra::fail "-ical needs a factor between 0.5 and 2, got '${-ical}'" }
     set ::size::ical ${-ical}
     set nseg ${-nseg}
@@ -436,6 +605,73 @@ proc ::size::main {argv} {
     puts [format "  total %.2f %% (M1 enters both the leg ratio and the output copy: counted once, with its sign) against the 3 %% design target of the master current's 1 sigma from mismatch -> %s" \
         $e_tot [expr {$e_tot <= 3.0 ? "meets it (estimate; the Monte Carlo bench decides)" : "does NOT meet it (estimate)"}]]
 
+    # ---- the distribution tree: each cascoded unit sized for the mismatch row (see the comment
+    # above ::size::tree_design for the formulas)
+    set t_unit [spec_value $corn item mismatch_current unit ${-corners}]
+    if {![dict exists {nA 1e-9 uA 1e-6 pA 1e-12 A 1.0} $t_unit]} { ::nabra::fail "${-corners}: unit '$t_unit' of mismatch_current is not nA, uA, pA or A" }
+    set t_iu [expr {$i_mm*[dict get {nA 1e-9 uA 1e-6 pA 1e-12 A 1.0} $t_unit]}]
+    set t_ou $::size::out_unit
+    set t_iou [expr {${-target}/[dict get $t_ou units]}]
+    set t_q [expr {$t_iu/$t_iou}]
+    set t_row [dict get $win mismatch_20n.max]
+    set t_srow [dict get $win stretch_mismatch.max]
+    set t_M ${-tree_margin}
+    set td [tree_design [expr {double($t_row)/$t_M}] $t_q ${-wstep}]
+    set tp [dict get $td p]; set tn [dict get $td n]
+    set t_ap [dict get $td ap]; set t_an [dict get $td an]
+    puts [format "Distribution tree (the mismatch row: each %g nA output's rms deviation, over the samples, from the mean of the eight outputs of a sample, 1 sigma):" [expr {$t_iu*1e9}]]
+    puts [format "  target: the specification's %g %% over a margin of %g = %.3f %% for each output; unit budget %.3f %% (equal unit sigmas give both figures sqrt(18/16) x the unit's)" \
+        $t_row $t_M [dict get $td st] [dict get $td su]]
+    puts [format "  coefficients: two self-cascoded copies differ by %g %%*um (pfet) and %g %%*um (nfet) over sqrt(gate area of one copy's long devices) (the team's notes, Monte Carlo tt_mm, 27 C): one device %.2f and %.2f %%*um" \
+        [dict get $::size::copy_amm pfet] [dict get $::size::copy_amm nfet] $t_ap $t_an]
+    # the ideal weak-inversion stack's k, for comparison with the measured one
+    set t_sunit [expr {1.0/([dict get $t_ou L]/double([dict get $t_ou W]) + [dict get $t_ou Lc]/double([dict get $t_ou Wc]))}]
+    set t_nsp [dict get $tp ns]; set t_L [dict get $tp L]
+    set w_ideal [expr {$t_nsp*$t_L/(1.0/($t_q*$t_sunit) - 1.0/[dict get $tp Wc])}]
+    set k_ideal [expr {$w_ideal/($t_nsp*$t_q*[dict get $t_ou W]*$t_L/[dict get $t_ou L])}]
+    set t_line ""
+    foreach prow [dict get $td prows] {
+        lassign $prow t_ns t_wex t_ar
+        append line [format "; %d in series: W %.3f, %.0f um2" $t_ns $t_wex $t_ar]
+    }
+    puts [format "  source unit (pfet, %g nA on the gate line O: %.3f of the %g nA output unit W %g / L %g under W %g / L %g): long devices' gate area at least (%.2f/%.3f)^2 = %.0f um2%s" \
+        [expr {$t_iu*1e9}] $t_q [expr {$t_iou*1e9}] [dict get $t_ou W] [dict get $t_ou L] [dict get $t_ou Wc] [dict get $t_ou Lc] $t_ap [dict get $td su] [dict get $td amin_p] $t_line]
+    puts [format "    W = %d x %.3f x %g x k at L %g, k = %.4f measured in ngspice (the ideal weak-inversion stack, 1/I ~ sum L/W with equal thresholds, gives %.3f: the kit's model departs from it), W = %.3f -> %g (nearest %g um); %d x W %g / L %g = %.0f um2" \
+        $t_nsp $t_q [dict get $t_ou W] $t_L $::size::tree_k $k_ideal [dict get $td wexact] [dict get $tp W] ${-wstep} $t_nsp [dict get $tp W] $t_L [dict get $tp area]]
+    puts [format "    cascode: W/L of the long devices %g/%g x %g = %.2f -> W %g / L %g (whole %g um), m = %.1f: the long devices kT/q ln(1+m) = %.2f kT/q = %.0f mV into saturation at 27 C in the weak-inversion model" \
+        [dict get $tp W] [expr {$t_nsp*$t_L}] $::size::casc_min [expr {$::size::casc_min*[dict get $tp W]/($t_nsp*$t_L)}] [dict get $tp Wc] [dict get $tp Lc] $::size::casc_unit \
+        [dict get $tp m] [expr {log(1+[dict get $tp m])}] [expr {log(1+[dict get $tp m])*$::nabra::K_BOLTZ*300.15/$::nabra::Q_E*1e3}]]
+    set t_line ""
+    foreach nrow [dict get $td nrows] {
+        lassign $nrow t_ns t_W t_Wc t_tot
+        append line [format "; %d x W %g / L %g under W %g: %.0f um2" $t_ns $t_W $t_L $t_Wc $t_tot]
+    }
+    puts [format "  sink unit (nfet, %g nA; W/L free in weak inversion, the sinks copy the diode 1:2): the source unit's sigma, gate area %.0f x (%.2f/%.2f)^2 = %.0f um2 (budget alone %.0f), W rounded up to %g um; the count of least total gate area%s" \
+        [expr {$t_iu*1e9}] [dict get $tp area] $t_an $t_ap [dict get $td amin_n] [expr {($t_an/[dict get $td su])**2}] ${-wstep} $t_line]
+    puts [format "    -> %d x W %g / L %g under W %g / L %g, m = %.1f (%.2f kT/q)" \
+        [dict get $tn ns] [dict get $tn W] [dict get $tn L] [dict get $tn Wc] [dict get $tn Lc] [dict get $tn m] [expr {log(1+[dict get $tn m])}]]
+    puts [format "  unit sigma: source %.3f %%, sink %.3f %%; feed (2 source units) %.3f %%, diode (2 sink units) %.3f %%" \
+        [dict get $tp sigma] [dict get $tn sigma] [expr {[dict get $tp sigma]/sqrt(2)}] [expr {[dict get $tn sigma]/sqrt(2)}]]
+    puts [format "Tree prediction (tt, 27 C, 1 sigma, rms deviation from the mean of the eight): source %.3f %%, sink %.3f %%; target %.3f %% (the specification's %g %% over %g)" \
+        [dict get $td fsrc] [dict get $td fsnk] [dict get $td st] $t_row $t_M]
+    # at -20 C: mismatch in weak inversion scales with gm/Id
+    set t_cp [expr {[fact pfet gmid -20]/[fact pfet gmid 27]}]
+    set t_cn [expr {[fact nfet gmid -20]/[fact nfet gmid 27]}]
+    lassign [tree_figures [expr {$t_cp*[dict get $tp sigma]}] [expr {$t_cn*[dict get $tn sigma]}]] fs20 fk20
+    puts [format "  at -20 C about source %.2f %%, sink %.2f %% (mismatch in weak inversion scales with gm/Id: the notes' %g/%g pfet, %g/%g nfet): the specification's %g %% over %.1f" \
+        $fs20 $fk20 [fact pfet gmid -20] [fact pfet gmid 27] [fact nfet gmid -20] [fact nfet gmid 27] $t_row [expr {$t_row/max($fs20,$fk20)}]]
+    set tratio [expr {[dict get $tp W]/[dict get $td wexact]}]
+    puts [format "Tree current: source unit / (master / %d) = %.4f (W %g against the exact %.3f, the current goes as W); the feed is 2 source units into the diode's 2 sink units, each sink copies one" \
+        [expr {round(${-target}/$t_iu)}] $tratio [dict get $tp W] [dict get $td wexact]]
+    # the stretch row: the same rule at its limit
+    set ts [tree_design [expr {double($t_srow)/$t_M}] $t_q ${-wstep}]
+    set t_ga [tree_area $td]; set t_gas [tree_area $ts]
+    puts [format "Stretch row (the specification's %g %%): with the same margin (%.3f %% per output) the source unit becomes %d x W %g / L %g under W %g (%.0f um2, today %.0f) and the sink unit %d x W %g / L %g under W %g (%.0f um2, today %.0f): the tree's gate area %.4f mm2 against %.4f mm2 (x %.1f)" \
+        $t_srow [dict get $ts st] [dict get $ts p ns] [dict get $ts p W] [dict get $ts p L] [dict get $ts p Wc] [dict get $ts p area] [dict get $tp area] \
+        [dict get $ts n ns] [dict get $ts n W] [dict get $ts n L] [dict get $ts n Wc] [dict get $ts n area] [dict get $tn area] [expr {$t_gas*1e-6}] [expr {$t_ga*1e-6}] [expr {$t_gas/$t_ga}]]
+    puts [format "  without a margin the stretch row's %g %% is the target above: predicted %.2f %% at 27 C and about %.2f %% at -20 C" \
+        $t_srow [expr {max([dict get $td fsrc],[dict get $td fsnk])}] [expr {max($fs20,$fk20)}]]
+
     # ---- every device of the cell
     set devs {}
     set pf sky130_fd_pr__pfet_g5v0d10v5
@@ -481,8 +717,31 @@ proc ::size::main {argv} {
     lappend devs [list XMS2 $pf {W 2 L 20 nf 1 m 1} [format "start-up: a copy of the core current (W/L 1/5 of a leg unit, about %.1f nA) charges CX, about %.0f us per volt, which turns MS1 off; in a dip of the rail the junction of its drain in the VDD n-well pulls X down (re-arms)" [expr {$ims2*1e9}] [expr {$cxf*1e-15/$ims2*1e6}]]]
     lappend devs [list XMS1 $pf {W 0.42 L 20 nf 1 m 1} "start-up injector into E while X is low: minimum W, L=20, weak against the loop; no static current once CX is charged"]
     lappend devs [list XCX $mim {W 20 L 20 m 1} [format "start-up timing capacitor, about %.0f fF" $cxf]]
+    # the distribution tree (derived above); role: the unit a device belongs to
+    foreach {v p key} {Wp tp W Wcp tp Wc Wn tn W Wcn tn Wc} { set $v [format %g [dict get [set $p] $key]] }
+    set t_L [format %g $t_L]
+    if {[dict get $tp ns] != 2 || [dict get $tn ns] != 2} {
+        ::nabra::fail "the derivation gives [dict get $tp ns] (source) and [dict get $tn ns] (sink) long devices in series; the schematic's units have 2 (A, B): redraw the units"
+    }
+    set why_p [format "%.3f %% alone" [dict get $tp sigma]]
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend devs [list XMP${k}A $pf [list W $Wp L $t_L nf 1 m 1 role src$k] [format "source %d (ISRC%d, %g nA): upper long device (from VDD) of the pair, gate on O; the pair's W from the current ratio (k %.4f), its area from the mismatch target: unit %s, output figure %.2f %%" $k $k [expr {$t_iu*1e9}] $::size::tree_k $why_p [dict get $td fsrc]]]
+        lappend devs [list XMP${k}B $pf [list W $Wp L $t_L nf 1 m 1 role src$k] [format "source %d: lower long device of the pair" $k]]
+        lappend devs [list XMP${k}C $pf [list W $Wcp L 1 nf 1 m 1 role src$k] [format "source %d: cascode (drain on ISRC%d), m = %.1f" $k $k [dict get $tp m]]]
+    }
+    lappend devs [list XMFA $pf [list W $Wp L $t_L nf 1 m 2 role feed] [format "feed: 2 source units (%g nA) into the NMOS diode G; upper long devices" [expr {2*$t_iu*1e9}]]]
+    lappend devs [list XMFB $pf [list W $Wp L $t_L nf 1 m 2 role feed] "feed: lower long devices"]
+    lappend devs [list XMFC $pf [list W $Wcp L 1 nf 1 m 2 role feed] "feed: cascodes (drain on G)"]
+    lappend devs [list XMGC $nf [list W $Wcn L 1 nf 1 m 2 role diode] [format "NMOS diode: 2 sink units (gate and drain on G), cascodes, m = %.1f" [dict get $tn m]]]
+    lappend devs [list XMGB $nf [list W $Wn L $t_L nf 1 m 2 role diode] [format "NMOS diode: upper long devices; W for the source unit's sigma (%.3f %%)" [dict get $tn sigma]]]
+    lappend devs [list XMGA $nf [list W $Wn L $t_L nf 1 m 2 role diode] "NMOS diode: lower long devices (to VSS)"]
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend devs [list XMK${k}C $nf [list W $Wcn L 1 nf 1 m 1 role snk$k] [format "sink %d (ISNK%d, %g nA): cascode, gate on G; output figure %.2f %%" $k $k [expr {$t_iu*1e9}] [dict get $td fsnk]]]
+        lappend devs [list XMK${k}B $nf [list W $Wn L $t_L nf 1 m 1 role snk$k] [format "sink %d: upper long device" $k]]
+        lappend devs [list XMK${k}A $nf [list W $Wn L $t_L nf 1 m 1 role snk$k] [format "sink %d: lower long device (to VSS)" $k]]
+    }
 
-    puts "Device sizes (every instance of nabra_ptat; MOS, MiM and pnp sizes are fixed design choices with their reasons, the resistor length and count are derived above):"
+    puts "Device sizes (every instance of nabra_ptat; the core's MOS, MiM and pnp sizes are fixed design choices with their reasons; the resistor length and count and the tree's MOS are derived above):"
     foreach d $devs {
         lassign $d inst model params why
         set ps {}
@@ -505,7 +764,10 @@ proc ::size::main {argv} {
     puts "Wrote $out"
 }
 
-if {[catch {::size::main $::argv} msg]} {
-    puts stderr "size.tcl: error: $msg"
-    exit 1
+# run as a script (sourced, e.g. by a test in its own interpreter, it only defines the procs)
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::size::main $::argv} msg]} {
+        puts stderr "size.tcl: error: $msg"
+        exit 1
+    }
 }

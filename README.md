@@ -26,7 +26,7 @@ clone with an empty HOME; it closes with `N passed, N failed`.
 | folder | what |
 |---|---|
 | `spec/` | the specification as data (`specification.tsv`: binding, stretch and sign-off rows), the project's own design targets (`targets.tsv`: limits the project sets itself, printed apart), corners and conditions (`corners.tsv`), the block's declared port order (`pins.tsv`), the rows and targets met so far (`met.txt`), the statement of work's items and their state (`scope.tsv`) |
-| `sizing/` | `size.tcl` reads the kit's resistor and pnp models, derives the CTAT resistor (the CTAT-to-PTAT ratio of least spread under both resistor models) and the segment length, and prints every device size with its reason; `model.tcl` is the Tcl model of the master current (PTAT + CTAT, with the OTA's designed offset) against temperature; `compare.tcl` holds it against ngspice |
+| `sizing/` | `size.tcl` reads the kit's resistor and pnp models, derives the CTAT resistor (the CTAT-to-PTAT ratio of least spread under both resistor models) and the segment length, sizes the distribution tree's cascoded units for the mismatch row (gate area from the Monte Carlo mismatch coefficient and the row's limit over a margin of 3, the source unit's width from the current ratio, the cascode from the saturation ratio) with each output's predicted figure, and prints every device size with its reason; `model.tcl` is the Tcl model of the master current (PTAT + CTAT, with the OTA's designed offset) against temperature; `compare.tcl` holds it against ngspice |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch` and `tb_nabra_ptat_ramp.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
 | `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the Monte Carlo bench of the master current: `mc.tcl` (its runner), `mc.control` (its measurements), `mc_seeds.tsv` (the fixed seed list), `mc_summary.tcl` (the summary of `make mc-full`); `slice.tcl` (the slice of the kit's model library per section that the benches load, `make slices`); the loop-gain bench `loopgain.tcl` with `loopgain.control` (phase and gain margin of the PTAT loop by Middlebrook's double injection at the gain stage's output) and the rail-step bench `railstep.tcl` with `railstep.control` (output deviation and recovery after 10 mV and 100 mV supply steps on 3.3 V), each with its own make fragment in `mk/` |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch`, `tb_nabra_ptat_ramp.sch` and `tb_nabra_ptat_brownout.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |

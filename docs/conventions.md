@@ -131,7 +131,10 @@ fragment per area, included by the top Makefile. Everything generated goes under
 - Sizing: `build/sizing/sizes.tsv` (sizing/size.tcl), tab-separated `instance model param
   value`, every instance of the schematic with its W, L, nf and m as the netlist names them; each
   resistor segment also has a `role` line (`ptat`: B to C, `ctat_a`: A to VSS, `ctat_b`: B to
-  VSS), which tells the Tcl model which resistor it belongs to. `build/sizing/compare.tsv`
+  VSS), which tells the Tcl model which resistor it belongs to; each MOS of the distribution
+  tree has a `role` line naming its unit (`src1`..`src4`: the stack from the output ISRCk to VDD,
+  `feed`: from G to VDD, `diode`: from G to VSS, `snk1`..`snk4`: from ISNKk to VSS; the sizing
+  test finds the units by these connections). `build/sizing/compare.tsv`
   (sizing/compare.tcl): `resmodel quantity temp model ngspice rel_err tol status bench`.
 - Sign-off: one file per step in `build/signoff/` (`drc_magic.tsv`, `drc_klayout.tsv`,
   `lvs.tsv`, `lef.tsv`, `area.tsv`, `ideal.tsv`), `quantity value` a line (`drc_magic_errors`,
