@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Tests of the sizing script (sizing/size.tcl), the Tcl model of the Banba core (sizing/model.tcl)
-# and the model-to-ngspice comparison (sizing/compare.tcl).
+# Tests of the sizing script (sizing/size.tcl, with its sizing of the distribution tree), the Tcl
+# model of the Banba core (sizing/model.tcl) and the model-to-ngspice comparison
+# (sizing/compare.tcl).
 # Kit failures use a fake PDK root under build/tests/sizing/ holding copies of exactly the kit
 # files the model reads, with one removed or garbled. Planted results files are in
 # tests/cases/sizing/ (written by the project from the ngspice results their headers name, with
@@ -300,10 +301,8 @@ test sizes_include_every_instance {
     assert {[llength $extra] == 0} "sized instances not in the netlist: $extra"
 }
 
-test sizes_agree_with_schematic {
-    set net [netlist_instances $schnet]
-    set tsv [sizes_of $::sizesfile]
-    set pr [printed_devices $::sizeout]
+# the differences between a sizes file (and size.tcl's printed devices) and a netlist
+proc size_differences {net tsv pr} {
     set bad {}
     dict for {inst d} $tsv {
         if {![dict exists $net $inst]} continue
@@ -316,8 +315,30 @@ test sizes_agree_with_schematic {
             if {abs([dict get $params $k]-$v) > 1e-9} { lappend bad "$inst $k=$v sized, [dict get $params $k] in the schematic" }
         }
     }
+    return $bad
+}
+
+test sizes_agree_with_schematic {
+    set bad [size_differences [netlist_instances $schnet] [sizes_of $::sizesfile] [printed_devices $::sizeout]]
     if {[llength $bad]} { say "[llength $bad] differences, first: [lindex $bad 0]" }
     assert {[llength $bad] == 0} [join [lrange $bad 0 5] "; "]
+}
+
+test sizes_comparison_catches_a_tree_device_off {
+    # planted: one tree device's W in the netlist half a step off, and one feed's m; each found
+    set net [netlist_instances $schnet]
+    set tsv [sizes_of $::sizesfile]
+    set pr [printed_devices $::sizeout]
+    foreach {inst k v want} {XMK2B W 7.0 "XMK2B W=6.5 sized, 7.0 in the schematic" XMP3C W 31.5 "XMP3C W=32 sized, 31.5 in the schematic"
+                             XMFA m 1 "XMFA m=2 sized, 1 in the schematic"} {
+        set bad $net
+        lassign [dict get $bad $inst] model params nodes
+        dict set params $k $v
+        dict set bad $inst [list $model $params $nodes]
+        set diff [size_differences $bad $tsv $pr]
+        assert {$diff eq [list $want]} "planted $inst $k=$v: $diff"
+        say [lindex $diff 0]
+    }
 }
 
 test resistor_chains_agree_with_schematic {
@@ -357,6 +378,487 @@ test model_reads_the_chains_of_the_sizes_file {
     spit $f [join $keep \n]
     set msg [expect_fail {::nabra::sizes_chains $f} "*XRA1 has no role line*"]
     say $msg
+}
+
+# ------------------------------------------------------------------ the distribution tree
+# size.tcl derives the tree's units for the mismatch row and predicts each output's figure (its
+# rms deviation, over the samples, from the mean of the eight 20 nA outputs of the same sample).
+# Here: the units found by connection in the schematic against the sizes' roles; the measured
+# inputs of the derivation (k of the source stack, the mismatch coefficients) measured again in
+# ngspice; the figure formula against a Monte Carlo in Tcl; the predicted figure against the
+# measured one, from per-sample currents (quantities isrc<k>_s<n>, isnk<k>_s<n>: the current each
+# source delivers and each sink draws, positive): the planted-from-ngspice fixture
+# tests/cases/sizing/tree_mc_ngspice.tsv (its header says how it was made), and the flow's own
+# Monte Carlo results when its bench prints them. Within a factor 0.6 .. 1.6 of the prediction,
+# each output: a figure off by 2 either way fails.
+set tree_outs {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2 isnk3 isnk4}
+set tree_fix [file join $cases tree_mc_ngspice.tsv]
+set tree_lo 0.6
+set tree_hi 1.6
+
+# a plain positive number (not nan, inf or garbled)
+proc positive {v} {
+    return [expr {[regexp {^[+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $v] && $v > 0}]
+}
+
+# size.tcl's prediction {source sink} (%), from its printed output
+proc tree_prediction {out} {
+    if {![regexp {Tree prediction \(tt, 27 C[^)]*\): source (\S+) %, sink (\S+) %} $out -> s k]} {
+        error "size.tcl printed no tree prediction line"
+    }
+    foreach v [list $s $k] {
+        if {![positive $v]} { error "tree prediction '$v' is not a positive number" }
+    }
+    return [list $s $k]
+}
+
+# a printed number of size.tcl: the first match of PATTERN's group
+proc printed {out pattern what} {
+    if {![regexp $pattern $out -> v] || ![string is double -strict $v]} { error "size.tcl printed no $what" }
+    return $v
+}
+
+# per-sample currents of the eight outputs in a results file, rows of WHO {view corner resmodel},
+# bench mc, 27 C, supply VDD: dict output -> dict sample -> current. Fails on a missing file, a
+# line that is not 8 tab-separated fields, a value that is not a positive number (nan: unmeasured),
+# a sample given twice, an output missing, or outputs with other sample sets.
+proc tree_samples {file who vdd} {
+    if {![file exists $file]} { error "results file missing: $file" }
+    set d {}
+    set n 0
+    foreach l [split [slurp $file] \n] {
+        incr n
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        set f [split $l \t]
+        if {[llength $f] != 8} { error "$file line $n: expected 8 fields: '$l'" }
+        lassign $f v c r b q t s val
+        if {[list $v $c $r] ne $who || $b ne "mc"} continue
+        if {![regexp {^(isrc[1-4]|isnk[1-4])_s([0-9]+)$} $q -> o k]} continue
+        if {![string is double -strict $t] || ![string is double -strict $s]} { error "$file line $n: temperature or supply not a number: '$l'" }
+        if {$t != 27 || abs($s - $vdd) > 1e-9} continue
+        if {![positive $val]} { error "$file line $n: $q = '$val' is not a measured positive current" }
+        if {[dict exists $d $o $k]} { error "$file: $q at $vdd V given twice" }
+        dict set d $o $k $val
+    }
+    set keys ""
+    foreach o $::tree_outs {
+        if {![dict exists $d $o]} { error "$file: no sample of $o at 27 C, $vdd V ($who)" }
+        set ks [lsort -integer [dict keys [dict get $d $o]]]
+        if {$keys eq ""} { set keys $ks } elseif {$ks ne $keys} { error "$file: $o has other samples than [lindex $::tree_outs 0] at $vdd V" }
+    }
+    if {[llength $keys] < 2} { error "$file: fewer than 2 samples at $vdd V" }
+    return $d
+}
+
+# each output's figure (%): 100 sqrt(mean over the samples of ((I - m)/m)^2), m the mean of the
+# eight outputs of the same sample
+proc tree_measured {d} {
+    set keys [dict keys [dict get $d [lindex $::tree_outs 0]]]
+    set acc {}
+    foreach o $::tree_outs { dict set acc $o 0.0 }
+    foreach k $keys {
+        set m 0.0
+        foreach o $::tree_outs { set m [expr {$m + [dict get $d $o $k]/8.0}] }
+        foreach o $::tree_outs { dict set acc $o [expr {[dict get $acc $o] + (([dict get $d $o $k] - $m)/$m)**2}] }
+    }
+    set fig {}
+    foreach o $::tree_outs { dict set fig $o [expr {100*sqrt([dict get $acc $o]/[llength $keys])}] }
+    return $fig
+}
+
+# measured against predicted {source sink}: dict ratio (output -> measured/predicted), bad
+# (outputs outside lo..hi), greatest and least {output ratio}
+proc tree_compare {fig pred lo hi} {
+    lassign $pred ps pk
+    set res [dict create bad {} greatest {} least {}]
+    foreach o $::tree_outs {
+        set p [expr {[string match isrc* $o] ? $ps : $pk}]
+        set r [expr {[dict get $fig $o]/$p}]
+        dict set res ratio $o $r
+        if {!($r >= $lo && $r <= $hi)} { dict lappend res bad $o }
+        if {[dict get $res greatest] eq "" || $r > [lindex [dict get $res greatest] 1]} { dict set res greatest [list $o $r] }
+        if {[dict get $res least] eq "" || $r < [lindex [dict get $res least] 1]} { dict set res least [list $o $r] }
+    }
+    return $res
+}
+
+proc tree_report {fig res} {
+    set l {}
+    foreach o $::tree_outs { lappend l [format "%s %.3f %% (x %.2f)" $o [dict get $fig $o] [dict get $res ratio $o]] }
+    return [join $l ", "]
+}
+
+# the whole check on one results file: an error unless every output is within lo..hi
+proc tree_check {file who vdd pred} {
+    set fig [tree_measured [tree_samples $file $who $vdd]]
+    set res [tree_compare $fig $pred $::tree_lo $::tree_hi]
+    if {[llength [dict get $res bad]]} {
+        error "outside $::tree_lo..$::tree_hi x the prediction: [dict get $res bad] ([tree_report $fig $res])"
+    }
+    return [list $fig $res]
+}
+
+# the tree's units by connection in a netlist: from each output pin (or from G for the feed and
+# the diode) through the diffusion terminals of one device after another to the rail; dict unit
+# -> {instances}. Fails on a branch (two devices at one step), a dead end, or a gate not on the
+# unit's gate line (O for the pfet units, G for the nfet units).
+proc netlist_tree_units {net} {
+    set units {}
+    foreach {unit start pol rail gate} {src1 ISRC1 pfet VDD O src2 ISRC2 pfet VDD O src3 ISRC3 pfet VDD O src4 ISRC4 pfet VDD O
+                                        feed G pfet VDD O diode G nfet VSS G
+                                        snk1 ISNK1 nfet VSS G snk2 ISNK2 nfet VSS G snk3 ISNK3 nfet VSS G snk4 ISNK4 nfet VSS G} {
+        set node $start; set path {}
+        while {$node ne $rail} {
+            set hits {}
+            dict for {inst d} $net {
+                lassign $d model params nodes
+                if {![string match *${pol}_g5v0d10v5 $model] || $inst in $path} continue
+                lassign $nodes dn gn sn
+                if {$dn eq $node || $sn eq $node} { lappend hits $inst }
+            }
+            if {[llength $hits] != 1} { error "$unit: [llength $hits] $pol devices on node $node ([join $hits { }])" }
+            set inst [lindex $hits 0]
+            lassign [lindex [dict get $net $inst] 2] dn gn sn
+            if {$gn ne $gate} { error "$unit: $inst has its gate on $gn, not $gate" }
+            lappend path $inst
+            set node [expr {$dn eq $node ? $sn : $dn}]
+            if {[llength $path] > 8} { error "$unit: no way to $rail from $start" }
+        }
+        dict set units $unit $path
+    }
+    return $units
+}
+
+test tree_units_by_connection_agree_with_the_sizes {
+    set units [netlist_tree_units [netlist_instances $::schnet]]
+    set tsv [sizes_of $::sizesfile]
+    set bad {}
+    dict for {unit insts} $units {
+        set sized {}
+        dict for {inst d} $tsv {
+            if {[dict exists $d params role] && [dict get $d params role] eq $unit} { lappend sized $inst }
+        }
+        if {[lsort $sized] ne [lsort $insts]} { lappend bad "$unit: sized [lsort $sized], drawn [lsort $insts]" }
+        if {[llength $insts] != 3} { lappend bad "$unit: [llength $insts] devices in the stack, 3 sized" }
+    }
+    say "units: [join [lmap {u i} $units {string cat $u " " [join $i +]}] {, }]"
+    assert {[llength $bad] == 0} [join $bad "; "]
+    # the sizes (W, L, m) of these instances against the schematic: sizes_agree_with_schematic
+    # holds every instance; here that the tree's 30 are among them
+    assert {[llength [concat {*}[dict values $units]]] == 30} "not 30 tree devices"
+}
+
+test tree_units_check_fails_on_a_unit_drawn_otherwise {
+    # planted: a netlist copy whose sink 3 lower device has its gate on O; and one where the
+    # feed's cascode drain is moved off G (the feed then has no device on G)
+    set net [netlist_instances $::schnet]
+    set bad $net
+    lassign [dict get $bad XMK3A] m p n
+    dict set bad XMK3A [list $m $p [lreplace $n 1 1 O]]
+    say [expect_fail {netlist_tree_units $bad} "*snk3: XMK3A has its gate on O, not G*"]
+    set bad $net
+    lassign [dict get $bad XMFC] m p n
+    dict set bad XMFC [list $m $p [lreplace $n 0 0 GX]]
+    say [expect_fail {netlist_tree_units $bad} "*feed: 0 pfet devices on node G*"]
+}
+
+test tree_prediction_is_printed {
+    lassign [tree_prediction $::sizeout] ps pk
+    say "predicted figure: source $ps %, sink $pk %"
+    assert {$ps > 0.3 && $ps < 3 && $pk > 0.3 && $pk < 3} "prediction $ps / $pk % out of any sense"
+    # a garbled or missing line fails the parser
+    expect_fail {tree_prediction [string map {"Tree prediction" "Tree predicton"} $::sizeout]} "*no tree prediction*"
+    expect_fail {tree_prediction [regsub {(Tree prediction [^\n]*source )\S+ %} $::sizeout {\1O.9 %}]} "*not a positive number*"
+}
+
+# the formula of the figure (::size::tree_figures) against a Monte Carlo of the tree's error
+# terms in Tcl: sources p_i, the feed f (2 units), the diode g (2 units), sinks n_j; source i is
+# p_i, sink j is f - g + n_j. Unequal unit sigmas in both orders (a swap of the source and sink
+# terms, or of 15/16 and 3/16, fails).
+proc tree_mc_tcl {sp sn nsamp seed} {
+    expr {srand($seed)}
+    set gauss {apply {{} { expr {sqrt(-2.0*log(1.0-rand()))*cos(6.283185307179586*rand())} }}}
+    set acc [lrepeat 8 0.0]
+    for {set s 0} {$s < $nsamp} {incr s} {
+        set f [expr {$sp/sqrt(2.0)*[{*}$gauss]}]
+        set g [expr {$sn/sqrt(2.0)*[{*}$gauss]}]
+        set x {}
+        for {set i 0} {$i < 4} {incr i} { lappend x [expr {$sp*[{*}$gauss]}] }
+        for {set i 0} {$i < 4} {incr i} { lappend x [expr {$f - $g + $sn*[{*}$gauss]}] }
+        set m [expr {[tcl::mathop::+ {*}$x]/8.0}]
+        set i 0
+        foreach v $x { lset acc $i [expr {[lindex $acc $i] + ($v - $m)**2}]; incr i }
+    }
+    set src 0.0; set snk 0.0
+    for {set i 0} {$i < 4} {incr i} {
+        set src [expr {$src + sqrt([lindex $acc $i]/$nsamp)/4}]
+        set snk [expr {$snk + sqrt([lindex $acc $i+4]/$nsamp)/4}]
+    }
+    return [list $src $snk]
+}
+
+test tree_figure_formula_against_a_tcl_monte_carlo {
+    set si [interp create]
+    $si eval [list source $::sizetcl]
+    foreach {sp sn} {1.0 0.3 0.3 1.0 0.85 0.84} {
+        lassign [$si eval [list ::size::tree_figures $sp $sn]] fs fk
+        lassign [tree_mc_tcl $sp $sn 40000 7] ms mk
+        say [format "unit sigmas %.2f / %.2f: formula source %.4f sink %.4f, Tcl Monte Carlo (40000) %.4f / %.4f" $sp $sn $fs $fk $ms $mk]
+        assert {abs($fs/$ms - 1) < 0.02 && abs($fk/$mk - 1) < 0.02} "formula off the Monte Carlo"
+    }
+    # the unequal cases tell the two apart: the larger unit sigma goes with its own outputs
+    lassign [$si eval {::size::tree_figures 1.0 0.3}] a b
+    assert {$a > 0.9 && $b < 0.6} "source/sink terms swapped: $a $b"
+    interp delete $si
+}
+
+# the k of the source stack and the mismatch coefficients, measured again in ngspice
+proc tree_ngspice {name deck} {
+    set dir [file join $::work $name]
+    file mkdir $dir
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    spit [file join $dir deck.spice] $deck
+    lassign [run_cmd sh -c "cd [list $dir] && ngspice -b deck.spice > ngspice.log 2>&1"] st out
+    if {$st != 0} { error "ngspice failed ($st) in $dir" }
+    return [slurp [file join $dir ngspice.log]]
+}
+
+test tree_k_against_ngspice {
+    set lib [file join $::root build models tt.lib.spice]
+    assert {[file exists $lib]} "model slice missing: $lib (make slices)"
+    set k [printed $::sizeout {k = (\S+) measured} "k of the source stack"]
+    set wex [printed $::sizeout {W = (\S+) -> \S+ \(nearest} "exact source W"]
+    set wsz [printed $::sizeout {W = \S+ -> (\S+) \(nearest} "source W"]
+    set tsv [sizes_of $::sizesfile]
+    set wc [dict get $tsv XMP1C params W]
+    # the gate line set for 25 nA in one output unit (XMOT/XMOC's unit), the stack at W 15 and 16
+    set deck "* k of the source stack\n.lib $lib tt\n.param wb=15\nVDD vdd 0 1.8\nVO o 0 0.7734\n"
+    append deck "XU1 nu o vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=20 nf=1\nXU2 du o nu vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1\nVU du 0 0.9\n"
+    append deck "XS1 s1 o vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={wb} L=20 nf=1\nXS2 s2 o s1 vdd sky130_fd_pr__pfet_g5v0d10v5 W={wb} L=20 nf=1\n"
+    append deck "XS3 ds o s2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=$wc L=1 nf=1\nVS ds 0 0.9\n"
+    append deck ".control\noption temp=27\nforeach w 15 16\n  alterparam wb=\$w\n  reset\n  option temp=27\n  let vg = 0.7734\n  let it = 0\n"
+    append deck "  while it lt 30\n    alter VO dc=vg\n    op\n    let vg = vg + 0.0334*ln(i(VU)/25e-9)\n    let it = it + 1\n    destroy all\n  end\n"
+    append deck "  alter VO dc=vg\n  op\n  echo KSTACK \$w \$&i(VU) \$&i(VS)\n  destroy all\nend\n.endc\n.end\n"
+    set log [tree_ngspice tree_k $deck]
+    set r {}
+    foreach l [split $log \n] { if {[regexp {^KSTACK (\S+) (\S+) (\S+)} $l -> w iu is]} { dict set r $w [list $iu $is] } }
+    assert {[dict size $r] == 2} "ngspice printed [dict size $r] of 2 stack points"
+    lassign [dict get $r 15] iu15 is15
+    lassign [dict get $r 16] iu16 is16
+    assert {abs($iu15/25e-9 - 1) < 1e-3 && abs($iu16/25e-9 - 1) < 1e-3} "the output unit not at 25 nA: $iu15 $iu16"
+    set r15 [expr {$is15/$iu15}]; set r16 [expr {$is16/$iu16}]
+    set wneed [expr {15 + (0.8 - $r15)/($r16 - $r15)}]
+    set kmeas [expr {$wneed/16.0}]
+    say [format "ngspice: stack/unit %.5f at W 15, %.5f at W 16 -> 0.8 at W %.3f, k %.4f; size.tcl k %s, W %s -> %s" $r15 $r16 $wneed $kmeas $k $wex $wsz]
+    assert {abs($kmeas/$k - 1) < 0.005} "k measured $kmeas, size.tcl's $k"
+    assert {abs($wneed/$wex - 1) < 0.005} "W for 20 nA measured $wneed, size.tcl's $wex"
+}
+
+test tree_coefficients_against_ngspice {
+    # two copies of the source unit and two of the sink unit, as sized, on fixed gate voltages near
+    # 20 nA; 200 samples of the fixed seed list (tt_mm slice): sigma of each pair's difference
+    # times sqrt(gate area of one copy's long devices), against size.tcl's coefficients
+    set lib [file join $::root build models tt_mm.lib.spice]
+    assert {[file exists $lib]} "model slice missing: $lib (make slices)"
+    set cp [printed $::sizeout {differ by (\S+) %\*um \(pfet\)} "pfet coefficient"]
+    set cn [printed $::sizeout {and (\S+) %\*um \(nfet\) over} "nfet coefficient"]
+    set tsv [sizes_of $::sizesfile]
+    set seeds {}
+    foreach l [split [slurp [file join $::root bench mc_seeds.tsv]] \n] {
+        if {[regexp {^\d+\t(\d+)$} $l -> s]} { lappend seeds $s }
+    }
+    set n 200
+    assert {[llength $seeds] >= $n} "seed list too short"
+    set deck "* two copies of each tree unit\n.lib $lib tt_mm\nVDD vdd 0 1.8\nVO o 0 0.7734\nVG g 0 0.7653\n"
+    set area {}
+    foreach {u a b c pol} {p XMP1A XMP1B XMP1C pfet q XMP2A XMP2B XMP2C pfet n XMK1A XMK1B XMK1C nfet m XMK2A XMK2B XMK2C nfet} {
+        set W {}; set L {}
+        foreach i [list $a $b $c] { lappend W [dict get $tsv $i params W]; lappend L [dict get $tsv $i params L] }
+        dict set area $u [expr {[lindex $W 0]*[lindex $L 0] + [lindex $W 1]*[lindex $L 1]}]
+        if {$pol eq "pfet"} {
+            append deck "X${u}1 ${u}a o vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=[lindex $W 0] L=[lindex $L 0] nf=1\n"
+            append deck "X${u}2 ${u}b o ${u}a vdd sky130_fd_pr__pfet_g5v0d10v5 W=[lindex $W 1] L=[lindex $L 1] nf=1\n"
+            append deck "X${u}3 d$u o ${u}b vdd sky130_fd_pr__pfet_g5v0d10v5 W=[lindex $W 2] L=[lindex $L 2] nf=1\n"
+        } else {
+            append deck "X${u}1 ${u}a g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=[lindex $W 0] L=[lindex $L 0] nf=1\n"
+            append deck "X${u}2 ${u}b g ${u}a 0 sky130_fd_pr__nfet_g5v0d10v5 W=[lindex $W 1] L=[lindex $L 1] nf=1\n"
+            append deck "X${u}3 d$u g ${u}b 0 sky130_fd_pr__nfet_g5v0d10v5 W=[lindex $W 2] L=[lindex $L 2] nf=1\n"
+        }
+        append deck "V$u d$u 0 0.9\n"
+    }
+    append deck ".control\nlet seedv = vector($n)\n"
+    set k 0
+    foreach s [lrange $seeds 0 [expr {$n-1}]] { append deck "let seedv\[$k\] = $s\n"; incr k }
+    append deck "let k = 0\nwhile k lt $n\n  alterparam mismatch_factor=1\n  let sd = seedv\[\$&k\]\n  setseed \$&sd\n  mc_source\n  op\n"
+    append deck "  echo PAIRS \$&i(Vp) \$&i(Vq) \$&i(Vn) \$&i(Vm)\n  destroy all\n  let k = k + 1\nend\n.endc\n.end\n"
+    set log [tree_ngspice tree_pairs $deck]
+    set dp {}; set dn {}
+    foreach l [split $log \n] {
+        if {[regexp {^PAIRS (\S+) (\S+) (\S+) (\S+)} $l -> p q nn m]} {
+            lappend dp [expr {2*($p - $q)/($p + $q)}]
+            lappend dn [expr {2*($nn - $m)/($nn + $m)}]
+        }
+    }
+    assert {[llength $dp] == $n} "ngspice printed [llength $dp] of $n samples"
+    set sd {apply {{x} {
+        set mu [expr {[tcl::mathop::+ {*}$x]/double([llength $x])}]
+        set s 0.0; foreach v $x { set s [expr {$s + ($v - $mu)**2}] }
+        expr {100*sqrt($s/([llength $x] - 1))}
+    }}}
+    set mp [expr {[{*}$sd $dp]*sqrt([dict get $area p])}]
+    set mn [expr {[{*}$sd $dn]*sqrt([dict get $area n])}]
+    say [format "ngspice, %d samples: the source unit's copies differ by %.2f %% (%.1f %%*um), the sink unit's by %.2f %% (%.1f %%*um); size.tcl %s and %s %%*um" \
+        $n [{*}$sd $dp] $mp [{*}$sd $dn] $mn $cp $cn]
+    # 200 samples estimate a sigma within about 5 % (1 sigma): 15 % is three of them
+    assert {abs($mp/$cp - 1) < 0.15 && abs($mn/$cn - 1) < 0.15} "coefficients measured $mp / $mn, size.tcl's $cp / $cn"
+}
+
+test tree_current_against_the_fixture {
+    # the no-mismatch source and sink currents against the master output / 5 (size.tcl's
+    # prediction from the rounded W) and against each other
+    set r [printed $::sizeout {source unit / \(master / 5\) = (\S+)} "tree current ratio"]
+    set nom {}
+    foreach l [split [slurp $::tree_fix] \n] {
+        set f [split $l \t]
+        if {[llength $f] == 8 && [lindex $f 3] eq "mc" && [string match inom* [lindex $f 4]]} { dict set nom [lindex $f 4] [lindex $f 7] }
+    }
+    assert {[dict exists $nom inom] && [dict exists $nom inom_isrc1] && [dict exists $nom inom_isnk1]} "fixture lacks the no-mismatch currents"
+    set rs [expr {[dict get $nom inom_isrc1]/([dict get $nom inom]/5.0)}]
+    set rk [expr {[dict get $nom inom_isnk1]/[dict get $nom inom_isrc1]}]
+    say [format "source / (master / 5): ngspice %.5f, size.tcl %s; sink / source %.5f" $rs $r $rk]
+    assert {abs($rs/$r - 1) < 0.005} "source current ratio $rs in ngspice, $r predicted"
+    assert {abs($rk - 1) < 0.005} "sinks differ from the sources by [expr {($rk-1)*100}] % without mismatch"
+}
+
+test tree_prediction_against_the_fixture {
+    set pred [tree_prediction $::sizeout]
+    lassign [tree_check $::tree_fix {sch tt kit} 1.8 $pred] fig res
+    say "predicted source [lindex $pred 0] %, sink [lindex $pred 1] %; measured (200 samples, 27 C, 1.8 V): [tree_report $fig $res]"
+    say [format "greatest %s x %.2f, least %s x %.2f" {*}[dict get $res greatest] {*}[dict get $res least]]
+}
+
+# the flow's Monte Carlo bench (CI form: tt, 27 C, both supply ends, each view), once it prints the
+# tree's per-sample currents
+foreach view {sch pex} {
+    miss "tree_prediction_against_the_flow $view" "the Monte Carlo bench does not print the tree's per-sample currents on this branch (another change adds them); at 3.6 V its no-mismatch run leaves the running state" [string map [list @V@ $view] {
+        set pred [tree_prediction $::sizeout]
+        set f [file join $::root build sim @V@ tt_kit_mc results.tsv]
+        foreach vdd {1.8 3.6} {
+            lassign [tree_check $f {@V@ tt kit} $vdd $pred] fig res
+            say "@V@ $vdd V: [tree_report $fig $res]"
+        }
+    }]
+}
+
+# planted results, made here from the fixture: output O's deviation from the mean scaled by s in
+# every sample (its figure becomes s times its own; the mean of the eight moves with it: I_O' =
+# S (1 + s d)/(7 - s d), S the sum of the seven others, d its deviation), written with FILE's name
+proc tree_plant {name scales {edit {}}} {
+    set d [tree_samples $::tree_fix {sch tt kit} 1.8]
+    foreach k [dict keys [dict get $d isrc1]] {
+        dict for {o s} $scales {
+            set m 0.0; foreach x $::tree_outs { set m [expr {$m + [dict get $d $x $k]/8.0}] }
+            set io [dict get $d $o $k]
+            set S [expr {8*$m - $io}]
+            set dv [expr {$s*($io - $m)/$m}]
+            dict set d $o $k [expr {$S*(1 + $dv)/(7 - $dv)}]
+        }
+    }
+    set lines {}
+    foreach o $::tree_outs {
+        dict for {k v} [dict get $d $o] { lappend lines [join [list sch tt kit mc ${o}_s$k 27 1.8 [format %.6e $v]] \t] }
+    }
+    if {$edit ne ""} { set lines [{*}$edit $lines] }
+    set f [file join $::work tree_$name.tsv]
+    spit $f "[join $lines \n]\n"
+    return $f
+}
+
+# the scale that puts output O at R times its prediction
+proc tree_scale_for {o r} {
+    set pred [tree_prediction $::sizeout]
+    set fig [tree_measured [tree_samples $::tree_fix {sch tt kit} 1.8]]
+    set p [expr {[string match isrc* $o] ? [lindex $pred 0] : [lindex $pred 1]}]
+    return [expr {$r*$p/[dict get $fig $o]}]
+}
+
+# one output just past each end of the band (1 % past) fails, just inside passes, the seven
+# others inside; for a source and for a sink
+foreach {o side r want} {
+    isrc2 high 1.616 fail  isrc2 high 1.584 pass  isrc3 low 0.594 fail  isrc3 low 0.606 pass
+    isnk1 high 1.616 fail  isnk1 high 1.584 pass  isnk4 low 0.594 fail  isnk4 low 0.606 pass
+} {
+    test "tree_check_[dict get {fail fails pass passes} $want]_${o}_${side}_at_x$r" [string map [list @O@ $o @R@ $r @W@ $want @S@ $side] {
+        set f [tree_plant @O@_@R@ [dict create @O@ [tree_scale_for @O@ @R@]]]
+        set pred [tree_prediction $::sizeout]
+        set fig [tree_measured [tree_samples $f {sch tt kit} 1.8]]
+        set res [tree_compare $fig $pred $::tree_lo $::tree_hi]
+        assert {abs([dict get $res ratio @O@]/@R@ - 1) < 1e-4} "planted ratio [dict get $res ratio @O@], wanted @R@"
+        set others [lsearch -all -inline -not -exact $::tree_outs @O@]
+        foreach o $others {
+            set x [dict get $res ratio $o]
+            assert {$x >= $::tree_lo && $x <= $::tree_hi} "the planted file moved $o out of the band too (x $x)"
+        }
+        set st [catch {tree_check $f {sch tt kit} 1.8 $pred} msg]
+        if {"@W@" eq "fail"} {
+            assert {$st == 1 && [string match "*outside*: @O@ (*" $msg]} "status $st: $msg"
+            say $msg
+        } else {
+            assert {$st == 0} "failed inside the band: $msg"
+        }
+    }]
+}
+
+test tree_check_worst_and_least_in_both_orders {
+    # unequal planted outputs, then the same with the two swapped: the greatest and the least
+    # ratio name the right output each time
+    set pred [tree_prediction $::sizeout]
+    foreach {hi lo} {isrc1 isnk2 isnk2 isrc1} {
+        set f [tree_plant order_$hi [dict create $hi [tree_scale_for $hi 1.5] $lo [tree_scale_for $lo 0.7]]]
+        set res [tree_compare [tree_measured [tree_samples $f {sch tt kit} 1.8]] $pred $::tree_lo $::tree_hi]
+        lassign [dict get $res greatest] go gr
+        lassign [dict get $res least] lo_o lr
+        say [format "%s at x 1.5, %s at x 0.7: greatest %s x %.3f, least %s x %.3f" $hi $lo $go $gr $lo_o $lr]
+        assert {$go eq $hi && $lo_o eq $lo} "greatest $go, least $lo_o"
+        assert {$gr > 1.45 && $lr < 0.75} "ratios $gr $lr"
+    }
+}
+
+# a garbled, unmeasured, missing or doubled input fails the check (never a pass or a skip)
+proc tree_drop {pat lines} { return [lsearch -all -inline -not -glob $lines $pat] }
+proc tree_sub {pat new lines} {
+    set i [lsearch -glob $lines $pat]
+    return [lreplace $lines $i $i [regsub {[^\t]+$} [lindex $lines $i] $new]]
+}
+foreach {name edit pattern} {
+    garbled_value   {tree_sub "*\tisnk3_s17\t*" 1.9x4E-08}     "*isnk3_s17 = '1.9x4E-08' is not a measured positive current*"
+    nan_value       {tree_sub "*\tisrc4_s3\t*" nan}            "*isrc4_s3 = 'nan' is not a measured positive current*"
+    negative_value  {tree_sub "*\tisnk1_s9\t*" -1.98E-08}      "*isnk1_s9 = '-1.98E-08' is not a measured positive current*"
+    missing_sample  {tree_drop "*\tisrc2_s150\t*"}             "*isrc2 has other samples than isrc1*"
+    missing_output  {tree_drop "*\tisnk4_s*"}                  "*no sample of isnk4 at 27 C, 1.8 V*"
+    doubled_sample  {apply {{l} { concat $l [lsearch -all -inline -glob $l "*\tisrc1_s5\t*"] }}} "*isrc1_s5 at 1.8 V given twice*"
+    short_line      {apply {{l} { lreplace $l 0 0 [join [lrange [split [lindex $l 0] \t] 0 6] \t] }}} "*expected 8 fields*"
+} {
+    test "tree_check_rejects_$name" [string map [list @N@ $name @E@ $edit @P@ $pattern] {
+        set f [tree_plant @N@ {} {@E@}]
+        set st [catch {tree_check $f {sch tt kit} 1.8 [tree_prediction $::sizeout]} msg]
+        assert {$st == 1 && [string match {@P@} $msg]} "status $st: $msg"
+        say $msg
+    }]
+}
+
+test tree_check_rejects_a_missing_file_or_supply {
+    set pred [tree_prediction $::sizeout]
+    set st [catch {tree_check [file join $::work no_such_results.tsv] {sch tt kit} 1.8 $pred} msg]
+    assert {$st == 1 && [string match "*results file missing*" $msg]} "status $st: $msg"
+    say $msg
+    set st [catch {tree_check $::tree_fix {sch tt kit} 3.6 $pred} msg]
+    assert {$st == 1 && [string match "*no sample of isrc1 at 27 C, 3.6 V*" $msg]} "status $st: $msg"
+    say $msg
+    set st [catch {tree_check $::tree_fix {pex tt kit} 1.8 $pred} msg]
+    assert {$st == 1 && [string match "*no sample of isrc1*(pex tt kit)*" $msg]} "status $st: $msg"
+    # and the control: the fixture itself passes
+    assert {![catch {tree_check $::tree_fix {sch tt kit} 1.8 $pred} msg]} "the fixture failed: $msg"
 }
 
 # ------------------------------------------------------------------ the model: hand checks
