@@ -632,7 +632,7 @@ proc ::size::main {argv} {
     set t_line ""
     foreach prow [dict get $td prows] {
         lassign $prow t_ns t_wex t_ar
-        append line [format "; %d in series: W %.3f, %.0f um2" $t_ns $t_wex $t_ar]
+        append t_line [format "; %d in series: W %.3f, %.0f um2" $t_ns $t_wex $t_ar]
     }
     puts [format "  source unit (pfet, %g nA on the gate line O: %.3f of the %g nA output unit W %g / L %g under W %g / L %g): long devices' gate area at least (%.2f/%.3f)^2 = %.0f um2%s" \
         [expr {$t_iu*1e9}] $t_q [expr {$t_iou*1e9}] [dict get $t_ou W] [dict get $t_ou L] [dict get $t_ou Wc] [dict get $t_ou Lc] $t_ap [dict get $td su] [dict get $td amin_p] $t_line]
@@ -644,7 +644,7 @@ proc ::size::main {argv} {
     set t_line ""
     foreach nrow [dict get $td nrows] {
         lassign $nrow t_ns t_W t_Wc t_tot
-        append line [format "; %d x W %g / L %g under W %g: %.0f um2" $t_ns $t_W $t_L $t_Wc $t_tot]
+        append t_line [format "; %d x W %g / L %g under W %g: %.0f um2" $t_ns $t_W $t_L $t_Wc $t_tot]
     }
     puts [format "  sink unit (nfet, %g nA; W/L free in weak inversion, the sinks copy the diode 1:2): the source unit's sigma, gate area %.0f x (%.2f/%.2f)^2 = %.0f um2 (budget alone %.0f), W rounded up to %g um; the count of least total gate area%s" \
         [expr {$t_iu*1e9}] [dict get $tp area] $t_an $t_ap [dict get $td amin_n] [expr {($t_an/[dict get $td su])**2}] ${-wstep} $t_line]
@@ -652,21 +652,21 @@ proc ::size::main {argv} {
         [dict get $tn ns] [dict get $tn W] [dict get $tn L] [dict get $tn Wc] [dict get $tn Lc] [dict get $tn m] [expr {log(1+[dict get $tn m])}]]
     puts [format "  unit sigma: source %.3f %%, sink %.3f %%; feed (2 source units) %.3f %%, diode (2 sink units) %.3f %%" \
         [dict get $tp sigma] [dict get $tn sigma] [expr {[dict get $tp sigma]/sqrt(2)}] [expr {[dict get $tn sigma]/sqrt(2)}]]
-    puts [format "Tree prediction (tt, 27 C, 1 sigma, rms deviation from the mean of the eight): source %.3f %%, sink %.3f %%; target %.3f %% (the specification's %g %% over %g)" \
+    puts [format "Tree prediction (tt, 27 C, 1 sigma, rms deviation from the mean of the eight): source %.3f %%, sink %.3f %%; target %.3f %% (the specification's %g %% over a margin of %g)" \
         [dict get $td fsrc] [dict get $td fsnk] [dict get $td st] $t_row $t_M]
     # at -20 C: mismatch in weak inversion scales with gm/Id
     set t_cp [expr {[fact pfet gmid -20]/[fact pfet gmid 27]}]
     set t_cn [expr {[fact nfet gmid -20]/[fact nfet gmid 27]}]
     lassign [tree_figures [expr {$t_cp*[dict get $tp sigma]}] [expr {$t_cn*[dict get $tn sigma]}]] fs20 fk20
-    puts [format "  at -20 C about source %.2f %%, sink %.2f %% (mismatch in weak inversion scales with gm/Id: the notes' %g/%g pfet, %g/%g nfet): the specification's %g %% over %.1f" \
-        $fs20 $fk20 [fact pfet gmid -20] [fact pfet gmid 27] [fact nfet gmid -20] [fact nfet gmid 27] $t_row [expr {$t_row/max($fs20,$fk20)}]]
+    puts [format "  at -20 C about source %.2f %%, sink %.2f %% (mismatch in weak inversion scales with gm/Id: the notes' %g/%g pfet, %g/%g nfet): a margin of %.1f to the specification's %g %%" \
+        $fs20 $fk20 [fact pfet gmid -20] [fact pfet gmid 27] [fact nfet gmid -20] [fact nfet gmid 27] [expr {$t_row/max($fs20,$fk20)}] $t_row]
     set tratio [expr {[dict get $tp W]/[dict get $td wexact]}]
     puts [format "Tree current: source unit / (master / %d) = %.4f (W %g against the exact %.3f, the current goes as W); the feed is 2 source units into the diode's 2 sink units, each sink copies one" \
         [expr {round(${-target}/$t_iu)}] $tratio [dict get $tp W] [dict get $td wexact]]
     # the stretch row: the same rule at its limit
     set ts [tree_design [expr {double($t_srow)/$t_M}] $t_q ${-wstep}]
     set t_ga [tree_area $td]; set t_gas [tree_area $ts]
-    puts [format "Stretch row (the specification's %g %%): with the same margin (%.3f %% per output) the source unit becomes %d x W %g / L %g under W %g (%.0f um2, today %.0f) and the sink unit %d x W %g / L %g under W %g (%.0f um2, today %.0f): the tree's gate area %.4f mm2 against %.4f mm2 (x %.1f)" \
+    puts [format "Stretch row (the specification's %g %%): with the same margin (%.3f %% per output) the source unit becomes %d x W %g / L %g under W %g (%.0f um2, today %.0f) and the sink unit %d x W %g / L %g under W %g (%.0f um2, today %.0f): the tree's gate area %.4f mm2 against %.4f mm2 (x %.1f; the pair's k taken for any count of 2 or more in series, an estimate beyond 2)" \
         $t_srow [dict get $ts st] [dict get $ts p ns] [dict get $ts p W] [dict get $ts p L] [dict get $ts p Wc] [dict get $ts p area] [dict get $tp area] \
         [dict get $ts n ns] [dict get $ts n W] [dict get $ts n L] [dict get $ts n Wc] [dict get $ts n area] [dict get $tn area] [expr {$t_gas*1e-6}] [expr {$t_ga*1e-6}] [expr {$t_gas/$t_ga}]]
     puts [format "  without a margin the stretch row's %g %% is the target above: predicted %.2f %% at 27 C and about %.2f %% at -20 C" \
