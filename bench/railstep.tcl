@@ -4,7 +4,7 @@
 # temperature of one view, corner and resistor model.
 #   tclsh bench/railstep.tcl -view sch|pex -corner C -resmodel kit|tc -out DIR -tb TB -dut DUT
 #         -iref DCRESULTS ?-temps {-20 27 85}? ?-vbase 3.3? ?-steps {0.01 -0.01 0.1 -0.1}?
-#         ?-edge 1e-6? ?-hold 2e-4? ?-tpre 6e-4? ?-band 1? ?-tmax 2e-5? ?-maxstep 5e-7? ?-window 6e-5?
+#         ?-edge 1e-6? ?-hold 2e-4? ?-tpre 6e-4? ?-band 1? ?-tmax 1e-5? ?-maxstep 5e-7? ?-window 6e-5?
 #         ?-grid S? ?-timeout S? ?-kit sky130A? ?-lib slice|full|SLICEFILE?
 # TB is the ramp bench netlist (tb_nabra_ptat_ramp: the supply source VDD and the load at 0.9 V),
 # DUT the netlist of the view. The supply ramps from 0 to -vbase in -edge (the block starts
@@ -31,7 +31,7 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 
 array set opt {-view sch -corner tt -resmodel kit -out "" -tb "" -dut "" -iref "" -temps {-20 27 85}
                -vbase 3.3 -steps {0.01 -0.01 0.1 -0.1} -edge 1e-6 -hold 2e-4 -tpre 6e-4 -band 1
-               -tmax 2e-5 -maxstep 5e-7 -window 6e-5 -grid "" -timeout 1800 -kit sky130A -lib slice}
+               -tmax 1e-5 -maxstep 5e-7 -window 6e-5 -grid "" -timeout 1800 -kit sky130A -lib slice}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { nabra::die "unknown option $k" }
     set opt($k) $v

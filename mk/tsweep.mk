@@ -4,7 +4,8 @@
 # every temperature of spec/corners.tsv's sweep and reported temperatures batched in one run.
 #   process corners (tt ff ss): results.tsv (judged: added to SIM_PARTS_<view>) and
 #     reported.tsv (-40 and 125 C, printed and not judged)
-#   reported corners (hh ll, the kit's resistor corners with tt MOS): reported.tsv only
+#   reported corners (hh ll, the kit's resistor corners with tt MOS): reported.tsv only; in the
+#     CI form at the binding temperatures and -40/125 C, in the long form over the whole sweep
 # build/sim/<view>/reported.tsv collects every reported.tsv of the view; the check prints it in
 # its own section ("reported, not judged").
 #   make tsweep        both views, CI form (supply step TSWEEP_VSTEP)
@@ -19,17 +20,20 @@ TSWEEP_VSTEP      ?= 0.6
 TSWEEP_VSTEP_FULL ?= 0.05
 TSWEEP_SRC := bench/tsweep.tcl bench/tsweep.control bench/bench_lib.tcl bench/tcmodel.tcl lib/nabra.tcl spec/corners.tsv
 
-# tsweep_rules ROOT VIEW CORNER RESMODEL VSTEP: the run of one view, corner and resistor model
+# tsweep_rules ROOT VIEW CORNER RESMODEL VSTEP ?XTEMPS?: the run of one view, corner and resistor
+# model; XTEMPS, when given, are the temperatures of a reported corner (hh, ll) in place of the
+# whole sweep: the CI form runs them at the binding temperatures (TEMPS) and the reported ones
+# (-40, 125 C) only, the long form over the whole sweep
 define tsweep_rules
 $(1)/$(2)/$(3)_$(4)_tsweep/$(if $(filter $(3),$(CORNERS)),results.tsv,reported.tsv): $(TB_DC) $(dut_$(2)) $(TSWEEP_SRC)
-	tclsh bench/tsweep.tcl -view $(2) -corner $(3) -resmodel $(4) -vstep $(5) -out $$(@D) -tb $(TB_DC) -dut $(dut_$(2))
+	tclsh bench/tsweep.tcl -view $(2) -corner $(3) -resmodel $(4) -vstep $(5) -out $$(@D) -tb $(TB_DC) -dut $(dut_$(2))$(if $(6),$(if $(filter $(3),$(CORNERS)),, -temps "$(6)"))
 $(if $(filter $(3),$(CORNERS)),$(1)/$(2)/$(3)_$(4)_tsweep/reported.tsv: $(1)/$(2)/$(3)_$(4)_tsweep/results.tsv ;)
 endef
 tsweep_results  = $(foreach c,$(CORNERS),$(foreach r,$(RESMODELS),$(1)/$(2)/$(c)_$(r)_tsweep/results.tsv))
 tsweep_reported = $(foreach c,$(CORNERS) $(TSWEEP_XCORNERS),$(foreach r,$(RESMODELS),$(1)/$(2)/$(c)_$(r)_tsweep/reported.tsv))
 
 $(foreach w,sch pex,$(foreach c,$(CORNERS) $(TSWEEP_XCORNERS),$(foreach r,$(RESMODELS),\
-  $(eval $(call tsweep_rules,$(BUILD)/sim,$(w),$(c),$(r),$(TSWEEP_VSTEP))))))
+  $(eval $(call tsweep_rules,$(BUILD)/sim,$(w),$(c),$(r),$(TSWEEP_VSTEP),$(TEMPS))))))
 SIM_PARTS_sch += $(call tsweep_results,$(BUILD)/sim,sch)
 SIM_PARTS_pex += $(call tsweep_results,$(BUILD)/sim,pex)
 

@@ -116,7 +116,9 @@ foreach {corner rm} {tt kit tt tc ff kit ss kit} {
         set d [file join $::W bench ${corner}_${rm}]
         foreach lib {full slice} {
             set l [expr {$lib eq "full" ? "full" : [file join $::SL $corner.lib.spice]}]
-            lassign [runbench -view sch -corner $corner -resmodel $rm -bench dc -temps 27 -vcomp 1.8 -lib $l \
+            # the supply in 0.6 V steps (1.8, 2.4, 3.0, 3.6 V): the comparison needs points of
+            # the running block, not the bench's 50 mV staircase (CI time)
+            lassign [runbench -view sch -corner $corner -resmodel $rm -bench dc -temps 27 -vcomp 1.8 -vstep 0.6 -lib $l \
                          -out [file join $d dc_$lib] -tb $::tb -dut $::tb] st out secs
             assert {$st == 0} "dc with the $lib library failed: $out"
             dict set ::TIMES "dc $corner $rm $lib" $secs
@@ -125,7 +127,8 @@ foreach {corner rm} {tt kit tt tc ff kit ss kit} {
         }
         set diff [same_results [file join $d dc_full results.tsv] [file join $d dc_slice results.tsv] $::TOL]
         assert {![llength $diff]} "[llength $diff] differences: [lrange $diff 0 2]"
-        say "75 results equal; run time full [dict get $::TIMES "dc $corner $rm full"] s, slice [dict get $::TIMES "dc $corner $rm slice"] s"
+        set nres [llength [split [string trim [nabra::slurp [file join $d dc_slice results.tsv]]] \n]]
+        say "$nres results equal; run time full [dict get $::TIMES "dc $corner $rm full"] s, slice [dict get $::TIMES "dc $corner $rm slice"] s"
     }
     test "ramp1u at $corner ($rm), 27 C, to 1.8 V: the slice gives the full library's results" {
         set d [file join $::W bench ${corner}_${rm}]
@@ -205,7 +208,7 @@ test "Monte Carlo: a slice without one parameter that draws through another (sw_
 
 # ---- slices that lack one device or one parameter fail the bench run
 proc bench_with_slice {name slice} {
-    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 -lib $slice \
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 -vstep 0.6 -lib $slice \
                  -out [file join $::W broken $name] -tb $::tb -dut $::tb] st out secs
     assert {$st != 0} "the bench passed with the broken slice $name"
     assert {![file exists [file join $::W broken $name results.tsv]]} "the failed run left results.tsv"

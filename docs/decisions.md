@@ -659,3 +659,51 @@ names another run.
 - **The loop-gain operating point takes its nodesets from a settled transient at the same
   point** (alterparam + reset). Without them the AC solution of the new core came out on another
   branch, with the phase at 171 deg at 0.01 Hz.
+
+## 2026-12-17: CI time (issue 6, item 7)
+
+`.ci/run` of commit 1801a98 did not finish within 72 minutes on 2 cores of this machine (it was
+stopped in the tests); the landing's CI took 1568 s. The issue asks for under 20 minutes on 2
+cores. Where the time went (`make -j2 all` of commit 1801a98 pinned to 2 cores, each recipe timed
+by a wrapper shell; ngspice CPU seconds summed per bench): re-arm 1030 s (12 runs), 1 ms ramp 680
+s (36), temperature sweep 508 s (20), rail step 335 s (12), DC 300 s (12), 1 us ramp 227 s (36),
+Monte Carlo 63 s, loop gain 51 s; 1616 s of wall time. The tests took 582 s one after another
+(test_independent 152 s, test_slice 97 s, test_drc_gates 59 s, test_tsweep 54 s, ...).
+
+What changed, and what each change was held against:
+- **Tests two at a time** (`tests/run.tcl`: as many at once as the machine has cores, at most 4;
+  NABRA_TEST_JOBS sets it; the longest first, from tests/durations.tsv). Each test file has its
+  own folder under build/tests/; none writes the flow's files (each ends with that check). The
+  same 875 cases passed, in 296 s on 2 cores.
+- **The 1 ms ramp's step limit is 2 us** (0.5 us before; the 1 us ramp keeps 0.5 us). Against
+  0.5 us on all 18 schematic runs of commit 1801a98: ifinal and iq unchanged (< 0.05 %), tsettle
+  within 0.5 % (24.03 -> 24.16 us at ss, kit, -20 C, 1.8 V; the 1 ms ramp's settling is 0 or
+  about 24-27 us, the row's worst comes from the 1 us ramp), ipeak within 2 %; a third of the
+  time. A 5 us limit moved ipeak by up to 22 % and tsettle by 2-3 %, so it was not taken.
+- **Re-arm bench: breakpoints every 1.7 x the step limit** (0.85 us) in the fine windows, not
+  every 0.5 us. ngspice starts every interval between breakpoints at a tenth of it, so a 0.5 us
+  spacing gave steps of at most 0.27 us and about four points per interval. At 0.9 us spacing
+  (sch, tt, kit, 27 C, all 8 cases) the longest step in a window was 0.48 us and every time to
+  re-arm moved by at most 0.03 % (42.17 -> 42.17 us, 41.50 -> 41.52 us); 1.0 us spacing gave
+  0.53 us steps, which the bench's own step guard rejects (nan). 0.85 us keeps 10 % margin on the
+  guard, which stays: a step over 0.5 us in the window after the return fails the case. About a
+  third less time (43 -> 28 s for that run).
+- **Rail-step bench: fine windows only after each step's edge.** The run had a 0.5 us limit over
+  all 2.2 ms. Now its limit is 10 us, with breakpoints every 0.85 us over the first 21 us and
+  from 5 us before each step's edge to 60 us after it; a step over 0.5 us in that window, or a
+  recovery that ends after it, makes the step's figures nan (unmeasured, a failure). Held against
+  a 0.25 us limit over the whole run (pex, ff, kit, the 12 figures of -20/27/85 C): the windowed
+  run was within 0.7 % of it in deviation (4.861 against 4.893 % at -20 C, +100 mV) and 1.2 % in
+  recovery, closer than the old 0.5 us run (up to 4 % off: 0.510 against 0.531 % at -20 C,
+  +10 mV). A 20 us limit outside the windows left 0.05 % of error in the stand-in's flat step
+  (tests/test_railstep.tcl, closed form 0) after the exponential tail of the previous step; 10 us
+  left none.
+- **Temperature sweep: the reported resistor corners hh and ll at the binding temperatures**
+  (-20, 27, 85 C) and -40/125 C in CI, not at every 5 C step; `make tsweep-full` still sweeps
+  them whole. They are printed and not judged.
+- **test_slice** compares the two libraries on a 0.6 V supply staircase (4 points) instead of the
+  bench's 50 mV one.
+
+`.ci/run` of commit bc0fb67 (the first four changes; clean clone, empty HOME, `taskset -c 0,1`):
+1369 s, 878 passed, 1 failed (the rail-step stand-in's 0.05 %, fixed by the 10 us limit above):
+make all 1086 s, tests 283 s.
