@@ -356,9 +356,10 @@ proc check::read_reported {file view cond} {
 }
 
 # What the reported data of VIEW must hold: tsweep/imaster at both supply ends, for each
-# resistor model, at each reported temperature of every process corner, and at every
-# temperature of the sweep and every reported one of each reported corner. Returns what is
-# missing ("rm:corner/TC/VV", empty when complete).
+# resistor model, at each reported temperature of every process corner, and at every binding
+# temperature and every reported one of each reported corner (the CI form runs the reported
+# corners there; make tsweep-full runs them over the whole sweep, which adds points). Returns
+# what is missing ("rm:corner/TC/VV", empty when complete).
 proc check::reported_missing {recs view cond} {
     variable resmodels
     set have {}
@@ -370,7 +371,7 @@ proc check::reported_missing {recs view cond} {
     foreach rm $resmodels {
         foreach corner [concat [dict get $cond procs] [dict get $cond preported]] {
             set temps [dict get $cond trep]
-            if {$corner in [dict get $cond preported]} { set temps [concat [dict get $cond tsweep] $temps] }
+            if {$corner in [dict get $cond preported]} { set temps [concat [dict get $cond temps] $temps] }
             foreach t $temps {
                 foreach v [list [dict get $cond vmin] [dict get $cond vmax]] {
                     if {![dict exists $have [list $rm $corner [fmt $t] [fmt $v]]]} { lappend miss "$rm:$corner/[fmt $t]C/[fmt $v]V" }

@@ -171,7 +171,7 @@ foreach {name edits pattern} {
     "unknown corner in the reported file" {{append sch:rep "sch\thl\tkit\ttsweep\timaster\t45\t1.8\t1e-07"}} "*corner 'hl'*"
     "reported file missing" {{rmfile sch:rep}} "*reported.tsv missing*"
     "reported file empty" {{write sch:rep ""}} "*empty*"
-    "one temperature of a resistor corner missing from the reported file" {{drop sch:rep "sch\tll\ttc\ttsweep\timaster\t45\t*"}} "*missing: tc:ll/45C/1.8V, tc:ll/45C/3.6V*"
+    "one binding temperature of a resistor corner missing from the reported file" {{drop sch:rep "sch\tll\ttc\ttsweep\timaster\t27\t*"}} "*missing: tc:ll/27C/1.8V, tc:ll/27C/3.6V*"
     "125 C missing from the reported file" {{drop pex:rep "pex\tss\tkit\ttsweep\timaster\t125\t*"}} "*missing: kit:ss/125C/1.8V, kit:ss/125C/3.6V*"
     "nan in the reported file" {{set sch:rep hh kit tsweep imaster 45 1.8 nan}} "*unmeasured (nan)*"
 } {
