@@ -64,14 +64,18 @@ foreach view {sch pex} {
         set v [uniq [dict get $d vdd,tsweep]]
         assert {[lindex $v 0] == [nabra::corners supply_min] && [lindex $v end] == [nabra::corners supply_max]} "$view tsweep supplies $v"
         set f [nabra::need_file [file join $::R build sim $view reported.tsv] "$view reported data"]
-        set cs {}; set ts {}
+        set cs {}; set tp {}; set tx {}
         foreach l [split [nabra::slurp $f] \n] {
             if {$l eq "" || [string index $l 0] eq "#"} continue
             lassign [split $l \t] - c r b q t
-            lappend cs $c; lappend ts $t
+            lappend cs $c
+            if {$c in [nabra::corners process_reported]} { lappend tx $t } else { lappend tp $t }
         }
         assert {[uniqs $cs] eq [lsort [concat [nabra::corners process] [nabra::corners process_reported]]]} "$view reported corners [uniqs $cs]"
-        assert {[uniq $ts] eq [lsort -real [concat [nabra::corners temperature_sweep] [nabra::corners temperature_reported]]]} "$view reported temperatures"
+        # the process corners report -40 and 125 C; the resistor corners (hh, ll) the binding
+        # temperatures and -40/125 C in the CI form (make tsweep-full: the whole sweep)
+        assert {[uniq $tp] eq [lsort -real [nabra::corners temperature_reported]]} "$view reported temperatures of the process corners [uniq $tp]"
+        assert {[uniq $tx] eq [lsort -real [concat [nabra::corners temperature] [nabra::corners temperature_reported]]]} "$view reported temperatures of the resistor corners [uniq $tx]"
     }
 }
 
@@ -83,6 +87,10 @@ test decks_use_the_specification_conditions {
         set t [nabra::slurp $f]
         if {[string match *_tsweep [file tail [file dirname $f]]]} {
             set want [concat [nabra::corners temperature_sweep] [nabra::corners temperature_reported]]
+            # a resistor corner (hh, ll): the binding temperatures in the CI form (mk/tsweep.mk)
+            if {[lindex [split [file tail [file dirname $f]] _] 0] in [nabra::corners process_reported]} {
+                set want [concat [nabra::corners temperature] [nabra::corners temperature_reported]]
+            }
             assert {[regexp -line {^set temps = \( (.*) \)$} $t -> got] && $got eq $want} "$f: temperatures"
             assert {[regexp -line "^set vmin = [nabra::corners supply_min]\$" $t] && [regexp -line "^set vmax = [nabra::corners supply_max]\$" $t]} "$f: supply range"
             incr n
