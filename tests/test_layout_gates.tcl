@@ -50,20 +50,22 @@ test real_lvs_clean_and_port_order {
     assert {$st == 0} "gate failed: $out"
     assert {[tsv $R/lvs.tsv lvs_errors] == 0}
     assert {[tsv $R/lvs.tsv lvs_port_order_errors] == 0}
-    assert {[so::subckt_ports $LAYNET nabra_ptat] eq {VDD VSS IOUT}} "layout ports not VDD VSS IOUT"
+    set want [so::declared_ports [file join $::harness::root spec pins.tsv] nabra_ptat]
+    assert {[llength $want] == 11} "spec/pins.tsv declares [llength $want] ports of nabra_ptat, not 11"
+    assert {[so::subckt_ports $LAYNET nabra_ptat] eq $want} "layout ports not $want"
 }
 test real_lef_pins {
     lassign [gate lef.tcl -mag $MAG -sch $SCH -lef $R/nabra_ptat.lef -tsv $R/lef.tsv \
                  -area $R/area.tsv -work $R/lef] st out
     assert {$st == 0} "gate failed: $out"
     assert {[tsv $R/lef.tsv lef_pin_errors] == 0}
-    assert {[so::lef_pins $R/nabra_ptat.lef nabra_ptat] eq {VDD VSS IOUT}}
+    assert {[so::lef_pins $R/nabra_ptat.lef nabra_ptat] eq [so::declared_ports [file join $::harness::root spec pins.tsv] nabra_ptat]}
     assert {[tsv $R/area.tsv area_mm2] > 0}
 }
 test real_pex_netlist {
     lassign [gate extract.tcl -mag $MAG -sch $SCH -out $R/pex/nabra_ptat.pex.spice] st out
     assert {$st == 0} "gate failed: $out"
-    assert {[so::subckt_ports $R/pex/nabra_ptat.pex.spice nabra_ptat] eq {VDD VSS IOUT}}
+    assert {[so::subckt_ports $R/pex/nabra_ptat.pex.spice nabra_ptat] eq [so::declared_ports [file join $::harness::root spec pins.tsv] nabra_ptat]}
 }
 
 # --- DRC: planted fault -------------------------------------------------------------------------
