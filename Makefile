@@ -43,7 +43,7 @@ $(XS)/tb_nabra_ptat_%.spice: xschem/tb_nabra_ptat_%.sch $(SCH_SRC) xschem/netlis
 PEX_NETLIST := $(BUILD)/pex/nabra_ptat.pex.spice
 dut_sch = $(TB_DC)
 dut_pex = $(PEX_NETLIST)
-BENCH_SRC := bench/run.tcl bench/bench_lib.tcl bench/tcmodel.tcl lib/nabra.tcl
+BENCH_SRC := bench/run.tcl bench/bench_lib.tcl bench/tcmodel.tcl lib/nabra.tcl spec/pins.tsv
 # The slice of the kit's model library for one section (mk/slice.mk, bench/slice.tcl); every
 # bench rule depends on the slice of its section.
 SLICE_DIR := $(BUILD)/models

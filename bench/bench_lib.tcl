@@ -67,6 +67,52 @@ proc bench::startup_currents {block inst} {
 }
 
 
+# The outputs of the block as the benches hold them (docs/conventions.md, "Outputs"): one
+# dict per output of spec/pins.tsv (nabra::outputs, in the declared order) with its name (iout,
+# isrc<k>, isnk<k>), the bench's ammeter (the voltage source that holds the output: VOUT for
+# IOUT, VSRC<k> for ISRC<k>, VSNK<k> for ISNK<k>) and the sign that makes the output's current
+# positive: +1 for IOUT and a source (the current it delivers flows into the ammeter's +
+# terminal), -1 for a sink (the current it draws leaves the ammeter's + terminal into the block).
+proc bench::outputs {} {
+    if {![llength [info commands so::declared_ports]]} { source [file join $nabra::root signoff signoff_lib.tcl] }
+    set out {}
+    foreach n [nabra::outputs [so::declared_ports [file join $nabra::root spec pins.tsv] nabra_ptat]] {
+        set am [expr {$n eq "iout" ? "VOUT" : "V[string toupper [string range $n 1 end]]"}]
+        lappend out [dict create name $n ammeter $am sign [expr {[string match isnk* $n] ? -1 : 1}]]
+    }
+    return $out
+}
+
+# Fails unless the bench text TBREST (bench::prepare) has the ammeter of every output of OUTS
+# (bench::outputs) as a voltage source card: a bench that lost one cannot measure that output.
+proc bench::need_ammeters {tbrest outs} {
+    foreach o $outs {
+        if {![regexp -nocase -line "^[dict get $o ammeter]\\s" $tbrest]} {
+            error "the bench has no ammeter [dict get $o ammeter] for output [string toupper [dict get $o name]]"
+        }
+    }
+}
+
+# The lines of a control block's preamble that name the outputs OUTS (bench::outputs) to the
+# control files, as ngspice list variables, one element per output in the same order: outs (the
+# names), outa (the ammeters), outsg (the signs), outi, outc, outt (the results quantities of the
+# output's current, compliance and settling time: nabra::output_quantity).
+proc bench::outputs_preamble {outputs} {
+    foreach k {outs outa outsg outi outc outt} { set $k {} }
+    foreach o $outputs {
+        set n [dict get $o name]
+        lappend outs $n
+        lappend outa [dict get $o ammeter]
+        lappend outsg [dict get $o sign]
+        lappend outi [nabra::output_quantity $n current]
+        lappend outc [nabra::output_quantity $n compliance]
+        lappend outt [nabra::output_quantity $n tsettle]
+    }
+    set t ""
+    foreach k {outs outa outsg outi outc outt} { append t "set $k = ( [join [set $k] { }] )\n" }
+    return $t
+}
+
 # Reads the xschem bench netlist TB and the DUT netlist of VIEW (sch: the schematic's block,
 # pex: the extracted netlist with the subcircuits it calls), holds the DUT's subcircuit line to
 # the declared port order (spec/pins.tsv) and every DUT node the bench names (v(x1.N)) to the
@@ -215,11 +261,12 @@ proc bench::run_deck {out title libline head p pre ctl timeout kit} {
 
 # The DC bench's master current (dc/imaster) at each of TEMPS and supply VDD, read from FILE
 # (the DC bench's results.tsv of the same view, corner and resistor model): one value per
-# temperature, in order. WHO, when given as {view corner resmodel}, must be the file's. A missing
-# file, or a value missing, given twice, not a number or not positive at one of them, is an
-# error. Shared by every bench that holds itself to the DC bench (ramps, Monte Carlo, loop gain,
-# re-arm).
-proc bench::dc_refs {file temps vdd {who {}}} {
+# temperature, in order; with QTY, the DC bench's current of another output (dc/isrc1 ...,
+# nabra::output_quantity). WHO, when given as {view corner resmodel}, must be the file's. A
+# missing file, or a value missing, given twice, not a number or not positive at one of them, is
+# an error. Shared by every bench that holds itself to the DC bench (ramps, Monte Carlo, loop
+# gain, re-arm).
+proc bench::dc_refs {file temps vdd {who {}} {qty imaster}} {
     set text [nabra::slurp [nabra::need_file $file "DC results for the reference current"]]
     set out {}
     foreach t $temps {
@@ -227,11 +274,11 @@ proc bench::dc_refs {file temps vdd {who {}}} {
         foreach l [split $text \n] {
             lassign [split $l \t] v c r b q tt vv val
             if {[llength $who] && [list $v $c $r] ne $who} { continue }
-            if {$b eq "dc" && $q eq "imaster" && [string is double -strict $tt] && $tt == $t &&
+            if {$b eq "dc" && $q eq $qty && [string is double -strict $tt] && $tt == $t &&
                 [string is double -strict $vv] && abs($vv - $vdd) < 1e-9} { lappend found $val }
         }
         if {[llength $found] != 1 || ![string is double -strict [lindex $found 0]] || [lindex $found 0] <= 0} {
-            error "no usable DC reference current[expr {[llength $who] ? " of $who" : ""}] at $t C, $vdd V in $file ([llength $found] found)"
+            error "no usable DC reference current[expr {$qty ne "imaster" ? " (dc/$qty)" : ""}][expr {[llength $who] ? " of $who" : ""}] at $t C, $vdd V in $file ([llength $found] found)"
         }
         lappend out [lindex $found 0]
     }

@@ -41,6 +41,10 @@ if {[catch {
     if {$opt(-lib) ne "full"} { bench::slice_covers $libfile "[dict get $p dutall]\n[dict get $p tbrest]" }
     set dutblock [dict get $p dutblock]
     set inst [dict get $p inst]
+    # every output of the block (spec/pins.tsv) with the bench's ammeter that holds it
+    set outs [bench::outputs]
+    bench::need_ammeters [dict get $p tbrest] $outs
+    set nout [llength $outs]
 
     set temps $opt(-temps)
     # Conditions named once, in spec/corners.tsv.
@@ -79,9 +83,12 @@ if {[catch {
                 error "load voltage $opt(-vload) V is not a step of the compliance window from $clow V in $cstep V"
             }
             set pre "set temps = ( $temps )\nset vcomp = ( $opt(-vcomp) )\nset vload = $opt(-vload)\nset clow = $clow\nset cmargin = $cmargin\nset cstep = $cstep\n"
+            append pre [bench::outputs_preamble $outs]
             append pre "set nstair = $npts\nset tdwell = $tdwell\nset tstair = [format %.6g [expr {$npts * $tdwell}]]\nset vmin = $vmin\nset vstair = ( $pwl )\n"
             set params ""
-            set expect [expr {[llength $temps] * (2 * $npts + [llength $opt(-vcomp)])}]
+            # per temperature: every output's current and iq at each step, every output's
+            # compliance at each supply of -vcomp
+            set expect [expr {[llength $temps] * (($nout + 1) * $npts + $nout * [llength $opt(-vcomp)])}]
         }
         ramp1m - ramp1u {
             # the two supply ramps of spec/corners.tsv; the run goes on 400 us past the ramp,
@@ -89,17 +96,25 @@ if {[catch {
             set tramp [nabra::corners [expr {$opt(-bench) eq "ramp1m" ? "ramp_slow" : "ramp_fast"}] -si]
             set tstop [expr {$tramp + 4e-4}]
             set ctl [nabra::slurp [file join $nabra::root bench ramp.control]]
-            # DC reference currents from this view/corner/resmodel's DC bench at vfin.
-            set irefs [bench::dc_refs $opt(-iref) $temps $opt(-vfin)]
+            # DC reference currents of every output from this view/corner/resmodel's DC bench
+            # at vfin: iref_<k>_<output> for temperature index k
+            set irefs {}
+            foreach o $outs {
+                dict set irefs [dict get $o name] [bench::dc_refs $opt(-iref) $temps $opt(-vfin) {}  [nabra::output_quantity [dict get $o name] current]]
+            }
             # the time-step limit of each ramp (bench/ramp.control says how each was chosen)
             # unless -tmax is given
             set tmax [expr {$opt(-tmax) ne "" ? $opt(-tmax) : [dict get $::ramp_tmax $opt(-bench)]}]
             if {![string is double -strict $tmax] || $tmax <= 0} { error "time-step limit '$tmax' is not a positive number" }
             set pre "set temps = ( $temps )\nset tramp = $tramp\nset tstop = $tstop\nset vfin = $opt(-vfin)\nset bench = $opt(-bench)\nset band = $band\nset tmax = $tmax\n"
-            set k 0
-            foreach i $irefs { append pre "let iref_$k = $i\n"; incr k }
+            append pre [bench::outputs_preamble $outs]
+            dict for {n is} $irefs {
+                set k 0
+                foreach i $is { append pre "let iref_${k}_$n = $i\n"; incr k }
+            }
             set params ".param tramp=$tramp vfin=$opt(-vfin)\n"
-            set expect [expr {5*[llength $temps]}]
+            # per temperature: ifinal, ipeak, iq, istartup and every output's tsettle
+            set expect [expr {(4 + $nout) * [llength $temps]}]
             # the start-up devices' drain currents, saved and summed (see bench/ramp.control)
             set ist [bench::startup_currents $dutblock $inst]
             set sums {}

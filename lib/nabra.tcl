@@ -55,3 +55,33 @@ proc nabra::corners {key {si ""}} {
     }
     error "corners.tsv has no key '$key'"
 }
+
+# The block's outputs, from its declared ports (spec/pins.tsv, in their order): every port but
+# the supplies VDD and VSS, named in lower case: iout (the master output), isrc<k> (a source of
+# the distribution tree) and isnk<k> (a sink). No IOUT, no port at all, or a port that is none of
+# these is an error (a bench or a check over every output must know each one).
+proc nabra::outputs {ports} {
+    set out {}
+    foreach p $ports {
+        set n [string tolower $p]
+        if {$n in {vdd vss}} { continue }
+        if {$n ne "iout" && ![regexp {^isrc[1-9][0-9]*$|^isnk[1-9][0-9]*$} $n]} {
+            error "port '$p' is neither a supply (VDD, VSS) nor an output (IOUT, ISRC<k>, ISNK<k>)"
+        }
+        if {$n in $out} { error "port '$p' given twice" }
+        lappend out $n
+    }
+    if {"iout" ni $out} { error "no output IOUT among the ports {$ports}" }
+    return $out
+}
+
+# The results quantity of output OUT (nabra::outputs) for the figure KIND: current (the DC
+# bench's output current at every step of its supply staircase), compliance (bench comp) or
+# tsettle (the ramp benches). IOUT keeps the names it had before the tree (imaster, compliance,
+# tsettle); a tree output is named by its pin: isrc1, compliance_isrc1, tsettle_isrc1.
+proc nabra::output_quantity {out kind} {
+    if {$kind ni {current compliance tsettle}} { error "output quantity kind '$kind' is not current, compliance or tsettle" }
+    if {$out eq "iout"} { return [dict get {current imaster compliance compliance tsettle tsettle} $kind] }
+    if {![regexp {^isrc[1-9][0-9]*$|^isnk[1-9][0-9]*$} $out]} { error "'$out' is not an output name (iout, isrc<k>, isnk<k>)" }
+    return [expr {$kind eq "current" ? $out : "${kind}_$out"}]
+}

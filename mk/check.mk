@@ -20,7 +20,7 @@ CHECK_ARGS     = -views "$(CHECK_VIEWS)" -results $(CHECK_RESULTS) -signoff $(CH
 # The sign-off results are named here (not globbed) so that a parallel make orders the check
 # after every job that writes them.
 CHECK_SIGNOFF_FILES ?= $(addprefix $(CHECK_SIGNOFF)/,drc_magic.tsv drc_klayout.tsv lvs.tsv lef.tsv area.tsv ideal.tsv)
-CHECK_INPUTS   = signoff/check.tcl signoff/check_lib.tcl $(CHECK_SPEC) $(CHECK_TARGETS) $(CHECK_CORNERS) $(CHECK_MET) spec/rearm.tsv \
+CHECK_INPUTS   = signoff/check.tcl signoff/check_lib.tcl signoff/signoff_lib.tcl lib/nabra.tcl spec/pins.tsv $(CHECK_SPEC) $(CHECK_TARGETS) $(CHECK_CORNERS) $(CHECK_MET) spec/rearm.tsv \
                  $(foreach v,$(CHECK_VIEWS),$(CHECK_RESULTS)/$(v)/results.tsv $(CHECK_RESULTS)/$(v)/reported.tsv) \
                  $(CHECK_SIGNOFF_FILES)
 

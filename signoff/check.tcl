@@ -5,10 +5,12 @@
 #
 # Usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR?
 #                                ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE?
-#                                ?-rearm FILE?
+#                                ?-rearm FILE? ?-pins FILE?
 # Defaults: -views {sch pex} -results build/sim -signoff build/signoff -out build/check
 #           -spec spec/specification.tsv -targets spec/targets.tsv -corners spec/corners.tsv
 #           -met spec/met.txt -rearm spec/rearm.tsv (the cases of the design target rearm_time)
+#           -pins spec/pins.tsv (the block's declared ports: its outputs, every one of which the
+#           rows line_sensitivity, settle_time and compliance judge)
 # The project's own design targets (spec/targets.tsv) are judged the same way and printed apart
 # from the specification's rows, under their own heading; the met list may name them too.
 # (paths relative to the repository root unless absolute).
@@ -27,10 +29,11 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here check_lib.tcl]
+source [file join $here signoff_lib.tcl]
 
 proc usage {msg} {
     puts stderr "check: $msg"
-    puts stderr "usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR? ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE? ?-rearm FILE?"
+    puts stderr "usage: tclsh signoff/check.tcl ?-views {sch pex}? ?-results DIR? ?-signoff DIR? ?-out DIR? ?-spec FILE? ?-targets FILE? ?-corners FILE? ?-met FILE? ?-rearm FILE? ?-pins FILE?"
     exit 2
 }
 proc hard {msg} {
@@ -45,7 +48,7 @@ proc path {p} {
 
 set opt [dict create -views {sch pex} -results build/sim -signoff build/signoff -out build/check \
     -spec spec/specification.tsv -targets spec/targets.tsv -corners spec/corners.tsv -met spec/met.txt \
-    -rearm spec/rearm.tsv]
+    -rearm spec/rearm.tsv -pins spec/pins.tsv]
 if {[llength $argv] % 2} { usage "options come in pairs" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { usage "unknown option '$k'" }
@@ -69,6 +72,7 @@ if {[catch {
     set corners [check::read_corners [path [dict get $opt -corners]]]
     set cond [check::conditions $corners]
     dict set cond rearm [check::read_rearm [path [dict get $opt -rearm]]]
+    dict set cond outputs [nabra::outputs [so::declared_ports [path [dict get $opt -pins]] nabra_ptat]]
     set met [check::read_met [path [dict get $opt -met]] [concat $spec $targets]]
     set data {}
     set rep {}

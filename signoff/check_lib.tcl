@@ -4,6 +4,9 @@
 # computations, kept here so that the tests can call them on planted data.
 # Every reader raises an error naming the file and line on anything it cannot parse; the check
 # turns such an error into a hard failure. Nothing here is skipped silently.
+# The outputs' names and their results quantities are those of lib/nabra.tcl (nabra::outputs,
+# nabra::output_quantity), shared with the benches.
+source [file join [file dirname [info script]] .. lib nabra.tcl]
 
 namespace eval ::check {
     # Factor from SI units to the specification's unit.
@@ -754,8 +757,172 @@ proc check::same_rows {rows known what} {
     }
 }
 
-# Evaluates every row. spec: read_spec; cond: conditions; views: list; data: all records;
+# --- rows over every output ----------------------------------------------------------------------
+
+# The outputs the rows over every output judge (COND's key outputs: nabra::outputs of the declared
+# ports, spec/pins.tsv); an error when COND has none.
+proc check::outputs_of {cond} {
+    if {![dict exists $cond outputs] || ![llength [dict get $cond outputs]]} {
+        error "the outputs of the block (spec/pins.tsv, nabra::outputs) were not given to the check"
+    }
+    return [dict get $cond outputs]
+}
+
+# A count as a word (the notes name "the nine delivered outputs"); the digits above twelve.
+proc check::count_word {n} {
+    set w {zero one two three four five six seven eight nine ten eleven twelve}
+    return [expr {$n >= 0 && $n < [llength $w] ? [lindex $w $n] : $n}]
+}
+
+# What the quiescent current excludes, for the notes of its lines: every delivered output, those
+# fed from the supply (IOUT and the sources) taken out of the supply current, the sinks' never in
+# it (they draw their current from their loads: bench/dc.control, iq).
+proc check::iq_description {cond} {
+    set outs [outputs_of $cond]
+    set src [lsearch -all -inline -not -glob $outs isnk*]
+    set snk [lsearch -all -inline -glob $outs isnk*]
+    set d "supply current excluding the [count_word [llength $outs]] delivered outputs ([name_ranges $src] fed from the supply, taken out"
+    if {[llength $snk]} { append d "; [name_ranges $snk] draw theirs from their loads, not through the supply" }
+    return "$d)"
+}
+
+# Output names in upper case, a run of one prefix numbered 1..n written PREFIX1..n:
+# {iout isrc1 isrc2 isrc3 isrc4} -> "IOUT, ISRC1..4".
+proc check::name_ranges {names} {
+    set out {}; set groups {}
+    foreach n $names {
+        if {[regexp {^([a-z]+)([0-9]+)$} $n -> p k]} { dict lappend groups $p $k } else { lappend out [string toupper $n] }
+    }
+    dict for {p ks} $groups {
+        set run 1
+        for {set i 0} {$i < [llength $ks]} {incr i} { if {[lindex $ks $i] != $i + 1} { set run 0 } }
+        if {$run && [llength $ks] > 1} {
+            lappend out "[string toupper $p]1..[llength $ks]"
+        } else {
+            foreach k $ks { lappend out [string toupper $p$k] }
+        }
+    }
+    return [join $out {, }]
+}
+
+# Records of the benches whose quantities name an output (nabra::output_quantity: dc/isrc1,
+# comp/compliance_isrc1, ramp1u/tsettle_isrc1 ...) that name one the declared ports do not have
+# (isrc5 with four sources declared, a garbled name): an error, never a quantity left unjudged.
+proc check::undeclared_outputs {data cond} {
+    variable ramps
+    set outs [outputs_of $cond]
+    foreach r $data {
+        lassign $r v c m b q
+        set o ""
+        if {$b eq "dc" && [regexp {^i(src|snk)} $q]} { set o $q }
+        if {$b eq "comp" && [regexp {^compliance_(.*)$} $q -> o]} {}
+        if {$b in $ramps && [regexp {^tsettle_(.*)$} $q -> o]} {}
+        if {$o ne "" && ($o ni $outs || $o eq "iout")} {
+            error "[lindex $r 8]: $b/$q names an output '$o' that is not one of the block's declared outputs (spec/pins.tsv) with a quantity of its own"
+        }
+    }
+}
+
+# Line sensitivity of one output in a judge_part-like dict; RECS: its current at the DC bench's
+# supply steps (one view and resistor model). The greatest |I(vmax) - I(vmin)| / I(vmin) /
+# (vmax - vmin) in %/V over its corner-temperatures (line_sensitivity), every one of the grid
+# needed with both supply ends; an unmeasured end fails.
+proc check::judge_ls {row recs cond} {
+    lassign [at_conditions $recs $cond] judged ignored
+    set ls [line_sensitivity $judged [dict get $cond vmin] [dict get $cond vmax]]
+    set items {}; set nans {}; set pairs {}
+    foreach it [dict get $ls items] {
+        lassign $it v lab
+        lappend pairs [split [string trimright $lab C] /]
+        if {[is_nan $v]} { lappend nans $lab } else { lappend items [list $v $lab] }
+    }
+    set notes {}
+    set ok 1
+    if {[llength $ignored]} { lappend notes "[llength $ignored] values outside the specified conditions not judged" }
+    lassign [coverage $pairs $cond] covok covmsg
+    lappend notes "$covmsg with both supply ends"
+    if {!$covok} { set ok 0 }
+    if {[llength [dict get $ls incomplete]]} { set ok 0; lappend notes "lacking a supply end: [join [dict get $ls incomplete] {, }]" }
+    if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
+    set e [extremes $items]
+    if {[dict get $e n] == 0} {
+        return [dict create status FAIL figure - worst - note [join [linsert $notes 0 "no corner with both supply ends"] "; "] items {}]
+    }
+    if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
+    return [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure [fmt [dict get $e greatest]] \
+        worst [dict get $e greatest_at] note [join $notes "; "] items $items]
+}
+
+# Settling time of one output (RECS: its tsettle of one view, resistor model and ramp bench): the
+# greatest over every corner-temperature with both supply ends; a negative time fails, and so
+# does 'inf' (never settled: a zero-current or wrong state).
+proc check::judge_settle {row recs cond} {
+    set p [judge_part $row $recs $cond greatest -nonneg 1 -ends [list [dict get $cond vmin] [dict get $cond vmax]]]
+    if {[string match "*infinite at*" [dict get $p note]]} {
+        dict set p status FAIL
+        dict set p note "never settled (inf: zero-current or wrong state); [dict get $p note]"
+    }
+    return $p
+}
+
+# Compliance of one output (RECS: its compliance figures of one view and resistor model): the
+# greatest magnitude over every corner-temperature at both supply ends.
+proc check::judge_compliance {row recs cond} {
+    return [judge_part $row $recs $cond greatest_abs -ends [list [dict get $cond vmin] [dict get $cond vmax]]]
+}
+
+# One part (VIEW, resistor model RM, BENCH) of a row judged over every output (outputs_of COND):
+# each output's quantity of kind KIND (nabra::output_quantity: current, compliance, tsettle) is
+# judged on its own by JUDGE (judge_ls, judge_settle or judge_compliance, called with ROW, the
+# output's records and COND), and the part is the worst of them: a judge_part-like dict whose
+# items are every output's, labelled <output>:<label>, whose figure is the greatest over them and
+# whose worst names that output; its status the worse of the outputs' (each with its own coverage
+# of the corners and supply ends). An output with no record at all fails the part while any
+# other has records; none with any: NOT BUILT. The notes name each output that does not pass
+# with its own note; the outputs that pass share theirs.
+proc check::over_outputs {row data view rm bench kind cond judge} {
+    set outs [outputs_of $cond]
+    set statuses {}; set items {}; set bad {}; set none {}; set okn {}
+    foreach o $outs {
+        set q [nabra::output_quantity $o $kind]
+        set recs [select $data $view $rm $bench $q]
+        if {![llength $recs]} { lappend none "$o ($bench/$q)"; continue }
+        set p [{*}$judge $row $recs $cond]
+        lappend statuses [dict get $p status]
+        foreach it [dict get $p items] { lappend items [list [lindex $it 0] "$o:[lindex $it 1]"] }
+        if {[dict get $p status] eq "PASS"} {
+            dict lappend okn [dict get $p note] $o
+        } else {
+            lappend bad "$o: [dict get $p note]"
+        }
+    }
+    if {[llength $none] == [llength $outs]} {
+        return [dict create status "NOT BUILT" figure - worst - items {} \
+            note "no $bench data of any output ([nabra::output_quantity iout $kind], ...) for resistor model $rm"]
+    }
+    set notes {}
+    if {[llength $none]} { lappend statuses FAIL; lappend notes "no data for output [join $none {, }]" }
+    set notes [concat $notes $bad]
+    dict for {n os} $okn {
+        set who [expr {[llength $os] == [llength $outs] ? "each of the [count_word [llength $outs]] outputs" : [join $os {, }]}]
+        lappend notes "$who: $n"
+    }
+    set e [extremes $items]
+    if {[dict get $e n] == 0} {
+        return [dict create status FAIL figure nan worst - note [join $notes "; "] items {}]
+    }
+    return [dict create status [worse $statuses] figure [fmt [dict get $e greatest]] \
+        worst [dict get $e greatest_at] note [join $notes "; "] items $items]
+}
+
+# Evaluates every row. spec: read_spec; cond: conditions, with the block's outputs (key
+# outputs, nabra::outputs of spec/pins.tsv); views: list; data: all records;
 # signoff: read_signoff dict. Returns the list of table lines (dicts).
+# Rows over every output (line_sensitivity, settle_time, compliance): each output judged on its
+# own and the part the worst of them (over_outputs), the worst output named in the location
+# (rm:output:corner/TC/VV, with the ramp bench for the settling time); the master current row
+# is IOUT's (dc/imaster), the quiescent current the supply current excluding every delivered
+# output.
 # Lines with resmodel 'all' (simulation rows) or '-' (sign-off rows) are the row verdicts.
 proc check::evaluate {spec cond views data signoff} {
     variable known_rows
@@ -764,6 +931,7 @@ proc check::evaluate {spec cond views data signoff} {
     variable ramps
     variable scale
     same_rows $spec $known_rows specification
+    undeclared_outputs $data $cond
     set lines {}
     set vends [list [dict get $cond vmin] [dict get $cond vmax]]
     foreach view $views {
@@ -785,77 +953,48 @@ proc check::evaluate {spec cond views data signoff} {
             }
             lappend lines [verdict $row $view $parts range]
         }
-        # line sensitivity
+        # line sensitivity of every output (its current at both ends of the DC bench's supply
+        # staircase), the worst output named
         set row [spec_row $spec line_sensitivity]
         set parts {}
         foreach rm $resmodels {
-            set recs [select $data $view $rm dc imaster]
-            lassign [at_conditions $recs $cond] judged ignored
-            if {![llength $recs]} {
-                set p [dict create status "NOT BUILT" figure - worst - note "no dc/imaster data for resistor model $rm" items {}]
-            } else {
-                set ls [line_sensitivity $judged [dict get $cond vmin] [dict get $cond vmax]]
-                set items {}; set nans {}; set pairs {}
-                foreach it [dict get $ls items] {
-                    lassign $it v lab
-                    lappend pairs [split [string trimright $lab C] /]
-                    if {[is_nan $v]} { lappend nans $lab } else { lappend items [list $v "$rm:$lab"] }
-                }
-                set notes {}
-                set ok 1
-                if {[llength $ignored]} { lappend notes "[llength $ignored] values outside the specified conditions not judged" }
-                lassign [coverage $pairs $cond] covok covmsg
-                lappend notes "$covmsg with both supply ends"
-                if {!$covok} { set ok 0 }
-                if {[llength [dict get $ls incomplete]]} { set ok 0; lappend notes "lacking a supply end: [join [dict get $ls incomplete] {, }]" }
-                if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
-                set e [extremes $items]
-                if {[dict get $e n] == 0} {
-                    set p [dict create status FAIL figure - worst - note [join [linsert $notes 0 "no corner with both supply ends"] "; "] items {}]
-                } else {
-                    if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
-                    set p [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure [fmt [dict get $e greatest]] \
-                        worst [string range [dict get $e greatest_at] [string length "$rm:"] end] note [join $notes "; "] items $items]
-                }
-            }
+            set p [over_outputs $row $data $view $rm dc current $cond check::judge_ls]
             lappend lines [line $row $view $rm dc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
-            lappend parts $p
+            lappend parts [dict_with_rm $p $rm]
         }
         lappend lines [verdict $row $view $parts greatest]
         # quiescent current at the quiescent supply: greatest magnitude (a bench may write the
         # supply current with either sign), from the DC sweep and from the end of every ramp run
-        # (where the start-up has acted: a start-up that never switches off shows there)
-        set lines [concat $lines [greatest_over_benches [spec_row $spec quiescent_current] $data $view \
-            [concat dc $ramps] iq $cond -vddonly [dict get $cond viq]]]
-        # settle time, both ramps
+        # (where the start-up has acted: a start-up that never switches off shows there); the
+        # supply current excluding the delivered outputs (iq_description)
+        set iqd [iq_description $cond]
+        foreach l [greatest_over_benches [spec_row $spec quiescent_current] $data $view [concat dc $ramps] iq $cond \
+                       -vddonly [dict get $cond viq]] {
+            dict set l note [expr {[dict get $l note] eq "" ? $iqd : "$iqd; [dict get $l note]"}]
+            lappend lines $l
+        }
+        # settle time of every output, both ramps, the worst output named
         set row [spec_row $spec settle_time]
         set parts {}
         foreach bench $ramps {
-            set any [llength [select $data $view * $bench tsettle]]
+            set any 0
+            foreach o [outputs_of $cond] { incr any [llength [select $data $view * $bench [nabra::output_quantity $o tsettle]]] }
             foreach rm $resmodels {
-                set p [judge_part $row [select $data $view $rm $bench tsettle] $cond greatest -nonneg 1 -ends $vends]
-                if {[dict get $p status] eq "NOT BUILT"} {
-                    if {!$any} {
-                        dict set p note "not built: no $bench/tsettle data at all (ramp bench missing)"
-                    } else {
-                        dict set p note "no $bench/tsettle data for resistor model $rm"
-                    }
-                }
-                if {[string match "*infinite at*" [dict get $p note]]} {
-                    dict set p status FAIL
-                    dict set p note "never settled (inf: zero-current or wrong state); [dict get $p note]"
+                set p [over_outputs $row $data $view $rm $bench tsettle $cond check::judge_settle]
+                if {[dict get $p status] eq "NOT BUILT" && !$any} {
+                    dict set p note "not built: no $bench/tsettle data at all (ramp bench missing)"
                 }
                 lappend lines [line $row $view $rm $bench [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
                 lappend parts [dict_with_rm $p "$rm:$bench"]
             }
         }
         lappend lines [verdict $row $view $parts greatest]
-        # compliance: greatest |change| over the window, in %
+        # compliance of every output: greatest |change| over the window, in %, the worst output
+        # named
         set row [spec_row $spec compliance]
         set parts {}
         foreach rm $resmodels {
-            set p [judge_part $row [select $data $view $rm comp compliance] $cond greatest_abs -ends $vends]
-            if {[dict get $p status] eq "NOT BUILT"} { dict set p note "no comp/compliance data for resistor model $rm" }
+            set p [over_outputs $row $data $view $rm comp compliance $cond check::judge_compliance]
             lappend lines [line $row $view $rm comp [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
             lappend parts [dict_with_rm $p $rm]
         }

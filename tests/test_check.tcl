@@ -19,6 +19,8 @@ file mkdir $work
 set spec [check::read_spec [file join $root spec specification.tsv]]
 set cond [check::conditions [check::read_corners [file join $root spec corners.tsv]]]
 dict set cond rearm [check::read_rearm [file join $root spec rearm.tsv]]
+source [file join $root signoff signoff_lib.tcl]
+dict set cond outputs [nabra::outputs [so::declared_ports [file join $root spec pins.tsv] nabra_ptat]]
 set binding {}; set signoffrows {}
 foreach r $spec {
     if {[dict get $r class] eq "binding"} { lappend binding [dict get $r id] }
@@ -138,6 +140,195 @@ foreach rm {kit tc} {
     }]
 }
 
+# --- the rows over every output: ONE tree output (a source, then a sink) just past the limit ----
+# while IOUT and the seven others pass; the verdict and the part fail, the other resistor model
+# and the other view pass, and the worst location names that output.
+foreach tout {isrc3 isnk2} {
+    # compliance: greatest magnitude, both signs; the planted tree values are at most 0.95 %
+    foreach {v want} {2 PASS 2.01 FAIL -2 PASS -2.01 FAIL} {
+        foreach rm {kit tc} {
+            test "compliance of $tout alone = $v % ($rm ff/27C/3.6V), every other output passes -> $want" [string map [list @O@ $tout @V@ $v @S@ $want @R@ $rm] {
+                set other [expr {"@R@" eq "kit" ? "tc" : "kit"}]
+                lassign [run_check [plant comp_@O@_@R@_@V@ {{set sch ff @R@ comp compliance_@O@ 27 3.6 @V@}}] {compliance}] st out table
+                assert {[status $table compliance sch] eq "@S@"} "verdict [status $table compliance sch]"
+                assert {[status $table compliance sch @R@ comp] eq "@S@"} "part [status $table compliance sch @R@ comp]"
+                assert {[status $table compliance sch $other comp] eq "PASS"} "other model's part not PASS"
+                assert {[status $table compliance pex] eq "PASS"} "pex not PASS"
+                assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+                set l [tline $table compliance sch @R@ comp]
+                assert {[dict get $l worst] eq "@O@:ff/27C/3.6V" && [dict get $l figure] == abs(@V@)} "worst [dict get $l worst] figure [dict get $l figure]"
+                assert {[dict get [tline $table compliance sch] worst] eq "@R@:@O@:ff/27C/3.6V"} "verdict worst [dict get [tline $table compliance sch] worst]"
+                if {"@S@" eq "FAIL"} {
+                    assert {[string match "*@O@: *" [dict get $l note]]} "the failing output is not named in the note: [dict get $l note]"
+                    say "check exit $st: compliance sch @R@ comp [dict get $l figure] % at [dict get $l worst] FAIL"
+                }
+            }]
+        }
+    }
+    # settling time: each ramp; a time at and just past the limit, a negative one and inf
+    foreach {bench v want} {ramp1u 0.0002 PASS ramp1u 0.0002002 FAIL ramp1m 0.0002 PASS ramp1m 0.0002002 FAIL
+                            ramp1u -1e-6 FAIL ramp1m inf FAIL} {
+        test "settling of $tout alone = $v s ($bench pex tc ss/-20C/3.3V), every other output passes -> $want" [string map [list @O@ $tout @V@ $v @S@ $want @B@ $bench] {
+            lassign [run_check [plant settle_@O@_@B@_@V@ {{set pex ss tc @B@ tsettle_@O@ -20 3.3 @V@}}] {settle_time}] st out table
+            assert {[status $table settle_time pex] eq "@S@"} "verdict [status $table settle_time pex]"
+            assert {[status $table settle_time pex tc @B@] eq "@S@"} "part [status $table settle_time pex tc @B@]"
+            assert {[status $table settle_time pex kit @B@] eq "PASS"} "kit part not PASS"
+            set ob [expr {"@B@" eq "ramp1u" ? "ramp1m" : "ramp1u"}]
+            assert {[status $table settle_time pex tc $ob] eq "PASS"} "the other ramp's part not PASS"
+            assert {[status $table settle_time sch] eq "PASS"} "sch not PASS"
+            assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+            set l [tline $table settle_time pex tc @B@]
+            if {"@V@" ne "-1e-6"} {
+                assert {[dict get $l worst] eq "@O@:ss/-20C/3.3V"} "worst [dict get $l worst]"
+                assert {[dict get [tline $table settle_time pex] worst] eq "tc:@B@:@O@:ss/-20C/3.3V"} "verdict worst [dict get [tline $table settle_time pex] worst]"
+            }
+            if {"@S@" eq "FAIL"} {
+                assert {[string match "*@O@: *" [dict get $l note]]} "the failing output is not named in the note: [dict get $l note]"
+                say "check exit $st: settle_time pex tc @B@ [dict get $l figure] us at [dict get $l worst]: [string range [dict get $l note] 0 120]"
+            }
+        }]
+    }
+    # line sensitivity: the output's current at 3.6 V set for 3 %/V exactly and just past, rising
+    # and falling, from its own current at 1.8 V
+    set i18 ""
+    foreach l [split [slurp [file join $base sim sch results.tsv]] \n] {
+        set f [split $l \t]
+        if {[lrange $f 0 6] eq [list sch tt kit dc $tout 27 1.8]} { set i18 [lindex $f 7] }
+    }
+    foreach {ls want} {3.0 PASS 3.01 FAIL -3.0 PASS -3.01 FAIL} {
+        set i36 [format %.10g [expr {$i18 * (1 + $ls / 100.0 * 1.8)}]]
+        test "line sensitivity of $tout alone = $ls %/V (kit tt/27C), every other output passes -> $want" [string map [list @O@ $tout @I@ $i36 @S@ $want @L@ $ls] {
+            lassign [run_check [plant ls_@O@_@L@ {{set sch tt kit dc @O@ 27 3.6 @I@}}] {line_sensitivity}] st out table
+            assert {[status $table line_sensitivity sch] eq "@S@"} "verdict [status $table line_sensitivity sch]: [dict get [tline $table line_sensitivity sch] figure]"
+            assert {[status $table line_sensitivity sch kit dc] eq "@S@"} "part"
+            assert {[status $table line_sensitivity sch tc dc] eq "PASS"} "tc part not PASS"
+            assert {[status $table line_sensitivity pex] eq "PASS"} "pex not PASS"
+            assert {$st == ("@S@" eq "PASS" ? 0 : 1)} "exit $st"
+            set l [tline $table line_sensitivity sch kit dc]
+            assert {[dict get $l worst] eq "@O@:tt/27C" && abs([dict get $l figure] - abs(@L@)) < 1e-4} "worst [dict get $l worst] figure [dict get $l figure]"
+            assert {[dict get [tline $table line_sensitivity sch] worst] eq "kit:@O@:tt/27C"} "verdict worst"
+            # the master current row stays on IOUT: a tree output's current is not judged there
+            assert {[status $table master_current sch] eq "PASS"} "master_current [status $table master_current sch]"
+        }]
+    }
+}
+
+# --- an output's data missing, garbled, unmeasured or of an output not declared ----------------
+foreach {name edits row rm bench pattern} {
+    "every compliance figure of isnk4 deleted" {{drop sch "sch\t*\tcomp\tcompliance_isnk4\t*"}} compliance kit comp "*no data for output isnk4 (comp/compliance_isnk4)*"
+    "one corner (ss/85C) of isrc1's compliance missing" {{drop sch "sch\tss\ttc\tcomp\tcompliance_isrc1\t85\t*"}} compliance tc comp "*isrc1: 8 of 9*missing ss/85C*"
+    "isnk1's compliance at 3.6 V deleted" {{drop sch "sch\t*\tcomp\tcompliance_isnk1\t*\t3.6\t*"}} compliance kit comp "*isnk1: *missing *at 3.6 V*"
+    "every settling time of isrc2 on the 1 ms ramp deleted" {{drop sch "sch\t*\tramp1m\ttsettle_isrc2\t*"}} settle_time kit ramp1m "*no data for output isrc2 (ramp1m/tsettle_isrc2)*"
+    "IOUT's settling times on the 1 us ramp deleted, the tree's kept" {{drop sch "sch\t*\tramp1u\ttsettle\t*"}} settle_time tc ramp1u "*no data for output iout (ramp1u/tsettle)*"
+    "isnk3's current at 1.8 V at ff/27C missing" {{drop sch "sch\tff\tkit\tdc\tisnk3\t27\t1.8\t*"}} line_sensitivity kit dc "*isnk3: *lacking a supply end: ff/27C*"
+    "every dc current of isrc4 deleted" {{drop sch "sch\t*\tdc\tisrc4\t*"}} line_sensitivity tc dc "*no data for output isrc4 (dc/isrc4)*"
+} {
+    test "output data: $name -> FAIL, the output named" [string map [list @E@ [list $edits] @ROW@ $row @RM@ $rm @B@ $bench @P@ $pattern @N@ [string map {" " _ ( "" ) "" / _ ' ""} $name]] {
+        lassign [run_check [plant outdata_@N@ @E@] {@ROW@}] st out table
+        set l [tline $table @ROW@ sch @RM@ @B@]
+        assert {[dict get $l status] eq "FAIL"} "part @RM@ @B@ [dict get $l status]"
+        assert {[status $table @ROW@ sch] eq "FAIL"} "verdict [status $table @ROW@ sch]"
+        assert {[string match {@P@} [dict get $l note]]} "note: [dict get $l note]"
+        assert {$st == 1} "exit $st"
+        say "check exit $st: @ROW@ sch @RM@ @B@ FAIL: [string range [dict get $l note] 0 160]"
+    }]
+}
+foreach {name edits pattern} {
+    "garbled value of a tree output" {{set sch tt kit comp compliance_isnk2 27 1.8 0.5x}} "*not a number*"
+    "an output the ports do not declare (isrc5)" {{append sch "sch\ttt\tkit\tcomp\tcompliance_isrc5\t27\t1.8\t0.5"}} "*isrc5*not one of the block's declared outputs*"
+    "a garbled output name (tsettle_isnkX)" {{append sch "sch\ttt\tkit\tramp1u\ttsettle_isnkX\t27\t1.8\t5e-05"}} "*isnkX*not one of the block's declared outputs*"
+    "IOUT under a tree name (compliance_iout)" {{append sch "sch\ttt\tkit\tcomp\tcompliance_iout\t27\t1.8\t0.5"}} "*'iout'*"
+    "a tree current under an undeclared sink (dc/isnk9)" {{append sch "sch\ttt\tkit\tdc\tisnk9\t27\t1.8\t2e-08"}} "*isnk9*"
+} {
+    test "output data: $name -> exit 2, no table" [string map [list @E@ [list $edits] @P@ $pattern @N@ [string map {" " _ ( "" ) "" / _} $name]] {
+        lassign [run_check [plant outhard_@N@ @E@]] st out table
+        assert {$st == 2} "exit $st: $out"
+        assert {[string match "@P@" $out]} "message: $out"
+        assert {![llength $table]} "a table was written"
+    }]
+}
+test "output data: a tree output unmeasured (nan settling of isnk1) -> exit 2 and the row FAIL, the output named" {
+    lassign [run_check [plant outnan {{set sch tt kit ramp1m tsettle_isnk1 85 1.8 nan}}]] st out table
+    assert {$st == 2} "exit $st"
+    assert {[status $table settle_time sch] eq "FAIL"} "verdict [status $table settle_time sch]"
+    assert {[string match "*isnk1: *unmeasured (nan) at tt/85C/1.8V*" [dict get [tline $table settle_time sch kit ramp1m] note]]} "note: [dict get [tline $table settle_time sch kit ramp1m] note]"
+}
+test "output data: the check without the declared ports (-pins of a missing file, or of ports with no IOUT) -> exit 2" {
+    set dir [plant nopins {}]
+    spit $dir/met.txt ""
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -pins $dir/none.tsv] st msg
+    assert {$st == 2} "missing pins: exit $st"
+    spit $dir/pins.tsv "cell\tports\nnabra_ptat\tVDD VSS ISRC1 ISNK1\n"
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -pins $dir/pins.tsv] st msg
+    assert {$st == 2 && [string match "*no output IOUT*" $msg]} "no IOUT: exit $st: $msg"
+    spit $dir/pins.tsv "cell\tports\nnabra_ptat\tVDD VSS IOUT ISRC1 IBIAS\n"
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -pins $dir/pins.tsv] st msg
+    assert {$st == 2 && [string match "*IBIAS*neither*" $msg]} "unknown port: exit $st: $msg"
+}
+test "output data: with a tenth output declared (ISRC5) and no data for it, the three rows fail naming it" {
+    set dir [plant pins10 {}]
+    spit $dir/pins.tsv "cell\tports\nnabra_ptat\tVDD VSS IOUT ISRC1 ISRC2 ISRC3 ISRC4 ISRC5 ISNK1 ISNK2 ISNK3 ISNK4\n"
+    spit $dir/met.txt "line_sensitivity\nsettle_time\ncompliance\n"
+    lassign [run_cmd tclsh $::checktcl -results $dir/sim -signoff $dir/signoff -out $dir/out -met $dir/met.txt -pins $dir/pins.tsv] st msg
+    set table [check::read_table $dir/out/table.tsv]
+    assert {$st == 1} "exit $st"
+    foreach {row bench} {line_sensitivity dc settle_time ramp1u settle_time ramp1m compliance comp} {
+        set l [tline $table $row sch kit $bench]
+        assert {[dict get $l status] eq "FAIL" && [string match "*no data for output isrc5*" [dict get $l note]]} "$row $bench: [dict get $l status] [dict get $l note]"
+    }
+}
+test "quiescent current: every line says it excludes the nine delivered outputs (the sinks' current not from the supply)" {
+    lassign [run_check [plant iqnote {}]] st out table
+    set n 0
+    foreach l $table {
+        if {[dict get $l row] ne "quiescent_current"} { continue }
+        incr n
+        assert {[string match "*excluding the nine delivered outputs (IOUT, ISRC1..4 fed from the supply, taken out; ISNK1..4 draw theirs from their loads, not through the supply)*" [dict get $l note]]} "[dict get $l view] [dict get $l resmodel] [dict get $l bench]: [dict get $l note]"
+    }
+    assert {$n == 14} "$n quiescent lines"
+}
+
+# --- the worst output: unequal outputs in both orders -------------------------------------------
+# Two outputs at two corners with unequal figures: the greater is taken and its output named,
+# whichever order the records come in; with the figures swapped between the outputs the other
+# output is named (min for max, or one output for another, fails these).
+foreach {row bench kind lo hi wantlo wanthi} {
+    compliance comp compliance 0.5 1.5 0.5 1.5
+    settle_time ramp1u tsettle 5e-05 0.00015 50 150
+    settle_time ramp1m tsettle 5e-05 0.00015 50 150
+} {
+    test "$row: isrc2 and isnk3 unequal, in both orders and swapped -> the greater output named" [string map [list @ROW@ $row @B@ $bench @K@ $kind @LO@ $lo @HI@ $hi @WL@ $wantlo @WH@ $wanthi] {
+        foreach {a b want at} [list @LO@ @HI@ @WH@ isnk3:ff/85C/1.8V @HI@ @LO@ @WH@ isrc2:tt/27C/1.8V] {
+            set ra [rec tt kit @B@ [nabra::output_quantity isrc2 @K@] 27 1.8 $a]
+            set rb [rec ff kit @B@ [nabra::output_quantity isnk3 @K@] 85 1.8 $b]
+            foreach recs [list [list $ra $rb] [list $rb $ra]] {
+                set l [tline [eval_planted $recs] @ROW@ sch kit @B@]
+                assert {[dict get $l figure] == $want && [dict get $l worst] eq $at} "{$a $b}: figure [dict get $l figure] at [dict get $l worst], want $want at $at"
+                set v [tline [eval_planted $recs] @ROW@ sch]
+                assert {[dict get $v figure] == $want && [dict get $v worst] eq "kit:[expr {"@ROW@" eq "settle_time" ? "@B@:" : ""}]$at"} "verdict [dict get $v figure] at [dict get $v worst]"
+            }
+        }
+    }]
+}
+test "line sensitivity: isrc2 at 1 %/V and isnk3 at 2 %/V, in both orders and swapped -> the greater output named" {
+    # 20 nA -> 20.36 nA is 1 %/V, 20 nA -> 20.72 nA 2 %/V
+    foreach {q1 q2 want} {isrc2 isnk3 isnk3:ff/85C isnk3 isrc2 isrc2:ff/85C} {
+        set r [list [rec tt kit dc $q1 27 1.8 2e-08] [rec tt kit dc $q1 27 3.6 2.036e-08] \
+                   [rec ff kit dc $q2 85 1.8 2e-08] [rec ff kit dc $q2 85 3.6 2.072e-08]]
+        foreach recs [list $r [lreverse $r]] {
+            set l [tline [eval_planted $recs] line_sensitivity sch kit dc]
+            assert {abs([dict get $l figure] - 2) < 1e-9 && [dict get $l worst] eq $want} "figure [dict get $l figure] at [dict get $l worst], want 2 at $want"
+        }
+    }
+}
+test "over_outputs: a sink past the compliance limit while a source passes, and a source past it while a sink passes: the part fails, the failing output named" {
+    foreach {bad ok} {isnk1 isrc1 isrc4 isnk4} {
+        set recs [list [rec tt kit comp [nabra::output_quantity $bad compliance] 27 1.8 2.01] [rec tt kit comp [nabra::output_quantity $ok compliance] 27 1.8 1.99]]
+        set p [check::over_outputs [check::spec_row $::spec compliance] $recs sch kit comp compliance $::cond check::judge_compliance]
+        assert {[dict get $p status] eq "FAIL" && [string match "$bad:*" [dict get $p worst]]} "$bad: [dict get $p status] at [dict get $p worst]"
+    }
+}
+
 # mismatch: one output just past the binding limit
 test "mismatch one output at 3.01 % (others pass) -> mismatch_20n FAIL; at 3 % -> PASS" {
     lassign [run_check [plant mm_past {{append sch "sch\ttt\ttc\tmc\tmismatch\t27\t3.3\t3.01"}}] {mismatch_20n}] st out table
@@ -194,7 +385,7 @@ test "negative settle time -> FAIL" {
     assert {[status $table settle_time sch tc ramp1u] eq "FAIL" && $st == 1} "[status $table settle_time sch tc ramp1u] exit $st"
 }
 test "one ramp bench with no data at all -> that ramp NOT BUILT (printed so), the row not a pass" {
-    lassign [run_check [plant no_ramp1u {{drop sch "*\tramp1u\ttsettle\t*"}}] {settle_time}] st out table
+    lassign [run_check [plant no_ramp1u {{drop sch "*\tramp1u\ttsettle*"}}] {settle_time}] st out table
     foreach rm {kit tc} {
         assert {[status $table settle_time sch $rm ramp1u] eq "NOT BUILT"} "$rm ramp1u [status $table settle_time sch $rm ramp1u]"
         assert {[status $table settle_time sch $rm ramp1m] eq "PASS"} "$rm ramp1m"
@@ -385,7 +576,7 @@ test "line sensitivity greatest: 1 and 2 %/V in both orders" {
     foreach recs [list $r [lreverse $r]] {
         set l [tline [eval_planted $recs] line_sensitivity sch kit dc]
         assert {[dict get $l figure] eq "2"} "figure [dict get $l figure]"
-        assert {[dict get $l worst] eq "tt/27C"} "worst [dict get $l worst]"
+        assert {[dict get $l worst] eq "iout:tt/27C"} "worst [dict get $l worst]"
     }
 }
 test "line sensitivity uses I(1.8 V) as the reference and the supply ends, in both orders of supply" {
@@ -411,7 +602,9 @@ foreach {row bench qty unit lo hi wantfig} {
         foreach recs [list [list $a $b] [list $b $a]] {
             set l [tline [eval_planted $recs] @ROW@ sch kit @B@]
             assert {[dict get $l figure] eq "@W@"} "figure [dict get $l figure]"
-            assert {[string match "ff/85C/*" [dict get $l worst]]} "worst [dict get $l worst]"
+            # the rows over every output name the output (IOUT here) before the corner
+            set out [expr {"@ROW@" in {settle_time compliance} ? "iout:" : ""}]
+            assert {[string match "${out}ff/85C/*" [dict get $l worst]]} "worst [dict get $l worst]"
             set v [tline [eval_planted $recs] @ROW@ sch]
             assert {[dict get $v figure] eq "@W@"} "verdict figure [dict get $v figure]"
         }
