@@ -8,6 +8,11 @@
 # 'make slices', bench/slice.tcl), the kit's full combined library, or a given slice file.
 # The DC bench steps the supply from the low to the high end of spec/corners.tsv in -vstep
 # volts, each step held -tdwell seconds (bench/dc.control says why), and reads every step.
+# Both benches measure every output of the block (spec/pins.tsv: IOUT, ISRC1..4, ISNK1..4; each
+# held by its own ammeter in the bench, bench::outputs): the DC bench each one's current and
+# compliance, the ramp bench each one's settling time against its own DC reference (the DC
+# bench's current of that output at -vfin, from -iref). A bench that lacks an output's ammeter
+# fails.
 # The same bench runs on the schematic or on the extracted netlist: -view selects the netlist
 # (-dut) that replaces the DUT subcircuit of the xschem bench netlist.
 # Output: DIR/results.tsv (view corner resmodel bench quantity temp vdd value), DIR/deck.spice,
