@@ -27,11 +27,30 @@ test bench_runs_on_real_netlist {
                  -out [file join $::W ok] -tb $::tb -dut $::tb] st out
     assert {$st == 0} "the real bench failed: $out"
     set lines [split [string trim [nabra::slurp [file join $::W ok results.tsv]]] \n]
-    # one temperature: imaster and iq at each of the 37 supply steps (1.8 to 3.6 V in 50 mV), and
-    # one compliance figure
-    assert {[llength $lines] == 75} "expected 75 results, got [llength $lines]"
+    # one temperature: the nine outputs' currents (imaster, isrc1..4, isnk1..4) and iq at each of
+    # the 37 supply steps (1.8 to 3.6 V in 50 mV), and one compliance figure per output
+    assert {[llength $lines] == 379} "expected 379 results, got [llength $lines]"
     set vs {}
-    foreach l $lines { lassign [split $l \t] - - - b q t v val; if {$q eq "imaster"} { lappend vs $v } }
+    set per {}
+    foreach l $lines {
+        lassign [split $l \t] - - - b q t v val
+        if {$q eq "imaster"} { lappend vs $v }
+        dict lappend per $b/$q $val
+    }
+    # every output's current at every step, positive and of its size (100 nA, 20 nA), sources
+    # and sinks alike (a sink's current read with the wrong sign would be negative here)
+    foreach {q lo hi} {imaster 5e-8 2e-7 isrc1 1e-8 4e-8 isrc2 1e-8 4e-8 isrc3 1e-8 4e-8 isrc4 1e-8 4e-8
+                       isnk1 1e-8 4e-8 isnk2 1e-8 4e-8 isnk3 1e-8 4e-8 isnk4 1e-8 4e-8} {
+        assert {[dict exists $per dc/$q] && [llength [dict get $per dc/$q]] == 37} "dc/$q: [expr {[dict exists $per dc/$q] ? [llength [dict get $per dc/$q]] : 0}] steps"
+        foreach x [dict get $per dc/$q] { assert {[string is double -strict $x] && $x > $lo && $x < $hi} "dc/$q = $x outside $lo..$hi A" }
+        set cq [expr {$q eq "imaster" ? "compliance" : "compliance_$q"}]
+        assert {[dict exists $per comp/$cq] && [llength [dict get $per comp/$cq]] == 1} "no single comp/$cq"
+        set c [dict get $per comp/$cq]
+        # stepped: a held output moves by at most about 3e-4 % (the decisions log, the coupling
+        # of the outputs), each of these by some 0.07 to 0.3 % over the window at 1.8 V
+        assert {[string is double -strict $c] && $c > 0.01 && $c < 2} "comp/$cq = $c (not stepped, or past the limit)"
+    }
+    say "27 C, 1.8 V: imaster [lindex [dict get $per dc/imaster] 0] A, isrc1 [lindex [dict get $per dc/isrc1] 0] A, isnk1 [lindex [dict get $per dc/isnk1] 0] A; compliance at 1.8 V: IOUT [dict get $per comp/compliance] %, ISRC1 [dict get $per comp/compliance_isrc1] %, ISNK1 [dict get $per comp/compliance_isnk1] %"
     assert {[llength $vs] == 37} "[llength $vs] supply steps"
     foreach v $vs k [lsort -real $vs] { assert {$v == $k} "supply steps out of order" }
     for {set i 1} {$i < 37} {incr i} {
@@ -177,13 +196,27 @@ test collect_fails_on_missing_part {
 # computed from the waveform's own corners. It carries one MOS on node X so that the bench finds a
 # start-up device, as it does in the real block. iref = 100 nA, band +/-10 %, ramp 1 us to 1.8 V.
 set IREF 1e-07
-nabra::spit [file join $W ramp_iref.tsv] "sch\ttt\tkit\tdc\timaster\t27\t1.8\t$IREF\n"
-proc synthetic_ramp {name pwl {edit {}}} {
+# the DC references of the stand-in: 100 nA for IOUT, 20 nA for each tree output
+set TREE {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2 isnk3 isnk4}
+set t "sch\ttt\tkit\tdc\timaster\t27\t1.8\t$IREF\n"
+foreach q $TREE { append t "sch\ttt\tkit\tdc\t$q\t27\t1.8\t2e-08\n" }
+nabra::spit [file join $W ramp_iref.tsv] $t
+# The stand-in's outputs: IOUT a pwl current PWL out of the pin; each tree output a source of
+# 20 nA from t = 0 (out of an ISRC pin, into an ISNK pin: a sink draws it), or the pwl given for
+# it in TREEPWL (a dict output -> pwl points). Returns the dict quantity -> value of the run.
+proc synthetic_ramp_all {name pwl {edit {}} {treepwl {}}} {
     set d [file join $::W synth $name]
     file mkdir $d
     set t [nabra::slurp $::tbr]
     regexp -nocase {\n(\.subckt nabra_ptat .*?\n\.ends)} $t -> block
-    set fake ".subckt nabra_ptat VDD VSS IOUT\n* stand-in for tests/test_bench.tcl: the output current is a pwl source\nIOUT1 VSS IOUT pwl($pwl)\nXMS1 X VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1 m=1\nRX X VSS 1e9\n.ends"
+    set fake ".subckt nabra_ptat VDD VSS IOUT ISRC1 ISRC2 ISRC3 ISRC4 ISNK1 ISNK2 ISNK3 ISNK4\n* stand-in for tests/test_bench.tcl: each output current is a pwl source\nIOUT1 VSS IOUT pwl($pwl)\n"
+    foreach o $::TREE {
+        set p [expr {[dict exists $treepwl $o] ? [dict get $treepwl $o] : "0 20n 1 20n"}]
+        set pin [string toupper $o]
+        # a source's current flows out of its pin, a sink's into it
+        if {[string match isnk* $o]} { append fake "I$pin $pin VSS pwl($p)\n" } else { append fake "I$pin VSS $pin pwl($p)\n" }
+    }
+    append fake "XMS1 X VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1 m=1\nRX X VSS 1e9\n.ends"
     set t [string map [list $block $fake] $t]
     nabra::spit [file join $d tb.spice] $t
     set runner [file join $::R bench run.tcl]
@@ -201,11 +234,21 @@ proc synthetic_ramp {name pwl {edit {}}} {
                  -out [file join $d run] -tb [file join $d tb.spice] -dut [file join $d tb.spice] \
                  -iref [file join $::W ramp_iref.tsv] -lib $::SLICE] st out
     if {$st} { error "bench failed: $out" }
+    set got {}
     foreach l [split [nabra::slurp [file join $d run results.tsv]] \n] {
         lassign [split $l \t] - - - b q tt v val
-        if {$q eq "tsettle"} { return $val }
+        if {$q ne ""} { dict set got $q $val }
     }
-    error "no tsettle in [file join $d run results.tsv]"
+    return $got
+}
+# IOUT's settling time of a stand-in run (every tree output steady at its reference: settled at 0)
+proc synthetic_ramp {name pwl {edit {}}} {
+    set got [synthetic_ramp_all $name $pwl $edit]
+    if {![dict exists $got tsettle]} { error "no tsettle in the results of $name" }
+    foreach o $::TREE {
+        if {$edit eq "" && [dict get $got tsettle_$o] != 0} { error "$name: tsettle_$o [dict get $got tsettle_$o], want 0 (steady at its reference)" }
+    }
+    return [dict get $got tsettle]
 }
 # a rise through the band edge: 0 until 41 us, 100 nA at 61 us; 90 nA (the edge) at 59 us, that
 # is 58 us after the 1 us ramp
@@ -261,11 +304,53 @@ test "ramp bench: ifinal, iq and istartup of a known waveform" {
     foreach l [split [nabra::slurp $d] \n] { lassign [split $l \t] - - - b q tt v val; if {$q ne ""} { dict set got $q $val } }
     assert {abs([dict get $got ifinal] / 100e-9 - 1) < 1e-3} "ifinal [dict get $got ifinal], want 100 nA (sense of the output current)"
     # the stand-in's MOS (gate on VSS, fully on) feeds RX from VDD: X sits at the rail, so its
-    # drain current is 1.8 V / 1 Gohm = 1.8 nA; the output's 100 nA comes from VSS, not from the
-    # supply, so the supply current less the output is 1.8 nA - 100 nA
+    # drain current is 1.8 V / 1 Gohm = 1.8 nA; the outputs' currents come from VSS, not from the
+    # supply, so the supply current (1.8 nA) less the five outputs fed from the supply (IOUT's
+    # 100 nA and the four sources' 20 nA each) is 1.8 - 180 nA; the sinks' 80 nA is never taken
+    # out (a formula that took them out as well would read 1.8 - 260 nA, one that left the
+    # sources in 1.8 - 100 nA)
     set ist [dict get $got istartup]
     assert {abs($ist / 1.8e-9 - 1) < 0.01} "istartup $ist, want 1.8 nA"
-    assert {abs([dict get $got iq] / (1.8e-9 - 100e-9) - 1) < 0.01} "iq [dict get $got iq], want -98.2 nA"
+    assert {abs([dict get $got iq] / (1.8e-9 - 180e-9) - 1) < 0.01} "iq [dict get $got iq], want -178.2 nA"
+}
+
+# --- the ramp bench's settling of each tree output against its own DC reference ----------------
+# ISNK2 rises into its band late: 0 until 21 us, 20 nA at 41 us; 18 nA (the edge of its 20 nA
+# reference) at 39 us, 38 us after the ramp; ISRC3 overshoots: 40 nA until 31 us, 20 nA at 41
+# us, 22 nA at 40 us, 39 us after the ramp; IOUT steady at 100 nA (0). A sink read with the
+# wrong sign (-20 nA) never enters its band (inf); a source or sink held to IOUT's 100 nA
+# reference, or to another output's waveform, gives another time.
+test "ramp bench: each tree output settles on its own waveform and its own DC reference (ISNK2 38 us, ISRC3 39 us)" {
+    set got [synthetic_ramp_all tree "0 100n 1 100n" {} {isnk2 {0 0 21u 0 41u 20n} isrc3 {0 40n 31u 40n 41u 20n}}]
+    foreach {q want} {tsettle 0 tsettle_isnk2 38e-6 tsettle_isrc3 39e-6 tsettle_isrc1 0 tsettle_isrc2 0 tsettle_isrc4 0
+                      tsettle_isnk1 0 tsettle_isnk3 0 tsettle_isnk4 0} {
+        assert {[dict exists $got $q]} "no $q"
+        set v [dict get $got $q]
+        assert {[string is double -strict $v] && abs($v - $want) < 0.5e-6} "$q $v, want $want s"
+    }
+    say "tsettle_isnk2 [dict get $got tsettle_isnk2] s, tsettle_isrc3 [dict get $got tsettle_isrc3] s, IOUT [dict get $got tsettle] s"
+}
+test "ramp bench: a sink that never draws its current (a stuck sink, 2 nA) -> inf for that sink alone" {
+    set got [synthetic_ramp_all stucksink "0 100n 1 100n" {} {isnk4 {0 2n 1 2n}}]
+    assert {[dict get $got tsettle_isnk4] eq "inf"} "tsettle_isnk4 [dict get $got tsettle_isnk4], want inf"
+    foreach q {tsettle tsettle_isnk1 tsettle_isrc1} { assert {[dict get $got $q] == 0} "$q [dict get $got $q], want 0" }
+}
+test "ramp bench: a tree output's DC reference missing from the DC results -> the bench fails naming it" {
+    set f [file join $::W ramp_iref_noisnk3.tsv]
+    nabra::spit $f [regsub -line {^.*\tisnk3\t.*\n} [nabra::slurp [file join $::W ramp_iref.tsv]] ""]
+    set tbf [file join $::W synth tree tb.spice]
+    lassign [run_cmd tclsh [file join $::R bench run.tcl] -view sch -corner tt -resmodel kit -bench ramp1u -vfin 1.8 -temps 27 \
+                 -out [file join $::W noisnk3] -tb $tbf -dut $tbf -iref $f -lib $::SLICE] st out
+    assert {$st != 0 && [string match "*no usable DC reference current (dc/isnk3)*" $out]} "exit $st: $out"
+}
+test "bench fails when the bench netlist lacks an output's ammeter (VSNK3 removed)" {
+    set t [nabra::slurp $::tb]
+    set n [regsub -line {^VSNK3 .*$} $t {* VSNK3 removed} t]
+    assert {$n == 1} "no VSNK3 card in the bench netlist"
+    nabra::spit [file join $::W noammeter.spice] $t
+    lassign [runbench -view sch -corner tt -resmodel kit -bench dc -temps 27 -vcomp 1.8 \
+                 -out [file join $::W noammeter] -tb [file join $::W noammeter.spice] -dut $::tb] st out
+    assert {$st != 0 && [string match "*no ammeter VSNK3 for output ISNK3*" $out]} "exit $st: $out"
 }
 
 # --- nodes the bench names must exist in the DUT, and ngspice must not drop a nodeset -----------
@@ -320,6 +405,11 @@ test "dc_refs: a point missing, given twice, not positive, or of another view ->
     nabra::spit $f $good
     assert {[bench::dc_refs $f {27 85} 1.8] eq {1e-07 9e-08}} "the good file: [bench::dc_refs $f {27 85} 1.8]"
     assert {[bench::dc_refs $f {85 27} 1.8 {sch tt kit}] eq {9e-08 1e-07}} "the other order, with its view named"
+    # a tree output's own current (dc/isnk2), not the master current
+    nabra::spit $f "${good}sch\ttt\tkit\tdc\tisnk2\t27\t1.8\t2.1e-08\n"
+    assert {[bench::dc_refs $f 27 1.8 {} isnk2] eq {2.1e-08}} "isnk2: [bench::dc_refs $f 27 1.8 {} isnk2]"
+    set bad [catch {bench::dc_refs $f 27 1.8 {} isnk3} msg]
+    assert {$bad && [string match "*(dc/isnk3)*" $msg]} "isnk3 missing: $msg"
     foreach {name text args} [list \
         missing_temperature $good {{27 -20} 1.8} \
         missing_supply $good {27 3.6} \

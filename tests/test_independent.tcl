@@ -2,7 +2,11 @@
 # Every worst figure the specification check reports, re-simulated independently: for each view
 # (sch, pex) the verdict lines of build/check/table.tsv name the worst points (least and greatest
 # master current, worst line sensitivity, quiescent current, settling time and compliance; the
-# stretch spread names the same points as the master current); this test writes its own decks
+# stretch spread names the same points as the master current; the rows over every output,
+# line sensitivity, settling time and compliance, name the worst output too, and this test
+# measures that output: its own current, its own settling against its own DC current, its own
+# voltage swept over the compliance window with the other eight held at 0.9 V, which also shows
+# how little the other outputs move meanwhile); this test writes its own decks
 # (not bench/run.tcl's, and none of the bench's measurement files) at each named corner,
 # temperature, supply, resistor model and view, reads ngspice's raw data (ascii raw files and
 # wrdata), computes the figures in Tcl and holds the table's figures against them in one proc,
@@ -24,6 +28,7 @@
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
 source [file join $harness::root signoff check_lib.tcl]
+source [file join $harness::root signoff signoff_lib.tcl]
 set R $harness::root
 set W [file join $R build tests independent]
 file delete -force $W
@@ -41,19 +46,47 @@ set VIEWS {sch pex}
 set PROCS [nabra::corners process]
 # table unit per row item; SI value times this factor gives the table's figure
 set UNIT {nA 1e9 %/V 1.0 us 1e6 % 1.0}
+# The block's ports in their declared order (spec/pins.tsv) and its outputs (every port but VDD
+# and VSS, lower case: iout, isrc1..4, isnk1..4). This test's decks hold each output with a
+# voltage source of its own: vload for IOUT, vo_<name> for a tree output; a sink is an output
+# whose current enters the block at its pin (ISNK<k>).
+set PORTS [so::declared_ports [file join $R spec pins.tsv] nabra_ptat]
+set OUTS {}
+foreach p $PORTS { if {[string toupper $p] ni {VDD VSS}} { lappend OUTS [string tolower $p] } }
+# The deck's node of each port and the voltage source that holds each output.
+proc port_node {p} {
+    switch -- [string toupper $p] { VDD { return s } VSS { return 0 } IOUT { return o } }
+    return [string tolower $p]
+}
+proc out_source {o} { return [expr {$o eq "iout" ? "vload" : "vo_$o"}] }
+# The current an output delivers (IOUT, a source) or draws (a sink), positive, from the current
+# through its source (ngspice's i(v...): into the source's + terminal): a sink's current leaves
+# the source's + terminal into the block.
+proc out_sign {o} { return [expr {[string match isnk* $o] ? -1.0 : 1.0}] }
+# The DUT instance and the output sources of a deck (every output held at 0.9 V).
+proc dut_cards {} {
+    set x "Xdut"
+    foreach p $::PORTS { append x " [port_node $p]" }
+    set t "$x nabra_ptat\n"
+    foreach o $::OUTS { append t "[out_source $o] [port_node [string toupper $o]] 0 dc 0.9\n" }
+    return $t
+}
 
 # ==== the worst points of the table ==============================================================
 
-# A point as the check writes it: rm:corner/TC/VV, rm:bench:corner/TC/VV or rm:corner/TC.
-# Returns a dict rm bench corner temp vdd ("" for a part not given).
+# A point as the check writes it: rm:corner/TC/VV, rm:bench:corner/TC/VV or rm:corner/TC, with
+# the output before the corner in the rows over every output (rm:iout:corner/TC/VV,
+# rm:bench:isnk3:corner/TC/VV, rm:isrc1:corner/TC).
+# Returns a dict rm bench out corner temp vdd ("" for a part not given).
 proc parse_point {s} {
-    if {![regexp {^(kit|tc):(?:(dc|ramp1u|ramp1m):)?([a-z0-9]+)/(-?[0-9.]+)C(?:/([0-9.]+)V)?$} $s -> rm bench corner temp vdd]} {
-        error "worst point '$s' is not rm:corner/TC/VV, rm:bench:corner/TC/VV or rm:corner/TC"
+    if {![regexp {^(kit|tc):(?:(dc|ramp1u|ramp1m):)?(?:(iout|isrc[0-9]+|isnk[0-9]+):)?([a-z0-9]+)/(-?[0-9.]+)C(?:/([0-9.]+)V)?$} $s -> rm bench out corner temp vdd]} {
+        error "worst point '$s' is not rm:corner/TC/VV, rm:bench:corner/TC/VV or rm:corner/TC (with an output before the corner)"
     }
-    return [dict create rm $rm bench $bench corner $corner temp $temp vdd $vdd]
+    if {$out ne "" && $out ni $::OUTS} { error "worst point '$s' names output $out, not one of the block's ($::OUTS)" }
+    return [dict create rm $rm bench $bench out $out corner $corner temp $temp vdd $vdd]
 }
 proc same_point {a b} {
-    foreach k {rm bench corner} { if {[dict get $a $k] ne [dict get $b $k]} { return 0 } }
+    foreach k {rm bench out corner} { if {[dict get $a $k] ne [dict get $b $k]} { return 0 } }
     foreach k {temp vdd} {
         set x [dict get $a $k]; set y [dict get $b $k]
         if {($x eq "") != ($y eq "")} { return 0 }
@@ -64,6 +97,7 @@ proc same_point {a b} {
 proc point_label {p} {
     set l "[dict get $p rm]:"
     if {[dict get $p bench] ne ""} { append l "[dict get $p bench]:" }
+    if {[dict get $p out] ne ""} { append l "[dict get $p out]:" }
     append l "[dict get $p corner]/[format %g [dict get $p temp]]C"
     if {[dict get $p vdd] ne ""} { append l "/[format %g [dict get $p vdd]]V" }
     return $l
@@ -75,8 +109,8 @@ proc point_label {p} {
 # line_sensitivity, quiescent_current, settle_time, compliance. A missing verdict line, a figure
 # that is not a number or a point of the wrong shape is an error (the comparison cannot run).
 proc worst_items {lines view} {
-    set shape {line_sensitivity {bench 0 vdd 0} quiescent_current {bench 1 vdd 1}
-               settle_time {bench 1 vdd 1} compliance {bench 0 vdd 1}}
+    set shape {line_sensitivity {bench 0 vdd 0 out 1} quiescent_current {bench 1 vdd 1 out 0}
+               settle_time {bench 1 vdd 1 out 1} compliance {bench 0 vdd 1 out 1}}
     set out {}
     foreach row {master_current stretch_spread line_sensitivity quiescent_current settle_time compliance} {
         set found {}
@@ -96,7 +130,7 @@ proc worst_items {lines view} {
             }
             foreach which {least greatest} p [list $pl $pg] f [list $fl $fg] {
                 set pt [parse_point $p]
-                if {[dict get $pt bench] ne "" || [dict get $pt vdd] eq ""} { error "table: $row $view: point '$p' is not rm:corner/TC/VV" }
+                if {[dict get $pt bench] ne "" || [dict get $pt out] ne "" || [dict get $pt vdd] eq ""} { error "table: $row $view: point '$p' is not rm:corner/TC/VV" }
                 dict set out "$row $which" [list $pt $f $unit]
             }
         } else {
@@ -188,26 +222,45 @@ proc scan_results {file view} {
         if {![string is double -strict $val] || [string tolower $val] eq "nan"} { error "$file: value '$val' is not a number" }
         lappend recs [list $c $rm $b $q $t $vdd $val]
     }
-    # item -> list of {value label}
+    # item -> list of {value label}. The rows over every output take each output's records: its
+    # current (dc/imaster for IOUT, dc/<output> for the tree), its settling time (tsettle,
+    # tsettle_<output>) and its compliance (compliance, compliance_<output>); read here from the
+    # names as the conventions give them, not through the check's procs.
     set cand {}
     set ends {}
     foreach r $recs {
         lassign $r c rm b q t vdd val
         set at "$rm:$c/[format %g $t]C/[format %g $vdd]V"
         if {$b in {dc tsweep} && $q eq "imaster"} { dict lappend cand imaster [list [expr {$val * 1e9}] $at] }
-        if {$b eq "dc" && $q eq "imaster"} {
-            if {abs($vdd - $VMIN) < 1e-9} { dict set ends [list $rm $c $t] lo $val }
-            if {abs($vdd - $VMAX) < 1e-9} { dict set ends [list $rm $c $t] hi $val }
+        set out ""
+        if {$b eq "dc" && $q eq "imaster"} { set out iout }
+        if {$b eq "dc" && [regexp {^i(src|snk)[0-9]+$} $q]} { set out $q }
+        if {$out ne ""} {
+            if {$out ni $::OUTS} { error "$file: dc/$q of an output the block does not have" }
+            if {abs($vdd - $VMIN) < 1e-9} { dict set ends [list $rm $out $c $t] lo $val }
+            if {abs($vdd - $VMAX) < 1e-9} { dict set ends [list $rm $out $c $t] hi $val }
         }
         if {$q eq "iq" && abs($vdd - $VQ) < 1e-9} { dict lappend cand quiescent_current [list [expr {abs($val) * 1e9}] "$rm:$b:$c/[format %g $t]C/[format %g $vdd]V"] }
-        if {$q eq "tsettle"} { dict lappend cand settle_time [list [expr {$val * 1e6}] "$rm:$b:$c/[format %g $t]C/[format %g $vdd]V"] }
-        if {$b eq "comp" && $q eq "compliance"} { dict lappend cand compliance [list [expr {abs($val)}] $at] }
+        if {$b in {ramp1u ramp1m} && [regexp {^tsettle(?:_(.+))?$} $q -> out]} {
+            if {$out eq ""} { set out iout }
+            dict lappend cand settle_time [list [expr {$val * 1e6}] "$rm:$b:$out:$c/[format %g $t]C/[format %g $vdd]V"]
+        }
+        if {$b eq "comp" && [regexp {^compliance(?:_(.+))?$} $q -> out]} {
+            if {$out eq ""} { set out iout }
+            dict lappend cand compliance [list [expr {abs($val)}] "$rm:$out:$c/[format %g $t]C/[format %g $vdd]V"]
+        }
     }
     dict for {k e} $ends {
-        lassign $k rm c t
-        if {![dict exists $e lo] || ![dict exists $e hi]} { error "$file: $rm $c $t C lacks a supply end" }
+        lassign $k rm out c t
+        if {![dict exists $e lo] || ![dict exists $e hi]} { error "$file: $rm $out $c $t C lacks a supply end" }
         set s [expr {abs([dict get $e hi] - [dict get $e lo]) / [dict get $e lo] / ($VMAX - $VMIN) * 100.0}]
-        dict lappend cand line_sensitivity [list $s "$rm:$c/[format %g $t]C"]
+        dict lappend cand line_sensitivity [list $s "$rm:$out:$c/[format %g $t]C"]
+    }
+    # every output must be there in each row over every output
+    foreach k {line_sensitivity settle_time compliance} {
+        set seen {}
+        if {[dict exists $cand $k]} { foreach it [dict get $cand $k] { dict set seen [lindex [split [lindex $it 1] :] end-1] 1 } }
+        foreach o $::OUTS { if {![dict exists $seen $o]} { error "$file: no $k record of output $o" } }
     }
     set out {}
     foreach k {imaster line_sensitivity quiescent_current settle_time compliance} {
@@ -271,12 +324,14 @@ proc dut_file {view rm} {
     if {[file exists $f]} { return $f }
     if {$view eq "sch"} {
         set tb [nabra::slurp [nabra::need_file [file join $R build xschem tb_nabra_ptat_dc.spice] "bench netlist"]]
-        if {![regexp -nocase {\n(\.subckt nabra_ptat VDD VSS IOUT\s*\n.*?\n\.ends)} $tb -> text]} { error "no nabra_ptat subcircuit in the bench netlist" }
+        if {![regexp -nocase {\n(\.subckt nabra_ptat [^\n]*\n.*?\n\.ends)} $tb -> text]} { error "no nabra_ptat subcircuit in the bench netlist" }
     } else {
         set text [nabra::slurp [nabra::need_file [file join $R build pex nabra_ptat.pex.spice] "extracted netlist"]]
-        if {![regexp -nocase -line {^\.subckt nabra_ptat VDD VSS IOUT\s*$} $text]} { error "the extracted netlist has no '.subckt nabra_ptat VDD VSS IOUT'" }
         regsub -all -line {^\.end\s*$} $text {} text
     }
+    # its ports must be the declared ones, in order (the deck's DUT card follows them)
+    set want ".subckt nabra_ptat [join $::PORTS { }]"
+    if {![regexp -nocase -line "^[string map {. \\.} $want]\\s*\$" $text]} { error "the $view netlist has no '$want'" }
     set inc ""
     if {$rm eq "tc"} {
         set tcf [file join $W res_xhigh_po_tc.spice]
@@ -377,7 +432,7 @@ proc run_deck {dir view corner rm jobs} {
     if {[llength $kinds] > 1} { error "run_deck: DC jobs (op, comp) and transients from 0 V (ramp, route) in one deck" }
     set d "* independent deck (tests/test_independent.tcl): view $view, corner $corner, resistor model $rm\n"
     append d ".lib [model_lib $corner] $corner\n.include [dut_file $view $rm]\n"
-    append d "Vsup s 0 dc $VMIN pwl(0 $VMIN 1 $VMIN)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n"
+    append d "Vsup s 0 dc $VMIN pwl(0 $VMIN 1 $VMIN)\n[dut_cards]"
     if {$kinds eq "dc"} {
         set ns {}
         foreach {n v} [nodeset] { lappend ns "v(xdut.[string tolower $n])=$v" }
@@ -393,15 +448,18 @@ proc run_deck {dir view corner rm jobs} {
                 append d "option temp=$t\nalter Vsup dc=$v\nalter @Vsup\[pwl\] = \[ 0 $v 1 $v \]\nop\nwrite op_$k.raw\ndestroy all\n"
             }
             comp {
-                lassign $j - t v
+                # the output's own source swept, every other output held at 0.9 V
+                lassign $j - t v o
                 append d "option temp=$t\nalter Vsup dc=$v\nalter @Vsup\[pwl\] = \[ 0 $v 1 $v \]\n"
-                append d "dc Vload $CLOW [format %g [expr {$v - $CMARGIN}]] 0.05\nwrite comp_$k.raw\ndestroy all\n"
+                append d "dc [out_source $o] $CLOW [format %g [expr {$v - $CMARGIN}]] 0.05\nwrite comp_$k.raw\ndestroy all\n"
             }
             ramp {
                 lassign $j - b t v
                 set tr [dict get $RAMPS $b]
                 append d "option temp=$t\nalter Vsup dc=0\nalter @Vsup\[pwl\] = \[ 0 0 $tr $v \]\n"
-                append d "tran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u uic\nwrdata ramp_$k.dat i(vload) i(vsup)\ndestroy all\n"
+                set vecs "i(vsup)"
+                foreach o $::OUTS { append vecs " i([out_source $o])" }
+                append d "tran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u uic\nwrdata ramp_$k.dat $vecs\ndestroy all\n"
             }
             route {
                 lassign $j - t v
@@ -427,33 +485,52 @@ proc run_deck {dir view corner rm jobs} {
     lappend ::RUNS "$view $corner $rm: [llength $jobs] analyses, [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 }
 
-# wrdata of two vectors: returns {t i(vload) i(vsup)} per line
+# The current of output O at a solution PT (a dict of the raw file's vectors), positive: what
+# IOUT or a source delivers, what a sink draws.
+proc out_current {pt o} { return [expr {[out_sign $o] * [dict get $pt i([out_source $o])]}] }
+# The quiescent current at a solution: the supply current less every output that the supply
+# feeds (IOUT and the sources); a sink's current enters at its pin and leaves at VSS, never
+# through the supply, so there is nothing of it to take out.
+proc iq_of {pt} {
+    set iq [expr {-[dict get $pt i(vsup)]}]
+    foreach o $::OUTS { if {![string match isnk* $o]} { set iq [expr {$iq - [out_current $pt $o]}] } }
+    return $iq
+}
+
+# wrdata of the ramp deck (i(vsup), then each output's source): returns per line {t PT}, PT a
+# dict of the vectors as a raw file names them (i(vsup), i(vload), i(vo_isrc1) ...).
 proc read_wrdata {f} {
+    set names [list i(vsup)]
+    foreach o $::OUTS { lappend names "i([out_source $o])" }
     set out {}
     foreach l [split [nabra::slurp [nabra::need_file $f "waveform data"]] \n] {
         set c [regexp -all -inline {\S+} $l]
         if {![llength $c]} { continue }
-        if {[llength $c] != 4} { error "$f: not 4 columns: '$l'" }
+        if {[llength $c] != 2 * [llength $names]} { error "$f: not [expr {2 * [llength $names]}] columns: '$l'" }
         foreach x $c { if {![string is double -strict $x]} { error "$f: '$x' is not a number" } }
-        lappend out [list [lindex $c 0] [lindex $c 1] [lindex $c 3]]
+        set pt {}
+        foreach n $names {x y} $c { dict set pt $n $y }
+        lappend out [list [lindex $c 0] $pt]
     }
     if {[llength $out] < 10} { error "$f: [llength $out] points" }
     return $out
 }
 
-# Settling figure from a ramp waveform: the last time the output current is outside
-# +/-band of IREF, less the ramp time (0 when never outside after the ramp; Inf when the
-# last point is outside: never settled). Also the supply current less the output at the end.
-proc settle_from {wave iref tramp} {
+# Settling figure of output O from a ramp waveform: the last time its current is outside
+# +/-band of IREF (its own DC current), less the ramp time (0 when never outside after the ramp;
+# Inf when the last point is outside: never settled). Also the quiescent current (iq_of) and
+# the output's current at the end.
+proc settle_from {wave iref tramp {o iout}} {
     global BAND
     set tlast ""
     foreach p $wave {
-        lassign $p t i
+        lassign $p t pt
+        set i [out_current $pt $o]
         if {$t >= $tramp && abs($i - $iref) > $BAND * $iref} { set tlast $t }
     }
-    lassign [lindex $wave end] tend iend send
+    lassign [lindex $wave end] tend ptend
     set ts [expr {$tlast eq "" ? 0.0 : ($tlast == $tend ? Inf : $tlast - $tramp)}]
-    return [list $ts [expr {-$send - $iend}] $iend]
+    return [list $ts [iq_of $ptend] [out_current $ptend $o]]
 }
 
 # ==== what to simulate ============================================================================
@@ -477,7 +554,7 @@ proc plan {items} {
                 dict lappend jobs $key [list op $tp $v] [list ramp [expr {$b eq "dc" ? "ramp1u" : $b}] $tp $v]
             }
             settle_time { dict lappend jobs $key [list op $tp $v] [list ramp [dict get $p bench] $tp $v] }
-            compliance { dict lappend jobs $key [list op $tp $v] [list comp $tp $v] }
+            compliance { dict lappend jobs $key [list op $tp $v] [list comp $tp $v [dict get $p out]] }
         }
     }
     # typical corner, tc model: the slope against temperature; an op at a point where a plain op
@@ -510,25 +587,33 @@ proc simulate {view jobs again} {
                     set pt [raw_point [read_raw [file join $dir op_$k.raw]] 0]
                     nodesets_present $pt
                     set why [unphysical $pt]
-                    set ::OP([list $view $corner $rm $t $v]) [dict create imaster [dict get $pt i(vload)] \
-                        iq [expr {-[dict get $pt i(vsup)] - [dict get $pt i(vload)]}] why $why]
+                    set ::OP([list $view $corner $rm $t $v]) [solution $pt $why]
                     if {$why ne "" && [list route $t $v] ni $js} { dict lappend again $key [list route $t $v] }
                 }
                 comp {
-                    lassign $j - t v
+                    # the swept output's figure, and how far each held output moves meanwhile
+                    # ((max - min) over its mean, in %: the coupling between the outputs)
+                    lassign $j - t v o
                     set raw [read_raw [file join $dir comp_$k.raw]]
                     set n [llength [dict get $raw points]]
-                    set is {}; set iref ""
+                    set is {}; set iref ""; set held {}
                     for {set q 0} {$q < $n} {incr q} {
                         set pt [raw_point $raw $q]
                         set why [unphysical $pt]
-                        if {$why ne ""} { error "compliance sweep $view $corner $rm $t C $v V: not physical at point $q: $why" }
-                        lappend is [dict get $pt i(vload)]
-                        if {abs([dict get $pt v(v-sweep)] - 0.9) < 1e-6} { set iref [dict get $pt i(vload)] }
+                        if {$why ne ""} { error "compliance sweep of $o, $view $corner $rm $t C $v V: not physical at point $q: $why" }
+                        lappend is [out_current $pt $o]
+                        if {abs([dict get $pt v(v-sweep)] - 0.9) < 1e-6} { set iref [out_current $pt $o] }
+                        foreach o2 $::OUTS { if {$o2 ne $o} { dict lappend held $o2 [out_current $pt $o2] } }
                     }
-                    if {$iref eq ""} { error "compliance sweep $view $corner $rm: no point at 0.9 V" }
-                    set ::COMP([list $view $corner $rm $t $v]) [dict create figure \
-                        [expr {100.0 * ([tcl::mathfunc::max {*}$is] - [tcl::mathfunc::min {*}$is]) / $iref}] iref $iref n $n]
+                    if {$iref eq ""} { error "compliance sweep of $o, $view $corner $rm: no point at 0.9 V" }
+                    if {!($iref > 0)} { error "compliance sweep of $o, $view $corner $rm: its current at 0.9 V is $iref A" }
+                    set coupling {}
+                    dict for {o2 xs} $held {
+                        set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+                        dict set coupling $o2 [expr {100.0 * ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]) / $mean}]
+                    }
+                    set ::COMP([list $view $corner $rm $t $v $o]) [dict create figure \
+                        [expr {100.0 * ([tcl::mathfunc::max {*}$is] - [tcl::mathfunc::min {*}$is]) / $iref}] iref $iref n $n coupling $coupling]
                 }
                 ramp {
                     lassign $j - b t v
@@ -572,8 +657,15 @@ proc route_result {f} {
         set why [unphysical $pt]
         if {$why ne ""} { set why "at t = [dict get $pt time] s: $why" }
     }
-    set pt [raw_point $raw [expr {$n - 1}]]
-    return [dict create imaster [dict get $pt i(vload)] iq [expr {-[dict get $pt i(vsup)] - [dict get $pt i(vload)]}] why $why]
+    return [solution [raw_point $raw [expr {$n - 1}]] $why]
+}
+
+# A DC solution as this test keeps it: imaster (IOUT's current), iq (iq_of), why (unphysical's
+# verdict) and i_<output> for every output (out_current; i_iout is imaster).
+proc solution {pt why} {
+    set d [dict create imaster [out_current $pt iout] iq [iq_of $pt] why $why]
+    foreach o $::OUTS { dict set d i_$o [out_current $pt $o] }
+    return $d
 }
 
 # The DC solution at a point: the op when physical, else the transient route; an error when
@@ -603,8 +695,10 @@ proc independent {view items} {
         switch -- [lindex $item 0] {
             master_current - stretch_spread { set val [expr {[dict get [dc_at $view $corner $rm $tp $v] imaster] * $k}] }
             line_sensitivity {
-                set lo [dict get [dc_at $view $corner $rm $tp $VMIN] imaster]
-                set hi [dict get [dc_at $view $corner $rm $tp $VMAX] imaster]
+                # the named output's own current at both supply ends
+                set o [dict get $p out]
+                set lo [dict get [dc_at $view $corner $rm $tp $VMIN] i_$o]
+                set hi [dict get [dc_at $view $corner $rm $tp $VMAX] i_$o]
                 set val [expr {abs($hi - $lo) / $lo / ($VMAX - $VMIN) * 100.0}]
             }
             quiescent_current {
@@ -617,12 +711,13 @@ proc independent {view items} {
                 }
             }
             settle_time {
-                set b [dict get $p bench]
-                set iref [dict get [dc_at $view $corner $rm $tp $v] imaster]
-                lassign [settle_from $::RAMP([list $view $corner $rm $b $tp $v]) $iref [dict get $RAMPS $b]] ts
+                # the named output against its own DC current at the same point
+                set b [dict get $p bench]; set o [dict get $p out]
+                set iref [dict get [dc_at $view $corner $rm $tp $v] i_$o]
+                lassign [settle_from $::RAMP([list $view $corner $rm $b $tp $v]) $iref [dict get $RAMPS $b] $o] ts
                 set val [expr {$ts * $k}]
             }
-            compliance { set val [dict get $::COMP([list $view $corner $rm $tp $v]) figure] }
+            compliance { set val [dict get $::COMP([list $view $corner $rm $tp $v [dict get $p out]]) figure] }
         }
         dict set out $item [list [list [point_label $p]] $val]
     }
@@ -677,6 +772,20 @@ proc other_edge {label} {
     set temps [nabra::corners temperature]
     set lo [tcl::mathfunc::min {*}$temps]; set hi [tcl::mathfunc::max {*}$temps]
     return "$pre[expr {$t == $lo ? $hi : $lo}]C"
+}
+# Another output in a point label: the first output of the block whose point is none of TIES
+# (the points the scan found at the extreme: on the schematic the four sources, and the four
+# sinks, carry the same figure)
+proc other_output {label ties} {
+    set p [parse_point $label]
+    foreach o $::OUTS {
+        if {$o eq [dict get $p out]} { continue }
+        set q [dict replace $p out $o]
+        set tied 0
+        foreach t $ties { if {[same_point $q [parse_point $t]]} { set tied 1 } }
+        if {!$tied} { return [point_label $q] }
+    }
+    error "no other output than the tied ones of $label"
 }
 # Runs COMPARE on a planted table; the rejected items must be exactly WANT.
 proc expect_rejected {lines indep mode want} {
@@ -740,6 +849,20 @@ foreach view $VIEWS {
             assert {$ok} $msg
         }
     }
+    test "${view}_compliance_the_other_outputs_stay_while_the_worst_output_sweeps" {
+        # The compliance row's worst output swept alone over the window (the other eight held at
+        # 0.9 V, as the specification has it): how far each held output moves meanwhile. The
+        # bench steps the nine together (bench/dc.control says why that is the same
+        # measurement); a coupling between the outputs would show here. Held to a hundredth of
+        # a per cent, a two-hundredth of the row's limit.
+        set p [lindex [dict get [worst_items $::lines $view] compliance] 0]
+        set c $::COMP([list $view [dict get $p corner] [dict get $p rm] [dict get $p temp] [dict get $p vdd] [dict get $p out]])
+        set worst 0; set wo -
+        dict for {o x} [dict get $c coupling] { if {$x > $worst} { set worst $x; set wo $o } }
+        say "[point_label $p]: [dict get $p out] swept ([dict get $c n] points, [format %.4g [dict get $c figure]] %); the other [dict size [dict get $c coupling]] outputs move by at most [format %.3g $worst] % ($wo)"
+        assert {[dict size [dict get $c coupling]] == [llength $::OUTS] - 1} "[dict size [dict get $c coupling]] held outputs read"
+        assert {$worst < 0.01} "a held output moves by [format %.3g $worst] % while [dict get $p out] sweeps"
+    }
     test "${view}_quiescent_current_through_the_other_bench" {
         # The same point judged on the other bench (the 1 us ramp when the table's worst came from
         # the dc bench, else the dc bench), with the bench's figure there: a planted copy of the
@@ -782,15 +905,18 @@ foreach view $VIEWS {
         foreach key [lsort [array names ::OP [list $view *]]] {
             lassign $key - corner rm t v
             set d [dc_at $view $corner $rm $t $v]
-            foreach q {imaster iq} tol {0.01 0.02} {
+            # IOUT's current, the quiescent current and each tree output's current (dc/isrc1 ...)
+            set qs {imaster iq}; set tols {0.01 0.02}; set keys {imaster iq}
+            foreach o $::OUTS { if {$o ne "iout"} { lappend qs $o; lappend tols 0.01; lappend keys i_$o } }
+            foreach q $qs tol $tols key $keys {
                 set b [bench_value $view $corner $rm dc $q $t $v]
                 if {$b eq ""} { continue }
                 incr n
-                assert {abs([dict get $d $q] / $b - 1) < $tol} "$q at $corner $rm $t C $v V: independent [dict get $d $q] A ([dict get $d route]), bench $b A"
+                assert {abs([dict get $d $key] / $b - 1) < $tol} "$q at $corner $rm $t C $v V: independent [dict get $d $key] A ([dict get $d route]), bench $b A"
             }
         }
-        assert {$n >= 8} "only $n points compared"
-        say "$n values within 1 % (imaster) and 2 % (iq)"
+        assert {$n >= 8 * [llength $::OUTS]} "only $n values compared"
+        say "$n values within 1 % (the nine outputs' currents) and 2 % (iq)"
     }
     test "${view}_master_current_rises_with_temperature" {
         set i {}
@@ -841,6 +967,17 @@ foreach view [dict keys $INDEP] {
                     set edit "regexp {^least (\\S+); greatest (\\S+)\$} \$worst -> pl pg; if {{$which} eq {least}} { set pl \[$kind \$pl\] } else { set pg \[$kind \$pg\] }; set worst \"least \$pl; greatest \$pg\""
                 }
                 set pl [plant ${tag}_$kind $view $row $edit]
+                expect_rejected $pl $ind sim [list $item]
+                expect_rejected $pl [dict create $view [dict get $SCAN $view]] scan [list $item]
+            }
+        }
+        # the worst point names another output than the worst one (at the same figure)
+        if {$row in {line_sensitivity settle_time compliance} && [dict exists $SCAN $view]} {
+            test "planted_${tag}_other_output_rejected" {
+                set ties [lindex [dict get $SCAN $view $item] 0]
+                set edit "set worst \[other_output \$worst [list $ties]\]"
+                set pl [plant ${tag}_other_output $view $row $edit]
+                say "the table's worst [point_label [lindex [dict get [worst_items $::lines $view] $item] 0]] planted as [point_label [lindex [dict get [worst_items $pl $view] $item] 0]]"
                 expect_rejected $pl $ind sim [list $item]
                 expect_rejected $pl [dict create $view [dict get $SCAN $view]] scan [list $item]
             }
@@ -932,7 +1069,7 @@ test physical_check_holds_the_otas_designed_offset_each_side {
 }
 test run_fails_on_a_garbled_dut {
     # a DUT that calls a subcircuit that does not exist: ngspice cannot run the deck
-    nabra::spit [file join $W dut_garbled_kit.spice] ".subckt nabra_ptat VDD VSS IOUT\nXbad VDD IOUT nosuch_device\n.ends\n"
+    nabra::spit [file join $W dut_garbled_kit.spice] ".subckt nabra_ptat [join $PORTS { }]\nXbad VDD IOUT nosuch_device\n.ends\n"
     say [expect_fail { run_deck [file join $W planted garbled_dut] garbled tt kit {{op 27 1.8}} }]
 }
 test raw_reader_fails_on_a_truncated_file {
@@ -1016,7 +1153,7 @@ foreach view $VIEWS {
         set dir [file join $::W startup_@V@]
         file mkdir $dir
         set d "* independent start-up current (tests/test_independent.tcl), view @V@\n.lib [model_lib [dict get $p corner]] [dict get $p corner]\n.include $dut\n"
-        append d "Vsup s 0 pwl(0 0 $tr $v)\nVload o 0 dc 0.9\nXdut s 0 o nabra_ptat\n.control\noption method=gear\noption temp=[dict get $p temp]\n"
+        append d "Vsup s 0 pwl(0 0 $tr $v)\n[dut_cards].control\noption method=gear\noption temp=[dict get $p temp]\n"
         append d "save all [join $devs { }]\ntran 0.2u [format %g [expr {$tr + 4e-4}]] 0 0.5u uic\nwrdata st.dat [join $devs { }]\nquit\n.endc\n.end\n"
         nabra::spit [file join $dir deck.spice] $d
         nabra::spit [file join $dir .spiceinit] "[nabra::slurp $::SPINIT]\nset num_threads=1\n"

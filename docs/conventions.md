@@ -31,6 +31,17 @@ Shared by every script of the project; change them only here and in the code tog
   (`tb_nabra_ptat_brownout`) loads it with a diode-connected nfet_g5v0d10v5 (W 4 L 4) to ground
   through a 0 V ammeter `VOUT`, a load that cannot drive current back into IOUT when the rail
   falls below the output (the decisions log, entry "the re-arm bench").
+- Outputs: every port of `spec/pins.tsv` but VDD and VSS, named in lower case in the results and
+  the check: `iout` (the master output), `isrc1..4` (the tree's sources), `isnk1..4` (its sinks)
+  (`nabra::outputs` in `lib/nabra.tcl`, shared by the benches and the check). The DC and ramp
+  benches hold each at 0.9 V with its own voltage source, its ammeter: `VOUT`, `VSRC1..4`,
+  `VSNK1..4` (a bench lacking one fails). An output's current is positive: what IOUT or a source
+  delivers (`i(VOUT)`, `i(VSRCk)`), what a sink draws (`-i(VSNKk)`: it enters the block at the
+  sink's pin). Its results quantities (`nabra::output_quantity`): IOUT keeps `imaster`,
+  `compliance` and `tsettle`; a tree output is named by its pin: `isrc1`, `compliance_isrc1`,
+  `tsettle_isrc1`. The rows line_sensitivity, settle_time and compliance are judged over every
+  output and name the worst one in the location (`kit:isnk3:ss/85C/3.6V`,
+  `tc:ramp1u:isrc1:ss/-20C/1.8V`); master_current stays IOUT's.
 
 ## Folders
 `spec/` specification as data, `sizing/` Tcl sizing, `xschem/` schematic, symbol and benches,
@@ -66,12 +77,18 @@ fragment per area, included by the top Makefile. Everything generated goes under
   `view corner resmodel bench quantity temp vdd value`. Values in SI units (A, s, % as
   named by the quantity; deg and dB for the loop's margins). A value that ngspice could not
   measure is written `nan` and fails.
-  Quantities: bench `dc`: `imaster` and `iq` at every 50 mV step of the supply staircase;
-  bench `comp`: `compliance` (%) at each end of the supply range; benches `ramp1u`, `ramp1m`
+  Quantities: bench `dc`: every output's current (`imaster` for IOUT, `isrc1..4`, `isnk1..4`)
+  and `iq` (the quiescent current: the supply current excluding the nine delivered outputs; IOUT
+  and the sources are fed from the supply and taken out of it, the sinks' current comes from
+  their loads and is never in it) at every 50 mV step of the supply staircase; bench `comp`:
+  every output's compliance (%; `compliance` for IOUT, `compliance_isrc1` ...) at each end of
+  the supply range, all nine outputs' voltages stepped together over the window (bench/dc.control
+  says why that is each output's own measurement); benches `ramp1u`, `ramp1m`
   (vdd = the ramp's final supply: both ends of the range and the quiescent row's 3.3 V):
-  `tsettle` (s; `inf` never settled, `nan` unmeasured), `ifinal`, `ipeak`, `iq` (supply current
-  less the output at the end of the run) and `istartup` (the start-up devices' own current at
-  the end of the run). Bench `mc` (the Monte Carlo bench of the master current, bench/mc.tcl;
+  every output's `tsettle` (`tsettle_isrc1` ... for the tree; s, against the output's own DC
+  current at that supply; `inf` never settled, `nan` unmeasured), `ifinal`, `ipeak` (IOUT's),
+  `iq` (as in bench `dc`, at the end of the run) and `istartup` (the start-up devices' own
+  current at the end of the run). Bench `mc` (the Monte Carlo bench of the master current, bench/mc.tcl;
   run folder `<corner>_<resmodel>_mc`; vdd = the supply the block was ramped to from 0 V; one
   group of lines per temperature and supply): `inom` (A, the no-mismatch current of the same
   deck, mismatch_factor 0), `imaster_s<k>` (A, the master current of sample k, k = 1..N, the
