@@ -551,8 +551,8 @@ proc check::at_conditions {recs cond} {
     return [list $in $out]
 }
 
-# Line sensitivity of the master current, in %/V, per (corner, temperature) of the records
-# (dc/imaster of one view and resistor model):
+# Line sensitivity of an output's current, in %/V, per (corner, temperature) of the records
+# (its DC bench current, dc/imaster for IOUT or dc/isrc1 ..., of one view and resistor model):
 #   |I(vmax) - I(vmin)| / I(vmin) / (vmax - vmin) * 100
 # A zero, negative, infinite or unmeasured current gives an infinite figure (nan stays nan).
 # Returns a dict: items {{value label} ...}, incomplete {labels of pairs lacking either supply}.

@@ -265,7 +265,18 @@ proc own_deck {dir corner rm temp vdd} {
         set inc ".include [file join $dir tc.spice]\n"
     }
     set vmin [nabra::corners supply_min]
-    set head ".lib [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice] $corner\n$inc$dut\nxdut s 0 o nabra_ptat\nvload o 0 dc 0.9\n"
+    # the block's every output held at 0.9 V, as in the bench (the tree's too: a sink or source
+    # left open is not the block the sweep measures); nodes in the order of its .subckt line
+    set nodes {}; set holds ""
+    foreach p [lrange [regexp -all -inline {\S+} [lindex [split $dut \n] 0]] 2 end] {
+        switch -- [string toupper $p] {
+            VDD { lappend nodes s }
+            VSS { lappend nodes 0 }
+            IOUT { lappend nodes o }
+            default { lappend nodes [string tolower $p]; append holds "v[string tolower $p] [string tolower $p] 0 dc 0.9\n" }
+        }
+    }
+    set head ".lib [file join [nabra::kit_dir] libs.tech combined sky130.lib.spice] $corner\n$inc$dut\nxdut [join $nodes { }] nabra_ptat\nvload o 0 dc 0.9\n$holds"
     # the op, from the bench's nodesets
     set d "* own deck of tests/test_tsweep.tcl: op\n${head}vsup s 0 dc $vdd\n[string map {x1. xdut.} [join $ns \n]]\n"
     append d ".control\noption temp=$temp\nop\nlet iop = i(vload)\nlet va = v(xdut.a)\nlet vb = v(xdut.b)\necho OPPOINT \$&iop \$&va \$&vb\nquit\n.endc\n.end\n"

@@ -28,10 +28,10 @@ clone with an empty HOME; it closes with `N passed, N failed`.
 | `spec/` | the specification as data (`specification.tsv`: binding, stretch and sign-off rows), the project's own design targets (`targets.tsv`: limits the project sets itself, printed apart), corners and conditions (`corners.tsv`), the block's declared port order (`pins.tsv`), the rows and targets met so far (`met.txt`), the statement of work's items and their state (`scope.tsv`) |
 | `sizing/` | `size.tcl` reads the kit's resistor and pnp models, derives the CTAT resistor (the CTAT-to-PTAT ratio of least spread under both resistor models) and the segment length, and prints every device size with its reason; `model.tcl` is the Tcl model of the master current (PTAT + CTAT, with the OTA's designed offset) against temperature; `compare.tcl` holds it against ngspice |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch` and `tb_nabra_ptat_ramp.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
-| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the Monte Carlo bench of the master current: `mc.tcl` (its runner), `mc.control` (its measurements), `mc_seeds.tsv` (the fixed seed list), `mc_summary.tcl` (the summary of `make mc-full`); `slice.tcl` (the slice of the kit's model library per section that the benches load, `make slices`); the loop-gain bench `loopgain.tcl` with `loopgain.control` (phase and gain margin of the PTAT loop by Middlebrook's double injection at the gain stage's output) and the rail-step bench `railstep.tcl` with `railstep.control` (output deviation and recovery after 10 mV and 100 mV supply steps on 3.3 V), each with its own make fragment in `mk/` |
+| `bench/` | measurements (`dc.control`: every output's current (IOUT and the tree's eight) and the supply current at every 50 mV step of a settled supply staircase, every output's compliance over a settled staircase of the outputs' voltages; `ramp.control`: every output's settling decided from the waveform against its own DC current, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the Monte Carlo bench of the master current: `mc.tcl` (its runner), `mc.control` (its measurements), `mc_seeds.tsv` (the fixed seed list), `mc_summary.tcl` (the summary of `make mc-full`); `slice.tcl` (the slice of the kit's model library per section that the benches load, `make slices`); the loop-gain bench `loopgain.tcl` with `loopgain.control` (phase and gain margin of the PTAT loop by Middlebrook's double injection at the gain stage's output) and the rail-step bench `railstep.tcl` with `railstep.control` (output deviation and recovery after 10 mV and 100 mV supply steps on 3.3 V), each with its own make fragment in `mk/` |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch`, `tb_nabra_ptat_ramp.sch` and `tb_nabra_ptat_brownout.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
-| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the re-arm bench `brownout.tcl` with `brownout.control` (slow supply ramps of 10 and 100 ms and brown-outs to 1.2, 0.8 and 0.3 V, the cases of `spec/rearm.tsv`, one ngspice run per view, corner and resistor model: the time until the output is back within 10 % of its DC value, and its state) |
-| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time), the temperature sweep `tsweep.tcl` with `tsweep.control` (-20 to 85 C in 5 C steps over the supply range, every point validated; -40 and 125 C and the resistor corners hh and ll reported, not judged) |
+| `bench/` | measurements (`dc.control`: every output's current (IOUT and the tree's eight) and the supply current at every 50 mV step of a settled supply staircase, every output's compliance over a settled staircase of the outputs' voltages; `ramp.control`: every output's settling decided from the waveform against its own DC current, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the re-arm bench `brownout.tcl` with `brownout.control` (slow supply ramps of 10 and 100 ms and brown-outs to 1.2, 0.8 and 0.3 V, the cases of `spec/rearm.tsv`, one ngspice run per view, corner and resistor model: the time until the output is back within 10 % of its DC value, and its state) |
+| `bench/` | measurements (`dc.control`: every output's current (IOUT and the tree's eight) and the supply current at every 50 mV step of a settled supply staircase, every output's compliance over a settled staircase of the outputs' voltages; `ramp.control`: every output's settling decided from the waveform against its own DC current, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time), the temperature sweep `tsweep.tcl` with `tsweep.control` (-20 to 85 C in 5 C steps over the supply range, every point validated; -40 and 125 C and the resistor corners hh and ll reported, not judged) |
 | `layout/` | `nabra_ptat.tcl`, the Magic layout script (kit device generators, sizes read from the schematic netlist) |
 | `signoff/` | Magic DRC (style verified as `drc(full)`) and KLayout DRC (the whole deck proved to have run), Netgen LVS with a per-segment resistor check and a port-order check against the declared order, R+C extraction with a device count check, LEF (pins with a metal shape each), the ideal-element gate `ideal.tcl`, the specification check `check.tcl` (rows and design targets) and the unmet list `unmet.tcl` |
 | `views/` | `nabra_ptat.lef` written by Magic |
