@@ -177,6 +177,14 @@ proc compare {lines indep mode} {
             set msg "table $fig $unit at $tl; independent [format %.6g $val] $unit at [join $points { or }] (tolerance $tdesc)"
             if {!$named} {
                 lappend out [list $view $item 0 "REJECTED: the table names another point; $msg"]
+            } elseif {!($val > -Inf && $val < Inf) || !($fig > -Inf && $fig < Inf)} {
+                # an infinite value (a settling that never ends) has no tolerance: a relative
+                # tolerance of inf would accept any figure
+                if {$val == $fig} {
+                    lappend out [list $view $item 1 "agrees (both infinite): $msg"]
+                } else {
+                    lappend out [list $view $item 0 "REJECTED: one of the two is infinite; $msg"]
+                }
             } elseif {!(abs($fig - $val) <= $tol)} {
                 lappend out [list $view $item 0 "REJECTED: figure off by [format %.3g [expr {abs($fig - $val)}]] $unit; $msg"]
             } else {
@@ -377,8 +385,11 @@ proc raw_point {raw k} {
     return $d
 }
 
-# Is a solution physical? Every DUT node within -0.5 V .. supply + 0.5 V, a positive output
-# current, and V(B) - V(A) between 0 and 30 mV: the OTA holds B above A by its designed offset
+# Is a solution physical? Every DUT node within -0.5 V .. supply + 0.5 V, the output current
+# within 10 nA..1 uA (the temperature sweep bench's own plausibility band: with the tree, the op
+# at ss, kit, -20 C, 1.8 V of the schematic landed on a state of 3.7 pA with V(B) - V(A) inside
+# the window below, a zero-current state, not the one the bench's power-up reaches),
+# and V(B) - V(A) between 0 and 30 mV: the OTA holds B above A by its designed offset
 # (its loads in a 5:4 ratio; about 9 to 13 mV over -20..85 C), and 30 mV is the limit of the
 # temperature sweep bench's own validation; a larger difference, or A above B, means the loop is
 # not regulating. Returns "" when it is, else why not.
@@ -392,7 +403,8 @@ proc unphysical {pt} {
         if {$v < -0.5 || $v > $vdd + 0.5} { return "node $n at [format %.4g $v] V with the supply at [format %.4g $vdd] V" }
     }
     if {$nn < 5} { return "only $nn DUT nodes in the solution" }
-    if {!([dict get $pt i(vload)] > 0)} { return "output current [dict get $pt i(vload)] A is not positive" }
+    set i [dict get $pt i(vload)]
+    if {!($i > 1e-8 && $i < 1e-6)} { return "output current $i A is not within 10 nA..1 uA (not positive, or a zero-current or intermediate state)" }
     foreach n {v(xdut.a) v(xdut.b)} { if {![dict exists $pt $n]} { return "no $n in the solution" } }
     set dab [expr {[dict get $pt v(xdut.b)] - [dict get $pt v(xdut.a)]}]
     if {!($dab > 0 && $dab < 0.03)} { return "V(B) - V(A) = [format %.4g $dab] V, not within 0..30 mV (the OTA's designed offset)" }
@@ -1027,6 +1039,20 @@ test compare_fails_on_a_garbled_figure {
     set pl [plant garbled_figure $view master_current {set figure "69.03..x"}]
     say [expect_fail { compare $pl $INDEP sim } "*cannot read*"]
 }
+test compare_rejects_a_finite_figure_against_an_infinite_independent_value {
+    # a settling time the independent run finds never ends (inf) and the table's finite figure,
+    # and the other way round: rejected (a tolerance of 10 % of inf would accept both)
+    set view [lindex [dict keys $INDEP] 0]
+    set p [lindex [dict get [worst_items $lines $view] settle_time] 0]
+    set ind [dict create $view [dict replace [dict get $INDEP $view] settle_time [list [list [point_label $p]] Inf]]]
+    set r [compare $lines $ind sim]
+    set r [lindex $r [lsearch -index 1 $r settle_time]]
+    say [lindex $r 3]
+    assert {![lindex $r 2]} "a finite table figure agreed with an infinite independent value"
+    # a table whose settling figure is inf (the check fails that row) cannot be compared: an error
+    set pl [plant settle_inf $view settle_time {set figure inf}]
+    say [expect_fail { compare $pl $INDEP sim } "*figure 'inf' is not a number*"]
+}
 test compare_fails_on_a_missing_table {
     say [expect_fail { check::read_table [file join $W planted none table.tsv] } "*missing*"]
 }
@@ -1049,6 +1075,19 @@ test physical_check_rejects_a_reversed_output_current {
     set why [unphysical $pt]
     say $why
     assert {[string match "output current*" $why]} "a negative output current passed"
+}
+test physical_check_rejects_a_zero_current_state {
+    # the op the schematic gave at ss, kit, -20 C, 1.8 V with the tree: 3.7 pA, the OTA's inputs
+    # within their window
+    set pt [dict create v(s) 1.8 i(vload) 3.66e-12 i(vsup) -1e-11 v(xdut.a) 0.6 v(xdut.b) 0.611 v(xdut.c) 0.5 v(xdut.e) 0.7 v(xdut.t) 1.4]
+    set why [unphysical $pt]
+    say $why
+    assert {[string match "output current*" $why]} "a zero-current state passed as physical"
+    foreach {i want} {1.001e-8 "" 0.999e-8 reject 0.999e-6 "" 1.001e-6 reject} {
+        dict set pt i(vload) $i
+        set why [unphysical $pt]
+        assert {($want eq "") == ($why eq "")} "$i A: '$why'"
+    }
 }
 test physical_check_passes_a_running_solution {
     set pt [dict create v(s) 1.8 i(vload) 6.9e-8 i(vsup) -1.4e-7 v(xdut.a) 0.6 v(xdut.b) 0.611 v(xdut.c) 0.5 v(xdut.e) 0.7 v(xdut.t) 1.4]
@@ -1124,7 +1163,7 @@ proc startup_scan {file view} {
         if {[lindex $f 4] ne "istartup"} continue
         lassign $f v c rm b q t vdd val
         if {![string is double -strict $val]} { error "$file: istartup '$val'" }
-        set p [dict create rm $rm bench $b corner $c temp $t vdd $vdd]
+        set p [dict create rm $rm bench $b out "" corner $c temp $t vdd $vdd]
         set a [expr {abs($val) * 1e9}]
         if {$hi eq "" || $a > [lindex $hi 1]} { set hi [list $p $a] }
         if {$lo eq "" || $a < [lindex $lo 1]} { set lo [list $p $a] }

@@ -25,6 +25,9 @@ file mkdir $work
 
 set spec [check::read_spec [file join $root spec specification.tsv]]
 set cond [check::conditions [check::read_corners [file join $root spec corners.tsv]]]
+# the block's outputs (spec/pins.tsv), which the rows over every output judge
+source [file join $root signoff signoff_lib.tcl]
+dict set cond outputs [nabra::outputs [so::declared_ports [file join $root spec pins.tsv] nabra_ptat]]
 
 # ==== the check on planted results =================================================================
 
