@@ -164,7 +164,8 @@ test startup_never_off_fails_the_startup_target_and_the_quiescent_row {
     }
     set n 0
     foreach l [split [nabra::slurp [file join $c run results.tsv]] \n] { if {$l ne ""} { lappend keep $l; incr n } }
-    assert {$n == 15} "$n fault records"
+    # 3 temperatures of 13 results: ifinal, ipeak, iq, istartup and the nine outputs' tsettle
+    assert {$n == 39} "$n fault records"
     set rd [file join $c sim sch]
     file mkdir $rd
     nabra::spit [file join $rd results.tsv] "[join $keep \n]\n"
