@@ -883,9 +883,15 @@ proc check::judge_compliance {row recs cond} {
 proc check::over_outputs {row data view rm bench kind cond judge} {
     set outs [outputs_of $cond]
     set statuses {}; set items {}; set bad {}; set none {}; set okn {}
+    # the records of this view, resistor model and bench, once (each output's are taken from them)
+    set sub {}
+    foreach r $data {
+        lassign $r v c m b
+        if {$v eq $view && $m eq $rm && $b eq $bench} { lappend sub $r }
+    }
     foreach o $outs {
         set q [nabra::output_quantity $o $kind]
-        set recs [select $data $view $rm $bench $q]
+        set recs [select $sub $view $rm $bench $q]
         if {![llength $recs]} { lappend none "$o ($bench/$q)"; continue }
         set p [{*}$judge $row $recs $cond]
         lappend statuses [dict get $p status]
@@ -977,8 +983,13 @@ proc check::evaluate {spec cond views data signoff} {
         set row [spec_row $spec settle_time]
         set parts {}
         foreach bench $ramps {
+            set tq {}
+            foreach o [outputs_of $cond] { lappend tq [nabra::output_quantity $o tsettle] }
             set any 0
-            foreach o [outputs_of $cond] { incr any [llength [select $data $view * $bench [nabra::output_quantity $o tsettle]]] }
+            foreach r $data {
+                lassign $r v c m b q
+                if {$v eq $view && $b eq $bench && $q in $tq} { set any 1; break }
+            }
             foreach rm $resmodels {
                 set p [over_outputs $row $data $view $rm $bench tsettle $cond check::judge_settle]
                 if {[dict get $p status] eq "NOT BUILT" && !$any} {

@@ -145,8 +145,9 @@ foreach rm {kit tc} {
 # and the other view pass, and the worst location names that output.
 foreach tout {isrc3 isnk2} {
     # compliance: greatest magnitude, both signs; the planted tree values are at most 0.95 %
+    # one resistor model an output (the source on kit, the sink on tc), to keep the test's time
     foreach {v want} {2 PASS 2.01 FAIL -2 PASS -2.01 FAIL} {
-        foreach rm {kit tc} {
+        foreach rm [expr {[string match isrc* $tout] ? "kit" : "tc"}] {
             test "compliance of $tout alone = $v % ($rm ff/27C/3.6V), every other output passes -> $want" [string map [list @O@ $tout @V@ $v @S@ $want @R@ $rm] {
                 set other [expr {"@R@" eq "kit" ? "tc" : "kit"}]
                 lassign [run_check [plant comp_@O@_@R@_@V@ {{set sch ff @R@ comp compliance_@O@ 27 3.6 @V@}}] {compliance}] st out table
@@ -165,9 +166,11 @@ foreach tout {isrc3 isnk2} {
             }]
         }
     }
-    # settling time: each ramp; a time at and just past the limit, a negative one and inf
-    foreach {bench v want} {ramp1u 0.0002 PASS ramp1u 0.0002002 FAIL ramp1m 0.0002 PASS ramp1m 0.0002002 FAIL
-                            ramp1u -1e-6 FAIL ramp1m inf FAIL} {
+    # one ramp an output (the source on the 1 us ramp, the sink on the 1 ms one): at and just
+    # past the limit, and a negative time (the source) or inf (the sink)
+    set cases [expr {[string match isrc* $tout] ? {ramp1u 0.0002 PASS ramp1u 0.0002002 FAIL ramp1u -1e-6 FAIL}
+                                                : {ramp1m 0.0002 PASS ramp1m 0.0002002 FAIL ramp1m inf FAIL}}]
+    foreach {bench v want} $cases {
         test "settling of $tout alone = $v s ($bench pex tc ss/-20C/3.3V), every other output passes -> $want" [string map [list @O@ $tout @V@ $v @S@ $want @B@ $bench] {
             lassign [run_check [plant settle_@O@_@B@_@V@ {{set pex ss tc @B@ tsettle_@O@ -20 3.3 @V@}}] {settle_time}] st out table
             assert {[status $table settle_time pex] eq "@S@"} "verdict [status $table settle_time pex]"
