@@ -659,3 +659,80 @@ names another run.
 - **The loop-gain operating point takes its nodesets from a settled transient at the same
   point** (alterparam + reset). Without them the AC solution of the new core came out on another
   branch, with the phase at 171 deg at 0.01 Hz.
+
+## 2026-12-17: the specification rows of every output (line sensitivity, settling, compliance)
+
+The statement of work's rows for compliance, line sensitivity and settling are held for every
+output, not the master output alone: IOUT, ISRC1..4 and ISNK1..4.
+
+- **What the benches measure.** The DC bench reads all nine outputs' currents at every step of
+  its supply staircase (dc/imaster for IOUT, dc/isrc1 ... dc/isnk4); the ramp bench gives every
+  output its own settling time against that output's own DC current at the ramp's final supply
+  (tsettle, tsettle_isrc1 ...); the compliance run gives every output its own figure
+  (compliance, compliance_isrc1 ...). A sink's current is read as -i(VSNKk), positive. One
+  ngspice run per view, corner and resistor model, as before.
+- **The quiescent current excludes exactly the nine delivered outputs.** IOUT and the four
+  sources are fed from VDD: their currents are in the supply current and are taken out of it.
+  The four sinks draw their current from their loads, and it leaves the block at VSS, so it
+  never passes through VDD and nothing is taken out for it. The 40 nA feed of the sinks' NMOS
+  diode is drawn from VDD inside the block, so it counts as quiescent current. The check's note
+  on every quiescent line says so.
+- **The nine outputs are stepped together in one compliance staircase**, not one output at a
+  time. Nine staircases would have cost nine times the compliance time in CI. Stepping them
+  together measures the same thing because in DC no output shares a node with another. The
+  sources' gates (O) are set by the core's loop and the sinks' gates (G) by the feed into the
+  NMOS diode; neither passes through an output, and the gates draw no DC current.
+- **Stepping together against one output at a time, in scratch runs.** These were not flow
+  jobs. The runs used this bench on the netlists of the first build below, at ff, 85 C, 3.6 V,
+  `kit`. For each output, a copy of `dc.control` stepped only that output, with the other eight
+  held at 0.9 V, and every step was printed.
+  - Schematic: the nine figures were equal to the six digits printed. A held output moved by at
+    most 0.0003 %.
+  - Extracted netlist, from the second step on: each output alone and all nine together agree
+    to 0.00054 %, the resolution of the printed current. A held output differs from a run with
+    nothing stepped by at most 0.00054 %.
+  - Extracted netlist, first step: this step is read 480 us after the 1 us power-up. There,
+    with nothing stepped, the outputs read 0.06 to 0.09 % above their settled value: the last
+    of the power-up's settling.
+  - That tail is in every output's figure, and it was in IOUT's before the tree as well. It
+    differs between the two ways of stepping: IOUT 0.5119 % together against 0.5027 % alone;
+    sources 0.2076-0.2078 % against 0.1900-0.2041 %; sinks 0.1992-0.1993 % against 0.1992 %.
+  - In the worst case of the table it is far below the limit. `tests/test_independent.tcl`
+    sweeps the worst output alone with a `dc` sweep, which has no power-up tail, and agrees
+    with the table within 0.05 %. The hold time is left as it was, as the issue asked; this is
+    named here rather than changed.
+- **`tests/test_independent.tcl` follows the worst output.** It measures the output the table
+  names: its current at both supply ends, its settling against its own DC current, and its own
+  voltage swept with the other eight held at 0.9 V. During that sweep the held outputs moved by
+  4.6e-6 % on the schematic and not at all on the extracted netlist (equal to 16 digits).
+  - Two holes were closed. First, an `op` of the schematic at ss, kit, -20 C, 1.8 V landed on a
+    3.7 pA state with the OTA's inputs inside their window, and the test had taken it as
+    physical. The output current is now held to 10 nA..1 uA, so the point goes through the
+    transient route.
+  - Second, the tolerance of an infinite independent value was infinite, so it accepted any
+    figure (a finite table figure "agreed" with inf). Now either value being infinite is
+    rejected.
+- **Figures, first build** (schematic / extracted). `make -k -j2 all` on commit cadcda9 of
+  branch h7b. The build was started from a copy of the issue7 build whose xschem netlists had
+  been written from issue7's later schematic, which has the diode leg MD at 4 units (commit
+  a093f4a). Make did not rewrite those netlists, so this build simulated that design. Every job
+  passed and the check exited 0.
+  - Line sensitivity: 0.18668 / 0.18908 %/V, ISNK1, ss, -20 C, `kit`. IOUT alone:
+    0.0466 / 0.0472 %/V.
+  - Settling: 141.55 us (ISNK1) / 178.3 us (IOUT), ss, -20 C, 1 us ramp to 1.8 V, `tc`.
+  - Compliance: 0.89487 / 0.89497 %, IOUT, ss, -20 C, 3.6 V, `kit`. The worst source is
+    0.208 %, the worst sink 0.398 %.
+  - Quiescent current: 284.37 nA, ff, 85 C, 3.3 V.
+- **Second build**, on the branch's own schematic (issue7 at a78100c, MD at 2 units), with
+  `build/xschem` removed and the rest rebuilt. It fails where that design fails: the rail-step
+  bench (every run: the output at 2 nA before the step), Monte Carlo at tt/kit on both views (a
+  no-mismatch current of 7 and 10 nA), and the loop gain at pex/ss/tc (an operating point at
+  22 pA).
+  - Run on the benches that passed, the check gives settling `inf` after the 1 us ramps to 3.3
+    and 3.6 V, and compliance of IOUT up to 11296 %. The power-up lands in a zero-current or
+    intermediate state there: the state a093f4a fixed on issue7.
+  - Line sensitivity in that build is 0.1995 / 0.2022 %/V.
+- **CI time.** Extracted netlist, tt, `kit`, one run each, CPU seconds. The DC bench took
+  31.5 s before and 33.4 s after. The 1 us ramp to 1.8 V took 7.6 s before and 9.1 s after.
+  The run count is unchanged. `tests/test_check.tcl` grew from 34 s to about 75 s of CPU: its
+  planted set has the tree's lines, and it has the one-output cases.
