@@ -879,10 +879,11 @@ proc check::judge_compliance {row recs cond} {
 # whose worst names that output; its status the worse of the outputs' (each with its own coverage
 # of the corners and supply ends). An output with no record at all fails the part while any
 # other has records; none with any: NOT BUILT. The notes name each output that does not pass
-# with its own note; the outputs that pass share theirs.
+# with its own note; the outputs that pass share theirs; the last note gives every output's own
+# figure (so that the table shows the row for each of them).
 proc check::over_outputs {row data view rm bench kind cond judge} {
     set outs [outputs_of $cond]
-    set statuses {}; set items {}; set bad {}; set none {}; set okn {}
+    set statuses {}; set items {}; set bad {}; set none {}; set okn {}; set each {}
     # the records of this view, resistor model and bench, once (each output's are taken from them)
     set sub {}
     foreach r $data {
@@ -896,6 +897,7 @@ proc check::over_outputs {row data view rm bench kind cond judge} {
         set p [{*}$judge $row $recs $cond]
         lappend statuses [dict get $p status]
         foreach it [dict get $p items] { lappend items [list [lindex $it 0] "$o:[lindex $it 1]"] }
+        lappend each "$o [dict get $p figure]"
         if {[dict get $p status] eq "PASS"} {
             dict lappend okn [dict get $p note] $o
         } else {
@@ -913,6 +915,8 @@ proc check::over_outputs {row data view rm bench kind cond judge} {
         set who [expr {[llength $os] == [llength $outs] ? "each of the [count_word [llength $outs]] outputs" : [join $os {, }]}]
         lappend notes "$who: $n"
     }
+    # every output's own figure (its greatest), so that the table shows each one
+    if {[llength $each]} { lappend notes "each output's figure: [join $each {, }]" }
     set e [extremes $items]
     if {[dict get $e n] == 0} {
         return [dict create status FAIL figure nan worst - note [join $notes "; "] items {}]

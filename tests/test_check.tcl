@@ -290,6 +290,30 @@ test "quiescent current: every line says it excludes the nine delivered outputs 
     }
     assert {$n == 14} "$n quiescent lines"
 }
+test "the table shows every output's own figure on the lines of compliance, settling and line sensitivity (each its greatest in the planted set)" {
+    set t [run_check [plant eachfig {}]]
+    set table [lindex $t 2]
+    # this test's own scan of the planted file: each output's greatest |compliance| of sch, kit
+    set want {}
+    foreach l [split [slurp [file join $::base sim sch results.tsv]] \n] {
+        lassign [split $l \t] v c m b q tt vv val
+        if {$v ne "sch" || $m ne "kit" || $b ne "comp" || ![regexp {^compliance(?:_(.+))?$} $q -> o]} { continue }
+        if {$o eq ""} { set o iout }
+        set a [expr {abs($val)}]
+        if {![dict exists $want $o] || $a > [dict get $want $o]} { dict set want $o $a }
+    }
+    assert {[dict size $want] == 9} "[dict size $want] outputs in the planted compliance lines"
+    set note [dict get [tline $table compliance sch kit comp] note]
+    assert {[regexp {each output's figure: ([^;]*)} $note -> figs]} "no figure per output: $note"
+    set got {}
+    foreach f [split $figs ,] { lassign [string trim $f] o x; dict set got $o $x }
+    dict for {o x} $want { assert {[dict exists $got $o] && abs([dict get $got $o] - $x) <= 1e-4 * $x} "$o: table [expr {[dict exists $got $o] ? [dict get $got $o] : {none}}], planted greatest $x" }
+    foreach {row bench} {settle_time ramp1u line_sensitivity dc} {
+        set n [dict get [tline $table $row pex tc $bench] note]
+        assert {[regexp {each output's figure: (\S+ \S+(, )?){9}$} $n]} "$row: $n"
+    }
+    say "compliance sch kit: $figs"
+}
 
 # --- the worst output: unequal outputs in both orders -------------------------------------------
 # Two outputs at two corners with unequal figures: the greater is taken and its output named,
