@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Monte Carlo bench of the master current of nabra_ptat: one ngspice run (one thread) in its own
-# run folder for one view, process corner and resistor model, every temperature and supply in it.
+# Monte Carlo bench of the master current and of the distribution tree of nabra_ptat: one ngspice
+# run (one thread) in its own run folder for one view, process corner and resistor model, every
+# temperature and supply in it.
 #   tclsh bench/mc.tcl -view sch|pex -corner tt|ff|ss -resmodel kit|tc -out DIR -tb TBNETLIST
 #         -dut DUTNETLIST -iref DCRESULTS -nsamples N ?-temps {27}? ?-vdds {1.8 3.6}?
 #         ?-seeds bench/mc_seeds.tsv? ?-thold 5e-4? ?-timeout S? ?-kit sky130A? ?-lib slice|full|SLICEFILE?
@@ -14,9 +15,18 @@
 # itself agree within 1 % with the DC bench's current of the same view, corner and resistor
 # model (-iref) at each temperature and supply, or the run fails: a reference in a wrong state
 # would make the state check meaningless.
+# The distribution tree: each sample also reads the current each 20 nA source delivers and each
+# 20 nA sink draws, at the same time as the master current (bench/mc.control). From these lines
+# this runner computes, per temperature and supply, each output's mismatch figure: 100 times the
+# root mean square over every sample of (I - m) / m, m the mean of the eight outputs of the same
+# sample (so that a systematic error counts as well as the random one; no sample left out):
+# mismatch_isrc1 .. mismatch_isrc4, mismatch_isnk1 .. mismatch_isnk4 (%), mismatch_worst (%, the
+# greatest of the eight) and dev_iout_5m (%, the 100 nA output's root mean square deviation from
+# 5 m, (imaster - 5 m) / (5 m)). A figure is nan when a current it needs is unmeasured or a
+# sample's m is not positive.
 # Output: DIR/results.tsv (view corner resmodel mc quantity temp vdd value; quantities in
 # bench/mc.control and docs/conventions.md), DIR/deck.spice, DIR/ngspice.log, DIR/ngspice.err.
-# Exit non-zero if ngspice fails or times out, a result is missing or unparsed, a sample used
+# Exit non-zero if ngspice fails or times out, a result is missing, given twice or unparsed, a sample used
 # another seed than its own, or the no-mismatch current disagrees with the DC bench.
 source [file join [file dirname [info script]] .. lib nabra.tcl]
 source [file join [file dirname [info script]] bench_lib.tcl]
@@ -32,6 +42,67 @@ if {$opt(-seeds) eq ""} { set opt(-seeds) [file join $nabra::root bench mc_seeds
 foreach k {-out -tb -dut -iref -nsamples} { if {$opt($k) eq ""} { nabra::die "option $k is required" } }
 if {$opt(-view) ni {sch pex}} { nabra::die "view must be sch or pex" }
 if {$opt(-resmodel) ni {kit tc}} { nabra::die "resmodel must be kit or tc" }
+
+# The tree's outputs, in the order the results list them.
+set tree_outputs {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2 isnk3 isnk4}
+
+# A measured current: a finite number (anything else, nan included, is not).
+proc measured {x} {
+    return [expr {[string is double -strict $x] && ![regexp -nocase {inf|nan} $x]}]
+}
+
+# The tree's figures of each temperature and supply (results rows {mc quantity temp vdd value})
+# from the per-sample rows of ROWS: for each of the NGROUPS temperature-supply groups, each of the
+# N samples must have imaster_s<k> and the eight outputs exactly once.
+proc tree_figures {rows n ngroups} {
+    set outs $::tree_outputs
+    set cur {}; set keys {}
+    foreach r $rows {
+        lassign $r b q t v val
+        if {![regexp {^(isrc[1-4]|isnk[1-4]|imaster)_s([0-9]+)$} $q -> o k]} { continue }
+        set key [list $t $v]
+        if {$key ni $keys} { lappend keys $key }
+        if {[dict exists $cur $key $o,$k]} { error "$q at $t C, $v V printed twice" }
+        dict set cur $key $o,$k $val
+    }
+    if {[llength $keys] != $ngroups} { error "the tree's currents name [llength $keys] temperature-supply groups, $ngroups expected" }
+    set out {}
+    foreach key $keys {
+        lassign $key t v
+        set ok 1
+        foreach o $outs { set ss($o) 0.0 }
+        set sd 0.0
+        for {set k 1} {$k <= $n} {incr k} {
+            set x {}
+            foreach o [concat imaster $outs] {
+                if {![dict exists $cur $key $o,$k]} { error "no ${o}_s$k at $t C, $v V" }
+                set val [dict get $cur $key $o,$k]
+                if {![measured $val]} { set ok 0 }
+                dict set x $o $val
+            }
+            if {!$ok} { continue }
+            set m 0.0
+            foreach o $outs { set m [expr {$m + [dict get $x $o]}] }
+            set m [expr {$m / [llength $outs]}]
+            if {$m <= 0} { set ok 0; continue }
+            foreach o $outs { set ss($o) [expr {$ss($o) + (([dict get $x $o] - $m) / $m) ** 2}] }
+            set sd [expr {$sd + (([dict get $x imaster] - 5.0 * $m) / (5.0 * $m)) ** 2}]
+        }
+        set worst 0.0
+        foreach o $outs {
+            if {$ok} {
+                set fig [expr {100.0 * sqrt($ss($o) / $n)}]
+                set worst [expr {max($worst, $fig)}]
+                lappend out [list mc mismatch_$o $t $v [format %.6g $fig]]
+            } else {
+                lappend out [list mc mismatch_$o $t $v nan]
+            }
+        }
+        lappend out [list mc mismatch_worst $t $v [expr {$ok ? [format %.6g $worst] : "nan"}]]
+        lappend out [list mc dev_iout_5m $t $v [expr {$ok ? [format %.6g [expr {100.0 * sqrt($sd / $n)}]] : "nan"}]]
+    }
+    return $out
+}
 
 # State window (fractions of the no-mismatch current) and settling test: the current may move by
 # at most stol of itself over the last tchk seconds of each hold.
@@ -122,12 +193,20 @@ if {[catch {
         }
     }
     set nt [llength $opt(-temps)]; set nv [llength $opt(-vdds)]
-    bench::write_results $opt(-out) $opt(-view) $opt(-corner) $opt(-resmodel) $rows [expr {$nt * $nv * (2 * $n + 4)}]
+    # per temperature and supply: inom, mean, sigma, nbad, and per sample imaster, state and the
+    # eight tree outputs
+    set nprinted [expr {$nt * $nv * (10 * $n + 4)}]
+    if {[llength $rows] != $nprinted} {
+        error "expected $nprinted results, ngspice printed [llength $rows]; see [file join $opt(-out) ngspice.log]"
+    }
+    # and the tree's ten figures of each temperature and supply
+    set rows [concat $rows [tree_figures $rows $n [expr {$nt * $nv}]]]
+    bench::write_results $opt(-out) $opt(-view) $opt(-corner) $opt(-resmodel) $rows [expr {$nt * $nv * (10 * $n + 14)}]
 } err]} { nabra::die "mc $opt(-view) $opt(-corner) $opt(-resmodel): $err" }
 set summ {}
 foreach r $rows {
     lassign $r b q t v val
-    if {$q in {sigma_master nbad_master}} { lappend summ "$q $t C $v V = $val" }
+    if {$q in {sigma_master nbad_master mismatch_worst dev_iout_5m}} { lappend summ "$q $t C $v V = $val" }
 }
 puts "mc $opt(-view) $opt(-corner) $opt(-resmodel): [llength $rows] results in $opt(-out) ([join $summ {, }])"
 # samples run again at the 1 us step limit (RETRY lines of the log: temperature, supply, sample;
