@@ -27,6 +27,9 @@ namespace eval ::check {
     variable railstep_supplies {3.31 3.29 3.4 3.2}
     variable resmodels {kit tc}
     variable ramps {ramp1u ramp1m}
+    # The distribution tree's eight 20 nA outputs (bench mc: <output>_s<k> per sample,
+    # mismatch_<output> per temperature and supply), in the order the bench prints them.
+    variable tree_outputs {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2 isnk3 isnk4}
     variable table_header {row class view resmodel bench worst figure unit limit status note}
 }
 
@@ -860,22 +863,14 @@ proc check::evaluate {spec cond views data signoff} {
             lappend parts [dict_with_rm $p $rm]
         }
         lappend lines [verdict $row $view $parts greatest]
-        # mismatch rows: Monte Carlo sigma in %, only where mc/mismatch data appear
+        # mismatch rows: the Monte Carlo bench's mismatch figure of each 20 nA output of the tree
+        # (judge_mc_tree), CI form: mc_samples_ci samples at the typical corner and temperature,
+        # both supply ends (the other corners and temperatures are make mc-full's, judged by its
+        # summary, bench/mc_summary.tcl, and never read here)
         foreach id {mismatch_20n stretch_mismatch} {
-            set row [spec_row $spec $id]
-            set parts {}
-            foreach rm $resmodels {
-                set recs [select $data $view $rm mc mismatch]
-                if {![llength $recs]} { continue }
-                set p [judge_mc $row $recs]
-                lappend lines [line $row $view $rm mc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
-                lappend parts [dict_with_rm $p $rm]
-            }
-            if {![llength $parts]} {
-                lappend lines [line $row $view all all - - "NOT BUILT" "no output-to-output Monte Carlo data yet (mc/mismatch): the distribution tree is not built"]
-            } else {
-                lappend lines [verdict $row $view $parts greatest]
-            }
+            set lines [concat $lines [mismatch_lines [spec_row $spec $id] $data $view [dict get $cond mc_ci] \
+                [list [list [dict get $cond ptyp] [dict get $cond ttyp]]] $vends \
+                "CI form, [dict get $cond mc_ci] samples at [dict get $cond ptyp]/[fmt [dict get $cond ttyp]]C only: the other corners and temperatures are judged by the summary of make mc-full, not read by this check"]]
         }
     }
     # sign-off rows and the area
@@ -1232,20 +1227,210 @@ proc check::dict_with_rm {p rm} {
     return $p
 }
 
-# Monte Carlo mismatch part: greatest sigma (in %) over the records; nan fails.
-proc check::judge_mc {row recs} {
-    set items {}; set nans {}
-    foreach r $recs {
-        set v [lindex $r 7]
-        if {[is_nan $v]} { lappend nans [label $r]; continue }
-        lappend items [list [expr {abs($v)}] [label $r]]
+# Lines of a mismatch row of the specification (mismatch_20n, stretch_mismatch) for VIEW: one
+# part a resistor model (judge_mc_tree; the resistor model kit is required, tc judged when
+# present), then the view's verdict (the greatest figure, the worse status; SCOPE, when given, is
+# added to its note: which corners and temperatures the data cover).
+proc check::mismatch_lines {row data view nsamples grid vdds {scope ""}} {
+    variable resmodels
+    set lines {}; set parts {}
+    foreach rm $resmodels {
+        set p [judge_mc_tree $row [select_bench $data $view $rm mc] $nsamples $grid $vdds]
+        if {$rm ne "kit" && [dict get $p status] eq "NOT BUILT"} { continue }
+        lappend lines [line $row $view $rm mc [dict get $p worst] [dict get $p figure] [dict get $p status] [dict get $p note]]
+        lappend parts [dict_with_rm $p $rm]
     }
-    set ok 1; set notes {}
-    if {[llength $nans]} { set ok 0; lappend notes "unmeasured (nan) at [join $nans {, }]" }
+    set v [verdict $row $view $parts greatest]
+    if {$scope ne ""} { dict set v note "[dict get $v note]; $scope" }
+    lappend lines $v
+    return $lines
+}
+
+# Records of one view, resistor model and bench, any quantity.
+proc check::select_bench {data view rm bench} {
+    set out {}
+    foreach r $data {
+        lassign $r v c m b
+        if {$v eq $view && $m eq $rm && $b eq $bench} { lappend out $r }
+    }
+    return $out
+}
+
+# The tree's figures recomputed from one group's per-sample currents. CUR: dict '<output>,<k>'
+# and 'imaster,<k>' -> current (A), a finite number, for k = 1..N. For each of the eight outputs,
+# 100 times the root mean square over the samples of (I - m) / m, m the mean of the eight outputs
+# of the same sample; for the 100 nA output, 100 times the root mean square of
+# (imaster - 5 m) / (5 m). Returns a dict: <output> -> figure (%) for each of the eight, worst
+# (the greatest), worst_at (its output; the first of equal greatest in the outputs' order), dev
+# (%); every figure nan when a sample's m is not positive.
+proc check::tree_recompute {cur n} {
+    variable tree_outputs
+    set no [llength $tree_outputs]
+    foreach o $tree_outputs { set s2($o) 0.0 }
+    set d2 0.0; set okm 1
+    for {set k 1} {$k <= $n} {incr k} {
+        set sum 0.0
+        foreach o $tree_outputs { set sum [expr {$sum + [dict get $cur $o,$k]}] }
+        set m [expr {$sum / $no}]
+        if {$m <= 0} { set okm 0; break }
+        foreach o $tree_outputs {
+            set e [expr {[dict get $cur $o,$k] / $m - 1.0}]
+            set s2($o) [expr {$s2($o) + $e * $e}]
+        }
+        set e [expr {[dict get $cur imaster,$k] / (5.0 * $m) - 1.0}]
+        set d2 [expr {$d2 + $e * $e}]
+    }
+    set out [dict create worst nan worst_at - dev nan]
+    if {!$okm} {
+        foreach o $tree_outputs { dict set out $o nan }
+        return $out
+    }
+    set w -1.0
+    foreach o $tree_outputs {
+        set fig [expr {100.0 * sqrt($s2($o) / $n)}]
+        dict set out $o $fig
+        if {$fig > $w} { set w $fig; dict set out worst_at $o }
+    }
+    dict set out worst $w
+    dict set out dev [expr {100.0 * sqrt($d2 / $n)}]
+    return $out
+}
+
+# Monte Carlo results of the distribution tree (bench mc, one view and resistor model), judged
+# against a mismatch row of the specification (ROW: mismatch_20n or stretch_mismatch). Each
+# {corner temp vdd} group must hold, exactly once: for k = 1..NSAMPLES the eight outputs'
+# currents <output>_s<k> (tree_outputs) and the master current imaster_s<k>, each a positive
+# number; the figures mismatch_<output> (%, each of the eight), mismatch_worst (%) and dev_iout_5m
+# (%), each a number not below zero. A group FAILS on: a current or a figure missing, given twice
+# or beyond NSAMPLES; an unmeasured (nan), infinite or non-positive current; a figure that is nan,
+# infinite or negative; an unknown tree quantity; a figure the samples do not give (tree_recompute,
+# within 1e-4 relative and 1e-4 % absolute for the six digits the bench prints); mismatch_worst
+# not the greatest of the eight; an output's figure above the row's maximum. Every {corner temp}
+# of GRID must have a group at each supply of VDDS. The figure is the greatest output figure over
+# the groups (the bench's, held to the samples as above), its output and group named in worst;
+# the note lists every output's figure per group. The 100 nA output's deviation from five times
+# the mean of the eight (dev_iout_5m) is held to the samples the same way and printed in the
+# note: reported, never judged against the row's limit. Returns a judge_part-like dict (items:
+# {figure "<output> <corner>/<temp>C/<vdd>V"}).
+proc check::judge_mc_tree {row recs nsamples grid vdds} {
+    variable tree_outputs
+    set figs [concat [lmap o $tree_outputs {string cat mismatch_ $o}] mismatch_worst dev_iout_5m]
+    set groups {}
+    foreach r $recs {
+        lassign $r v corner rm bench qty temp vdd val where
+        if {$bench ne "mc"} { continue }
+        set key [list $corner $temp $vdd]
+        if {![dict exists $groups $key]} { dict set groups $key {} }
+        if {[regexp {^(isrc[1-4]|isnk[1-4]|imaster)_s([0-9]+)$} $qty -> o k]} {
+            set f $o,[scan $k %d]
+        } elseif {$qty in $figs} {
+            set f $qty
+        } elseif {[regexp {^(mismatch|isrc|isnk|dev_iout)} $qty]} {
+            set f unknown,$qty
+        } else {
+            # the master current's own quantities (judge_mc_master)
+            continue
+        }
+        set vals {}
+        if {[dict exists $groups $key $f]} { set vals [dict get $groups $key $f] }
+        lappend vals [list $val $where]
+        dict set groups $key $f $vals
+    }
+    if {![dict size $groups]} {
+        return [dict create status "NOT BUILT" figure - worst - note "no Monte Carlo results (bench mc) of this view and resistor model" items {}]
+    }
+    set ok 1; set notes {}; set items {}; set devs {}; set figlines {}; set nabove 0
+    foreach g $grid {
+        lassign $g c t
+        foreach vdd $vdds {
+            set found 0
+            foreach key [dict keys $groups] {
+                lassign $key kc kt kv
+                if {$kc eq $c && [same $kt $t] && [same $kv $vdd]} { set found 1 }
+            }
+            if {!$found} { set ok 0; lappend notes "missing $c/[fmt $t]C at [fmt $vdd] V" }
+        }
+    }
+    foreach key [lsort -dictionary [dict keys $groups]] {
+        set q [dict get $groups $key]
+        lassign $key corner temp vdd
+        set lab "$corner/[fmt $temp]C/[fmt $vdd]V"
+        set bad {}
+        dict for {f vals} $q {
+            if {[string match unknown,* $f]} { lappend bad "unknown tree quantity '[string range $f 8 end]'" }
+            if {[regexp {^([a-z0-9]+),([0-9]+)$} $f -> o k] && ($k < 1 || $k > $nsamples)} {
+                lappend bad "sample $k: $o beyond the $nsamples samples"
+            }
+        }
+        # the per-sample currents
+        set cur {}; set complete 1
+        for {set k 1} {$k <= $nsamples} {incr k} {
+            foreach o [concat $tree_outputs imaster] {
+                if {![dict exists $q $o,$k]} { lappend bad "sample $k: no $o"; set complete 0; continue }
+                if {[llength [dict get $q $o,$k]] != 1} { lappend bad "sample $k: $o given [llength [dict get $q $o,$k]] times"; set complete 0; continue }
+                set x [lindex [dict get $q $o,$k] 0 0]
+                if {![is_finite $x] || $x <= 0} { lappend bad "sample $k: $o current $x"; set complete 0; continue }
+                dict set cur $o,$k $x
+            }
+        }
+        # the bench's figures
+        set pf {}
+        foreach f $figs {
+            if {![dict exists $q $f]} { lappend bad "no $f"; continue }
+            if {[llength [dict get $q $f]] != 1} { lappend bad "$f given [llength [dict get $q $f]] times"; continue }
+            set x [lindex [dict get $q $f] 0 0]
+            if {![is_finite $x]} { lappend bad "$f $x"; continue }
+            if {$x < 0} { lappend bad "negative $f [fmt $x]" }
+            dict set pf $f $x
+        }
+        # held to the samples
+        if {$complete && $nsamples >= 1} {
+            set rc [tree_recompute $cur $nsamples]
+            if {![is_finite [dict get $rc worst]]} {
+                lappend bad "a sample's mean of the eight outputs is not positive"
+            } else {
+                foreach f $figs {
+                    set r [expr {$f eq "dev_iout_5m" ? [dict get $rc dev] : [dict get $rc [string range $f 9 end]]}]
+                    if {[dict exists $pf $f] && abs([dict get $pf $f] - $r) > 1e-4 * abs($r) + 1e-4} {
+                        lappend bad "$f [fmt [dict get $pf $f]] % but the samples give [fmt $r] %"
+                    }
+                }
+            }
+        }
+        set ofigs {}
+        foreach o $tree_outputs { if {[dict exists $pf mismatch_$o]} { lappend ofigs [list [dict get $pf mismatch_$o] $o] } }
+        if {[llength $ofigs] == [llength $tree_outputs] && [dict exists $pf mismatch_worst]} {
+            set e [extremes $ofigs]
+            if {abs([dict get $pf mismatch_worst] - [dict get $e greatest]) > 1e-4 * abs([dict get $e greatest]) + 1e-4} {
+                lappend bad "mismatch_worst [fmt [dict get $pf mismatch_worst]] % is not the greatest of the eight ([fmt [dict get $e greatest]] %, [dict get $e greatest_at])"
+            }
+        }
+        foreach it $ofigs {
+            lassign $it x o
+            lappend items [list $x "$o $lab"]
+            if {![le_max $x [dict get $row max]]} { set ok 0; incr nabove }
+        }
+        if {[llength $ofigs]} {
+            lappend figlines "$lab: [join [lmap it $ofigs {string cat [lindex $it 1] " " [fmt [lindex $it 0]]}] {, }] %"
+        }
+        if {[dict exists $pf dev_iout_5m]} { lappend devs [list [dict get $pf dev_iout_5m] $lab] }
+        if {[llength $bad]} {
+            set ok 0
+            if {[llength $bad] > 6} { set bad [concat [lrange $bad 0 5] [list "[expr {[llength $bad] - 6}] more"]] }
+            lappend notes "$lab: [join $bad {, }]"
+        }
+    }
+    if {$nabove} { lappend notes "$nabove of [llength $items] output figures above [dict get $row max] %" }
+    lappend notes "[dict size $groups] group(s) of $nsamples samples (required: [join [lmap g $grid {string cat [lindex $g 0] / [fmt [lindex $g 1]] C}] {, }] at [join [lmap v $vdds {fmt $v}] { and }] V)"
+    set notes [concat $notes $figlines]
+    set ed [extremes $devs]
+    if {[dict get $ed n]} {
+        lappend notes "the 100 nA output's rms deviation from 5 times the mean of the eight (reported, not judged): greatest [fmt [dict get $ed greatest]] % at [dict get $ed greatest_at], least [fmt [dict get $ed least]] % at [dict get $ed least_at]"
+    }
     set e [extremes $items]
-    if {[dict get $e n] == 0} { return [dict create status FAIL figure nan worst - note [join $notes "; "] items {}] }
-    if {![le_max [dict get $e greatest] [dict get $row max]]} { set ok 0 }
-    lappend notes "[dict get $e n] Monte Carlo figures read"
+    if {[dict get $e n] == 0} {
+        return [dict create status FAIL figure nan worst - note [join $notes "; "] items {}]
+    }
     return [dict create status [expr {$ok ? "PASS" : "FAIL"}] figure [fmt [dict get $e greatest]] \
         worst [dict get $e greatest_at] note [join $notes "; "] items $items]
 }
