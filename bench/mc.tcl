@@ -98,8 +98,13 @@ proc tree_figures {rows n ngroups} {
                 lappend out [list mc mismatch_$o $t $v nan]
             }
         }
-        lappend out [list mc mismatch_worst $t $v [expr {$ok ? [format %.6g $worst] : "nan"}]]
-        lappend out [list mc dev_iout_5m $t $v [expr {$ok ? [format %.6g [expr {100.0 * sqrt($sd / $n)}]] : "nan"}]]
+        # (an if, not expr's ?: : expr turns the word nan into a floating-point NaN and stops)
+        if {$ok} {
+            lappend out [list mc mismatch_worst $t $v [format %.6g $worst]]
+            lappend out [list mc dev_iout_5m $t $v [format %.6g [expr {100.0 * sqrt($sd / $n)}]]]
+        } else {
+            lappend out [list mc mismatch_worst $t $v nan] [list mc dev_iout_5m $t $v nan]
+        }
     }
     return $out
 }

@@ -1300,9 +1300,11 @@ proc check::tree_recompute {cur n} {
 # against a mismatch row of the specification (ROW: mismatch_20n or stretch_mismatch). Each
 # {corner temp vdd} group must hold, exactly once: for k = 1..NSAMPLES the eight outputs'
 # currents <output>_s<k> (tree_outputs) and the master current imaster_s<k>, each a positive
-# number; the figures mismatch_<output> (%, each of the eight), mismatch_worst (%) and dev_iout_5m
-# (%), each a number not below zero. A group FAILS on: a current or a figure missing, given twice
-# or beyond NSAMPLES; an unmeasured (nan), infinite or non-positive current; a figure that is nan,
+# number, and the sample's state state_s<k> (0 or 1, the bench's state check of the master
+# current); the figures mismatch_<output> (%, each of the eight), mismatch_worst (%) and
+# dev_iout_5m (%), each a number not below zero. A group FAILS on: a current, a state or a figure
+# missing, given twice or beyond NSAMPLES; a sample in a wrong state (state 0: its outputs are not
+# at 20 nA, whatever their spread); an unmeasured (nan), infinite or non-positive current; a figure that is nan,
 # infinite or negative; an unknown tree quantity; a figure the samples do not give (tree_recompute,
 # within 1e-4 relative and 1e-4 % absolute for the six digits the bench prints); mismatch_worst
 # not the greatest of the eight; an output's figure above the row's maximum. Every {corner temp}
@@ -1321,7 +1323,7 @@ proc check::judge_mc_tree {row recs nsamples grid vdds} {
         if {$bench ne "mc"} { continue }
         set key [list $corner $temp $vdd]
         if {![dict exists $groups $key]} { dict set groups $key {} }
-        if {[regexp {^(isrc[1-4]|isnk[1-4]|imaster)_s([0-9]+)$} $qty -> o k]} {
+        if {[regexp {^(isrc[1-4]|isnk[1-4]|imaster|state)_s([0-9]+)$} $qty -> o k]} {
             set f $o,[scan $k %d]
         } elseif {$qty in $figs} {
             set f $qty
@@ -1362,9 +1364,16 @@ proc check::judge_mc_tree {row recs nsamples grid vdds} {
                 lappend bad "sample $k: $o beyond the $nsamples samples"
             }
         }
-        # the per-sample currents
-        set cur {}; set complete 1
+        # the per-sample currents, and each sample's state (the bench's check of the master
+        # current: a sample in a wrong state has its outputs away from 20 nA)
+        set cur {}; set complete 1; set nwrong 0
         for {set k 1} {$k <= $nsamples} {incr k} {
+            if {![dict exists $q state,$k] || [llength [dict get $q state,$k]] != 1} {
+                lappend bad "sample $k: [expr {[dict exists $q state,$k] ? "state given [llength [dict get $q state,$k]] times" : "no state"}]"
+            } else {
+                set s [lindex [dict get $q state,$k] 0 0]
+                if {![is_finite $s] || ($s != 0 && $s != 1)} { lappend bad "sample $k: state $s is not 0 or 1" } elseif {$s == 0} { incr nwrong }
+            }
             foreach o [concat $tree_outputs imaster] {
                 if {![dict exists $q $o,$k]} { lappend bad "sample $k: no $o"; set complete 0; continue }
                 if {[llength [dict get $q $o,$k]] != 1} { lappend bad "sample $k: $o given [llength [dict get $q $o,$k]] times"; set complete 0; continue }
@@ -1373,6 +1382,7 @@ proc check::judge_mc_tree {row recs nsamples grid vdds} {
                 dict set cur $o,$k $x
             }
         }
+        if {$nwrong} { lappend bad "$nwrong of $nsamples samples in a wrong state (state 0: the outputs are not at 20 nA there)" }
         # the bench's figures
         set pf {}
         foreach f $figs {
