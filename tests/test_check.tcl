@@ -9,6 +9,7 @@ source [file join $here harness.tcl]
 set root $::harness::root
 source [file join $root signoff check_lib.tcl]
 source [file join $here check_helpers.tcl]
+source [file join $here mc_helpers.tcl]
 
 set work [file join $root build tests check]
 set unmettcl [file join $root signoff unmet.tcl]
@@ -138,19 +139,70 @@ foreach rm {kit tc} {
     }]
 }
 
-# mismatch: one output just past the binding limit
-test "mismatch one output at 3.01 % (others pass) -> mismatch_20n FAIL; at 3 % -> PASS" {
-    lassign [run_check [plant mm_past {{append sch "sch\ttt\ttc\tmc\tmismatch\t27\t3.3\t3.01"}}] {mismatch_20n}] st out table
-    assert {[status $table mismatch_20n sch] eq "FAIL" && $st == 1} "past: [status $table mismatch_20n sch] exit $st"
-    assert {[status $table mismatch_20n sch kit mc] eq "PASS"} "kit part"
-    lassign [run_check [plant mm_at {{append sch "sch\ttt\ttc\tmc\tmismatch\t27\t3.3\t3"}}] {mismatch_20n}] st out table
-    assert {[status $table mismatch_20n sch] eq "PASS" && $st == 0} "at limit: [status $table mismatch_20n sch] exit $st"
+# mismatch (the distribution tree's Monte Carlo, bench mc; planted with tests/mc_helpers.tcl; the
+# other cases of these rows are in tests/test_mc.tcl): one output just past the binding limit and
+# exactly at it, the seven others and the other groups passing
+# Edits replacing the passing set's tree lines of VIEW at VDD by those of FIGS (the set's master
+# currents kept).
+proc tree_edits {view vdd figs} {
+    set grp {}
+    foreach l [split [slurp [file join $::base sim $view results.tsv]] \n] {
+        set x [split $l \t]
+        if {[lindex $x 0] eq $view && [lindex $x 3] eq "mc" && [lindex $x 6] == $vdd} { lappend grp $l }
+    }
+    set edits {}
+    foreach pat {is* mismatch_* dev_iout_5m} { lappend edits [list drop $view "$view\ttt\tkit\tmc\t$pat\t27\t$vdd\t*"] }
+    foreach l [mch::tree_lines $view $vdd [mch::imasters $grp] $figs -dev [lindex [dict get $mch::pass_figs $view $vdd] 1]] {
+        lappend edits [list append $view $l]
+    }
+    return $edits
 }
-test "mismatch rows are NOT BUILT without mc/mismatch data; in the met list that fails (exit 1)" {
-    lassign [run_check [plant mm_none {{drop sch "*\tmc\tmismatch\t*"}}] {mismatch_20n}] st out table
+foreach {fig want} {3.001 FAIL 3 PASS} {
+    test "mismatch: output isnk1 (sch, 1.8 V) at $fig %, the others passing -> mismatch_20n $want" [string map [list @F@ $fig @W@ $want] {
+        set figs [lindex [dict get $mch::pass_figs sch 1.8] 0]
+        lset figs 4 @F@
+        lassign [run_check [plant mm_@F@ [tree_edits sch 1.8 $figs]] {mismatch_20n}] st out table
+        assert {[status $table mismatch_20n sch] eq "@W@" && [status $table mismatch_20n sch kit mc] eq "@W@"} "[status $table mismatch_20n sch] [dict get [tline $table mismatch_20n sch kit mc] note]"
+        assert {[dict get [tline $table mismatch_20n sch] figure] eq [check::fmt @F@] && [dict get [tline $table mismatch_20n sch] worst] eq "kit:isnk1 tt/27C/1.8V"} "figure [dict get [tline $table mismatch_20n sch] figure] at [dict get [tline $table mismatch_20n sch] worst]"
+        assert {[status $table mismatch_20n pex] eq "PASS"} "pex"
+        assert {$st == ("@W@" eq "PASS" ? 0 : 1)} "exit $st"
+    }]
+}
+test "mismatch rows: no tree lines while the master's Monte Carlo lines stay -> FAIL (outputs missing); no Monte Carlo lines at all -> NOT BUILT; exit 1 in the met list" {
+    lassign [run_check [plant mm_notree {{drop sch "sch\ttt\tkit\tmc\tis*"} {drop sch "sch\ttt\tkit\tmc\tmismatch_*"} {drop sch "sch\ttt\tkit\tmc\tdev_iout_5m\t*"}}] {mismatch_20n}] st out table
+    assert {[status $table mismatch_20n sch] eq "FAIL" && [status $table stretch_mismatch sch] eq "FAIL" && $st == 1} "[status $table mismatch_20n sch] exit $st"
+    assert {[string match "*sample 1: no isrc1*" [dict get [tline $table mismatch_20n sch kit mc] note]]} "note [dict get [tline $table mismatch_20n sch kit mc] note]"
+    lassign [run_check [plant mm_none {{drop sch "*\tmc\t*"}}] {mismatch_20n}] st out table
     assert {[status $table mismatch_20n sch] eq "NOT BUILT"} "[status $table mismatch_20n sch]"
     assert {[status $table stretch_mismatch sch] eq "NOT BUILT"} "stretch"
     assert {$st == 1} "exit $st"
+}
+test "mismatch_20n greatest: outputs at 1 and 2.5 % in two groups, in both orders -> 2.5 at its output and group" {
+    set im {}
+    for {set k 1} {$k <= [dict get $::cond mc_ci]} {incr k} { lappend im [expr {9.1e-08 * (1 + 0.01 * cos($k))}] }
+    foreach {fa fb wat} {
+        {1 1 1 1 1 1 1 1} {1 1 2.5 1 1 1 1 1} "isrc3 tt/27C/3.6V"
+        {1 1 2.5 1 1 1 1 1} {1 1 1 1 1 1 1 1} "isrc3 tt/27C/1.8V"
+    } {
+        set recs {}
+        foreach {vdd figs} [list 1.8 $fa 3.6 $fb] {
+            set k 0
+            foreach x $im {
+                lappend recs [rec tt kit mc imaster_s[incr k] 27 $vdd $x]
+                lappend recs [rec tt kit mc state_s$k 27 $vdd 1]
+            }
+            foreach l [mch::tree_lines sch $vdd $im $figs] {
+                lassign [split $l \t] v c m b q t d val
+                lappend recs [rec $c $m $b $q $t $d $val]
+            }
+        }
+        foreach order [list $recs [lreverse $recs]] {
+            set l [tline [eval_planted $order] mismatch_20n sch kit mc]
+            assert {[dict get $l figure] eq "2.5" && [dict get $l worst] eq $wat} "figure [dict get $l figure] at [dict get $l worst], want 2.5 at $wat"
+            set v [tline [eval_planted $order] mismatch_20n sch]
+            assert {[dict get $v figure] eq "2.5" && [dict get $v worst] eq "kit:$wat"} "verdict [dict get $v figure] at [dict get $v worst]"
+        }
+    }
 }
 
 # sign-off rows: one count just past, area just past
@@ -402,7 +454,6 @@ foreach {row bench qty unit lo hi wantfig} {
     settle_time ramp1m tsettle s 5e-05 0.00015 150
     compliance comp compliance % 0.5 1.5 1.5
     compliance comp compliance % -0.5 -1.5 1.5
-    mismatch_20n mc mismatch % 1 2.5 2.5
 } {
     test "$row $bench/$qty greatest: {$lo $hi} in both orders -> $wantfig" [string map [list @ROW@ $row @B@ $bench @Q@ $qty @LO@ $lo @HI@ $hi @W@ $wantfig] {
         set vdd [expr {"@Q@" eq "iq" ? 3.3 : 1.8}]

@@ -1,17 +1,23 @@
 #!/usr/bin/env tclsh
-# The Monte Carlo bench of the master current (bench/mc.tcl, bench/mc.control) and the design
-# target master_mismatch (check::judge_mc_master in signoff/check_lib.tcl).
+# The Monte Carlo bench (bench/mc.tcl, bench/mc.control) of the master current and of the
+# distribution tree, the design target master_mismatch (check::judge_mc_master in
+# signoff/check_lib.tcl) and the specification's mismatch rows mismatch_20n and stretch_mismatch
+# (check::judge_mc_tree: each 20 nA output's rms deviation from the mean of the eight outputs of
+# the same sample).
 #  - The check on planted results: copies of the passing set tests/cases/check/pass/ (written by
-#    the project, not measured; 40 samples a group at a sigma of 2 %) under build/tests/mc/, one
-#    group replaced by generated samples of a chosen sigma, state or defect.
-#  - The CI form's own results (build/sim/<view>/tt_kit_mc, read only): mean and sigma
-#    recomputed here from the printed per-sample currents.
+#    the project, not measured; 40 samples a group, the master at a sigma of 2 %, the tree's
+#    outputs at 0.8 to 2.1 %, tests/mc_helpers.tcl) under build/tests/mc/, one group replaced by
+#    generated samples of a chosen sigma, figure, state or defect.
+#  - The CI form's own results (build/sim/<view>/tt_kit_mc, read only): the master's mean and
+#    sigma and the tree's figures recomputed here from the printed per-sample currents; the
+#    tree's figures also against an estimate from the device notes' mismatch coefficients.
 #  - Short runs of the bench (5 samples, schematic, tt, 27 C) under build/tests/mc/: the same
 #    seed gives the same sample whatever its place in the list, different seeds differ, and the
 #    planted faults tests/faults/mc_*.patch applied to copies of the bench.
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
 source [file join $harness::root signoff check_lib.tcl]
+source [file join $harness::root tests mc_helpers.tcl]
 set R $harness::root
 set W [file join $R build tests mc]
 file delete -force $W
@@ -86,10 +92,10 @@ proc plant {name groups {edits {}}} {
     return $dir
 }
 
-# Runs the check on a case folder with master_mismatch in the met list; returns {status output
-# table}.
-proc run_check {dir} {
-    nabra::spit [file join $dir met.txt] "master_mismatch\n"
+# Runs the check on a case folder with MET (default master_mismatch) in the met list; returns
+# {status output table}.
+proc run_check {dir {met master_mismatch}} {
+    nabra::spit [file join $dir met.txt] "[join $met \n]\n"
     set out [file join $dir out]
     lassign [run_cmd tclsh $::checktcl -results [file join $dir sim] -signoff [file join $dir signoff] \
         -out $out -met [file join $dir met.txt]] st text
@@ -220,12 +226,228 @@ test "master_mismatch: the greatest over views and supplies, records in either o
     }
 }
 
+# --- the distribution tree's mismatch rows on planted results -----------------------------------
+
+# The passing set's mc lines of one view and supply.
+proc pass_group {view vdd} {
+    set out {}
+    foreach l [split [nabra::slurp [file join $::base sim $view results.tsv]] \n] {
+        set x [split $l \t]
+        if {[lindex $x 0] eq $view && [lindex $x 3] eq "mc" && [lindex $x 6] == $vdd} { lappend out $l }
+    }
+    return $out
+}
+# The passing set's figures of one view and supply: {eight figures dev}.
+proc pass_figs {view vdd} { return [dict get $::mch::pass_figs $view $vdd] }
+# A group for plant: the passing set's master lines of VIEW and VDD, and the tree lines of FIGS
+# (mch::tree_lines with ARGS; -dev defaults to the passing set's).
+proc tree_group {view vdd figs args} {
+    set keep {}
+    foreach l [pass_group $view $vdd] {
+        if {![regexp {^(isrc|isnk|mismatch_|dev_iout)} [lindex [split $l \t] 4]]} { lappend keep $l }
+    }
+    set args [dict merge [dict create -dev [lindex [pass_figs $view $vdd] 1]] $args]
+    return [list $view $vdd [concat $keep [mch::tree_lines $view $vdd [mch::imasters $keep] $figs {*}$args]]]
+}
+# The passing set's figures of VIEW and VDD with output O set to F.
+proc figs_with {view vdd o f} {
+    set figs [lindex [pass_figs $view $vdd] 0]
+    lset figs [lsearch -exact $mch::outputs $o] $f
+    return $figs
+}
+proc rline {table row view rm} {
+    foreach l $table {
+        if {[dict get $l row] eq $row && [dict get $l view] eq $view && [dict get $l resmodel] eq $rm} { return $l }
+    }
+    error "no $row line $view $rm in the table"
+}
+proc tree_text {st table view} {
+    set v [rline $table mismatch_20n $view all]
+    set p [rline $table mismatch_20n $view kit]
+    return "check exit $st: mismatch_20n $view [dict get $v figure] % [dict get $v status] (worst [dict get $v worst]); kit part: [dict get $p note]"
+}
+
+test "passing set: the tree's planted lines are those mch::pass_tree_lines writes from the set's master currents" {
+    foreach view {sch pex} {
+        set lines [split [string trimright [nabra::slurp [file join $::base sim $view results.tsv]] \n] \n]
+        set have {}
+        foreach l $lines { if {[regexp {^(isrc|isnk|mismatch_|dev_iout)} [lindex [split $l \t] 4]]} { lappend have $l } }
+        set want [concat [mch::pass_tree_lines $view 1.8 $lines] [mch::pass_tree_lines $view 3.6 $lines]]
+        assert {$have eq $want} "$view: the committed tree lines differ from what the helper writes ([llength $have] against [llength $want] lines)"
+    }
+}
+test "passing set: mismatch_20n PASS on both views (sch 1.8 %, pex 2.1 %, at isnk2, 1.8 V), stretch_mismatch FAIL; exit 0 with mismatch_20n in the met list" {
+    lassign [run_check [plant tree_pass {}] {master_mismatch mismatch_20n}] st out table
+    assert {$st == 0} "exit $st: $out"
+    foreach {view fig} {sch 1.8 pex 2.1} {
+        set v [rline $table mismatch_20n $view all]
+        assert {[dict get $v status] eq "PASS" && [dict get $v figure] eq $fig} "$view verdict [dict get $v status] [dict get $v figure]"
+        assert {[dict get $v worst] eq "kit:isnk2 tt/27C/1.8V"} "$view worst [dict get $v worst]"
+        assert {[dict get [rline $table stretch_mismatch $view all] status] eq "FAIL"} "$view stretch"
+        set p [rline $table mismatch_20n $view kit]
+        assert {[string match "*the 100 nA output's rms deviation from 5 times the mean of the eight (reported, not judged): greatest *" [dict get $p note]]} "$view: the 100 nA output's deviation not in the note"
+    }
+    say [tree_text $st $table pex]
+}
+# one output just past the limit, just inside it and exactly at it, the seven others and the
+# other groups passing: a source and a sink, each view and supply
+foreach {view vdd o fig want} {
+    sch 1.8 isrc3 3.001 FAIL
+    sch 1.8 isrc3 2.999 PASS
+    sch 1.8 isrc3 3 PASS
+    pex 3.6 isnk2 3.001 FAIL
+    pex 3.6 isnk2 2.999 PASS
+    sch 3.6 isnk4 3.001 FAIL
+    pex 1.8 isrc1 3.001 FAIL
+    pex 1.8 isrc1 2.999 PASS
+} {
+    test "mismatch_20n: $view $vdd V, $o at $fig % (the seven others and the other groups pass) -> $want" [string map [list @V@ $view @D@ $vdd @O@ $o @F@ $fig @W@ $want] {
+        set figs [figs_with @V@ @D@ @O@ @F@]
+        lassign [run_check [plant tree_@V@_@D@_@O@_@F@ [list [tree_group @V@ @D@ $figs]]] {master_mismatch mismatch_20n}] st out table
+        set v [rline $table mismatch_20n @V@ all]
+        assert {[dict get $v status] eq "@W@"} "verdict [dict get $v status] [dict get $v figure]: [dict get [rline $table mismatch_20n @V@ kit] note]"
+        assert {[dict get $v figure] eq [check::fmt @F@] && [dict get $v worst] eq "kit:@O@ tt/27C/@D@V"} "figure [dict get $v figure] at [dict get $v worst]"
+        assert {$st == ("@W@" eq "PASS" ? 0 : 1)} "exit $st"
+        set other [expr {"@V@" eq "sch" ? "pex" : "sch"}]
+        assert {[dict get [rline $table mismatch_20n $other all] status] eq "PASS"} "the other view"
+        assert {[dict get [tline $table all all] status] eq "PASS"} "master_mismatch"
+        if {"@W@" eq "FAIL"} {
+            assert {[string match "*1 of 16 output figures above 3 %*" [dict get [rline $table mismatch_20n @V@ kit] note]]} "note [dict get [rline $table mismatch_20n @V@ kit] note]"
+            say [tree_text $st $table @V@]
+        }
+    }]
+}
+test "mismatch_20n: a negative figure printed (-3.001 and -0.5 %, the samples giving their magnitude) -> FAIL" {
+    foreach {o f} {isrc2 3.001 isnk3 0.5} {
+        set figs [figs_with sch 1.8 $o $f]
+        lassign [run_check [plant tree_neg_$o [list [tree_group sch 1.8 $figs -printed [list mismatch_$o -$f]]]] {mismatch_20n}] st out table
+        set p [rline $table mismatch_20n sch kit]
+        assert {[dict get $p status] eq "FAIL" && $st == 1} "$o: [dict get $p status] exit $st"
+        assert {[string match "*negative mismatch_$o -[check::fmt $f]*" [dict get $p note]]} "$o note [dict get $p note]"
+        say "$o: [tree_text $st $table sch]"
+    }
+}
+test "mismatch_20n worst: unequal outputs and groups in both orders of the records and of the values -> the greatest, named" {
+    set im {}
+    for {set k 1} {$k <= 40} {incr k} { lappend im [format %.10g [expr {9.1e-08 * (1 + 0.02 * sin($k))}]] }
+    foreach {fa fb wfig wat} {
+        {2.5 1 1 1 1 1 1.2 1} {1 1 1 1 1 1 1 1.4} 2.5 "isrc1 tt/27C/1.8V"
+        {1.2 1 1 1 1 1 2.5 1} {1 1 1 1 1 1 1 1.4} 2.5 "isnk3 tt/27C/1.8V"
+        {1 1 1 1 1 1 1 1.4} {2.5 1 1 1 1 1 1.2 1} 2.5 "isrc1 tt/27C/3.6V"
+        {1 1 1 1 1 1 1 1.4} {1.2 1 1 1 1 1 2.5 1} 2.5 "isnk3 tt/27C/3.6V"
+    } {
+        set recs {}
+        foreach {vdd figs} [list 1.8 $fa 3.6 $fb] {
+            set k 0
+            foreach x $im {
+                lappend recs [list sch tt kit mc imaster_s[incr k] 27.0 $vdd $x planted]
+                lappend recs [list sch tt kit mc state_s$k 27.0 $vdd 1.0 planted]
+            }
+            foreach l [mch::tree_lines sch $vdd $im $figs] {
+                lassign [split $l \t] v c m b q t d val
+                lappend recs [list $v $c $m $b $q [expr {double($t)}] [expr {double($d)}] [check::value $val] planted]
+            }
+        }
+        set row [check::spec_row [check::read_spec [file join $::R spec specification.tsv]] mismatch_20n]
+        foreach order [list $recs [lreverse $recs]] {
+            set lines [check::mismatch_lines $row $order sch 40 {{tt 27}} {1.8 3.6}]
+            set p [lindex $lines 0]; set v [lindex $lines end]
+            assert {[dict get $p figure] eq $wfig && [dict get $p worst] eq $wat} "part [dict get $p figure] at [dict get $p worst], want $wfig at $wat"
+            assert {[dict get $v figure] eq $wfig && [dict get $v worst] eq "kit:$wat" && [dict get $v status] eq "PASS"} "verdict [dict get $v figure] at [dict get $v worst] [dict get $v status]"
+        }
+    }
+}
+test "mismatch_20n: an output missing (every isnk3 sample), a sample missing, a figure missing, a sample beyond the count -> FAIL, named" {
+    foreach {name edit pattern} [list \
+        output [list sch "sch\ttt\tkit\tmc\tisnk3_s*\t27\t1.8\t*"] "*sample 1: no isnk3*" \
+        sample [list pex "pex\ttt\tkit\tmc\tisrc1_s17\t27\t3.6\t*"] "*sample 17: no isrc1*" \
+        figure [list sch "sch\ttt\tkit\tmc\tmismatch_isnk1\t27\t3.6\t*"] "*no mismatch_isnk1*" \
+        worst [list pex "pex\ttt\tkit\tmc\tmismatch_worst\t27\t1.8\t*"] "*no mismatch_worst*" \
+        dev [list pex "pex\ttt\tkit\tmc\tdev_iout_5m\t27\t1.8\t*"] "*no dev_iout_5m*" \
+        beyond [list sch "sch\ttt\tkit\tmc\tdev_iout_5m\t27\t1.8\t*" "sch\ttt\tkit\tmc\tdev_iout_5m\t27\t1.8\t1.5\nsch\ttt\tkit\tmc\tisrc2_s41\t27\t1.8\t2e-08"] "*sample 41: isrc2 beyond the 40 samples*" \
+        twice [list sch "sch\ttt\tkit\tmc\tdev_iout_5m\t27\t3.6\t*" "sch\ttt\tkit\tmc\tdev_iout_5m\t27\t3.6\t1.2\nsch\ttt\tkit\tmc\tisnk4_s3\t27\t3.6\t2e-08"] "*sample 3: isnk4 given 2 times*" \
+        unknown [list sch "sch\ttt\tkit\tmc\tdev_iout_5m\t27\t1.8\t*" "sch\ttt\tkit\tmc\tdev_iout_5m\t27\t1.8\t1.5\nsch\ttt\tkit\tmc\tmismatch_isrc5\t27\t1.8\t1"] "*unknown tree quantity 'mismatch_isrc5'*"] {
+        lassign [run_check [plant tree_miss_$name {} [list $edit]] {mismatch_20n}] st out table
+        set view [lindex $edit 0]
+        set p [rline $table mismatch_20n $view kit]
+        assert {[dict get [rline $table mismatch_20n $view all] status] eq "FAIL" && $st == 1} "$name: [dict get $p status] exit $st"
+        assert {[string match $pattern [dict get $p note]]} "$name note: [dict get $p note]"
+        say "$name: [tree_text $st $table $view]"
+    }
+}
+test "mismatch_20n: one sample in a wrong state (state 0; its eight outputs scaled with the master, so their spread is unchanged) -> FAIL; a state missing -> FAIL" {
+    lassign [run_check [plant tree_state {} [list [list sch "sch\ttt\tkit\tmc\tstate_s7\t27\t3.6\t*" "sch\ttt\tkit\tmc\tstate_s7\t27\t3.6\t0"]]] {mismatch_20n}] st out table
+    set p [rline $table mismatch_20n sch kit]
+    assert {[dict get $p status] eq "FAIL" && $st == 1} "state 0: [dict get $p status] exit $st"
+    assert {[string match "*1 of 40 samples in a wrong state (state 0: the outputs are not at 20 nA there)*" [dict get $p note]]} "note [dict get $p note]"
+    say "state 0: [tree_text $st $table sch]"
+    lassign [run_check [plant tree_nostate {} [list [list pex "pex\ttt\tkit\tmc\tstate_s21\t27\t1.8\t*"]]] {mismatch_20n}] st out table
+    set p [rline $table mismatch_20n pex kit]
+    assert {[dict get $p status] eq "FAIL" && [string match "*sample 21: no state*" [dict get $p note]]} "no state: [dict get $p status] [dict get $p note]"
+}
+test "mismatch_20n: the 3.6 V group missing on one view -> FAIL naming it; no Monte Carlo results on a view -> NOT BUILT" {
+    lassign [run_check [plant tree_nosupply {} [list [list pex "pex\ttt\tkit\tmc\t*\t27\t3.6\t*"]]] {mismatch_20n}] st out table
+    assert {[dict get [rline $table mismatch_20n pex all] status] eq "FAIL" && $st == 1} "supply: exit $st"
+    assert {[string match "*missing tt/27C at 3.6 V*" [dict get [rline $table mismatch_20n pex kit] note]]} "note [dict get [rline $table mismatch_20n pex kit] note]"
+    say [tree_text $st $table pex]
+    lassign [run_check [plant tree_noview {} [list [list sch "sch\t*\tmc\t*"]]] {mismatch_20n}] st out table
+    assert {[dict get [rline $table mismatch_20n sch all] status] eq "NOT BUILT" && $st == 1} "view: [dict get [rline $table mismatch_20n sch all] status] exit $st"
+}
+test "mismatch_20n: a garbled sample current (value, a field missing) -> exit 2, no table" {
+    foreach {name new} [list value "sch\ttt\tkit\tmc\tisrc2_s5\t27\t1.8\t2e-08x" field "sch\ttt\tkit\tmc\tisrc2_s5\t27\t2e-08"] {
+        lassign [run_check [plant tree_garbled_$name {} [list [list sch "sch\ttt\tkit\tmc\tisrc2_s5\t27\t1.8\t*" $new]]] {mismatch_20n}] st out table
+        assert {$st == 2 && ![llength $table]} "$name: exit $st"
+        say "$name: [lindex [split [string trim $out] \n] 0]"
+    }
+}
+test "mismatch_20n: an unmeasured (nan) sample current or figure -> FAIL, and the check exits 2" {
+    foreach {name edit} [list current [list pex "pex\ttt\tkit\tmc\tisnk1_s9\t27\t1.8\t*" "pex\ttt\tkit\tmc\tisnk1_s9\t27\t1.8\tnan"] \
+                              figure [list pex "pex\ttt\tkit\tmc\tmismatch_isnk1\t27\t1.8\t*" "pex\ttt\tkit\tmc\tmismatch_isnk1\t27\t1.8\tnan"]] {
+        lassign [run_check [plant tree_nan_$name {} [list $edit]] {mismatch_20n}] st out table
+        assert {$st == 2 && [dict get [rline $table mismatch_20n pex all] status] eq "FAIL"} "$name: exit $st [dict get [rline $table mismatch_20n pex all] status]"
+        say "$name: [tree_text $st $table pex]"
+    }
+}
+test "mismatch_20n: figures the samples do not give (halved; over the mean of every sample instead of each sample's; worst not the greatest; the 100 nA deviation halved) -> FAIL" {
+    set figs [lindex [pass_figs sch 1.8] 0]
+    # the figure of isrc2 computed over the mean of the eight outputs of every sample together (a
+    # bench that lets the master's own spread count): computed here from the planted currents
+    set g [tree_group sch 1.8 $figs]
+    set cur {}
+    foreach l [lindex $g 2] {
+        set x [split $l \t]
+        if {[regexp {^(isrc[1-4]|isnk[1-4])_s([0-9]+)$} [lindex $x 4] -> o k]} { dict set cur $o $k [lindex $x 7] }
+    }
+    set all {}
+    dict for {o ks} $cur { dict for {k v} $ks { lappend all $v } }
+    set gm [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]
+    set s 0.0
+    dict for {k v} [dict get $cur isrc2] { set s [expr {$s + ($v / $gm - 1) ** 2}] }
+    set global [format %.6g [expr {100 * sqrt($s / 40)}]]
+    assert {abs($global - 1.5) > 0.2} "the planted samples do not tell the two means apart ($global %)"
+    foreach {name printed pattern} [list \
+        half {mismatch_isrc2 0.75} "*mismatch_isrc2 0.75 % but the samples give 1.5 %*" \
+        global [list mismatch_isrc2 $global] "*mismatch_isrc2 [check::fmt $global] % but the samples give 1.5 %*" \
+        dev {dev_iout_5m 0.75} "*dev_iout_5m 0.75 % but the samples give 1.5 %*"] {
+        lassign [run_check [plant tree_wrong_$name [list [tree_group sch 1.8 $figs -printed $printed]]] {mismatch_20n}] st out table
+        set p [rline $table mismatch_20n sch kit]
+        assert {[dict get $p status] eq "FAIL" && $st == 1} "$name: [dict get $p status] exit $st"
+        assert {[string match $pattern [dict get $p note]]} "$name note: [dict get $p note]"
+        say "$name: [tree_text $st $table sch]"
+    }
+    lassign [run_check [plant tree_wrong_worst [list [tree_group sch 1.8 $figs -worst 1.5]]] {mismatch_20n}] st out table
+    set p [rline $table mismatch_20n sch kit]
+    assert {[dict get $p status] eq "FAIL" && [string match "*mismatch_worst 1.5 % is not the greatest of the eight (1.8 %, isnk2)*" [dict get $p note]]} "worst: [dict get $p note]"
+}
+
 # --- the summary of make mc-full on planted results -----------------------------------------------
 
-# Writes planted mc-full results (every corner and temperature, both supplies, NFULL samples at
-# 2 %, or SIGMA at one {view corner temp vdd}) under build/tests/mc/full_NAME/; returns the files.
+# Writes planted mc-full results (every corner and temperature, both supplies, NFULL samples: the
+# master at 2 %, or SIGMA at one {view corner temp vdd}; the tree's outputs at 1 to 1.6 %, or
+# the output O at figure F at one {view corner temp vdd}: TREE = {view corner temp vdd O F})
+# under build/tests/mc/full_NAME/; returns the files.
 set NFULL [dict get $cond mc_full]
-proc plant_full {name {at {}} {sigma 2}} {
+proc plant_full {name {at {}} {sigma 2} {tree {}}} {
     set files {}
     foreach view {sch pex} {
         foreach c [dict get $::cond procs] {
@@ -233,7 +455,10 @@ proc plant_full {name {at {}} {sigma 2}} {
             foreach t [dict get $::cond temps] {
                 foreach v [list [dict get $::cond vmin] [dict get $::cond vmax]] {
                     set s [expr {[list $view $c $t $v] eq $at ? $sigma : 2}]
-                    set lines [concat $lines [mc_group $view $v $::NFULL 9.1e-08 $s -corner $c -temp $t]]
+                    set g [mc_group $view $v $::NFULL 9.1e-08 $s -corner $c -temp $t]
+                    set figs {1.0 1.2 1.4 1.6 1.1 1.3 1.5 1.05}
+                    if {[lrange $tree 0 3] eq [list $view $c $t $v]} { lset figs [lsearch -exact $mch::outputs [lindex $tree 4]] [lindex $tree 5] }
+                    set lines [concat $lines $g [mch::tree_lines $view $v [mch::imasters $g] $figs -corner $c -temp $t]]
                 }
             }
             set f [file join $::W full_$name $view ${c}_kit results.tsv]
@@ -255,6 +480,24 @@ test "mc-full summary: planted results at 2 % -> PASS; one group at 3.001 % -> F
     assert {[string match "*3.001 % (limit <= 3 %) FAIL; worst pex:kit:ss/85C/3.6V*" [summary_verdict $out]]} "[summary_verdict $out]"
     say [summary_verdict $out]
 }
+proc summary_tree {out view} {
+    foreach l [split $out \n] { if {[string match "mismatch_20n $view all:*" $l]} { return $l } }
+    error "no mismatch_20n verdict line of $view in the summary: $out"
+}
+test "mc-full summary: the tree at 1.6 % -> mismatch_20n PASS on both views; one output (isnk3, ss/-20C/3.6V, pex) at 3.001 % -> FAIL naming it; the table names each group's worst output" {
+    lassign [summary [plant_full tpass]] st out
+    foreach view {sch pex} {
+        assert {[string match "*1.6 % (limit <= 3 %) PASS; worst kit:isrc4 *" [summary_tree $out $view]]} "[summary_tree $out $view]"
+    }
+    lassign [summary [plant_full tpast {} 2 {pex ss -20 3.6 isnk3 3.001}]] st out
+    assert {[string match "*3.001 % (limit <= 3 %) FAIL; worst kit:isnk3 ss/-20C/3.6V*" [summary_tree $out pex]]} "[summary_tree $out pex]"
+    assert {[string match "*1.6 % (limit <= 3 %) PASS*" [summary_tree $out sch]]} "sch: [summary_tree $out sch]"
+    set tsv [split [string trim [nabra::slurp [file join $::W summary.tsv]]] \n]
+    assert {[lindex $tsv 0] eq "view\tresmodel\tcorner\ttemp\tvdd\tmean_nA\tsigma_pct\tnbad\tmismatch_worst_pct\tmismatch_worst_output\tdev_iout_5m_pct"} "header [lindex $tsv 0]"
+    assert {[lsearch -exact $tsv "pex\tkit\tss\t-20\t3.6\t91.000\t2.000\t0\t3.001\tisnk3\t1.500"] >= 0} "no summary line naming isnk3 at 3.001 %"
+    assert {[lsearch -exact $tsv "sch\tkit\tff\t85\t1.8\t91.000\t2.000\t0\t1.600\tisrc4\t1.500"] >= 0} "no summary line naming isrc4 at 1.6 %"
+    say [summary_tree $out pex]
+}
 test "mc-full summary: a corner's results left out -> FAIL naming what is missing; a garbled line -> exit 2" {
     set files [plant_full miss]
     lassign [summary [lrange $files 0 end-1]] st out
@@ -271,10 +514,11 @@ test "mc-full summary: a corner's results left out -> FAIL naming what is missin
 
 # --- the CI form's results: the bench's mean and sigma against an independent calculation -------
 
-# Per {temp vdd} of a results file's mc lines: dict with samples (k -> current), states, and the
-# bench's mean_master, sigma_master, nbad_master, inom.
+# Per {temp vdd} of a results file's mc lines: dict with samples (k -> master current), states,
+# tree (k -> output -> current), lines (the group's lines), and the bench's other quantities
+# (mean_master, sigma_master, nbad_master, inom, mismatch_<output>, mismatch_worst, dev_iout_5m).
 proc mc_read {file} {
-    set g {}
+    set g {}; set ls {}
     foreach l [split [nabra::slurp [nabra::need_file $file "Monte Carlo results"]] \n] {
         set x [split $l \t]
         if {[llength $x] != 8 || [lindex $x 3] ne "mc"} { continue }
@@ -282,9 +526,12 @@ proc mc_read {file} {
         set key [list $t $d]
         if {[regexp {^imaster_s([0-9]+)$} $q -> k]} { dict set g $key samples $k $val
         } elseif {[regexp {^state_s([0-9]+)$} $q -> k]} { dict set g $key states $k $val
+        } elseif {[regexp {^(isrc[1-4]|isnk[1-4])_s([0-9]+)$} $q -> o k]} { dict set g $key tree $k $o $val
         } else { dict set g $key $q $val }
+        dict lappend ls $key $l
     }
     if {![dict size $g]} { error "$file: no mc line" }
+    dict for {key l} $ls { dict set g $key lines $l }
     return $g
 }
 # mean, sample standard deviation (n - 1) in % of the mean, and the same over n
@@ -316,6 +563,78 @@ foreach view {sch pex} {
             say "@V@ $key: mean [format %.4f [expr {$mu * 1e9}]] nA, sigma [format %.4f $sg] % (bench [format %.4f $bs] %; over n [format %.4f $sgn] %), nbad [dict get $d nbad_master]"
         }
     }]
+}
+
+# The tree's CI figures: recomputed here from the printed per-sample currents (mch::figures:
+# each output's rms deviation from the mean of the eight of the same sample), held to the bench's
+# within 1e-4 relative, a tolerance that tells them from a figure over the mean of every sample
+# together and from a factor of 2 (both asserted apart on the data themselves).
+foreach view {sch pex} {
+    test "CI results $view: the tree's $NCI samples at 27 C, 1.8 and 3.6 V; the bench's figures equal those recomputed from the per-sample currents" [string map [list @V@ $view] {
+        set g [mc_read [file join $::R build sim @V@ tt_kit_mc results.tsv]]
+        assert {[lsort [dict keys $g]] eq [lsort {{27 1.8} {27 3.6}}]} "groups [dict keys $g]"
+        dict for {key d} $g {
+            assert {[dict size [dict get $d tree]] == $::NCI} "$key: [dict size [dict get $d tree]] samples of the tree"
+            set f [mch::figures [dict get $d lines]]
+            assert {[dict get $f n] == $::NCI} "$key: [dict get $f n] samples"
+            # the figure over the mean of every sample together, for the tolerance
+            set all {}
+            dict for {k os} [dict get $d tree] { lappend all {*}[dict values $os] }
+            set gm [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]
+            foreach o [concat $mch::outputs worst] {
+                set b [dict get $d mismatch_$o]; set r [dict get $f $o]
+                assert {abs($b - $r) <= 1e-4 * $r} "$key: bench mismatch_$o $b %, recomputed $r %"
+                assert {abs(2 * $r - $r) > 1e-4 * $r} "the tolerance does not tell a factor of 2"
+                if {$o ne "worst"} {
+                    set s 0.0
+                    dict for {k os} [dict get $d tree] { set s [expr {$s + ([dict get $os $o] / $gm - 1) ** 2}] }
+                    set rg [expr {100 * sqrt($s / $::NCI)}]
+                    assert {abs($rg - $r) > 10e-4 * $r} "$key $o: the figure over every sample's mean ($rg %) is within the tolerance of $r %"
+                }
+            }
+            assert {[dict get $d mismatch_worst] == [tcl::mathfunc::max {*}[lmap o $mch::outputs {dict get $d mismatch_$o}]]} "$key: mismatch_worst not the greatest"
+            assert {abs([dict get $d dev_iout_5m] - [dict get $f dev]) <= 1e-4 * [dict get $f dev]} "$key: dev_iout_5m [dict get $d dev_iout_5m], recomputed [dict get $f dev]"
+            say "@V@ $key: worst [format %.4f [dict get $f worst]] % at [dict get $f worst_at] (bench [dict get $d mismatch_worst] %); [join [lmap o $mch::outputs {format "%s %.4f" $o [dict get $f $o]}] {, }] %; the 100 nA output from 5 m: [format %.4f [dict get $f dev]] %"
+        }
+    }]
+}
+
+# The tree's CI figures against an estimate from the device notes (section "Mismatch (tt_mm, 1:1
+# mirror at 20 nA, 27 C)": sigma of a 1:1 pair's current ratio about 31.5 %-um/sqrt(WL) for the
+# thick pfet and 21.5 %-um/sqrt(WL) for the thick nfet, so one device's current sigma is that
+# over sqrt 2), with the sizes read from the schematic's netlist: each output has its own mirror
+# device (the series pair A, B: gate area m W (LA + LB)); every sink also carries the error of
+# the 40 nA feed (MFA, MFB) and of the NMOS diode (MGA, MGB), common to the four. The deviation of
+# an output from the mean of the eight then has the variance
+#   own^2 (1 - 1/8)^2 + (3 of its kind) own^2 / 64 + (4 of the other kind) other^2 / 64 + common^2 / 4
+# (the common sink error weighs 1/2 on every output, the gate line's error cancels). The cascodes
+# and a systematic error are left out. Every output's CI figure must be within a factor of 2 of
+# its estimate (the 40-sample rms itself scatters about 11 %).
+proc gate_area {net dev} {
+    set net [string map {"\n+" " "} $net]
+    if {![regexp -line "^X$dev \[^\n\]*\\mL=(\[0-9.e+-\]+) W=(\[0-9.e+-\]+) \[^\n\]*\\mm=(\[0-9\]+)" $net -> l w m]} { error "no device $dev with L, W and m in the netlist" }
+    return [expr {$l * $w * $m}]
+}
+test "CI results: each output's figure within a factor of 2 of the estimate from the device notes' mismatch coefficients" {
+    set net [nabra::slurp [nabra::need_file [file join $::R build xschem tb_nabra_ptat_dc.spice] "bench netlist"]]
+    set kp [expr {31.5 / sqrt(2)}]; set kn [expr {21.5 / sqrt(2)}]
+    set sp [expr {$kp / sqrt([gate_area $net MP1A] + [gate_area $net MP1B])}]
+    set sn [expr {$kn / sqrt([gate_area $net MK1A] + [gate_area $net MK1B])}]
+    set sf [expr {$kp / sqrt([gate_area $net MFA] + [gate_area $net MFB])}]
+    set sg [expr {$kn / sqrt([gate_area $net MGA] + [gate_area $net MGB])}]
+    set c2 [expr {$sf ** 2 + $sg ** 2}]
+    set est(src) [expr {sqrt($sp ** 2 * 52 / 64.0 + $sn ** 2 * 4 / 64.0 + $c2 / 4)}]
+    set est(snk) [expr {sqrt($sn ** 2 * 52 / 64.0 + $sp ** 2 * 4 / 64.0 + $c2 / 4)}]
+    say "estimate: source [format %.3f $est(src)] %, sink [format %.3f $est(snk)] % (one device: pfet pair [format %.3f $sp] %, nfet pair [format %.3f $sn] %, feed [format %.3f $sf] %, diode [format %.3f $sg] %)"
+    foreach view {sch pex} {
+        dict for {key d} [mc_read [file join $::R build sim $view tt_kit_mc results.tsv]] {
+            foreach o $mch::outputs {
+                set e $est([string range $o 1 3])
+                set b [dict get $d mismatch_$o]
+                assert {$b > $e / 2 && $b < 2 * $e} "$view $key $o: [format %.3f $b] % against the estimate [format %.3f $e] %"
+            }
+        }
+    }
 }
 
 # --- short runs of the bench ---------------------------------------------------------------------
@@ -363,12 +682,15 @@ proc draws {dir} {
     set out {}
     dict for {key d} [mc_read [file join $dir results.tsv]] {
         dict for {k x} [dict get $d samples] { dict set out [dict get $seedof $k] [lindex $key 1] $x }
+        dict for {k os} [dict get $d tree] {
+            dict for {o x} $os { dict set out [dict get $seedof $k] "[lindex $key 1] $o" $x }
+        }
     }
     return $out
 }
-# Determinism: every seed the two runs share gave the same current at every supply (the six
-# digits printed), and they share at least two seeds. Errors otherwise, naming the first seed
-# that differs.
+# Determinism: every seed the two runs share gave the same master current and the same eight
+# tree currents at every supply (the six digits printed), and they share at least two seeds.
+# Errors otherwise, naming the first seed that differs.
 proc same_draws {a b} {
     set da [draws $a]; set db [draws $b]
     set n 0
@@ -377,7 +699,7 @@ proc same_draws {a b} {
         incr n
         dict for {v x} $vs {
             set y [dict get $db $s $v]
-            if {$x != $y} { error "seed $s at $v V: $x A in [file tail $a], $y A in [file tail $b]" }
+            if {$x != $y} { error "seed $s at [lindex $v 0] V[expr {[llength $v] > 1 ? " ([lindex $v 1])" : ""}]: $x A in [file tail $a], $y A in [file tail $b]" }
         }
     }
     if {$n < 2} { error "the runs share $n seeds" }
@@ -385,17 +707,29 @@ proc same_draws {a b} {
 }
 
 set S [lrange [seeds] 0 4]
-test "bench run: 5 samples, 2 supplies -> 28 results, every sample in the intended state" {
+test "bench run: 5 samples, 2 supplies -> 128 results (per supply 4, 10 a sample, 10 tree figures), every sample in the intended state, the tree's figures those of its samples" {
     lassign [runmc [file join $R bench mc.tcl] [file join $W runA] -nsamples 5] st out
     assert {$st == 0} "exit $st: $out"
+    say [lindex [split [string trim $out] \n] 0]
+    set nl [llength [split [string trim [nabra::slurp [file join $W runA results.tsv]]] \n]]
+    assert {$nl == 2 * (4 + 10 * 5 + 10)} "$nl results"
     set g [mc_read [file join $W runA results.tsv]]
-    set n 0
     dict for {key d} $g {
         dict for {k s} [dict get $d states] { assert {$s == 1} "$key sample $k state $s" }
         assert {[dict get $d nbad_master] == 0} "$key nbad"
-        incr n [expr {2 * [dict size [dict get $d samples]] + 4}]
+        assert {[dict size [dict get $d tree]] == 5} "$key: [dict size [dict get $d tree]] samples of the tree"
+        dict for {k os} [dict get $d tree] {
+            assert {[lsort [dict keys $os]] eq [lsort $mch::outputs]} "$key sample $k: outputs [dict keys $os]"
+            # the sinks negated as they should be: every output near 20 nA
+            dict for {o x} $os { assert {$x > 15e-9 && $x < 25e-9} "$key sample $k: $o $x A, not near 20 nA" }
+        }
+        set f [mch::figures [dict get $d lines]]
+        foreach o [concat $mch::outputs worst] {
+            set b [dict get $d mismatch_$o]
+            assert {abs($b - [dict get $f $o]) <= 1e-5 * [dict get $f $o]} "$key: bench mismatch_$o $b %, recomputed [dict get $f $o] %"
+        }
+        assert {abs([dict get $d dev_iout_5m] - [dict get $f dev]) <= 1e-5 * [dict get $f dev]} "$key: dev_iout_5m [dict get $d dev_iout_5m], recomputed [dict get $f dev]"
     }
-    assert {$n == 28} "$n results"
 }
 test "determinism: the same seeds in another order give the same samples" {
     lassign [runmc [file join $R bench mc.tcl] [file join $W runB] -nsamples 5 \
@@ -446,7 +780,7 @@ test "planted fault mc_sample_dropped.patch: the runner refuses a run with a sam
     set runner [patched_copy dropped mc_sample_dropped.patch]
     set out [file join $::W dropped out]
     lassign [runmc $runner $out -nsamples 5] st msg
-    assert {$st != 0 && [string match "*expected 28 results*" $msg]} "exit $st: $msg"
+    assert {$st != 0 && [string match "*expected 108 results, ngspice printed 106*" $msg]} "exit $st: $msg"
     assert {![file exists [file join $out results.tsv]]} "a results file was left"
     say $msg
 }
