@@ -6,9 +6,14 @@
 #    target and the quiescent current at the end of the ramps must fail.
 #  - layout_label_t_removed.patch: the layout's label of net T removed; the DC bench run on the
 #    extracted netlist must refuse to run (its nodeset on T would be dropped).
+#  - mirror_width_doubled.patch: one mirror output device doubled in width (the tree's source 2:
+#    its series pair MP2A and MP2B at W 30 instead of 15); the Monte Carlo bench run on the copy
+#    must fail the specification's mismatch row.
 # (The layout faults, diffusion spacing cut and PTAT resistor short, are in test_layout_gates.tcl.)
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
+source [file join $harness::root signoff check_lib.tcl]
+source [file join $harness::root tests mc_helpers.tcl]
 set R $harness::root
 set W [file join $R build tests faults]
 file delete -force $W
@@ -177,6 +182,67 @@ test startup_never_off_fails_the_startup_target_and_the_quiescent_row {
     foreach l [split $out \n] {
         if {[regexp {^(startup_current|quiescent_current) +sch +kit +ramp1u } $l]} { say "check exit $st: [regsub -all { +} $l { }]" }
     }
+}
+
+# --- one mirror output device doubled in width (the statement of work's acceptance faults): the
+# PMOS mirror device of the tree's source 2 (the series pair MP2A, MP2B; the cascode MP2C kept)
+# at twice its width. The Monte Carlo bench runs on the copy with the CI seed list at tt, 27 C,
+# 1.8 V and 2 samples, the fewest the bench takes: source 2 then delivers about twice the others'
+# current in every sample, so its deviation from the mean of the eight is about 2 / (9/8) - 1 =
+# +78 % whatever the draw (the random part is near 1 %), and the row fails on any count of
+# samples; 2 keep CI short (one ngspice run of three transients). The row is judged by the
+# check's own procedure (check::mismatch_lines) over these 2 samples at 1.8 V. Control without a
+# new run: the real design's CI run, its first 2 samples at 1.8 V (the same seeds), recomputed
+# here, keeps every output within the row.
+set NFAULT 2
+test mirror_width_doubled_fails_the_mismatch_row {
+    set c [patched_copy mirror mirror_width_doubled.patch]
+    exec tclsh [file join $c xschem netlist.tcl] [file join $c xschem tb_nabra_ptat_dc.sch] [file join $c out] tb.spice
+    set tb [file join $c out tb.spice]
+    set net [nabra::slurp $tb]
+    foreach {dev w} {MP2A 30 MP2B 30 MP2C 32 MP1A 15 MP1B 15 MP3A 15 MP4B 15} {
+        assert {[regexp -line "^X$dev \[^\n\]* W=$w " $net]} "the copy's netlist does not have $dev at W $w"
+    }
+    lassign [run_cmd tclsh [file join $c bench mc.tcl] -view sch -corner tt -resmodel kit -out [file join $c mc] -tb $tb -dut $tb \
+        -iref [nabra::need_file [file join $::R build sim sch tt_kit_dc results.tsv] "DC results of the schematic"] \
+        -nsamples $::NFAULT -temps 27 -vdds 1.8 -lib [nabra::need_file [file join $::R build models tt_mm.lib.spice] "model slice of tt_mm"]] st out
+    assert {$st == 0} "the faulty design's Monte Carlo run failed: $out"
+    set res [file join $c mc results.tsv]
+    set recs [check::read_results $res sch {tt ff ss}]
+    set row [check::spec_row [check::read_spec [file join $::R spec specification.tsv]] mismatch_20n]
+    set lines [check::mismatch_lines $row $recs sch $::NFAULT {{tt 27}} {1.8}]
+    set p [lindex $lines 0]; set v [lindex $lines end]
+    foreach l $lines {
+        say "[dict get $l row] [dict get $l view] [dict get $l resmodel] [dict get $l bench]: [dict get $l figure] % (limit [dict get $l limit] %) [dict get $l status]; worst [dict get $l worst]; [dict get $l note]"
+    }
+    assert {[dict get $v status] eq "FAIL"} "mismatch_20n [dict get $v status] on the doubled width"
+    assert {[string match "isrc2 *" [dict get $p worst]]} "worst output [dict get $p worst], not source 2"
+    # for the right reason: every sample and figure there (no defect noted), source 2's figure
+    # near the +78 % of a doubled current, the others near the -11 % it leaves them
+    assert {![string match "*: sample *" [dict get $p note]] && ![string match "*missing*" [dict get $p note]] && ![string match "* but the samples give *" [dict get $p note]]} "a defect of the run: [dict get $p note]"
+    set lines [split [string trim [nabra::slurp $res]] \n]
+    set f [mch::figures $lines]
+    assert {[dict get $f worst_at] eq "isrc2" && [dict get $f isrc2] > 55 && [dict get $f isrc2] < 100} "source 2 at [dict get $f isrc2] %, want 55..100 %"
+    foreach o {isrc1 isrc3 isrc4 isnk1 isnk2 isnk3 isnk4} {
+        assert {[dict get $f $o] > 5 && [dict get $f $o] < 20} "$o at [dict get $f $o] %, want 5..20 %"
+    }
+    set cur {}
+    foreach l $lines {
+        set x [split $l \t]
+        if {[regexp {^isrc([1-4])_s([0-9]+)$} [lindex $x 4] -> j k]} { dict lappend cur $j [lindex $x 7] }
+    }
+    set r21 [expr {[tcl::mathop::+ {*}[dict get $cur 2]] / [tcl::mathop::+ {*}[dict get $cur 1]]}]
+    assert {$r21 > 1.7 && $r21 < 2.3} "source 2 over source 1: $r21, want about 2"
+    say "doubled width: source 2 delivers [format %.3f $r21] times source 1; figures (recomputed here): [join [lmap o $mch::outputs {format "%s %.2f" $o [dict get $f $o]}] {, }] %"
+    # control: the real design's first NFAULT samples at 1.8 V (the same seeds) of the CI run
+    set ci {}
+    foreach l [split [string trim [nabra::slurp [nabra::need_file [file join $::R build sim sch tt_kit_mc results.tsv] "the CI Monte Carlo run"]]] \n] {
+        set x [split $l \t]
+        if {[lindex $x 6] == 1.8 && [regexp {^(isrc[1-4]|isnk[1-4]|imaster)_s([0-9]+)$} [lindex $x 4] -> o k] && $k <= $::NFAULT} { lappend ci $l }
+    }
+    set g [mch::figures $ci]
+    assert {[dict get $g n] == $::NFAULT && [dict get $g worst] < 3} "the real design's first $::NFAULT samples: worst [dict get $g worst] % at [dict get $g worst_at]"
+    say "control, the real design's first $::NFAULT samples at 1.8 V: worst [format %.2f [dict get $g worst]] % at [dict get $g worst_at]"
 }
 
 harness_done
