@@ -1,4 +1,6 @@
-# Monte Carlo bench of the master current (bench/mc.tcl, bench/mc.control, bench/mc_seeds.tsv).
+# Monte Carlo bench of the master current and of the distribution tree's eight 20 nA outputs
+# (bench/mc.tcl, bench/mc.control, bench/mc_seeds.tsv): the same runs give the design target
+# master_mismatch and the specification's mismatch rows (mismatch_20n, stretch_mismatch).
 #   CI form (part of make all; its results join each view's build/sim/<view>/results.tsv):
 #     mc_samples_ci samples (spec/corners.tsv) at the typical corner and temperature, both ends of
 #     the supply range, resistor model kit, on the schematic and on the extracted netlist:

@@ -18,9 +18,10 @@
 # must be rejected by the same proc, without new simulations. The check's least and greatest
 # are also held against a scan of build/sim/<view>/results.tsv written here (scan_results).
 # The design target startup_current is held the same way at the end of the file. Not compared
-# here: the mismatch rows of the specification (output-to-output, judged with the distribution
-# tree, not built) and the design target master_mismatch (the master current's Monte Carlo
-# bench; its own tests are tests/test_mc.tcl).
+# here: the mismatch rows of the specification (output-to-output at 20 nA) and the design target
+# master_mismatch, both from the Monte Carlo bench; tests/test_mc.tcl recomputes their figures
+# from the printed per-sample currents and holds the tree's against an estimate from the device
+# notes' mismatch coefficients.
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib nabra.tcl]
 source [file join $harness::root signoff check_lib.tcl]

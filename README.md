@@ -28,7 +28,7 @@ clone with an empty HOME; it closes with `N passed, N failed`.
 | `spec/` | the specification as data (`specification.tsv`: binding, stretch and sign-off rows), the project's own design targets (`targets.tsv`: limits the project sets itself, printed apart), corners and conditions (`corners.tsv`), the block's declared port order (`pins.tsv`), the rows and targets met so far (`met.txt`), the statement of work's items and their state (`scope.tsv`) |
 | `sizing/` | `size.tcl` reads the kit's resistor and pnp models, derives the CTAT resistor (the CTAT-to-PTAT ratio of least spread under both resistor models) and the segment length, and prints every device size with its reason; `model.tcl` is the Tcl model of the master current (PTAT + CTAT, with the OTA's designed offset) against temperature; `compare.tcl` holds it against ngspice |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch` and `tb_nabra_ptat_ramp.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
-| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the Monte Carlo bench of the master current: `mc.tcl` (its runner), `mc.control` (its measurements), `mc_seeds.tsv` (the fixed seed list), `mc_summary.tcl` (the summary of `make mc-full`); `slice.tcl` (the slice of the kit's model library per section that the benches load, `make slices`); the loop-gain bench `loopgain.tcl` with `loopgain.control` (phase and gain margin of the PTAT loop by Middlebrook's double injection at the gain stage's output) and the rail-step bench `railstep.tcl` with `railstep.control` (output deviation and recovery after 10 mV and 100 mV supply steps on 3.3 V), each with its own make fragment in `mk/` |
+| `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the Monte Carlo bench of the master current and of the distribution tree's eight 20 nA outputs (each output's rms deviation from the mean of the eight in the same sample): `mc.tcl` (its runner), `mc.control` (its measurements), `mc_seeds.tsv` (the fixed seed list), `mc_summary.tcl` (the summary of `make mc-full`); `slice.tcl` (the slice of the kit's model library per section that the benches load, `make slices`); the loop-gain bench `loopgain.tcl` with `loopgain.control` (phase and gain margin of the PTAT loop by Middlebrook's double injection at the gain stage's output) and the rail-step bench `railstep.tcl` with `railstep.control` (output deviation and recovery after 10 mV and 100 mV supply steps on 3.3 V), each with its own make fragment in `mk/` |
 | `xschem/` | schematic `nabra_ptat.sch`, symbol, benches `tb_nabra_ptat_dc.sch`, `tb_nabra_ptat_ramp.sch` and `tb_nabra_ptat_brownout.sch` (stimulus only); `netlist.tcl` netlists in batch and fails on a missing symbol |
 | `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time); the re-arm bench `brownout.tcl` with `brownout.control` (slow supply ramps of 10 and 100 ms and brown-outs to 1.2, 0.8 and 0.3 V, the cases of `spec/rearm.tsv`, one ngspice run per view, corner and resistor model: the time until the output is back within 10 % of its DC value, and its state) |
 | `bench/` | measurements (`dc.control`: the master current and supply current at every 50 mV step of a settled supply staircase, compliance over a settled staircase of the load; `ramp.control`: settling decided from the waveform, supply current and the start-up devices' own current at the end of each ramp), the runner `run.tcl` (one run folder per corner, resistor model and bench; `-view sch` or `-view pex` selects the netlist; it fails when a node the bench names is missing from the netlist or ngspice drops a nodeset), `tcmodel.tcl` (the kit's resistor with its declared tc1/tc2 restored, made at run time), the temperature sweep `tsweep.tcl` with `tsweep.control` (-20 to 85 C in 5 C steps over the supply range, every point validated; -40 and 125 C and the resistor corners hh and ll reported, not judged) |
@@ -67,9 +67,9 @@ check takes the worse.
 
 Everything the statement of work asks that is not built, and every figure not met, is printed
 by CI as THE UNMET LIST (`make unmet`, from `spec/scope.tsv` and the check's table). In short:
-the distribution tree, the noise bench, the output-to-output Monte Carlo (so the mismatch rows
-are not measured; the master current's Monte Carlo bench is built and judged as a design target
-of the project), the common-centroid and dummy layout with its check (the layout is a one-row
-strip, so the stretch area row fails), the Verilog-A model, the datasheet, the start-up-drain and
-mirror-width faults, trim and the LDO; the design target railstep_deviation on the extracted
-netlist.
+the distribution tree, the noise bench, the common-centroid and dummy layout with its check (the
+layout is a one-row strip, so the stretch area row fails), the Verilog-A model, the datasheet,
+the start-up-drain fault, trim and the LDO; the design target railstep_deviation on the extracted
+netlist. The Monte Carlo bench measures the tree's eight 20 nA outputs in the same runs as the
+master current, and the check judges the mismatch rows from them in CI form (40 samples, tt,
+27 C, 1.8 and 3.6 V); `make mc-full` (every corner and temperature) has not been run with them.

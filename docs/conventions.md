@@ -80,13 +80,22 @@ fragment per area, included by the top Makefile. Everything generated goes under
   within 0.5 to 1.5 times `inom`; 0: a zero-current, intermediate
   or spurious state, not settled, or unmeasured), `mean_master` (A, the mean over every sample),
   `sigma_master` (%, the sample standard deviation over n - 1 divided by the mean; no sample is
-  left out) and `nbad_master` (the count of samples with state 0). Sample k always uses line k
+  left out) and `nbad_master` (the count of samples with state 0). The distribution tree, read
+  in the same transient at the same time as `imaster_s<k>`: `isrc1_s<k>` .. `isrc4_s<k>` (A, the
+  current 20 nA source j delivers into its load held at 0.9 V, i(VSRCj)) and `isnk1_s<k>` ..
+  `isnk4_s<k>` (A, the current 20 nA sink j draws from its load held at 0.9 V, -i(VSNKj); both
+  positive), and per temperature and supply, computed by bench/mc.tcl from those lines:
+  `mismatch_isrc1` .. `mismatch_isnk4` (%, each output's figure: 100 times the root mean square
+  over every sample of (I - m) / m, m the mean of the eight outputs of the same sample, so that a
+  systematic error counts as well as the random one), `mismatch_worst` (%, the greatest of the
+  eight) and `dev_iout_5m` (%, the 100 nA output's root mean square deviation from 5 m,
+  reported, never judged). Sample k always uses line k
   of `bench/mc_seeds.tsv` (its seed). The CI form (N = mc_samples_ci of spec/corners.tsv, tt,
   27 C, both supply ends, resistor model `kit`) joins each view's results; `make mc-full`
   writes `build/mc-full/<view>/<corner>_<resmodel>/results.tsv` (N = mc_samples_full, every
   corner and temperature) and `build/mc-full/summary.tsv` (`view resmodel corner temp vdd
-  mean_nA sigma_pct nbad`), apart from the check's results. The quantity `mismatch` of bench
-  `mc` is kept for the output-to-output mismatch rows (not built).
+  mean_nA sigma_pct nbad mismatch_worst_pct mismatch_worst_output dev_iout_5m_pct`), apart from
+  the check's results.
   Each run folder also keeps `deck.spice`, `ngspice.log` (standard output, where the RESULT
   lines are read; the Monte Carlo bench also prints `MCSAMPLE <k> <seed>` there) and
   `ngspice.err`.
@@ -141,7 +150,10 @@ fragment per area, included by the top Makefile. Everything generated goes under
   (limits the project sets itself, not rows of the specification) in `spec/targets.tsv`, same
   columns, class `target` (`master_mismatch`: the greatest `sigma_master` over views and
   supplies, with every sample present, no sample in a wrong state, and the mean and sigma equal
-  to those of the printed samples); the rows and targets found met in `spec/met.txt` (a row
+  to those of the printed samples); the specification's mismatch rows (`mismatch_20n`,
+  `stretch_mismatch`) take, per view, the greatest `mismatch_<output>` over the eight outputs and
+  both supplies, with every output of every sample present and positive and each figure equal to
+  the one its samples give (check::judge_mc_tree); the rows and targets found met in `spec/met.txt` (a row
   found met at review, listed outside the project, must stay there: tests/test_met_rows.tcl).
   columns, class `target`; the cases of the design target `rearm_time` (temperatures, supply,
   slow ramps, brown-out depths and holds, edge, band) in `spec/rearm.tsv`, the columns of
@@ -154,6 +166,8 @@ line per case, `PASS name`, `FAIL name: why` or `MISS name: why` (a listed miss:
 that stays in and does not fail CI), and exits non-zero if any case failed. `tests/run.tcl`
 runs them all and closes with `N passed, N failed`.
 The gate tests (layout, DRC, LVS, ideal elements, netlister) share their helpers in
-`tests/gate_helpers.tcl` (sourced after `tests/harness.tcl`; it holds no case).
+`tests/gate_helpers.tcl` (sourced after `tests/harness.tcl`; it holds no case). The tests of
+the tree's Monte Carlo figures share `tests/mc_helpers.tcl` (planted tree results whose figures
+are known exactly, and an independent recomputation of the figures).
 A planted fault is a patch in `tests/faults/`, applied by a test to a copy of the design under
 `build/`; its first lines say it is a deliberate test bug.

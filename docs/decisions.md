@@ -659,3 +659,59 @@ names another run.
 - **The loop-gain operating point takes its nodesets from a settled transient at the same
   point** (alterparam + reset). Without them the AC solution of the new core came out on another
   branch, with the phase at 171 deg at 0.01 Hz.
+
+## 2026-12-17: Monte Carlo of the distribution tree, the mismatch rows, and the doubled-width fault
+
+- **What is measured.** The Monte Carlo bench (bench/mc.tcl, bench/mc.control) reads, in each
+  sample's transient and at the same time as the master current, the current each of the four
+  20 nA sources delivers into its load held at 0.9 V (i(VSRCk)) and each of the four 20 nA sinks
+  draws from its load (-i(VSNKk)). No ngspice run is added: the CI runs (40 samples, tt, 27 C,
+  1.8 and 3.6 V, both views) measure the master current and the tree together.
+- **The figure.** Per temperature and supply, each output's figure is 100 times the root mean
+  square over every sample of (I - m) / m, m the mean of the eight outputs of the same sample
+  (no sample left out). The reference is each sample's own mean, not a nominal value, so that
+  the master current's own spread (1.4 to 2 %, the design target master_mismatch) does not count
+  as output-to-output mismatch, while a systematic error of one output (a sink reading 2 % above
+  the sources in every sample) counts in full. The row takes the worst output. The 100 nA
+  output's deviation from 5 m is printed the same way, reported and not judged. The runner
+  computes the figures from the per-sample lines it writes; the check recomputes them from the
+  same lines and fails on a difference above 1e-4 relative (the figure over the mean of every
+  sample together differed by far more in every case tried, and a factor of 2 by far more still).
+- **State.** A sample the bench's state check puts in a wrong state (state 0) fails the mismatch
+  rows too: its eight outputs scale with the master current, so their spread around their own
+  mean looks normal while none of them is at 20 nA (the extracted netlist at 3.6 V, scratch run
+  with a 10 ms hold: samples 11 and 13 at 7 nA, the outputs' figures unchanged at 1.05 %).
+- **CI form only.** The check judges tt, 27 C at both supply ends (the grid of master_mismatch);
+  the other corners and temperatures are make mc-full's, whose summary judges them. make mc-full
+  has not been run with the tree.
+- **Independent estimate.** From the device notes (section "Mismatch (tt_mm, 1:1 mirror at
+  20 nA, 27 C)") and the netlist's sizes: one W15/L40 pfet mirror device 0.91 %, one W8/L40 nfet
+  0.85 %, the 40 nA feed (m = 2) 0.64 % and the NMOS diode (m = 2) 0.60 %, the last two common to
+  the four sinks; against the mean of the eight a source should read about 0.95 % and a sink about
+  0.91 %. tests/test_mc.tcl holds every CI figure within a factor of 2 of that.
+- **Figures** (scratch runs of bench/mc.tcl, 40 samples, tt, 27 C, kit, the CI seeds; not the CI
+  runs, see below). Schematic, 1.8 V (500 us hold): sources 0.867 / 0.870 / 0.917 / 0.832 %,
+  sinks 0.737 / 0.816 / 0.782 / 0.921 %, worst 0.921 % (sink 4); the 100 nA output 0.83 % from
+  5 m. Extracted, 1.8 V: sources 0.879 / 0.984 / 0.958 / 0.906 %, sinks 0.963 / 1.048 / 0.687 /
+  0.814 %, worst 1.048 % (sink 2); the 100 nA output 0.99 %. At 3.6 V with a 10 ms hold instead
+  of 500 us: 0.920 % (schematic, sink 4) and 1.048 % (extracted, sink 2, two samples in a wrong
+  state). The binding 3 % holds with a margin of about 3; the stretch 1 % is missed on the
+  extracted netlist by its sink 2.
+- **Not in the CI table yet.** On this branch the block powered up by the bench's 1 us ramp to
+  3.6 V is not in its running state at the end of the 500 us hold: the no-mismatch run reads
+  6.9 nA (schematic) and 10.5 nA (extracted) against the DC bench's 99.7 nA, so bench/mc.tcl
+  refuses the run (the same happens with the control file of commit a78100c). A scratch
+  transient of the schematic's no-mismatch deck: 26.5 nA at 50 us, 6.9 nA at 500 us, 20 nA at
+  3 ms, 99.7 nA from 5 ms on, the start-up capacitor's node X at the rail from 400 us: the
+  start-up has switched off before the core reached its state. The 1 us ramp bench to 3.6 V
+  (tsettle inf at -20 and 27 C) and every rail-step run (not in the running state at -20 C,
+  3.3 V) show the same. The check's mismatch rows and master_mismatch therefore have no CI
+  results until the start-up is fixed; make all fails on those runs.
+- **The fault "one mirror output device doubled in width"** (tests/faults/mirror_width_doubled.patch):
+  the mirror device of source 2, its series pair MP2A and MP2B, at W 30 instead of 15 (the
+  cascode kept). tests/test_faults.tcl runs the Monte Carlo bench on the patched copy at tt,
+  27 C, 1.8 V with 2 samples, the fewest the bench takes: a doubled output reads about
+  2 / (9/8) - 1 = +78 % from the mean of the eight in every sample, far above any random part,
+  so more samples would change nothing. Scratch run of the test: source 2 delivers 1.997 times
+  source 1, its figure 77.4 %, the other seven 10.2 to 11.4 %, mismatch_20n FAIL at 77.4 %; the
+  real design's first 2 samples read at most 1.35 %.
