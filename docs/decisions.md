@@ -700,7 +700,8 @@ names another run.
 - **Not in the CI table yet.** On this branch the block powered up by the bench's 1 us ramp to
   3.6 V is not in its running state at the end of the 500 us hold: the no-mismatch run reads
   6.9 nA (schematic) and 10.5 nA (extracted) against the DC bench's 99.7 nA, so bench/mc.tcl
-  refuses the run (the same happens with the control file of commit a78100c). A scratch
+  refuses the run (the extracted run of commit a78100c's own bench, before the tree's reads were
+  added, failed the same way at 10.48 nA). A scratch
   transient of the schematic's no-mismatch deck: 26.5 nA at 50 us, 6.9 nA at 500 us, 20 nA at
   3 ms, 99.7 nA from 5 ms on, the start-up capacitor's node X at the rail from 400 us: the
   start-up has switched off before the core reached its state. The 1 us ramp bench to 3.6 V
