@@ -315,6 +315,19 @@ test "stand-in stuck at zero after the dip: inf in both cases, and the check fai
     assert {[dict get $d dip0v3_20u,trearm] eq "inf" && [dict get $d ramp0v1m,trearm] eq "inf"} "dip [dict get $d dip0v3_20u,trearm], ramp [dict get $d ramp0v1m,trearm]"
     assert {abs([dict get $d dip0v3_20u,ifinal]) < 1e-9} "final [dict get $d dip0v3_20u,ifinal]"
 }
+test "stand-in ending on a non-physical 82 uA: each case run again at a tenth of the step limit (RETRY), then inf" {
+    set d [standin huge]
+    assert {[dict get $d dip0v3_20u,trearm] eq "inf" && [dict get $d ramp0v1m,trearm] eq "inf"} "dip [dict get $d dip0v3_20u,trearm], ramp [dict get $d ramp0v1m,trearm]"
+    assert {abs([dict get $d dip0v3_20u,ifinal] / 82e-6 - 1) < 1e-3} "final [dict get $d dip0v3_20u,ifinal]"
+    set log [slurp [file join $::W run huge ngspice.log]]
+    set n [regexp -all -line {^RETRY (dip0v3_20u|ramp0v1m) 27 } $log]
+    say "$n RETRY lines (one a case); the second run's step limit a tenth of the first"
+    assert {$n == 2} "$n RETRY lines, want 2"
+    assert {[regexp -all -line {^\s*tran 0.1u \$tstop 0 \$&tmx uic$} [slurp [file join $::W run huge deck.spice]]] == 2} "the deck's transients do not take the retried step limit"
+}
+test "stand-in that recovers runs each case once (no RETRY)" {
+    assert {![regexp -line {^RETRY } [slurp [file join $::W run recover ngspice.log]]]} "a RETRY line in the recovering stand-in's log"
+}
 test "stand-in stuck at 50 %: inf from the bench, and the check's state check fails the settled 50 % state" {
     set d [standin half]
     assert {[dict get $d dip0v3_20u,trearm] eq "inf"} "dip [dict get $d dip0v3_20u,trearm]"

@@ -11,7 +11,8 @@
 * A step dV with a linear edge of tr = 1 us gives v(H) = dV (tau/tr) (1 - exp(-tr/tau)) at the
 * end of the edge, decaying as exp(-(t - tr)/tau) after it (the test computes the expected
 * deviation and recovery from these values).
-.subckt nabra_ptat VDD VSS IOUT
+.subckt nabra_ptat VDD VSS IOUT ISRC1 ISRC2 ISRC3 ISRC4 ISNK1 ISNK2 ISNK3 ISNK4
+* the tree's eight outputs: ports only (the bench's loads and sources hold them; the stand-in drives IOUT)
 Chp VDD H 20p
 Rhp H VSS 1meg
 B1 VDD IOUT I = 1e-7 * (1 + 5 * (temper < 0 ? v(H) : (temper < 50 ? -v(H) : max(v(H), 0))))
