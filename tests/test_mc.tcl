@@ -271,7 +271,7 @@ test "passing set: the tree's planted lines are those mch::pass_tree_lines write
     foreach view {sch pex} {
         set lines [split [string trimright [nabra::slurp [file join $::base sim $view results.tsv]] \n] \n]
         set have {}
-        foreach l $lines { if {[regexp {^(isrc|isnk|mismatch_|dev_iout)} [lindex [split $l \t] 4]]} { lappend have $l } }
+        foreach l $lines { set x [split $l \t]; if {[lindex $x 3] eq "mc" && [regexp {^(isrc|isnk|mismatch_|dev_iout)} [lindex $x 4]]} { lappend have $l } }
         set want [concat [mch::pass_tree_lines $view 1.8 $lines] [mch::pass_tree_lines $view 3.6 $lines]]
         assert {$have eq $want} "$view: the committed tree lines differ from what the helper writes ([llength $have] against [llength $want] lines)"
     }
