@@ -807,32 +807,24 @@ output, not the master output alone: IOUT, ISRC1..4 and ISNK1..4.
   mean looks normal while none of them is at 20 nA (the extracted netlist at 3.6 V, scratch run
   with a 10 ms hold: samples 11 and 13 at 7 nA, the outputs' figures unchanged at 1.05 %).
 - **CI form only.** The check judges tt, 27 C at both supply ends (the grid of master_mismatch);
-  the other corners and temperatures are make mc-full's, whose summary judges them. make mc-full
-  has not been run with the tree.
+  the other corners and temperatures are make mc-full's, whose summary judges them.
 - **Independent estimate.** From the device notes (section "Mismatch (tt_mm, 1:1 mirror at
   20 nA, 27 C)") and the netlist's sizes: one W15/L40 pfet mirror device 0.91 %, one W8/L40 nfet
   0.85 %, the 40 nA feed (m = 2) 0.64 % and the NMOS diode (m = 2) 0.60 %, the last two common to
   the four sinks; against the mean of the eight a source should read about 0.95 % and a sink about
   0.91 %. tests/test_mc.tcl holds every CI figure within a factor of 2 of that.
-- **Figures** (scratch runs of bench/mc.tcl, 40 samples, tt, 27 C, kit, the CI seeds; not the CI
-  runs, see below). Schematic, 1.8 V (500 us hold): sources 0.867 / 0.870 / 0.917 / 0.832 %,
-  sinks 0.737 / 0.816 / 0.782 / 0.921 %, worst 0.921 % (sink 4); the 100 nA output 0.83 % from
-  5 m. Extracted, 1.8 V: sources 0.879 / 0.984 / 0.958 / 0.906 %, sinks 0.963 / 1.048 / 0.687 /
-  0.814 %, worst 1.048 % (sink 2); the 100 nA output 0.99 %. At 3.6 V with a 10 ms hold instead
-  of 500 us: 0.920 % (schematic, sink 4) and 1.048 % (extracted, sink 2, two samples in a wrong
-  state). The binding 3 % holds with a margin of about 3; the stretch 1 % is missed on the
-  extracted netlist by its sink 2.
-- **Not in the CI table yet.** On this branch the block powered up by the bench's 1 us ramp to
-  3.6 V is not in its running state at the end of the 500 us hold: the no-mismatch run reads
-  6.9 nA (schematic) and 10.5 nA (extracted) against the DC bench's 99.7 nA, so bench/mc.tcl
-  refuses the run (the extracted run of commit a78100c's own bench, before the tree's reads were
-  added, failed the same way at 10.48 nA). A scratch
-  transient of the schematic's no-mismatch deck: 26.5 nA at 50 us, 6.9 nA at 500 us, 20 nA at
-  3 ms, 99.7 nA from 5 ms on, the start-up capacitor's node X at the rail from 400 us: the
-  start-up has switched off before the core reached its state. The 1 us ramp bench to 3.6 V
-  (tsettle inf at -20 and 27 C) and every rail-step run (not in the running state at -20 C,
-  3.3 V) show the same. The check's mismatch rows and master_mismatch therefore have no CI
-  results until the start-up is fixed; make all fails on those runs.
+- **Figures** (`make -j7 all` on branch issue7 at commit 5200afa, the CI form: 40 samples, tt,
+  27 C, kit, the CI seeds). Schematic, 1.8 V: sources 0.885 / 0.881 / 0.932 / 0.843 %, sinks
+  0.802 / 0.887 / 0.846 / 0.999 %; 3.6 V within 0.001 % of these; worst 0.999 % (sink 4); the
+  100 nA output 0.84 / 0.97 % from 5 m. Extracted, 1.8 V: sources 0.845 / 0.932 / 0.860 /
+  0.726 %, sinks 0.940 / 1.012 / 0.667 / 0.723 %; worst 1.013 % (sink 2, 3.6 V); the 100 nA
+  output 0.99 / 1.14 %. The binding 3 % holds with a margin of about 3; the stretch 1 % passes
+  on the schematic and is missed on the extracted netlist by its sink 2 (on the unmet list).
+- **Scratch runs before the diode leg had 4 units.** On the tree's first commit (a78100c, MD at
+  2 units) the block powered up by the bench's 1 us ramp to 3.6 V was not in its running state
+  at the end of the 500 us hold (6.9 nA schematic, 10.5 nA extracted, against 99.7 nA), and
+  bench/mc.tcl refused the run, as it must. Commit a093f4a (MD at 4 units, the entry "the
+  distribution tree" below) removed it.
 - **The fault "one mirror output device doubled in width"** (tests/faults/mirror_width_doubled.patch):
   the mirror device of source 2, its series pair MP2A and MP2B, at W 30 instead of 15 (the
   cascode kept). tests/test_faults.tcl runs the Monte Carlo bench on the patched copy at tt,
@@ -841,3 +833,70 @@ output, not the master output alone: IOUT, ISRC1..4 and ISNK1..4.
   so more samples would change nothing. Scratch run of the test: source 2 delivers 1.997 times
   source 1, its figure 77.4 %, the other seven 10.2 to 11.4 %, mismatch_20n FAIL at 77.4 %; the
   real design's first 2 samples read at most 1.35 %.
+
+## 2026-12-17: the distribution tree (issue 7): topology, sizes, the diode leg at 4 units
+
+Figures are from `make -j7 all` on branch issue7 at commit 5200afa (the check's table), unless a
+line names another run.
+
+- **Topology.** The tree hangs on the core's gate line O: the four 20 nA sources directly, the
+  four 20 nA sinks through a 40 nA feed MF (2 units) into an NMOS diode MG (2 units) whose gate G
+  drives them. IOUT (100 nA, 4 of the core's output units) is unchanged. Each tree unit is a
+  self-cascode: two long devices in series under a wide L 1 cascode on the same gate. A copy of
+  the gate line through a second PMOS diode for the sources was considered and not taken: the
+  sources' node would be charged by 20-40 nA only, and the settling row (200 us) has no room
+  for a second slow node after the core's start-up (134 us on the schematic before the tree).
+- **Unit sizes** (`sizing/size.tcl`, its tree section). Sources and the feed: two pfet W15/L20
+  in series (W from the 20:25 current ratio to the core's W10/L20 unit with a measured series
+  correction k = 0.941) under a W32/L1 cascode; sinks and the diode: two nfet W6.5/L20 under a
+  W16/L1 cascode, the least gate area that gives the source unit's sigma. Target: the
+  specification's 3 % over a margin of 3. The predicted figure (the rms deviation from the mean
+  of the eight, with the feed's and the diode's errors common to the sinks) is 0.90 % for a
+  source and 0.89 % for a sink at 27 C; the CI Monte Carlo reads 0.84-0.93 % (sources) and
+  0.80-1.00 % (sinks) on the schematic.
+- **Why two devices in series and a wide cascode** (scratch Monte Carlo, 200 samples, tt_mm,
+  27 C, 1.8 V, outside the flow): one W8/L20 pfet under a W3.2/L1 cascode read 1.8-2.2 % per
+  output; two in series 1.0-1.6 %; with the wide cascode 0.83-0.92 %. A narrow L 1 cascode's
+  own mismatch moves a self-cascode's current: the bottom device sits only about 2 kT/q into
+  saturation, so its current follows the cascode's threshold.
+- **The 1 % stretch row** would cost, sized the same way (margin 3): a source unit of 6 x W45/L20
+  under W32 (5400 um2 of gate, today 600) and a sink unit of 4 x W29/L20 under W32 (2320 um2,
+  today 260): 0.047 mm2 of tree gate area against 0.0054 mm2 today (x 8.6), more than the
+  stretch area row's 0.04 mm2 for the whole block (`sizing/size.tcl`'s estimate; k beyond two
+  devices in series is extrapolated).
+- **The diode leg MD at 4 units (was 2).** The tree's gates on O (about 3800 um2 of gate, 1.6
+  times the core's) moved the pole on O down. With MD at 2 units the extracted netlist had 40
+  deg of phase margin (ss, tc, -20 C) and powered up into zero or intermediate states (rail-step
+  runs at -20 C at 2.7 nA; the Monte Carlo no-mismatch run at 27 C, 3.6 V at 10 nA). Scratch
+  loop-gain runs (bench/loopgain.tcl on edited netlists, schematic, ss, tc, -20 C, 3.6 V): the
+  tree as drawn 44.2 deg; a quarter of its gate area (L 10 instead of 20) 52.8 deg, but about
+  twice the mismatch; MD at 4 units 53.2 deg at full area. MD at 4 doubles the diode's gm at a
+  cost of 50 nA of quiescent current. Now: phase margin 52.8 / 48.9 deg, gain margin 14.0 /
+  11.1 dB (both worst at ss, kit, -20 C, 3.6 V; schematic / extracted).
+- **Figures of the rows** (schematic / extracted, worst output): master current 91.85..107.36 nA
+  (both views); line sensitivity 0.186 / 0.189 %/V (ISNK1, ss, kit, -20 C); quiescent current
+  284.4 nA (ff, tc, 85 C, 3.3 V; 188 nA before the tree: the 40 nA feed and 50 nA more in MD);
+  settling 140.3 / 181.0 us (ISNK1, ss, tc, -20 C, 1 us ramp to 1.8 V); compliance 0.895 /
+  0.895 % (IOUT; the worst source about 0.21 %, the worst sink about 0.40 %); mismatch 0.999 /
+  1.013 % (40 samples). Design targets: master_mismatch 2.51 % (pex, 3.6 V; 2.19 % before the
+  tree); rail-step deviation 2.62 / 5.60 % (the extracted figure still misses the project's 5 %,
+  as before the tree: 5.12 %); recovery 4.7 / 15.0 us; time to re-arm 53.1 / 65.9 us.
+- **The settling margin is thin on the extracted netlist**: 181 us against the 200 us row, at
+  ss, tc, -20 C, 1.8 V after the 1 us ramp (sink 1; IOUT 178 us). The layout is a functional
+  strip 2 mm long whose O track loads the gate line; the matched layout of the next issue is
+  compact and should give some of it back. Not changed here.
+- **Layout.** The tree's devices are drawn by the same generator script. PMOS are grouped by body
+  net and width, each group under one painted n-well: a rectangle over devices of unequal height
+  left a strip of parent-only n-well that Magic's nwell.4 check reads as a well without a tap.
+  Magic and KLayout DRC 0, LVS 0 (11 ports, in spec/pins.tsv's order), LEF 0; 0.355 mm2.
+- **Bench loads of the tree.** DC and ramp benches hold every output at 0.9 V with its own
+  source (VSRC1..4, VSNK1..4). The re-arm bench loads each source output with a diode-connected
+  nfet (W4 L4) and each sink with a diode-connected pfet (W4 L4) from the rail, through 0 V
+  ammeters, like IOUT's load: none of them can push current back into the block while the rail
+  is low.
+- **Re-arm bench retry.** One case of the extracted netlist (ff, kit, 27 C, the 100 ms ramp)
+  ended on the kit resistor's non-physical branch at 82 uA; the bench now runs a case once more
+  at a tenth of the step limit when its final current is above 10 times the DC reference or
+  below -10 % of it (RETRY in the log), as the temperature sweep and the Monte Carlo bench do.
+  The second run read 99.6 nA, time to re-arm 0.
+
