@@ -82,8 +82,12 @@ if {[catch {
                 lappend pwl [format %.6g [expr {$k * $tdwell + 1e-5}]] [format %.6g [expr {$vmin + $k * $vstep}]]
             }
             lappend pwl [format %.6g [expr {$npts * $tdwell}]] [format %.6g $vmax]
-            # the load voltage steps over the compliance window; vload must be one of its steps
-            set cstep 0.05
+            # the load voltage steps over the compliance window in 0.1 V (both ends of the window
+            # at 1.8 and 3.6 V, 0.4 V and the rail less 0.5 V, are steps); vload must be one of its
+            # steps. Against 0.05 V (pex, ss, kit, every output, -20/27/85 C, 1.8/3.6 V): the same
+            # figures to the six digits printed but in 4 of 54 (at most 0.04 % of the figure), the
+            # run 30 s instead of 43 s (the decisions log, "CI time")
+            set cstep 0.1
             if {abs(($opt(-vload) - $clow) / $cstep - round(($opt(-vload) - $clow) / $cstep)) > 1e-6} {
                 error "load voltage $opt(-vload) V is not a step of the compliance window from $clow V in $cstep V"
             }

@@ -703,6 +703,12 @@ What changed, and what each change was held against:
   them whole. They are printed and not judged.
 - **test_slice** compares the two libraries on a 0.6 V supply staircase (4 points) instead of the
   bench's 50 mV one.
+- **The DC bench's compliance staircase in 0.1 V steps** (0.05 V before; the window's ends, 0.4 V
+  and the rail less 0.5 V at 1.8 and 3.6 V, are steps of both). On the extracted netlist at ss,
+  kit (every output, -20/27/85 C, 1.8 and 3.6 V: 54 figures) 50 were equal to the six digits
+  printed and 4 moved by at most 0.04 % of the figure; the run took 30 s instead of 43 s (one
+  core, scratch runs of bench/run.tcl on the tree's netlist, commit 5200afa). The compliance
+  staircase is about two thirds of the DC bench's time.
 
 `.ci/run` of commit bc0fb67 (the first four changes; clean clone, empty HOME, `taskset -c 0,1`):
 1369 s, 878 passed, 1 failed (the rail-step stand-in's 0.05 %, fixed by the 10 us limit above):
