@@ -737,10 +737,10 @@ test tree_prediction_against_the_fixture {
     say [format "greatest %s x %.2f, least %s x %.2f" {*}[dict get $res greatest] {*}[dict get $res least]]
 }
 
-# the flow's Monte Carlo bench (CI form: tt, 27 C, both supply ends, each view), once it prints the
-# tree's per-sample currents
+# the flow's Monte Carlo bench (CI form: tt, 27 C, both supply ends, each view): the tree's
+# per-sample currents it prints
 foreach view {sch pex} {
-    miss "tree_prediction_against_the_flow $view" "the Monte Carlo bench does not print the tree's per-sample currents on this branch (another change adds them); at 3.6 V its no-mismatch run leaves the running state" [string map [list @V@ $view] {
+    test "tree_prediction_against_the_flow $view" [string map [list @V@ $view] {
         set pred [tree_prediction $::sizeout]
         set f [file join $::root build sim @V@ tt_kit_mc results.tsv]
         foreach vdd {1.8 3.6} {
