@@ -125,10 +125,10 @@ if {[catch {
     bench::write_results $opt(-out) $opt(-view) $opt(-corner) $opt(-resmodel) $rows $expect
 } err]} { nabra::die "brownout $opt(-view) $opt(-corner) $opt(-resmodel): $err" }
 puts "brownout $opt(-view) $opt(-corner) $opt(-resmodel): [llength $rows] results in $opt(-out)"
-# cases run again at a tenth of the step limit (RETRY lines of the log: case, temperature, the
-# first run's final output current)
+# cases run again at a tenth of the step limit because the first run did not end within the band
+# (RETRY lines of the log: case, temperature, the first run's final output current)
 foreach l [split [nabra::slurp [file join $opt(-out) ngspice.log]] \n] {
     if {[regexp {^RETRY\s+(\S+)\s+(\S+)\s+(\S+)} $l -> c t i]} {
-        puts "brownout $opt(-view) $opt(-corner) $opt(-resmodel): $c at $t C ended at $i A (not physical) and was run again at a tenth of the step limit"
+        puts "brownout $opt(-view) $opt(-corner) $opt(-resmodel): $c at $t C ended at $i A, outside the band, and was run again at a tenth of the step limit"
     }
 }

@@ -325,8 +325,10 @@ test "stand-in ending on a non-physical 82 uA: each case run again at a tenth of
     assert {$n == 2} "$n RETRY lines, want 2"
     assert {[regexp -all -line {^\s*tran 0.1u \$tstop 0 \$&tmx uic$} [slurp [file join $::W run huge deck.spice]]] == 2} "the deck's transients do not take the retried step limit"
 }
-test "stand-in that recovers runs each case once (no RETRY)" {
+test "stand-in that recovers runs each case once (no RETRY); the stand-in stuck at zero runs each again (RETRY), still inf" {
     assert {![regexp -line {^RETRY } [slurp [file join $::W run recover ngspice.log]]]} "a RETRY line in the recovering stand-in's log"
+    set n [regexp -all -line {^RETRY (dip0v3_20u|ramp0v1m) 27 } [slurp [file join $::W run zero ngspice.log]]]
+    assert {$n == 2} "$n RETRY lines in the zero stand-in's log, want 2"
 }
 test "stand-in stuck at 50 %: inf from the bench, and the check's state check fails the settled 50 % state" {
     set d [standin half]

@@ -900,9 +900,15 @@ line names another run.
   nfet (W4 L4) and each sink with a diode-connected pfet (W4 L4) from the rail, through 0 V
   ammeters, like IOUT's load: none of them can push current back into the block while the rail
   is low.
-- **Re-arm bench retry.** One case of the extracted netlist (ff, kit, 27 C, the 100 ms ramp)
-  ended on the kit resistor's non-physical branch at 82 uA; the bench now runs a case once more
-  at a tenth of the step limit when its final current is above 10 times the DC reference or
-  below -10 % of it (RETRY in the log), as the temperature sweep and the Monte Carlo bench do.
-  The second run read 99.6 nA, time to re-arm 0.
+- **Re-arm bench retry.** One case of the extracted netlist (ff, kit, 27 C, the 100 ms ramp) did
+  not start with the bench's 50 us step limit: it ended at 19 pA (`.ci/run` of commit 0072a66,
+  and a run of bench/brownout.tcl there at 27 C alone), and in an earlier build of the branch on
+  the kit resistor's non-physical branch at 82 uA. The same case with a 5 us limit ended at
+  99.6 nA, time to re-arm 0. The bench now runs a case once more at a tenth of the step limit
+  when it does not end within the band of its DC reference (RETRY in the log), and measures the
+  second run, whatever it reads: a finer run is never the less accurate one, and a block that
+  truly stays off ends outside the band again (the stand-ins stuck at zero and at 82 uA in
+  tests/test_brownout.tcl do). It costs time only where the first run missed (133 s instead of
+  about 60 s for that run). A start-up that needs a 5 us step to be seen is close to the edge:
+  the slow-ramp start-up of the extracted block at ff is one to watch in the matched layout.
 
