@@ -831,6 +831,16 @@ output, not the master output alone: IOUT, ISRC1..4 and ISNK1..4.
   at the end of the 500 us hold (6.9 nA schematic, 10.5 nA extracted, against 99.7 nA), and
   bench/mc.tcl refused the run, as it must. Commit a093f4a (MD at 4 units, the entry "the
   distribution tree" below) removed it.
+- **make mc-full** (`make -j6 mc-full` on branch issue7 at commit db62e0c, whose circuit and
+  benches are main's; 500 samples, tt/ff/ss, -20/27/85 C, 1.8 and 3.6 V, both views, kit;
+  bench/mc_summary.tcl): mismatch_20n 1.086 % on the schematic (source 3, ff, -20 C, 3.6 V) and
+  1.108 % on the extracted netlist (sink 2, ff, -20 C, 3.6 V), PASS; at 27 C 0.93-0.96 %, at
+  85 C 0.82-0.83 %, at -20 C 1.08-1.11 % (the worst output's figure per group). The stretch 1 %
+  is missed at -20 C on both views (42 and 36 of 144 output figures above it). The 100 nA
+  output's deviation from 5 m: 0.94-2.07 % (greatest at -20 C, 3.6 V). master_mismatch 2.28 %
+  (sch, ff, -20 C, 3.6 V) and 2.37 % (pex, ff, -20 C, 1.8 V). No sample ended in a wrong state;
+  12 of the 18000 sample runs were run again at the 1 us step limit (sch ff 6, sch tt 3, sch ss
+  2, pex tt 1), each then in its state.
 - **The fault "one mirror output device doubled in width"** (tests/faults/mirror_width_doubled.patch):
   the mirror device of source 2, its series pair MP2A and MP2B, at W 30 instead of 15 (the
   cascode kept). tests/test_faults.tcl runs the Monte Carlo bench on the patched copy at tt,
