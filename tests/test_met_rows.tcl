@@ -64,9 +64,10 @@ test comments_and_blank_lines_are_skipped {
     assert {[met_rows_check $f $MET $SPEC] == 2}
 }
 test extra_row_in_rows_met_fails {
-    # a row of the specification that spec/met.txt does not list
-    assert {"mismatch_20n" ni [check::read_met $MET [concat [check::read_spec $SPEC] [check::read_spec [file join $::harness::root spec targets.tsv] {target}]]]} "mismatch_20n is met now: pick another row"
-    set f [write $W/extra.txt "[read_text $ROWS]mismatch_20n\n"]
+    # a row that spec/met.txt does not list (every binding row is met now: the design target
+    # railstep_deviation, unmet on the extracted netlist, stands in for one)
+    assert {"railstep_deviation" ni [check::read_met $MET [concat [check::read_spec $SPEC] [check::read_spec [file join $::harness::root spec targets.tsv] {target}]]]} "railstep_deviation is met now: pick another row"
+    set f [write $W/extra.txt "[read_text $ROWS]railstep_deviation\n"]
     must_fail $f $MET $SPEC
 }
 test met_list_with_one_row_removed_fails {
