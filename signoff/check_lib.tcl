@@ -1230,6 +1230,25 @@ proc check::master_mismatch_lines {row data views nsamples grid vdds} {
     return $lines
 }
 
+# The {corner temp} cells of GRID at each supply of VDDS that GROUPS (a dict keyed by
+# {corner temp vdd}) lacks, as notes "missing C/TC at V V" (empty when every cell is there);
+# shared by the Monte Carlo judges of the master current and of the tree.
+proc check::mc_grid_missing {groups grid vdds} {
+    set notes {}
+    foreach g $grid {
+        lassign $g c t
+        foreach vdd $vdds {
+            set found 0
+            foreach key [dict keys $groups] {
+                lassign $key kc kt kv
+                if {$kc eq $c && [same $kt $t] && [same $kv $vdd]} { set found 1 }
+            }
+            if {!$found} { lappend notes "missing $c/[fmt $t]C at [fmt $vdd] V" }
+        }
+    }
+    return $notes
+}
+
 # Monte Carlo results of the master current (bench mc, one view and resistor model): each
 # {corner temp vdd} group holds imaster_s<k> and state_s<k> for k = 1..NSAMPLES exactly once,
 # mean_master, sigma_master (%) and nbad_master once. A group FAILS on: a sample missing, twice or
@@ -1257,17 +1276,8 @@ proc check::judge_mc_master {row recs nsamples grid vdds} {
         return [dict create status "NOT BUILT" figure - worst - note "no Monte Carlo results of the master current (mc/sigma_master ...)" items {}]
     }
     set ok 1; set notes {}; set items {}; set nabove 0
-    foreach g $grid {
-        lassign $g c t
-        foreach vdd $vdds {
-            set found 0
-            foreach key [dict keys $groups] {
-                lassign $key kc kt kv
-                if {$kc eq $c && [same $kt $t] && [same $kv $vdd]} { set found 1 }
-            }
-            if {!$found} { set ok 0; lappend notes "missing $c/[fmt $t]C at [fmt $vdd] V" }
-        }
-    }
+    set miss [mc_grid_missing $groups $grid $vdds]
+    if {[llength $miss]} { set ok 0; set notes [concat $notes $miss] }
     dict for {key q} $groups {
         lassign $key corner temp vdd
         set lab "$corner/[fmt $temp]C/[fmt $vdd]V"
@@ -1497,17 +1507,8 @@ proc check::judge_mc_tree {row recs nsamples grid vdds} {
         return [dict create status "NOT BUILT" figure - worst - note "no Monte Carlo results (bench mc) of this view and resistor model" items {}]
     }
     set ok 1; set notes {}; set items {}; set devs {}; set figlines {}; set nabove 0
-    foreach g $grid {
-        lassign $g c t
-        foreach vdd $vdds {
-            set found 0
-            foreach key [dict keys $groups] {
-                lassign $key kc kt kv
-                if {$kc eq $c && [same $kt $t] && [same $kv $vdd]} { set found 1 }
-            }
-            if {!$found} { set ok 0; lappend notes "missing $c/[fmt $t]C at [fmt $vdd] V" }
-        }
-    }
+    set miss [mc_grid_missing $groups $grid $vdds]
+    if {[llength $miss]} { set ok 0; set notes [concat $notes $miss] }
     foreach key [lsort -dictionary [dict keys $groups]] {
         set q [dict get $groups $key]
         lassign $key corner temp vdd
